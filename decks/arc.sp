@@ -1,0 +1,20 @@
+brwire arc sweep
+* {{label}}
+.include header.spice
+.include cell.spice
+.temp {{temp}}
+.option {{options}}
+
+vvgnd vgnd 0 0
+vvnb vnb 0 0
+vvpb vpb 0 {{vdd}}
+vvpwr vpwr 0 {{vdd}}
+{{sides}}
+vin {{input}} 0 pwl(0 0 1 0)
+xdut {{connections}} {{cell}}
+cload {{output}} 0 1f
+
+.control
+{{steps}}
+.endc
+.end

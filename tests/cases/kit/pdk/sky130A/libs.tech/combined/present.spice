@@ -1,0 +1,1 @@
+.param present_factor=1

@@ -1,0 +1,10 @@
+rc step response with extra printed lines
+.include {{source}}
+r1 in out 1k
+c1 out 0 1p
+.control
+tran 1p 10n
+meas tran p0_t50 trig v(in) val=0.5 rise=1 targ v(out) val=0.5 rise=1
+{{lines}}
+.endc
+.end

@@ -1,0 +1,10 @@
+rc step response clamped by a diode of an undefined model
+.include {{source}}
+r1 in out 1k
+c1 out 0 1p
+d1 out 0 nosuchdiode
+.control
+tran 1p 10n
+meas tran p0_t50 trig v(in) val=0.5 rise=1 targ v(out) val=0.5 rise=1
+.endc
+.end

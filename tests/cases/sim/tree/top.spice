@@ -1,0 +1,2 @@
+* input stage of the rc decks
+.include parts/step.spice
