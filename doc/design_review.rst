@@ -15,8 +15,8 @@ The design review of the architecture raised findings R1 to R11. The table gives
    * - R1
      - The three-moment pi misses on long met1 with a strong driver: hd buf_8 at ff_100C_1v95 on 4 mm of met1 gives a driving-point delay 7.5% high and a slew 13% low.
      - high
-     - The pi's range is measured on the development set as a curve of error against length for each layer and driver, and ends where the curve crosses the bound.
-     - Not built yet, pending row ``brwire:pi``.
+     - The pi's range is measured on the development set as a curve of error against length for each layer and driver, and ends where the curve crosses the bound. Case 1 of the second review below replaces the pi by a higher-order load beyond that range, so that no length within the design limits is left out.
+     - Not built yet, pending rows ``brwire:pi`` and ``brwire:pi_higher_order``.
    * - R2
      - Weak drivers on long wires fall outside their own tables (hdll ebufn_2 at ss_n40C_1v44 has a maximum capacitance near 92 fF against 343 fF of load).
      - high
@@ -67,3 +67,29 @@ The design review of the architecture raised findings R1 to R11. The table gives
      - low
      - Rows for parts outside sign-off's own checks use project keys that are not a configuration name, such as ``brwire:thesis``.
      - ``tests/test_pending.py``.
+
+Second review of the plan
+-------------------------
+
+A second review of the plan raised three cases by reading alone. Each was run as the shortest simulation that shows it, and each held.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 27 30
+
+   * - Case
+     - What was run and seen
+     - Rule adopted
+     - State
+   * - 1
+     - ``scripts/review_pi_range.py`` on 2026-12-19: hd buf_8 with a 50 ps falling input on nominal met1 into hd inv_2, pi against a 128-section ladder. At ff_100C_1v95 the pi's driving-point slew is 4.0% low at 1.5 mm, 9.8% at 2 mm and 13.7% at 3 mm, and its delay 9.3% high at 4 mm. At tt_025C_1v80 the slew is 8.2% low at 2 mm. The error belongs to the three-moment form, so a claimed range that ends there would leave rows on the pending list for good.
+     - Where the three-moment pi misses, the line is reduced to a higher-order RC load matched to more moments, which Ceff then uses. Held-out points are gated over every length that the cell's design limits allow.
+     - Not built yet, pending row ``brwire:pi_higher_order``.
+   * - 2
+     - The plan allows a class of arcs a bound of up to twice 5% or 2 ps with a measured reason, so an arc missing by 8% could pass a widened 10% row and stay in the library.
+     - No bound is widened. Every arc is held to 5% or 2 ps, whichever is larger, and an arc that misses is left out of the library and listed with its error.
+     - Fixed for what is built: the characterisation's refinement bound is fixed, and ``tests/test_signoff_config.py`` fails on a ``wider`` key in either sign-off configuration. The Ceff, pi and path rows are not built yet, pending row ``brwire:bound_not_widened``.
+   * - 3
+     - ``scripts/review_fall_window.py`` on 2026-12-19: a 660 ohm source falling into the pi of 2 mm of met1 (28 fF, 857 ohm, 141 fF). The near end reaches 80% at 4.6 ps, where charge matching gives 30.8 fF, and 20% at 194 ps, where it gives 127 fF. A window that ends at the upper threshold reads the table at about a quarter of the right load on a fall.
+     - The output-transition Ceff is matched over the window up to the last slew threshold crossed, the lower one on a fall. A gated row compares the predicted driver output transition with the direct ngspice run on both edges at the held-out points.
+     - Not built yet, pending row ``brwire:ceff_output_slew``.

@@ -1,0 +1,129 @@
+"""Driving-point error of the three-moment pi against the full line, hd buf_8 on met1 into hd inv_2.
+
+Second review of the plan, case 1. The per-unit R and C are the nominal met1 figures of the plan's
+hand calculation, since the wire model is not built yet; the receiver's pin capacitance is read from
+the committed tt library.
+"""
+
+import argparse
+import re
+import subprocess
+import sys
+import tempfile
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from brwire import kit  # noqa: E402
+from brwire.corners import CORNERS  # noqa: E402
+from brwire.liberty import read_library  # noqa: E402
+
+MET1_OHM_PER_UM = 0.893
+MET1_F_PER_UM = 0.0847e-15
+SECTIONS = 128
+SERIES_SECTIONS = 2000
+
+
+def moments(resistance, capacitance, load):
+    """y1, y2, y3 of the driving-point admittance of a uniform line with a far-end capacitor, by series arithmetic."""
+    admittance = np.array([0.0, load, 0.0, 0.0])
+    r, c = resistance / SERIES_SECTIONS, capacitance / SERIES_SECTIONS
+    shunt = np.array([0.0, c / 2, 0.0, 0.0])
+    for _ in range(SERIES_SECTIONS):
+        admittance = admittance + shunt
+        impedance = np.array([1.0, 0.0, 0.0, 0.0]) + r * admittance
+        inverse = np.zeros(4)
+        inverse[0] = 1.0
+        for k in range(1, 4):
+            inverse[k] = -sum(impedance[j] * inverse[k - j] for j in range(1, k + 1))
+        admittance = np.array([sum(admittance[j] * inverse[k - j] for j in range(k + 1)) for k in range(4)])
+        admittance = admittance + shunt
+    return admittance[1], admittance[2], admittance[3]
+
+
+def pi_elements(y1, y2, y3):
+    far = y2 ** 2 / y3
+    return y1 - far, -y3 ** 2 / y2 ** 3, far
+
+
+def deck(header, edge, slew_s, load_lines):
+    vdd = header.vdd
+    low, high = (0.0, vdd) if edge == "rise" else (vdd, 0.0)
+    first, last = (0.2, 0.8) if edge == "rise" else (0.8, 0.2)
+    ramp = slew_s / 0.6
+    return f"""review pi range
+.include header.spice
+.include cells.spice
+.temp {header.temperature:g}
+.option method=gear reltol=1e-4 trtol=0.15 chgtol=1e-16 abstol=1e-10 klu noinit
+vvgnd vgnd 0 0
+vvpwr vpwr 0 {vdd:g}
+vin a 0 pwl(0 {low:g} 20p {low:g} {20e-12 + ramp:.6g} {high:g} 20n {high:g})
+xdrv a vgnd vgnd vpwr vpwr out sky130_fd_sc_hd__buf_8
+{load_lines}
+.control
+tran 0.5p 6n 0 20p
+meas tran delay trig v(a) val={vdd / 2:g} {edge}=1 targ v(out) val={vdd / 2:g} {edge}=1
+meas tran slew trig v(out) val={first * vdd:g} {edge}=1 targ v(out) val={last * vdd:g} {edge}=1
+.endc
+.end
+"""
+
+
+def run(folder, text):
+    (folder / "deck.sp").write_text(text)
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
+    values = {m[1]: float(m[2]) for m in re.finditer(r"^(delay|slew)\s*=\s*(\S+)", done.stdout, re.M)}
+    if done.returncode or set(values) != {"delay", "slew"} or "failed" in done.stdout:
+        sys.exit(f"review_pi_range: ngspice run failed in {folder}")
+    return values
+
+
+def ladder(resistance, capacitance):
+    lines = [f"cn0 out 0 {capacitance / SECTIONS / 2:.6g}"]
+    for k in range(SECTIONS):
+        near = "out" if k == 0 else f"n{k}"
+        far = f"n{k + 1}" if k < SECTIONS - 1 else "far"
+        share = 1 if k < SECTIONS - 1 else 2
+        lines += [f"r{k} {near} {far} {resistance / SECTIONS:.6g}", f"c{k} {far} 0 {capacitance / SECTIONS / share:.6g}"]
+    lines.append("xrcv far vgnd vgnd vpwr vpwr y sky130_fd_sc_hd__inv_2")
+    return "\n".join(lines)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--corner", default="ff_100C_1v95", choices=list(CORNERS))
+    parser.add_argument("--edge", default="fall", choices=("rise", "fall"), help="input and output edge of buf_8")
+    parser.add_argument("--slew-ps", type=float, default=50.0)
+    parser.add_argument("--lengths-mm", type=float, nargs="+", default=[0.5, 1.0, 1.5, 2.0, 3.0, 4.0])
+    args = parser.parse_args()
+
+    header = kit.read_header("hd", args.corner)
+    _, cells = read_library(ROOT / "lib" / "sky130_fd_sc_hd__tt_025C_1v80.lib")
+    receiver = next(cell for cell in cells if cell.name == "sky130_fd_sc_hd__inv_2")
+    load = next(pin.capacitance for pin in receiver.pins if pin.name == "A") * header.cap_unit_f
+
+    print(f"hd buf_8 {args.corner}, {args.edge} edge, {args.slew_ps:g} ps input, met1 into inv_2 ({load * 1e15:.2f} fF)")
+    print("| Length (mm) | C near (fF) | R (ohm) | C far (fF) | line delay (ps) | pi delay error | line slew (ps) | pi slew error |")
+    print("| --- | --- | --- | --- | --- | --- | --- | --- |")
+    with tempfile.TemporaryDirectory(prefix="review-pi-") as scratch:
+        folder = Path(scratch)
+        (folder / "header.spice").write_text(kit.model_header(CORNERS[args.corner].models))
+        (folder / "cells.spice").write_text(kit.cell_netlist("hd", "buf_8") + "\n" + kit.cell_netlist("hd", "inv_2") + "\n")
+        for length in args.lengths_mm:
+            resistance = MET1_OHM_PER_UM * length * 1000
+            capacitance = MET1_F_PER_UM * length * 1000
+            near, series, far = pi_elements(*moments(resistance, capacitance, load))
+            line = run(folder, deck(header, args.edge, args.slew_ps * 1e-12, ladder(resistance, capacitance)))
+            pi = run(folder, deck(header, args.edge, args.slew_ps * 1e-12,
+                                  f"cnear out 0 {near:.6g}\nrpi out far {series:.6g}\ncfar far 0 {far:.6g}"))
+            print(f"| {length:g} | {near * 1e15:.1f} | {series:.0f} | {far * 1e15:.1f} | {line['delay'] * 1e12:.1f} | "
+                  f"{(pi['delay'] / line['delay'] - 1) * 100:+.1f}% | {line['slew'] * 1e12:.1f} | "
+                  f"{(pi['slew'] / line['slew'] - 1) * 100:+.1f}% |")
+
+
+if __name__ == "__main__":
+    main()

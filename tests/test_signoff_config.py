@@ -1,0 +1,32 @@
+import tomllib
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).resolve().parent / "cases" / "signoff"
+
+
+def eased(config):
+    """Keys of a sign-off configuration that widen a bound or take a corner out of the kit comparison."""
+    found = []
+    models = config.get("models", {})
+    for key in ("wider", "differs"):
+        if key in models:
+            found.append(f"models.{key}")
+    for corner in config.get("corner", []):
+        if "unlike_kit" in corner:
+            found.append(f"corner {corner.get('name')} unlike_kit")
+    return found
+
+
+@pytest.mark.parametrize("name", ["brwire_hd", "brwire_hdll"])
+def test_configuration_widens_no_bound(name):
+    config = tomllib.loads((ROOT / "signoff" / f"{name}.toml").read_text())
+    assert config["include"] == f"signoff/{name}.limits.toml"
+    assert eased(config) == []
+
+
+def test_wider_bound_is_caught():
+    config = tomllib.loads((CASES / "wider.toml").read_text())
+    assert eased(config) == ["models.wider", "corner tt_025C_1v80 unlike_kit"]
