@@ -82,7 +82,7 @@ A second review of the plan raised three cases by reading alone. Each was run as
      - Rule adopted
      - State
    * - 1
-     - ``scripts/review_pi_range.py`` on 2026-12-19: hd buf_8 with a 50 ps falling input on nominal met1 into hd inv_2, pi against a 128-section ladder. At ff_100C_1v95 the pi's driving-point slew is 4.0% low at 1.5 mm, 9.8% at 2 mm and 13.7% at 3 mm, and its delay 9.3% high at 4 mm. At tt_025C_1v80 the slew is 8.2% low at 2 mm. The error belongs to the three-moment form, so a claimed range that ends there would leave rows on the pending list for good.
+     - ``scripts/review_pi_range.py`` on 2026-12-19: hd buf_8 with a 50 ps falling input on nominal met1 into hd inv_2, pi against a 128-section ladder. At ff_100C_1v95 the pi's driving-point slew is 4.1% low at 1.5 mm, 9.9% at 2 mm and 13.9% at 3 mm, and its delay 9.4% high at 4 mm. At tt_025C_1v80 the slew is 8.2% low at 2 mm. The error belongs to the three-moment form, so a claimed range that ends there would leave rows on the pending list for good.
      - Where the three-moment pi misses, the line is reduced to a higher-order RC load matched to more moments, which Ceff then uses. Held-out points are gated over every length that the cell's design limits allow.
      - Not built yet, pending row ``brwire:pi_higher_order``.
    * - 2

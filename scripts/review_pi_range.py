@@ -6,8 +6,6 @@ the committed tt library.
 """
 
 import argparse
-import re
-import subprocess
 import sys
 import tempfile
 from pathlib import Path
@@ -17,7 +15,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from brwire import kit  # noqa: E402
+from brwire import kit, sim  # noqa: E402
+from brwire.characterize import OPTIONS  # noqa: E402
 from brwire.corners import CORNERS  # noqa: E402
 from brwire.liberty import read_library  # noqa: E402
 
@@ -52,13 +51,16 @@ def pi_elements(y1, y2, y3):
 def deck(header, edge, slew_s, load_lines):
     vdd = header.vdd
     low, high = (0.0, vdd) if edge == "rise" else (vdd, 0.0)
-    first, last = (0.2, 0.8) if edge == "rise" else (0.8, 0.2)
-    ramp = slew_s / 0.6
+    lower, upper = (header.slew_lower_rise, header.slew_upper_rise) if edge == "rise" else (header.slew_lower_fall, header.slew_upper_fall)
+    first, last = (lower, upper) if edge == "rise" else (upper, lower)
+    middle = header.input_rise if edge == "rise" else header.input_fall
+    output = header.output_rise if edge == "rise" else header.output_fall
+    ramp = slew_s * header.derate / (upper - lower)
     return f"""review pi range
 .include header.spice
 .include cells.spice
 .temp {header.temperature:g}
-.option method=gear reltol=1e-4 trtol=0.15 chgtol=1e-16 abstol=1e-10 klu noinit
+.option {OPTIONS}
 vvgnd vgnd 0 0
 vvpwr vpwr 0 {vdd:g}
 vin a 0 pwl(0 {low:g} 20p {low:g} {20e-12 + ramp:.6g} {high:g} 20n {high:g})
@@ -66,20 +68,20 @@ xdrv a vgnd vgnd vpwr vpwr out sky130_fd_sc_hd__buf_8
 {load_lines}
 .control
 tran 0.5p 6n 0 20p
-meas tran delay trig v(a) val={vdd / 2:g} {edge}=1 targ v(out) val={vdd / 2:g} {edge}=1
+meas tran delay trig v(a) val={middle * vdd:g} {edge}=1 targ v(out) val={output * vdd:g} {edge}=1
 meas tran slew trig v(out) val={first * vdd:g} {edge}=1 targ v(out) val={last * vdd:g} {edge}=1
 .endc
 .end
 """
 
 
-def run(folder, text):
-    (folder / "deck.sp").write_text(text)
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
-    values = {m[1]: float(m[2]) for m in re.finditer(r"^(delay|slew)\s*=\s*(\S+)", done.stdout, re.M)}
-    if done.returncode or set(values) != {"delay", "slew"} or "failed" in done.stdout:
-        sys.exit(f"review_pi_range: ngspice run failed in {folder}")
-    return values
+def run(folder, files, label, text):
+    sweep = sim.Sweep(label, text, files, {label: ["delay", "slew"]})
+    try:
+        (result,) = sim.run_sweeps([sweep], jobs=1, cache_dir=None, run_root=folder, progress=None)
+    except sim.SimError as error:
+        sys.exit(f"review_pi_range: {error}")
+    return result.values
 
 
 def ladder(resistance, capacitance):
@@ -109,21 +111,21 @@ def main():
     print(f"hd buf_8 {args.corner}, {args.edge} edge, {args.slew_ps:g} ps input, met1 into inv_2 ({load * 1e15:.2f} fF)")
     print("| Length (mm) | C near (fF) | R (ohm) | C far (fF) | line delay (ps) | pi delay error | line slew (ps) | pi slew error |")
     print("| --- | --- | --- | --- | --- | --- | --- | --- |")
+    files = {"header.spice": kit.model_header(CORNERS[args.corner].models),
+             "cells.spice": kit.cell_netlist("hd", "buf_8") + "\n" + kit.cell_netlist("hd", "inv_2") + "\n"}
     with tempfile.TemporaryDirectory(prefix="review-pi-") as scratch:
         folder = Path(scratch)
-        (folder / "header.spice").write_text(kit.model_header(CORNERS[args.corner].models))
-        (folder / "cells.spice").write_text(kit.cell_netlist("hd", "buf_8") + "\n" + kit.cell_netlist("hd", "inv_2") + "\n")
         for length in args.lengths_mm:
             resistance = MET1_OHM_PER_UM * length * 1000
             capacitance = MET1_F_PER_UM * length * 1000
             near, series, far = pi_elements(*moments(resistance, capacitance, load))
-            line = run(folder, deck(header, args.edge, args.slew_ps * 1e-12, ladder(resistance, capacitance)))
-            pi = run(folder, deck(header, args.edge, args.slew_ps * 1e-12,
-                                  f"cnear out 0 {near:.6g}\nrpi out far {series:.6g}\ncfar far 0 {far:.6g}"))
+            slew = args.slew_ps * 1e-12
+            line = run(folder, files, f"line {length:g} mm", deck(header, args.edge, slew, ladder(resistance, capacitance)))
+            pi = run(folder, files, f"pi {length:g} mm",
+                     deck(header, args.edge, slew, f"cnear out 0 {near:.6g}\nrpi out far {series:.6g}\ncfar far 0 {far:.6g}"))
             print(f"| {length:g} | {near * 1e15:.1f} | {series:.0f} | {far * 1e15:.1f} | {line['delay'] * 1e12:.1f} | "
                   f"{(pi['delay'] / line['delay'] - 1) * 100:+.1f}% | {line['slew'] * 1e12:.1f} | "
                   f"{(pi['slew'] / line['slew'] - 1) * 100:+.1f}% |")
-
 
 if __name__ == "__main__":
     main()

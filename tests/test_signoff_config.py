@@ -29,4 +29,4 @@ def test_configuration_widens_no_bound(name):
 
 def test_wider_bound_is_caught():
     config = tomllib.loads((CASES / "wider.toml").read_text())
-    assert eased(config) == ["models.wider", "corner tt_025C_1v80 unlike_kit"]
+    assert eased(config) == ["models.wider", "models.differs", "corner tt_025C_1v80 unlike_kit"]

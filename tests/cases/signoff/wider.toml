@@ -7,3 +7,4 @@ unlike_kit = "a corner taken out of the kit comparison"
 
 [models]
 wider = {slew = {factor = 2, reason = "a class of arcs given twice the bound"}}
+differs = {capacitance = "taken at another load"}
