@@ -3,7 +3,10 @@ CORNER ?= tt_025C_1v80
 CELLS ?= inv_2 buf_8
 JOBS ?=
 
-BRWIRE := $(PYTHON) -m brwire
+VENV := build/venv
+VENV_PYTHON := $(VENV)/bin/python
+
+BRWIRE := $(VENV_PYTHON) -m brwire
 JOBS_FLAG := $(if $(JOBS),--jobs $(JOBS))
 HD := sky130_fd_sc_hd__$(CORNER)
 HDLL := sky130_fd_sc_hdll__$(CORNER)
@@ -15,8 +18,8 @@ all: libs pending
 install: build/installed.stamp
 
 build/installed.stamp: pyproject.toml
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e ".[test]"
-	mkdir -p build
+	$(PYTHON) -m venv $(VENV)
+	$(VENV_PYTHON) -m pip install --quiet --disable-pip-version-check -e ".[test]"
 	touch $@
 
 # full build: refined grids, committed under lib/ with their index and report
@@ -33,7 +36,7 @@ ci-libs: install
 test: unit ci-libs signoff pending
 
 unit: install
-	$(PYTHON) -m pytest -q
+	$(VENV_PYTHON) -m pytest -q
 
 # both configurations run even when the first fails
 signoff: ci-libs
@@ -46,7 +49,7 @@ pending: install
 	$(BRWIRE) pending
 
 bench: install
-	$(PYTHON) scripts/bench_characterize.py --twin hd --corner $(CORNER) --cell inv_2
+	$(VENV_PYTHON) scripts/bench_characterize.py --twin hd --corner $(CORNER) --cell inv_2
 
 clean:
 	rm -rf build

@@ -1,18 +1,16 @@
-"""The brwire command line."""
-
 import argparse
-import json
-import os
+import signal
 import sys
 from pathlib import Path
 
-from . import kit, pending, report, sim
-from .characterize import CharacterizeError, Setup, cell_model, characterize_cells
+from . import index, kit, pending, report, sim, testbench
+from .characterize import CharacterizeError, Setup, cell_model, characterize_cells, select_cells, short_name
 from .corners import CELLS, CORNERS, TWINS
 from .liberty import LibertyError, write_library
 from .table import TableError
 
-ERRORS = (kit.KitError, sim.SimError, CharacterizeError, TableError, LibertyError, pending.PendingError)
+ERRORS = (kit.KitError, sim.SimError, CharacterizeError, index.IndexFileError, testbench.TestbenchError, TableError,
+          LibertyError, pending.PendingError)
 
 
 def _header(args):
@@ -37,38 +35,24 @@ def _header(args):
     return 0
 
 
-def read_index(path, library):
-    try:
-        data = json.loads(Path(path).read_text())
-        if data["library"] != library:
-            raise CharacterizeError(f"index {path} is for {data['library']}, not {library}")
-        return {cell: (tuple(entry["slews"]), tuple(entry["loads"])) for cell, entry in data["cells"].items()}
-    except (OSError, ValueError, KeyError, TypeError) as error:
-        raise CharacterizeError(f"index {path} can't be read: {error}") from None
-
-
-def write_index(path, library, generator, done):
-    data = {
-        "generated_by": generator,
-        "library": library,
-        "cells": {item.cell: {"slews": list(item.refined.slews), "loads": list(item.refined.loads)} for item in done},
-    }
-    temporary = Path(str(path) + ".tmp")
-    temporary.write_text(json.dumps(data, indent=1) + "\n")
-    os.replace(temporary, path)
-
-
 def _characterize(args):
-    setup = Setup.load(args.twin, args.corner, args.cells, jobs=args.jobs, cache_dir=Path(args.cache),
-                       run_root=Path(args.runs))
-    library = setup.header.library
-    index = read_index(args.index, library) if args.index else None
     out = Path(args.out)
     if not out.is_dir():
         raise CharacterizeError(f"output folder {out} does not exist")
+    setup = Setup.load(args.twin, args.corner, args.cells, jobs=args.jobs, cache_dir=Path(args.cache),
+                       run_root=Path(args.runs), progress=sim.Progress())
+    cells = select_cells(args.twin, args.cells)
+    library = setup.header.library
+    committed = None
+    if args.index:
+        committed = index.read(args.index, setup.header, lambda name: short_name(args.twin, name))
+        committed.check_cells(cells)
+
+    # the state of the sources is taken before anything is written
+    commit = report.provenance([args.index] if args.index else [])
     generator = "brwire " + " ".join(args.argv)
 
-    done = characterize_cells(setup, args.cells, index=index, refine_grid=args.refine)
+    done = characterize_cells(setup, cells, index=committed, refine_grid=args.refine)
     passed = [item for item in done if item.refined.passed]
     missed = [item for item in done if not item.refined.passed]
     for item in missed:
@@ -78,11 +62,12 @@ def _characterize(args):
 
     write_library(out / f"{library}.lib", setup.header, [cell_model(setup, item) for item in passed], generator)
     if args.refine:
-        write_index(out / f"{library}.index.json", library, generator, done)
+        index.write(out / f"{library}.index.json", library, generator, done)
     if args.report:
-        report.write_characterisation(Path(args.report), setup, done, generator)
-    print(f"brwire: {library}: {len(passed)} cells written to {out}, {setup.sweeps} sweeps, {setup.points} points, "
-          f"{setup.cached} sweeps from the cache, {setup.cpu_s:.1f} s ngspice cpu", file=sys.stderr)
+        report.write_characterisation(Path(args.report), setup, done, generator, commit)
+    total = setup.total
+    print(f"brwire: {library}: {len(passed)} cells written to {out}, {total.sweeps} sweeps of {total.points} points, "
+          f"{total.cached} from the cache, {total.spent_s:.1f} s ngspice cpu in this run", file=sys.stderr)
     return 0 if not missed else 3
 
 
@@ -113,7 +98,7 @@ def parser():
                                                    "their NLDM Liberty as OUT/LIBRARY.lib.")
     characterize.add_argument("--twin", required=True, help=f"cell library twin ({', '.join(TWINS)})")
     characterize.add_argument("--corner", required=True, help=f"Liberty corner ({', '.join(CORNERS)})")
-    characterize.add_argument("--cells", nargs="+", required=True, help=f"cells to characterise ({', '.join(CELLS)})")
+    characterize.add_argument("--cells", nargs="+", required=True, help=f"cells to characterise, by short or full kit name ({', '.join(CELLS)})")
     grid = characterize.add_mutually_exclusive_group(required=True)
     grid.add_argument("--refine", action="store_true",
                       help="start from the 8 by 8 grid, refine it and write OUT/LIBRARY.index.json")
@@ -132,15 +117,32 @@ def parser():
     return top
 
 
+class Stopped(BaseException):
+    pass
+
+
+def _stop(number, frame):
+    raise Stopped(number)
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else list(argv)
     args = parser().parse_args(argv)
     args.argv = argv
+    previous = signal.signal(signal.SIGTERM, _stop)
     try:
         return args.run(args) or 0
     except ERRORS as error:
         print(f"brwire: error: {error}", file=sys.stderr)
         return 1
+    except KeyboardInterrupt:
+        print("brwire: interrupted", file=sys.stderr)
+        return 128 + signal.SIGINT
+    except Stopped as stop:
+        print(f"brwire: stopped by signal {stop.args[0]}", file=sys.stderr)
+        return 128 + stop.args[0]
+    finally:
+        signal.signal(signal.SIGTERM, previous)
 
 
 if __name__ == "__main__":

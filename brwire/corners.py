@@ -1,5 +1,3 @@
-"""Corners, twins and cells of the study."""
-
 from dataclasses import dataclass
 
 
@@ -23,12 +21,6 @@ TWINS = {
     "hdll": "sky130_fd_sc_hdll",
 }
 
-# signoff kit name of each twin
-KITS = {
-    "hd": "sky130hd",
-    "hdll": "sky130hdll",
-}
-
 
 @dataclass(frozen=True)
 class Arc:
@@ -37,7 +29,6 @@ class Arc:
     sense: str
     timing_type: str = "combinational"
     when: str = ""
-    side: tuple = ()
 
 
 @dataclass(frozen=True)
@@ -53,8 +44,6 @@ CELLS = {
     "inv_2": Cell("inv_2", ("A",), "Y", "!A", (Arc("A", "Y", "negative_unate"),)),
     "buf_8": Cell("buf_8", ("A",), "X", "A", (Arc("A", "X", "positive_unate"),)),
 }
-
-STUDY_CELLS = ("inv_2", "buf_8", "clkbuf_4", "nand2_4", "mux2_1", "ebufn_2")
 
 
 def full_name(twin, cell):

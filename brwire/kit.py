@@ -1,5 +1,3 @@
-"""Readers for the sky130 kit: Liberty headers, device models, cell netlists and cell areas."""
-
 import gzip
 import os
 import re

@@ -1,5 +1,3 @@
-"""Cell models and the NLDM Liberty library that brwire writes and reads back."""
-
 import copy
 import math
 import os
@@ -318,9 +316,14 @@ def render_library(header, cells, generator):
 
 
 def write_library(path, header, cells, generator):
-    """Write cells under the kit header as one library, replacing path only on success."""
+    """Writes cells under the kit header as one library, replacing path only on success and only with other text."""
     path = Path(path)
     text = render_library(header, cells, generator)
+    try:
+        if path.read_text(encoding="utf-8") == text:
+            return
+    except (OSError, UnicodeDecodeError):
+        pass
 
     try:
         handle = tempfile.NamedTemporaryFile(

@@ -1,5 +1,3 @@
-"""Reading signoff/pending and the rule that no accuracy gate stands on it."""
-
 import re
 from dataclasses import dataclass
 from pathlib import Path

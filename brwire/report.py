@@ -1,36 +1,64 @@
-"""Short committed reports of a run."""
-
-import datetime
 import os
 import subprocess
 from pathlib import Path
 
-from .characterize import BOUND_PCT, BOUND_PS, REFINE_MARGIN, REFINE_ROUNDS
+from .grid import BOUND_PCT, BOUND_PS, REFINE_MARGIN, REFINE_ROUNDS
+
+ROOT = Path(__file__).resolve().parent.parent
+SOURCES = ("brwire", "decks", "pyproject.toml")
+RECORD = "The tables were simulated"
 
 
-def provenance():
-    """Commit and date of the run, as written at the top of a report."""
+def provenance(inputs=()):
+    """The last commit that changed the sources behind a result, and whether they differ from it.
+
+    The sources are the package, the deck templates and the project file, with any input
+    file inside the checkout, such as a committed index. Generated files are left out, so that
+    writing one library does not mark the next as made from changed sources.
+    """
+    paths = list(SOURCES)
+    for name in inputs:
+        path = Path(name).resolve()
+        if path.is_relative_to(ROOT):
+            paths.append(str(path.relative_to(ROOT)))
     try:
-        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True, check=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True, text=True,
-                               check=True).stdout.strip()
-        commit = f"commit {commit}" + (" with uncommitted changes" if dirty else "")
+        def git(*words):
+            return subprocess.run(["git", *words, "--", *paths], cwd=ROOT, capture_output=True, text=True,
+                                  check=True).stdout.strip()
+        commit = git("log", "-1", "--format=%h")
+        changed = git("status", "--porcelain", "--untracked-files=normal")
     except (OSError, subprocess.CalledProcessError):
-        commit = "no git commit (run outside a checkout)"
-    return commit, datetime.datetime.now(datetime.timezone.utc).date().isoformat()
+        return "no git commit (run outside a checkout)"
+    if not commit:
+        return "no commit of its sources"
+    return f"commit {commit}" + (" with uncommitted changes to its sources" if changed else "")
+
+
+def write_if_changed(path, text):
+    """Writes text to path through a temporary file, unless path holds exactly that text."""
+    path = Path(path)
+    try:
+        if path.read_text() == text:
+            return False
+    except (OSError, UnicodeDecodeError):
+        pass
+    temporary = path.with_name(f".{path.name}.tmp")
+    temporary.write_text(text)
+    os.replace(temporary, path)
+    return True
 
 
 def _values(values, digits=4):
     return ", ".join(f"{value:.{digits}g}" for value in values)
 
 
-def write_characterisation(path, setup, done, generator):
-    commit, date = provenance()
+def write_characterisation(path, setup, done, generator, commit):
+    """Writes the report, unless it differs from the file only in the record of the run that simulated it."""
     header = setup.header
     lines = [
         f"# Characterisation of {header.library}",
         "",
-        f"Written by `{generator}` at {commit} on {date}.",
+        f"Written by `{generator}` from the sources of {commit}.",
         "",
         f"Each table is measured by the kit header's thresholds with a slew derate of {header.derate:g}. "
         f"The grid starts at 8 by 8 points and is refined on the midpoint of every interval and the centre of every grid cell, "
@@ -68,8 +96,17 @@ def write_characterisation(path, setup, done, generator):
                 at = f"{slew:.4g}, {load:.4g}, {quantity}"
             lines.append(f"| {number} | {entry.tested} | {len(entry.missed)} | {_values(entry.added_slews)} | "
                          f"{_values(entry.added_loads)} | {entry.worst_share:.3f} | {at} |")
-    lines += ["", f"The run took {setup.sweeps} sweeps of {setup.points} points ({setup.cached} sweeps from the cache) "
-                  f"and {setup.cpu_s:.1f} s of ngspice CPU time.", ""]
-    temporary = Path(str(path) + ".tmp")
-    temporary.write_text("\n".join(lines))
-    os.replace(temporary, path)
+
+    # the cost is that of the runs that simulated each result, cached or not
+    total = setup.total
+    body = "\n".join(lines) + "\n\n"
+    record = (f"{RECORD} in {total.sweeps} sweeps of {total.points} points, the last of them on {total.simulated}, "
+              f"with {total.cpu_s:.1f} s of ngspice CPU time in all. A later run that reproduces every table "
+              f"leaves this report as it is.\n")
+    path = Path(path)
+    try:
+        if path.read_text().partition(RECORD)[0] == body:
+            return False
+    except (OSError, UnicodeDecodeError):
+        pass
+    return write_if_changed(path, body + record)

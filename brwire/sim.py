@@ -1,5 +1,4 @@
-"""Generated ngspice sweeps: rendering, running, parsing and caching."""
-
+import datetime
 import functools
 import hashlib
 import json
@@ -8,6 +7,7 @@ import os
 import posixpath
 import re
 import shutil
+import signal
 import subprocess
 import sys
 import tempfile
@@ -29,6 +29,7 @@ PLACEHOLDER = re.compile(r"\{\{(\w+)\}\}")
 MEAS_NAME = re.compile(r"[a-z_][a-z0-9_]*")
 INCLUDE = re.compile(r"""^\s*\.(include|inc|lib)\s+("[^"]*"|'[^']*'|\S+)(.*)$""", re.IGNORECASE)
 INLINE_COMMENT = re.compile(r"(?:^|\s)[;$]")
+DATE = re.compile(r"\d{4}-\d{2}-\d{2}")
 RESULT = re.compile(r"^(\S+?)\s*=\s*(\S+)((?:\s+\w+=\s*\S+)*)\s*$")
 MEAS_FAILED = re.compile(r"^\s*meas\s+\S+\s+(\S+)\s.*\bfailed!?\s*$", re.IGNORECASE)
 MEAS_ERROR = re.compile(r"^\s*error:\s*measure\s+(\S+)", re.IGNORECASE)
@@ -53,6 +54,7 @@ class Result:
     points: int
     cpu_s: float
     cached: bool
+    simulated: str
 
 
 def render(template, values):
@@ -320,6 +322,10 @@ def _require(sweep, values, where):
 
 # cache entries
 
+class _Unusable(Exception):
+    pass
+
+
 def _entry_path(cache_dir, key):
     return Path(cache_dir) / key[:2] / f"{key}.json"
 
@@ -328,26 +334,60 @@ def _load_entry(sweep, path, key):
     try:
         entry = json.loads(path.read_text())
     except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
-        raise SimError(f"{sweep.label}: cache entry {path} cannot be read: {error}") from None
+        raise _Unusable(f"cannot be read: {error}") from None
     if not isinstance(entry, dict) or entry.get("key") != key:
-        raise SimError(f"{sweep.label}: cache entry {path} does not hold key {key}")
+        raise _Unusable(f"does not hold key {key}")
     values = entry.get("values")
     if not isinstance(values, dict) or not all(
             isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
             for value in values.values()):
-        raise SimError(f"{sweep.label}: cache entry {path} has no valid values")
+        raise _Unusable("has no valid values")
+    cpu_s, simulated = entry.get("cpu_s"), entry.get("simulated")
+    if not isinstance(cpu_s, (int, float)) or isinstance(cpu_s, bool) or not math.isfinite(cpu_s) or cpu_s < 0:
+        raise _Unusable("has no valid cpu_s")
+    if not isinstance(simulated, str) or not DATE.fullmatch(simulated):
+        raise _Unusable("has no valid simulated date")
     expected = set(_owners(sweep))
-    if set(values) != expected:
-        extra = sorted(set(values) - expected)
-        if extra:
-            raise SimError(f"{sweep.label}: cache entry {path} holds unexpected meas {extra[0]}")
-        _require(sweep, values, f"cache entry {path}")
-    return {name: float(value) for name, value in values.items()}
+    extra = sorted(set(values) - expected)
+    if extra:
+        raise _Unusable(f"holds unexpected meas {extra[0]}")
+    lacking = [name for name in _owners(sweep) if name not in values]
+    if lacking:
+        raise _Unusable(f"lacks meas {lacking[0]} of point {_owners(sweep)[lacking[0]]}")
+    values = {name: float(value) for name, value in values.items()}
+    return Result(values, len(sweep.points), float(cpu_s), True, simulated)
 
 
-def _store_entry(sweep, path, key, values, cpu_s):
-    entry = {"key": key, "ngspice": ngspice_version(), "label": sweep.label,
-             "points": sweep.points, "values": values, "cpu_s": cpu_s}
+def lookup(sweep, cache_dir):
+    """The cached result of a sweep, or None when it must be simulated.
+
+    An entry that cannot be used is named in one line, renamed to KEY.json.unusable so that it is
+    never read again, and the sweep is simulated afresh.
+    """
+    key = cache_key(sweep)
+    path = _entry_path(cache_dir, key)
+    if not path.exists():
+        return None
+    try:
+        return _load_entry(sweep, path, key)
+    except _Unusable as problem:
+        aside = path.with_name(path.name + ".unusable")
+        try:
+            os.replace(path, aside)
+        except FileNotFoundError:
+            pass
+        except OSError as error:
+            raise SimError(f"{sweep.label}: cache entry {path} {problem} and cannot be set aside: {error.strerror}") from None
+        print(f"brwire: {sweep.label}: cache entry {path} {problem}; set aside as {aside.name} and simulated again",
+              file=sys.stderr, flush=True)
+        return None
+
+
+def _store_entry(sweep, cache_dir, result):
+    key = cache_key(sweep)
+    path = _entry_path(cache_dir, key)
+    entry = {"key": key, "ngspice": ngspice_version(), "label": sweep.label, "points": sweep.points,
+             "values": result.values, "cpu_s": result.cpu_s, "simulated": result.simulated}
     temporary = None
     try:
         path.parent.mkdir(parents=True, exist_ok=True)
@@ -363,20 +403,50 @@ def _store_entry(sweep, path, key, values, cpu_s):
 
 # running
 
-def run_sweep(sweep, folder, cache_dir=None):
+class Children:
+    """The ngspice processes of one batch, so that an interrupt can take them all down."""
+
+    def __init__(self):
+        self._lock = threading.Lock()
+        self._running = set()
+        self._stopped = False
+
+    def start(self, sweep, argv, **options):
+        with self._lock:
+            if self._stopped:
+                raise SimError(f"{sweep.label}: not started, the batch is stopping")
+            process = subprocess.Popen(argv, **options)
+            self._running.add(process)
+            return process
+
+    def done(self, process):
+        with self._lock:
+            self._running.discard(process)
+
+    def stop(self):
+        with self._lock:
+            self._stopped = True
+            for process in self._running:
+                try:
+                    os.kill(process.pid, signal.SIGKILL)
+                except ProcessLookupError:
+                    pass
+
+
+def run_sweep(sweep, folder, cache_dir=None, children=None):
     _check(sweep)
     folder = Path(folder)
-
-    # cache lookup
-    key = entry = None
     if cache_dir is not None:
-        key = cache_key(sweep)
-        entry = _entry_path(cache_dir, key)
-        if entry.exists():
-            values = _load_entry(sweep, entry, key)
-            return Result(values, len(sweep.points), 0.0, True)
+        cached = lookup(sweep, cache_dir)
+        if cached is not None:
+            return cached
+    result = _simulate(sweep, folder, children)
+    if cache_dir is not None:
+        _store_entry(sweep, cache_dir, result)
+    return result
 
-    # run folder
+
+def _simulate(sweep, folder, children):
     deck = folder / DECK_NAME
     try:
         folder.mkdir(parents=True, exist_ok=True)
@@ -390,27 +460,36 @@ def run_sweep(sweep, folder, cache_dir=None):
     except OSError as error:
         raise SimError(f"{sweep.label}: run folder {folder} cannot be written: {error.strerror}") from None
 
-    # run and parse
-    returncode, cpu_s = _spawn(sweep, folder, deck)
+    returncode, cpu_s = _spawn(sweep, folder, deck, children)
     stdout = (folder / STDOUT_NAME).read_text(errors="replace")
     stderr = (folder / STDERR_NAME).read_text(errors="replace")
     values = _parse(sweep, deck, returncode, stdout, stderr)
-
-    if entry is not None:
-        _store_entry(sweep, entry, key, values, cpu_s)
-    return Result(values, len(sweep.points), cpu_s, False)
+    return Result(values, len(sweep.points), cpu_s, False, _today())
 
 
-def _spawn(sweep, folder, deck):
+def _today():
+    return datetime.datetime.now(datetime.timezone.utc).date().isoformat()
+
+
+def _spawn(sweep, folder, deck, children):
     executable = _executable()
+    argv = [executable, "-b", DECK_NAME]
     with open(folder / STDOUT_NAME, "wb") as stdout, open(folder / STDERR_NAME, "wb") as stderr:
+        options = dict(cwd=folder, stdin=subprocess.DEVNULL, stdout=stdout, stderr=stderr)
         try:
-            process = subprocess.Popen([executable, "-b", DECK_NAME], cwd=folder,
-                                       stdin=subprocess.DEVNULL, stdout=stdout, stderr=stderr)
+            process = children.start(sweep, argv, **options) if children else subprocess.Popen(argv, **options)
         except OSError as error:
             raise SimError(f"{sweep.label}: cannot start {executable}: {error.strerror} ({deck})") from None
-        # reap the child here rather than through Popen so its own rusage is kept
-        _, status, usage = os.wait4(process.pid, 0)
+        try:
+            # reap the child here rather than through Popen so its own rusage is kept
+            _, status, usage = os.wait4(process.pid, 0)
+        except BaseException:
+            process.kill()
+            process.wait()
+            raise
+        finally:
+            if children:
+                children.done(process)
         process.returncode = os.waitstatus_to_exitcode(status)
     return process.returncode, usage.ru_utime + usage.ru_stime
 
@@ -424,7 +503,32 @@ def _empty(sweep, folder):
         raise SimError(f"{sweep.label}: run folder {folder} cannot be emptied: {error.strerror}") from None
 
 
-def run_sweeps(sweeps, jobs=None, cache_dir=CACHE_DIR, run_root=RUN_ROOT, progress=sys.stderr):
+class Progress:
+    """One count of sweeps done out of planned for each stage, which may span several batches."""
+
+    def __init__(self, stream=None):
+        self.stream = stream
+        self.stage = None
+        self.done = 0
+        self.planned = 0
+
+    def _print(self, text):
+        print(f"brwire: {self.stage}: {text}", file=self.stream or sys.stderr, flush=True)
+
+    def begin(self, stage, planned, cached):
+        if stage != self.stage:
+            self.stage, self.done, self.planned = stage, 0, 0
+        self.planned += planned
+        self.done += cached
+        if cached:
+            self._print(f"{self.done}/{self.planned} sweeps, {cached} of this batch from the cache")
+
+    def step(self, sweep, result):
+        self.done += 1
+        self._print(f"{self.done}/{self.planned} sweeps, {sweep.label} {result.cpu_s:.1f} s cpu")
+
+
+def run_sweeps(sweeps, jobs=None, cache_dir=CACHE_DIR, run_root=RUN_ROOT, progress=None, stage="sweeps"):
     sweeps = list(sweeps)
     if jobs is None:
         jobs = len(os.sched_getaffinity(0))
@@ -432,24 +536,48 @@ def run_sweeps(sweeps, jobs=None, cache_dir=CACHE_DIR, run_root=RUN_ROOT, progre
         raise SimError(f"run_sweeps: jobs must be at least 1, got {jobs}")
     if not sweeps:
         return []
-    run_root = Path(RUN_ROOT if run_root is None else run_root)
 
-    total = len(sweeps)
-    workers = min(jobs, total)
-    results = [None] * total
+    # cache
+    results = [None] * len(sweeps)
+    queue = []
+    for index, sweep in enumerate(sweeps):
+        _check(sweep)
+        cached = lookup(sweep, cache_dir) if cache_dir is not None else None
+        if cached is None:
+            queue.append(index)
+        else:
+            results[index] = cached
+    if progress is not None:
+        progress.begin(stage, len(sweeps), len(sweeps) - len(queue))
+    if not queue:
+        return results
+
+    # a run folder of this call's own, so that runs sharing a clone never meet
+    run_root = Path(RUN_ROOT if run_root is None else run_root)
+    try:
+        run_root.mkdir(parents=True, exist_ok=True)
+        batch = Path(tempfile.mkdtemp(prefix=f"{os.getpid()}.", dir=run_root))
+    except OSError as error:
+        raise SimError(f"run folder under {run_root} cannot be made: {error.strerror}") from None
+
     lock = threading.Lock()
-    state = {"next": workers, "done": 0, "failure": None}
+    children = Children()
+    state = {"next": 0, "failure": None}
 
     def work(worker):
-        folder = run_root / f"w{worker}"
-        index = worker
+        folder = batch / f"w{worker}"
         while True:
             with lock:
-                if state["failure"] is not None:
+                if state["failure"] is not None or state["next"] == len(queue):
                     return
+                index = queue[state["next"]]
+                state["next"] += 1
+            sweep = sweeps[index]
             try:
-                _empty(sweeps[index], folder)
-                result = run_sweep(sweeps[index], folder, cache_dir)
+                _empty(sweep, folder)
+                result = _simulate(sweep, folder, children)
+                if cache_dir is not None:
+                    _store_entry(sweep, cache_dir, result)
             except BaseException as error:
                 with lock:
                     if state["failure"] is None:
@@ -457,19 +585,23 @@ def run_sweeps(sweeps, jobs=None, cache_dir=CACHE_DIR, run_root=RUN_ROOT, progre
                 return
             with lock:
                 results[index] = result
-                state["done"] += 1
                 if progress is not None:
-                    cost = "cached" if result.cached else f"{result.cpu_s:.1f} s cpu"
-                    print(f"brwire: [{state['done']}/{total}] {sweeps[index].label}: "
-                          f"{result.points} points, {cost}", file=progress, flush=True)
-                if state["next"] == total:
-                    return
-                index = state["next"]
-                state["next"] += 1
+                    progress.step(sweep, result)
 
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        list(pool.map(work, range(workers)))
+    pool = ThreadPoolExecutor(max_workers=min(jobs, len(queue)))
+    try:
+        futures = [pool.submit(work, worker) for worker in range(min(jobs, len(queue)))]
+        for future in futures:
+            future.result()
+    except BaseException:
+        with lock:
+            state["next"] = len(queue)
+        children.stop()
+        raise
+    finally:
+        pool.shutdown(wait=True)
 
     if state["failure"] is not None:
         raise state["failure"]
+    shutil.rmtree(batch, ignore_errors=True)
     return results

@@ -1,5 +1,3 @@
-"""Two-dimensional NLDM tables and their bilinear lookup."""
-
 from dataclasses import dataclass
 
 import numpy as np

@@ -9,7 +9,6 @@ vvgnd vgnd 0 0
 vvnb vnb 0 0
 vvpb vpb 0 {{vdd}}
 vvpwr vpwr 0 {{vdd}}
-{{sides}}
 vin {{input}} 0 pwl(0 0 1 0)
 xdut {{connections}} {{cell}}
 cload {{output}} 0 1f

@@ -1,7 +1,9 @@
 Design review findings
 ======================
 
-The design review of the architecture raised findings R1 to R11. The table gives each finding with its failing case, its severity, the fix or the reason for none, and the test or run that covers it now. A finding whose part is not built yet names the row of ``signoff/pending`` that holds it open.
+brwire characterises the driver cells of the sky130 hd and hdll libraries in ngspice, writes NLDM Liberty, and predicts each stage of a cell driving a long on-chip line by a moment-matched load and an effective capacitance, which are checked against ngspice runs of the cell on the distributed line. The findings against this design are recorded in *Design review of the architecture*. The tables below give each finding with its failing case, its severity, the fix adopted and what covers it in the work tree now. A part that is not built yet names the row of ``signoff/pending`` that holds it open, and CI prints that list.
+
+Figures in a failing case are the reviewers' own, from runs outside the project, and were not reproduced here unless the row names a run of this project by its command and date. The project's runs are tabulated under `Runs of the review scripts`_.
 
 .. list-table::
    :header-rows: 1
@@ -13,17 +15,17 @@ The design review of the architecture raised findings R1 to R11. The table gives
      - Fix
      - Covered by
    * - R1
-     - The three-moment pi misses on long met1 with a strong driver: hd buf_8 at ff_100C_1v95 on 4 mm of met1 gives a driving-point delay 7.5% high and a slew 13% low.
+     - The three-moment pi misses on long met1 with a strong driver (hd buf_8 at ff_100C_1v95, 50 ps falling input, met1 into hd inv_2). The reviewers gave a driving-point delay 7.5% high and a slew 13% low at 4 mm, and a slew about 7% low at 2 mm and 2% low at 1.5 mm. These are the reviewers' figures and were not reproduced as such. The project's run of the stage (``python3 scripts/review_pi_range.py`` on 2026-12-20) printed a delay 9.4% high and a slew 9.8% low at 4 mm, and a slew 9.9% low at 2 mm and 4.1% low at 1.5 mm. The reviewers' decks are not in the project, so the difference between the two is not explained.
      - high
-     - The pi's range is measured on the development set as a curve of error against length for each layer and driver, and ends where the curve crosses the bound. Case 1 of the second review below replaces the pi by a higher-order load beyond that range, so that no length within the design limits is left out.
-     - Not built yet, pending rows ``brwire:pi`` and ``brwire:pi_higher_order``.
+     - First fixed by a range of lengths for the pi. S1 replaced that range by a load whose order is chosen for each stage, with the pi as order 1.
+     - Not built yet, pending rows ``brwire:pi`` and ``brwire:pi_higher_order``. Once built, the load_delay and load_slew gates cover it.
    * - R2
-     - Weak drivers on long wires fall outside their own tables (hdll ebufn_2 at ss_n40C_1v44 has a maximum capacitance near 92 fF against 343 fF of load).
+     - Weak drivers on long wires fall outside their own tables. hdll ebufn_2 at ss_n40C_1v44 has a maximum capacitance near 92 fF against 343 fF of load on 4 mm of met1 (reviewers' figures, not reproduced here).
      - high
      - Study lengths keep the total load within the written ``max_capacitance`` and the far-end slew within ``default_max_transition``. The characteriser measures ``max_capacitance`` as the load at which the slowest output transition reaches ``default_max_transition`` and ends each load index there.
      - ``max_capacitance`` is measured and written now (``tests/test_characterize.py``, the crossing and worst-edge cases). The study lengths are not built yet, pending row ``brwire:wire``.
    * - R3
-     - The Thevenin driver fit is underdetermined: Rd of 50 ohm and of 693 ohm both reproduce the hd buf_8 table on 2 mm of met1.
+     - The Thevenin driver fit is underdetermined. For hd buf_8 on 2 mm of met1, Rd of 50 ohm and of 693 ohm both reproduce the table (reviewers' figures, not reproduced here).
      - high
      - Rd comes from the table's slope of transition against load at the current Ceff. A case with no (t0, dt) solution is an error.
      - Not built yet, pending row ``brwire:ceff``.
@@ -33,30 +35,30 @@ The design review of the architecture raised findings R1 to R11. The table gives
      - Enable starts at the opposite rail by an initial condition. Disable is timed to a 10% move against a stated pull resistor and checked by a second simulation.
      - Not built yet, pending rows ``brwire_hd:liberty:sky130_fd_sc_hd__ebufn_2/tt_025C_1v80/present`` and its hdll twin.
    * - R5
-     - The side state of a direct run was undefined, and mux2_1 A1 to X differs by 14% between A0 low and A0 high.
+     - The side state of a direct run was undefined. In the kit's hdll tt tables mux2_1 A1 to X differs by 14% between A0 low and A0 high (reviewers' reading, not reproduced here).
      - medium
      - The side state is part of each stage's identity, and a direct run uses the slowest one.
-     - Not built yet, pending rows ``brwire:direct`` and the mux2_1, nand2_4 and ebufn_2 rows.
+     - Not built yet, pending row ``brwire:direct`` and the mux2_1, nand2_4 and ebufn_2 rows.
    * - R6
      - CI could not finish in 60 minutes on 2 cores with an empty cache.
      - high
-     - Refinement runs only in ``make``. Its chosen index is committed beside each Liberty sample as ``lib/LIBRARY.index.json``, and CI characterises on that index without refinement.
-     - The two-core CI run with an empty cache recorded in the README.
+     - Refinement runs only in ``make``. Its chosen index is committed beside each Liberty sample as ``lib/LIBRARY.index.json``, and CI characterises on that index without refinement. The held-out study runs only inside the sign-off benches.
+     - The empty-cache CI run on two cores in the README (section Measurements), which holds inv_2 and buf_8 of both twins at tt. The other cells and corners are not built yet (their rows in ``signoff/pending``), nor are the benches (pending row ``brwire:benches``).
    * - R7
      - The cache could not hit between ``make``, the sign-off benches and a fault's copy, because paths entered the key.
      - medium
      - The key hashes the deck text with every included file replaced by the hash of its content, plus the ngspice version line.
-     - ``tests/test_sim.py``, one deck run from two run folders gives one key.
+     - ``tests/test_sim.py``, where one deck run from two run folders gives one key and a cache hit, and an include through a leading variable is expanded as ngspice expands it.
    * - R8
-     - The characterisation budget was understated, for example 140 ms a point for hd mux2_1 at ss.
+     - The characterisation budget was understated. hd mux2_1 at ss costs 140 ms a point (reviewers' figure, not reproduced here).
      - medium
      - The budget is kept per arc state and corner from measured costs.
-     - ``scripts/bench_characterize.py`` and its figures in the README.
+     - ``scripts/bench_characterize.py`` and its costs for inv_2 and buf_8 of both twins at tt in the README (section Measurements). The other cells and corners are not characterised yet (their rows in ``signoff/pending``).
    * - R9
      - Refinement on axis midpoints alone misses cell centres, where the sign-off between-points check lands.
      - low
      - Refinement tests the centre of every grid cell as well as every axis midpoint. A centre miss splits both of its intervals unless an axis midpoint already splits one of them.
-     - ``tests/test_characterize.py`` (centre miss) and the characterisation reports under ``reports/``.
+     - ``tests/test_grid.py`` (the centre-miss and test-point cases) and the characterisation reports under ``reports/``.
    * - R10
      - The printed second-order coefficient g2 of the thesis model lacks the R^2 C^2 / 24 term.
      - low
@@ -68,28 +70,156 @@ The design review of the architecture raised findings R1 to R11. The table gives
      - Rows for parts outside sign-off's own checks use project keys that are not a configuration name, such as ``brwire:thesis``.
      - ``tests/test_pending.py``.
 
-Second review of the plan
--------------------------
+Second review
+-------------
 
-A second review of the plan raised three cases by reading alone. Each was run as the shortest simulation that shows it, and each held.
+A second review of the fixed design raised three cases by reading alone. S1 and S3 were each run as the shortest computation that shows them, with the project's scripts, and both held. S2 is a rule of the sign-off configuration and needs no run.
 
 .. list-table::
    :header-rows: 1
-   :widths: 5 38 27 30
+   :widths: 5 30 7 30 28
 
-   * - Case
-     - What was run and seen
-     - Rule adopted
-     - State
-   * - 1
-     - ``scripts/review_pi_range.py`` on 2026-12-19: hd buf_8 with a 50 ps falling input on nominal met1 into hd inv_2, pi against a 128-section ladder. At ff_100C_1v95 the pi's driving-point slew is 4.1% low at 1.5 mm, 9.9% at 2 mm and 13.9% at 3 mm, and its delay 9.4% high at 4 mm. At tt_025C_1v80 the slew is 8.2% low at 2 mm. The error belongs to the three-moment form, so a claimed range that ends there would leave rows on the pending list for good.
-     - Where the three-moment pi misses, the line is reduced to a higher-order RC load matched to more moments, which Ceff then uses. Held-out points are gated over every length that the cell's design limits allow.
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - A range of lengths for the pi leaves rows on the pending list for good, because the error belongs to the three-moment form. In the runs of ``scripts/review_pi_range.py`` below, the pi's slew error exceeds the bound from 2 mm on at both ff_100C_1v95 and tt_025C_1v80.
+     - high
+     - The line is reduced to a ladder of order q matched to 2q+1 moments, the Cauer realisation of the [q/q] Pade approximant of Y(s)/s. q is raised from 1 until the driving-point delay and transition of the stage's linear driver move by less than 0.5%, and the choice fails above order 6. Held-out points are gated over every length that the cells' design limits allow.
      - Not built yet, pending row ``brwire:pi_higher_order``.
-   * - 2
-     - The plan allows a class of arcs a bound of up to twice 5% or 2 ps with a measured reason, so an arc missing by 8% could pass a widened 10% row and stay in the library.
+   * - S2
+     - The earlier design allowed a class of arcs a bound of up to twice 5% or 2 ps with a measured reason, so an arc missing by 8% could pass a widened 10% row and stay in the library.
+     - high
      - No bound is widened. Every arc is held to 5% or 2 ps, whichever is larger, and an arc that misses is left out of the library and listed with its error.
-     - Fixed for what is built: the characterisation's refinement bound is fixed, and ``tests/test_signoff_config.py`` fails on a ``wider`` key in either sign-off configuration. The Ceff, pi and path rows are not built yet, pending row ``brwire:bound_not_widened``.
+     - For what is built, the refinement bound is fixed (``tests/test_grid.py``) and ``tests/test_signoff_config.py`` fails on a ``wider`` key in either sign-off configuration. The load, Ceff and path gates are not built yet, pending row ``brwire:bound_not_widened``.
+   * - S3
+     - The output-transition Ceff window ended at the upper slew threshold, which a falling output crosses first. In the run of ``scripts/review_fall_window.py`` below, the charge-matched Ceff at the 20% crossing is about four times the one at the 80% crossing, so a window that ends at the upper threshold reads the table far below the right load on a fall.
+     - high
+     - The window ends at the last slew threshold crossed, the lower one on a fall. T2 later showed that no table lookup at a second Ceff gives the transition on resistive met1, so the driver output transition now comes from the driver model's waveform. The ceff_transition gate compares it with the direct ngspice run on both edges at the held-out points.
+     - Not built yet, pending rows ``brwire:ceff_output_slew`` and ``brwire:driver_model``.
+
+Findings from reference runs
+----------------------------
+
+Reference runs after the first landing found two more faults (*Design review of the architecture*, section Findings from reference runs after the first landing). Their figures were not reproduced here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R12
+     - The receiver at the far end is not a linear capacitor, so ending the line in the receiver's charge-over-swing pin capacitance misses on short lines, where the receiver is a large share of the load. For hd inv_2 at tt on 60 um of met4 into hd inv_2 with a 20 ps input, the driver delay and transition were 6.4% and 5.6% high on a rising input and 3.1% high and 5.7% low on a falling one, against the real receiver. No single capacitance fixes both.
+     - high
+     - Every input pin gets two receiver capacitances per edge as Liberty's composite current source model defines them, C1 up to the delay threshold and C2 after it, measured as tables of input transition and written as ``receiver_capacitance`` groups. Predictions step the far-end capacitance from C1 to C2 where the far end crosses the delay threshold. The reduction gate keeps a line ended by a capacitor as its reference, because a reduced load can only stand for a linear load.
+     - Not built yet, pending row ``brwire:receiver``. Once built, the Ceff gates against direct runs with the real receiver, and a second simulation of the receiver's charge in each window.
+   * - R13
+     - The pi's misses on long met1 with buf_8 at every corner belong to the three-moment form, not to the driver. Against a line ended by the same capacitor, the two-section load (five moments) stayed within 1.5% on the stages where the pi missed by up to 13%.
+     - medium
+     - No fix of its own. The order rule of S1 covers it.
+     - Not built yet, pending rows ``brwire:pi`` and ``brwire:pi_higher_order``. Once built, the load_delay and load_slew gates.
+
+Review of the changed design
+----------------------------
+
+After the receiver model and the chosen-order load were added, one reviewer who had no part in them worked cases with ngspice and numpy, and four faults held. The figures are the reviewer's own and were not reproduced here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - The order rule hides the planted pi swap. hd buf_8 rising into 3 mm of met4 at tt takes order 1, within 0.03% of order 2, and the swap moves its delay by 11.5%. In the faulty copy the rule sees the swapped pi 11.5% away from order 2, raises the order, and the gate judges an unpatched ladder.
+     - high
+     - The order of every held-out stage is chosen once in the full build and committed with the study set, and the benches read it instead of choosing again. The held-out set always holds that stage of order 1.
+     - Not built yet, pending rows ``brwire:load_orders`` and ``brwire:fault_pi_swap``. Once built, the swap fault in sign-off and a test that the committed orders equal the rule's.
+   * - T2
+     - The driver output transition cannot be read from the table at a second Ceff on resistive met1. For hd buf_8 on 2 mm of met1 at tt, ngspice gives 238.5 ps rising and 65.2 ps falling, and even the transistor's own charge up to the last threshold gives a Ceff where the table reads 24.6% and 23.8% short.
+     - high
+     - The output transition is read from the waveform of the nonlinear driver model of T3.
+     - Not built yet, pending rows ``brwire:driver_model`` and ``brwire:ceff_output_slew``. Once built, the ceff_transition gate.
+   * - T3
+     - The linear Thevenin source with Rd from the table's slope puts the far-end 20 to 80% time 9 to 15% slow for hd buf_8 on 1 and 2 mm of met1 at tt, whatever Ceff is used.
+     - high
+     - A nonlinear driver model takes the DC currents of the cell's own output devices over gate and output voltage, with the cell's output capacitance, and a gate waveform whose timing is fitted at Ceff. In the reviewer's probe on the same stages, a straight gate ramp brought the rising edge within 1% in cell delay, driving-point transition, far-end delay and far-end transition, but left the falling driving-point transition 7 to 9% short. An exponential gate waveform brought both edges within 4% on all four figures. The gate waveform is settled on the development set before any gate judges the model.
+     - Not built yet, pending row ``brwire:driver_model``. Once built, the ceff_delay, ceff_transition and ceff_slew gates.
+   * - T4
+     - A ``corners`` key on the gates would leave the written ss and ff libraries unjudged, and sign-off reserves that key for projects whose requirements name fewer corners.
+     - medium
+     - The ss and ff libraries are built before the first gate, and every gate holds at all three corners with no ``corners`` key.
+     - Not built yet, pending rows ``brwire_hd:liberty:ss_n40C_1v44/present``, ``brwire_hd:liberty:ff_100C_1v95/present``, their hdll twins and ``brwire:benches``.
+
+Runs of the review scripts
+--------------------------
+
+Both scripts were run from the work tree on 2026-12-20 with ``PDK_ROOT`` set to the installed kit.
+
+``python3 scripts/review_pi_range.py`` drives hd buf_8 with a 50 ps falling input into met1 ended by hd inv_2 and compares the pi with a 128-section ladder. Its default corner is ff_100C_1v95, and ``--corner tt_025C_1v80`` gives the tt columns. The per-unit values are the nominal met1 figures at both corners, because the wire model is not built yet. The ladder ends in a real inv_2, while the pi holds the receiver as its pin capacitance (4.11 fF, pin A of the committed tt library), so the errors carry the receiver's share (R12) as well as the reduction's. An error is the pi's driving-point figure against the ladder's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Length (mm)
+     - Delay error, ff
+     - Slew error, ff
+     - Delay error, tt
+     - Slew error, tt
+   * - 0.5
+     - +0.2%
+     - +0.3%
+     - +0.3%
+     - +1.1%
+   * - 1
+     - -0.1%
+     - -0.4%
+     - -0.1%
+     - +0.1%
+   * - 1.5
+     - -0.2%
+     - -4.1%
+     - -0.3%
+     - -2.9%
+   * - 2
+     - +0.7%
+     - -9.9%
+     - +0.3%
+     - -8.2%
    * - 3
-     - ``scripts/review_fall_window.py`` on 2026-12-19: a 660 ohm source falling into the pi of 2 mm of met1 (28 fF, 857 ohm, 141 fF). The near end reaches 80% at 4.6 ps, where charge matching gives 30.8 fF, and 20% at 194 ps, where it gives 127 fF. A window that ends at the upper threshold reads the table at about a quarter of the right load on a fall.
-     - The output-transition Ceff is matched over the window up to the last slew threshold crossed, the lower one on a fall. A gated row compares the predicted driver output transition with the direct ngspice run on both edges at the held-out points.
-     - Not built yet, pending row ``brwire:ceff_output_slew``.
+     - +4.6%
+     - -13.9%
+     - +3.7%
+     - -13.4%
+   * - 4
+     - +9.4%
+     - -9.8%
+     - +8.3%
+     - -10.0%
+
+``python3 scripts/review_fall_window.py`` steps a 660 ohm source from 1 to 0 into the pi of 2 mm of open met1 (28 fF, 857 ohm, 141 fF) and gives the charge-matched Ceff over the window up to each near-end crossing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Near end reaches
+     - At (ps)
+     - Ceff (fF)
+   * - 80%
+     - 4.6
+     - 30.8
+   * - 50%
+     - 20.9
+     - 42.9
+   * - 20%
+     - 193.8
+     - 127.0

@@ -1,5 +1,3 @@
-"""Simulation count and ngspice CPU time of characterising one cell at one corner, with an empty cache."""
-
 import argparse
 import sys
 import tempfile
@@ -12,7 +10,7 @@ from brwire.corners import CELLS  # noqa: E402
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="simulation count and ngspice cpu time of one cell from an empty cache")
     parser.add_argument("--twin", default="hd")
     parser.add_argument("--corner", default="tt_025C_1v80")
     parser.add_argument("--cell", default="inv_2")
@@ -30,12 +28,10 @@ def main():
     print(f"{args.twin} {args.cell} {args.corner}: {states} arc state(s), grid {len(done.refined.slews)} x "
           f"{len(done.refined.loads)}, {'passed' if done.refined.passed else 'missed'}")
     print(f"{'phase':16} {'sweeps':>6} {'points':>7} {'transients':>10} {'cpu s':>8} {'ms/point':>9}")
-    for phase, figures in setup.phases.items():
-        transients = figures["points"] * 2
-        per_point = 1000 * figures["cpu_s"] / figures["points"] if figures["points"] else 0.0
-        print(f"{phase:16} {figures['sweeps']:6d} {figures['points']:7d} {transients:10d} {figures['cpu_s']:8.2f} {per_point:9.1f}")
-    print(f"{'total':16} {setup.sweeps:6d} {setup.points:7d} {setup.points * 2:10d} {setup.cpu_s:8.2f}")
-    print(f"per arc state:   {setup.points / states:.0f} points, {setup.cpu_s / states:.1f} s ngspice cpu")
+    for phase, figures in [*setup.phases.items(), ("total", setup.total)]:
+        per_point = 1000 * figures.cpu_s / figures.points if figures.points else 0.0
+        print(f"{phase:16} {figures.sweeps:6d} {figures.points:7d} {figures.points * 2:10d} {figures.cpu_s:8.2f} {per_point:9.1f}")
+    print(f"per arc state:   {setup.total.points / states:.0f} points, {setup.total.cpu_s / states:.1f} s ngspice cpu")
 
 
 if __name__ == "__main__":

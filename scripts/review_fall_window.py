@@ -1,9 +1,3 @@
-"""Charge-matched Ceff of a step source falling into a pi load, over windows ending at each threshold.
-
-Second review of the plan, case 3: a 660 ohm source on the pi of 2 mm of met1 (28 fF, 857 ohm, 141 fF).
-The near end is solved as a two-node linear network by eigen decomposition.
-"""
-
 import argparse
 
 import numpy as np
@@ -30,7 +24,9 @@ def crossing(voltages, level, stop=1e-8):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser = argparse.ArgumentParser(
+        description="charge-matched Ceff of a step source falling into a pi load, over windows ending at each threshold")
+    # case S3 of the design review: the pi of 2 mm of open met1
     parser.add_argument("--source-ohm", type=float, default=660.0)
     parser.add_argument("--pi", type=float, nargs=3, default=[28e-15, 857.0, 141e-15], metavar=("C_NEAR", "R", "C_FAR"))
     args = parser.parse_args()

@@ -1,10 +1,3 @@
-"""Driving-point error of the three-moment pi against the full line, hd buf_8 on met1 into hd inv_2.
-
-Second review of the plan, case 1. The per-unit R and C are the nominal met1 figures of the plan's
-hand calculation, since the wire model is not built yet; the receiver's pin capacitance is read from
-the committed tt library.
-"""
-
 import argparse
 import sys
 import tempfile
@@ -15,11 +8,12 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from brwire import kit, sim  # noqa: E402
-from brwire.characterize import OPTIONS  # noqa: E402
+from brwire import kit, sim, testbench  # noqa: E402
 from brwire.corners import CORNERS  # noqa: E402
 from brwire.liberty import read_library  # noqa: E402
 
+# nominal met1 at 0.14 um, from RPERSQ, CPERSQDIST and EDGECAPACITANCE of the technology LEF
+# until the wire model reads them
 MET1_OHM_PER_UM = 0.893
 MET1_F_PER_UM = 0.0847e-15
 SECTIONS = 128
@@ -27,7 +21,7 @@ SERIES_SECTIONS = 2000
 
 
 def moments(resistance, capacitance, load):
-    """y1, y2, y3 of the driving-point admittance of a uniform line with a far-end capacitor, by series arithmetic."""
+    # y1, y2 and y3 of the driving-point admittance, by series arithmetic on a fine ladder
     admittance = np.array([0.0, load, 0.0, 0.0])
     r, c = resistance / SERIES_SECTIONS, capacitance / SERIES_SECTIONS
     shunt = np.array([0.0, c / 2, 0.0, 0.0])
@@ -48,31 +42,19 @@ def pi_elements(y1, y2, y3):
     return y1 - far, -y3 ** 2 / y2 ** 3, far
 
 
-def deck(header, edge, slew_s, load_lines):
-    vdd = header.vdd
-    low, high = (0.0, vdd) if edge == "rise" else (vdd, 0.0)
-    lower, upper = (header.slew_lower_rise, header.slew_upper_rise) if edge == "rise" else (header.slew_lower_fall, header.slew_upper_fall)
-    first, last = (lower, upper) if edge == "rise" else (upper, lower)
-    middle = header.input_rise if edge == "rise" else header.input_fall
-    output = header.output_rise if edge == "rise" else header.output_fall
-    ramp = slew_s * header.derate / (upper - lower)
-    return f"""review pi range
-.include header.spice
-.include cells.spice
-.temp {header.temperature:g}
-.option {OPTIONS}
-vvgnd vgnd 0 0
-vvpwr vpwr 0 {vdd:g}
-vin a 0 pwl(0 {low:g} 20p {low:g} {20e-12 + ramp:.6g} {high:g} 20n {high:g})
-xdrv a vgnd vgnd vpwr vpwr out sky130_fd_sc_hd__buf_8
-{load_lines}
-.control
-tran 0.5p 6n 0 20p
-meas tran delay trig v(a) val={middle * vdd:g} {edge}=1 targ v(out) val={output * vdd:g} {edge}=1
-meas tran slew trig v(out) val={first * vdd:g} {edge}=1 targ v(out) val={last * vdd:g} {edge}=1
-.endc
-.end
-"""
+def deck(header, label, edge, slew_s, load_lines):
+    hold = 20e-9
+    return sim.render(testbench.DECKS / "pi_review.sp", {
+        "label": label,
+        **testbench.supplies(header),
+        "load": load_lines,
+        "ramp": testbench.ramp_pwl(header, "vin", slew_s / header.time_unit_s, edge, hold),
+        "step": "0.5p",
+        "stop": "6n",
+        "max_step": "20p",
+        "delay": testbench.delay_meas(header, "delay", "a", edge, "out", edge),
+        "slew": testbench.transition_meas(header, "slew", "out", edge),
+    })
 
 
 def run(folder, files, label, text):
@@ -96,7 +78,8 @@ def ladder(resistance, capacitance):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser = argparse.ArgumentParser(
+        description="driving-point error of the three-moment pi against the full line, hd buf_8 on met1 into hd inv_2")
     parser.add_argument("--corner", default="ff_100C_1v95", choices=list(CORNERS))
     parser.add_argument("--edge", default="fall", choices=("rise", "fall"), help="input and output edge of buf_8")
     parser.add_argument("--slew-ps", type=float, default=50.0)
@@ -120,12 +103,13 @@ def main():
             capacitance = MET1_F_PER_UM * length * 1000
             near, series, far = pi_elements(*moments(resistance, capacitance, load))
             slew = args.slew_ps * 1e-12
-            line = run(folder, files, f"line {length:g} mm", deck(header, args.edge, slew, ladder(resistance, capacitance)))
+            line = run(folder, files, f"line {length:g} mm", deck(header, f"line {length:g} mm", args.edge, slew, ladder(resistance, capacitance)))
             pi = run(folder, files, f"pi {length:g} mm",
-                     deck(header, args.edge, slew, f"cnear out 0 {near:.6g}\nrpi out far {series:.6g}\ncfar far 0 {far:.6g}"))
+                     deck(header, f"pi {length:g} mm", args.edge, slew, f"cnear out 0 {near:.6g}\nrpi out far {series:.6g}\ncfar far 0 {far:.6g}"))
             print(f"| {length:g} | {near * 1e15:.1f} | {series:.0f} | {far * 1e15:.1f} | {line['delay'] * 1e12:.1f} | "
                   f"{(pi['delay'] / line['delay'] - 1) * 100:+.1f}% | {line['slew'] * 1e12:.1f} | "
                   f"{(pi['slew'] / line['slew'] - 1) * 100:+.1f}% |")
+
 
 if __name__ == "__main__":
     main()

@@ -1,86 +1,6 @@
 import pytest
 
-from brwire import characterize
-from brwire.characterize import CharacterizeError, QUANTITIES, bound, crossing, refine, worst_transition
-
-STAR = 0.1 + 0.1 / 3
-
-
-def same(value):
-    return {quantity: value for quantity in QUANTITIES}
-
-
-def hinge(slope):
-    """A delay of -40 ps with a kink at STAR: each split halves the interval around it, so the miss halves too."""
-    def evaluate(points):
-        return {point: same(-0.04 + slope * max(0.0, point[0] - STAR)) for point in points}
-    return evaluate
-
-
-def bump(height):
-    """Flat 10 ps everywhere but one axis midpoint."""
-    def evaluate(points):
-        return {point: same(0.01 + (height if point == (0.15, 0.001) else 0.0)) for point in points}
-    return evaluate
-
-
-def test_bound_is_five_percent_or_two_ps():
-    assert bound(1.0) == pytest.approx(0.05)
-    assert bound(-1.0) == pytest.approx(0.05)
-    assert bound(0.01) == pytest.approx(0.002)
-
-
-def test_miss_just_past_the_margin_splits():
-    refined = refine((0.1, 0.2), (0.001, 0.002), bump(0.6 * 0.002 * 1.01))
-    assert refined.passed
-    assert refined.rounds[0].added_slews == [0.15]
-    assert refined.rounds[0].added_loads == []
-    assert refined.slews == (0.1, 0.15, 0.2)
-    assert len(refined.rounds) == 2
-
-
-def test_miss_just_inside_the_margin_keeps_the_grid():
-    refined = refine((0.1, 0.2), (0.001, 0.002), bump(0.6 * 0.002 * 0.99))
-    assert refined.passed
-    assert refined.slews == (0.1, 0.2)
-    assert len(refined.rounds) == 1
-    assert refined.rounds[0].worst_share == pytest.approx(0.594)
-
-
-def test_passes_on_the_last_round():
-    # the miss after k splits is slope / (60 * 2**k) ns; four splits bring it just inside 0.6 of 2 ps
-    refined = refine((0.1, 0.2), (0.001, 0.002), hinge(0.00119 * 960))
-    assert refined.passed
-    assert len(refined.rounds) == 5
-    assert [len(entry.added_slews) for entry in refined.rounds] == [1, 1, 1, 1, 0]
-
-
-def test_miss_one_round_past_the_count_is_a_miss():
-    refined = refine((0.1, 0.2), (0.001, 0.002), hinge(0.00121 * 960))
-    assert not refined.passed
-    assert len(refined.rounds) == 5
-    assert refined.rounds[-1].worst_share == pytest.approx(0.605, rel=1e-3)
-    assert refined.rounds[-1].missed
-
-
-def test_centre_miss_splits_both_axes():
-    def evaluate(points):
-        return {point: same(0.01 + (0.002 if point == (0.15, 0.0015) else 0.0)) for point in points}
-    refined = refine((0.1, 0.2), (0.001, 0.002), evaluate)
-    assert refined.rounds[0].added_slews == [0.15]
-    assert refined.rounds[0].added_loads == [0.0015]
-
-
-@pytest.mark.parametrize("first, second", [(0.003, 0.002), (0.002, 0.003)])
-def test_worst_miss_is_the_larger_in_either_order(first, second):
-    def evaluate(points):
-        extra = {(0.15, 0.001): first, (0.15, 0.002): second}
-        return {point: same(0.01 + extra.get(point, 0.0)) for point in points}
-    refined = refine((0.1, 0.2), (0.001, 0.002), evaluate, rounds=0)
-    larger = max(first, second)
-    assert refined.rounds[0].worst_share == pytest.approx(larger / 0.002)
-    assert refined.rounds[0].worst_point[0] == ((0.15, 0.001) if first > second else (0.15, 0.002))
-
+from brwire.characterize import CharacterizeError, crossing, select_cells, short_name, worst_transition
 
 @pytest.mark.parametrize("rise, fall", [(1.2, 0.9), (0.9, 1.2)])
 def test_worst_transition_takes_the_slower_edge(rise, fall):
@@ -103,9 +23,27 @@ def test_no_crossing_fails():
         crossing([0.1, 0.2], [0.5, 1.0], 1.5)
 
 
-def test_test_points_cover_midpoints_and_centres():
-    points = characterize.test_points((0.1, 0.2, 0.4), (0.001, 0.003))
-    assert (0.15, 0.001) in points and (0.3, 0.003) in points
-    assert (0.1, 0.002) in points and (0.4, 0.002) in points
-    assert points[(0.15, 0.002)] == ((0, 0), (1, 0))
-    assert len(points) == 2 * 2 + 3 * 1 + 2 * 1
+
+
+def test_full_and_short_names_are_one_cell():
+    assert select_cells("hd", ["sky130_fd_sc_hd__inv_2", "buf_8"]) == ["inv_2", "buf_8"]
+    assert short_name("hdll", "sky130_fd_sc_hdll__buf_8") == "buf_8"
+
+
+@pytest.mark.parametrize("names", [["inv_2", "inv_2"], ["inv_2", "sky130_fd_sc_hd__inv_2"],
+                                   ["sky130_fd_sc_hd__inv_2", "inv_2"]])
+def test_cell_listed_twice_fails(names):
+    with pytest.raises(CharacterizeError, match="cell inv_2 is listed twice"):
+        select_cells("hd", names)
+
+
+def test_cell_of_the_other_twin_fails():
+    with pytest.raises(CharacterizeError, match="sky130_fd_sc_hdll__inv_2 is not a cell of twin hd"):
+        select_cells("hd", ["sky130_fd_sc_hdll__inv_2"])
+
+
+def test_kit_cell_without_arcs_is_named_as_such():
+    with pytest.raises(CharacterizeError) as caught:
+        select_cells("hd", ["sky130_fd_sc_hd__nand2_1"])
+    message = str(caught.value)
+    assert "not one that brwire characterises" in message and "netlist" not in message

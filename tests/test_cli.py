@@ -1,14 +1,19 @@
+import os
 import re
+import signal
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 import pytest
 
 from brwire import cli, kit, sim
-from brwire.characterize import CELLS, SEARCH_LOADS_PF, SEARCH_TAIL_S, Setup, arc_sweeps
+from brwire.characterize import CELLS, SEARCH_LOADS_PF, SEARCH_TAIL_S, Job, Setup, arc_sweeps
 
 ROOT = Path(__file__).resolve().parent.parent
+SMALL = ROOT / "tests" / "cases" / "index" / "hdll_tt_small.index.json"
+HDLL = "sky130_fd_sc_hdll__tt_025C_1v80"
 EARLIER = "library (earlier) { }\n"
 
 
@@ -63,17 +68,133 @@ def test_wrong_kit_stops(out, tmp_path, capsys):
     untouched(out)
 
 
-def test_unreadable_cache_entry_stops(out, tmp_path, capsys):
-    setup = Setup.load("hd", "tt_025C_1v80", ["inv_2"])
+def on_index(out, tmp_path, *extra, cells=("inv_2",), index=SMALL):
+    return cli.main(["characterize", "--twin", "hdll", "--corner", "tt_025C_1v80", "--cells", *cells, "--index", str(index),
+                     "--out", str(out), "--cache", str(tmp_path / "cache"), "--runs", str(tmp_path / "run"), *extra])
+
+
+def test_unusable_cache_entry_is_simulated_again(tmp_path, capsys):
+    out = tmp_path / "lib"
+    out.mkdir()
+    setup = Setup.load("hdll", "tt_025C_1v80", ["inv_2"])
     search = [(setup.header.default_max_transition, load) for load in SEARCH_LOADS_PF]
-    for sweep in arc_sweeps(setup, "inv_2", CELLS["inv_2"].arcs[0], search, SEARCH_TAIL_S, "max_capacitance coarse"):
-        key = sim.cache_key(sweep)
-        entry = tmp_path / "cache" / key[:2] / f"{key}.json"
-        entry.parent.mkdir(parents=True, exist_ok=True)
-        entry.write_text("{ not json")
-    assert characterize(out, tmp_path) == 1
-    one_line_error(capsys, "cache entry", str(tmp_path / "cache"))
+    job = Job("inv_2", CELLS["inv_2"].arcs[0], search, SEARCH_TAIL_S, "max_capacitance coarse")
+    [sweep] = arc_sweeps(setup, job)
+    key = sim.cache_key(sweep)
+    entry = tmp_path / "cache" / key[:2] / f"{key}.json"
+    entry.parent.mkdir(parents=True)
+    entry.write_text("{ not json")
+
+    assert on_index(out, tmp_path) == 0
+    warnings = [line for line in capsys.readouterr().err.splitlines() if "cache entry" in line]
+    assert len(warnings) == 1 and str(entry) in warnings[0] and "simulated again" in warnings[0]
+    assert entry.with_name(entry.name + ".unusable").read_text() == "{ not json"
+    assert sim.lookup(sweep, tmp_path / "cache").values
+
+
+def test_index_is_checked_before_any_simulation(tmp_path, capsys):
+    out = tmp_path / "lib"
+    out.mkdir()
+    index = tmp_path / "bad.index.json"
+    index.write_text(SMALL.read_text().replace("[0.001, 0.01, 0.1]", "[0.001, 0.1, 0.01]", 1))
+    assert on_index(out, tmp_path, index=index) == 1
+    one_line_error(capsys, str(index), "inv_2", "loads", "not strictly increasing")
+    assert not (tmp_path / "cache").exists() and not (tmp_path / "run").exists()
+    assert list(out.iterdir()) == []
+
+
+@pytest.mark.parametrize("cells", [("inv_2", "inv_2"), ("sky130_fd_sc_hdll__inv_2", "inv_2")])
+def test_cell_listed_twice_stops_before_any_simulation(tmp_path, capsys, cells):
+    out = tmp_path / "lib"
+    out.mkdir()
+    assert on_index(out, tmp_path, cells=cells) == 1
+    one_line_error(capsys, "inv_2 is listed twice")
+    assert not (tmp_path / "cache").exists() and not (tmp_path / "run").exists()
+
+
+def test_kit_cell_brwire_does_not_characterise_is_named_as_such(out, tmp_path, capsys):
+    assert characterize(out, tmp_path, cells=("nand2_1",)) == 1
+    lines = capsys.readouterr().err.strip().splitlines()
+    assert len(lines) == 1 and "nand2_1 is not one that brwire characterises" in lines[0]
+    assert "netlist" not in lines[0]
     untouched(out)
+
+
+def command(out, tmp_path, *cells):
+    return [sys.executable, "-m", "brwire", "characterize", "--twin", "hdll", "--corner", "tt_025C_1v80",
+            "--cells", *cells, "--index", str(SMALL), "--out", str(out), "--cache", str(tmp_path / "cache"),
+            "--runs", str(tmp_path / "run"), "--jobs", "1"]
+
+
+def without_generator(path):
+    return path.read_text().split("\n", 1)[1]
+
+
+def test_two_runs_on_one_cache_and_run_root_both_finish_alike(tmp_path):
+    first, second = tmp_path / "first", tmp_path / "second"
+    first.mkdir()
+    second.mkdir()
+    runs = [subprocess.Popen(command(folder, tmp_path, *cells), cwd=ROOT, stderr=subprocess.PIPE, text=True)
+            for folder, cells in ((first, ("inv_2", "buf_8")), (second, ("inv_2", "buf_8")))]
+    for run in runs:
+        _, errors = run.communicate()
+        assert run.returncode == 0, errors
+    assert without_generator(first / f"{HDLL}.lib") == without_generator(second / f"{HDLL}.lib")
+    assert list((tmp_path / "run").iterdir()) == []
+
+
+def test_rerun_on_unchanged_sources_rewrites_nothing(tmp_path):
+    out = tmp_path / "lib"
+    out.mkdir()
+    report = tmp_path / "report.md"
+    argv = command(out, tmp_path, "inv_2") + ["--report", str(report)]
+    subprocess.run(argv, cwd=ROOT, check=True, capture_output=True)
+    written = {path: (path.read_bytes(), path.stat().st_mtime_ns) for path in (out / f"{HDLL}.lib", report)}
+    assert "The tables were simulated in 4 sweeps" in report.read_text()
+
+    # a cached replay, then a fresh simulation whose cpu time differs
+    subprocess.run(argv, cwd=ROOT, check=True, capture_output=True)
+    (tmp_path / "cache").rename(tmp_path / "cache.first")
+    subprocess.run(argv, cwd=ROOT, check=True, capture_output=True)
+    assert {path: (path.read_bytes(), path.stat().st_mtime_ns) for path in written} == written
+
+
+def children(pid):
+    found = []
+    for task in Path(f"/proc/{pid}/task").iterdir():
+        found += [int(child) for child in (task / "children").read_text().split()]
+    return found
+
+
+def test_interrupt_stops_at_once_and_takes_ngspice_down(tmp_path):
+    out = tmp_path / "lib"
+    out.mkdir()
+    argv = [sys.executable, "-m", "brwire", "characterize", "--twin", "hd", "--corner", "tt_025C_1v80", "--cells",
+            "inv_2", "buf_8", "--refine", "--out", str(out), "--report", str(out / "report.md"),
+            "--cache", str(tmp_path / "cache"), "--runs", str(tmp_path / "run"), "--jobs", "2"]
+    run = subprocess.Popen(argv, cwd=ROOT, stderr=subprocess.PIPE, text=True)
+
+    # wait for the first ngspice processes, by count of polls
+    running = []
+    for _ in range(400):
+        running = children(run.pid)
+        if running:
+            break
+        time.sleep(0.05)
+    assert running, "no ngspice process was started"
+
+    os.kill(run.pid, signal.SIGINT)
+    _, errors = run.communicate(timeout=20)
+    assert run.returncode == 130
+    lines = errors.strip().splitlines()
+    assert lines[-1] == "brwire: interrupted"
+    assert "Traceback" not in errors
+    for pid in running:
+        assert not Path(f"/proc/{pid}").exists() or "zombie" in Path(f"/proc/{pid}/status").read_text()
+
+    # the sweeps that were running were killed, not finished and cached
+    assert list((tmp_path / "cache").rglob("*.json")) == []
+    assert list(out.iterdir()) == []
 
 
 def test_garbled_index_stops(out, tmp_path, capsys):

@@ -12,6 +12,9 @@ CASES = Path(__file__).parent / "cases" / "kit"
 FIXTURES = Path(__file__).parent / "fixtures" / "signoff_netlists"
 FAKE_ROOT = CASES / "pdk"
 
+# the six driver cells whose sign-off netlists are fixtures
+DRIVERS = ("inv_2", "buf_8", "clkbuf_4", "nand2_4", "mux2_1", "ebufn_2")
+
 
 def failure(call, *args):
     with pytest.raises(KitError) as caught:
@@ -326,7 +329,7 @@ def test_kit_corner_outside_study_fails():
 
 
 # cell netlists
-@pytest.mark.parametrize("cell", corners.STUDY_CELLS)
+@pytest.mark.parametrize("cell", DRIVERS)
 def test_hdll_conversion_matches_signoff_netlist(cell):
     converted = kit.cell_netlist("hdll", cell)
     expected = (FIXTURES / f"sky130_fd_sc_hdll__{cell}.schematic.spice").read_text()
@@ -338,7 +341,7 @@ def test_hdll_conversion_matches_signoff_netlist(cell):
     assert not re.search(r"topography|area=|perim|PININFO|^\+|^M", converted, re.MULTILINE)
 
 
-@pytest.mark.parametrize("cell", corners.STUDY_CELLS)
+@pytest.mark.parametrize("cell", DRIVERS)
 def test_hd_netlist_stands_as_in_kit(cell):
     netlist = kit.cell_netlist("hd", cell)
     text = (kit.pdk_root() / kit.NETLIST["hd"]).read_text()

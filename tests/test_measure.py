@@ -1,7 +1,9 @@
 import pytest
 
-from brwire import characterize, sim
-from brwire.characterize import CELLS, Setup, arc_sweeps, measure, ramp_s, start_index
+from brwire import characterize, sim, testbench
+from brwire.characterize import CELLS, Job, Setup, arc_sweeps, measure, start_index
+from brwire.grid import bound
+from brwire.testbench import ramp_s
 
 
 @pytest.fixture(scope="module")
@@ -18,32 +20,32 @@ def hdll(tmp_path_factory):
 
 def test_ramp_carries_the_slew_derate(hd, hdll):
     # the 20 to 80% time of the input ramp is the library slew times the derate: 1.0 for hd, 0.75 for hdll
-    assert ramp_s(hd, 0.1, "rise") * 0.6 == pytest.approx(0.1e-9)
-    assert ramp_s(hdll, 0.1, "fall") * 0.6 == pytest.approx(0.075e-9)
+    assert ramp_s(hd.header, 0.1, "rise") * 0.6 == pytest.approx(0.1e-9)
+    assert ramp_s(hdll.header, 0.1, "fall") * 0.6 == pytest.approx(0.075e-9)
 
 
 def test_transition_is_divided_by_the_derate(hdll):
-    measured = {(0.1, 0.01): {"cell_rise": 50e-12, "cell_fall": 40e-12,
-                              "rise_transition": 75e-12, "fall_transition": 60e-12}}
-    values = characterize.to_library(hdll, measured)[(0.1, 0.01)]
+    measured = sim.Result({"p0_cell_rise": 50e-12, "p0_cell_fall": 40e-12, "p0_rise_transition": 75e-12,
+                           "p0_fall_transition": 60e-12}, 1, 0.0, False, "2026-12-20")
+    values = characterize.to_library(hdll, [(0.1, 0.01)], [measured])[(0.1, 0.01)]
     assert values["rise_transition"] == pytest.approx(0.1)
     assert values["fall_transition"] == pytest.approx(0.08)
     assert values["cell_rise"] == pytest.approx(0.05)
 
 
 def test_inverter_edges_are_crossed_and_buffer_edges_are_not():
-    assert characterize._edges(CELLS["inv_2"].arcs[0]) == (("rise", "fall"), ("fall", "rise"))
-    assert characterize._edges(CELLS["buf_8"].arcs[0]) == (("rise", "rise"), ("fall", "fall"))
+    assert testbench.edges(CELLS["inv_2"].arcs[0]) == (("rise", "fall"), ("fall", "rise"))
+    assert testbench.edges(CELLS["buf_8"].arcs[0]) == (("rise", "rise"), ("fall", "fall"))
 
 
 def test_pin_capacitance_agrees_with_a_constant_current(hd):
     slews, loads = start_index(hd, 0.282)
     slew, load = slews[3], loads[3]
-    (result,) = hd.run([characterize.capacitance_sweep(hd, "inv_2", slew, load)])
+    (result,) = hd.run([characterize.capacitance_sweep(hd, "inv_2", slew, load)], "capacitance")
     rise, fall = characterize.charge_capacitance(hd, result)
     assert 0.002 < rise < 0.008
     for edge, ramp_value in (("rise", rise), ("fall", fall)):
-        second = characterize.current_capacitance(hd, "inv_2", edge, load, 30 * ramp_s(hd, slew, edge))
+        second = characterize.current_capacitance(hd, "inv_2", edge, load, 30 * ramp_s(hd.header, slew, edge))
         assert second == pytest.approx(ramp_value, rel=0.02)
 
 
@@ -51,18 +53,18 @@ def test_chosen_options_agree_with_a_tight_simulation(hd, monkeypatch):
     points = [(0.005, 0.0005), (0.06, 0.01), (0.5, 0.1), (1.5, 0.28)]
     arc = CELLS["inv_2"].arcs[0]
     tail = characterize.grid_tail(hd)
-    (chosen,) = measure(hd, [("inv_2", arc, points, tail, "options")])
-    monkeypatch.setattr(characterize, "OPTIONS", "method=gear reltol=1e-6 trtol=0.05 chgtol=1e-18 abstol=1e-13 klu noinit")
-    monkeypatch.setattr(characterize, "STEPS_PER_RAMP", 1000)
-    (tight,) = measure(hd, [("inv_2", arc, points, tail, "options tight")])
+    (chosen,) = measure(hd, [Job("inv_2", arc, points, tail, "options")], "options")
+    monkeypatch.setattr(testbench, "OPTIONS", "method=gear reltol=1e-6 trtol=0.05 chgtol=1e-18 abstol=1e-13 klu noinit")
+    monkeypatch.setattr(testbench, "STEPS_PER_RAMP", 1000)
+    (tight,) = measure(hd, [Job("inv_2", arc, points, tail, "options tight")], "options")
     for point in points:
         for quantity, value in tight[point].items():
-            share = abs(chosen[point][quantity] - value) / characterize.bound(value)
+            share = abs(chosen[point][quantity] - value) / bound(value)
             assert share < 0.05, (point, quantity, share)
 
 
 def test_output_that_does_not_settle_fails_naming_the_point(hd):
     arc = CELLS["inv_2"].arcs[0]
-    sweeps = arc_sweeps(hd, "inv_2", arc, [(1.5, 0.28)], 1e-12, "short tail")
+    sweeps = arc_sweeps(hd, Job("inv_2", arc, [(1.5, 0.28)], 1e-12, "short tail"))
     with pytest.raises(sim.SimError, match="p0 slew 1.5 load 0.28"):
-        hd.run(sweeps)
+        hd.run(sweeps, "short tail")

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from brwire.sim import SimError, Sweep, cache_key, ngspice_version, render, run_sweep, run_sweeps
+from brwire.sim import Children, Progress, SimError, Sweep, cache_key, ngspice_version, render, run_sweep, run_sweeps
 
 CASES = Path(__file__).parent / "cases" / "sim"
 TOP = CASES / "tree" / "top.spice"
@@ -73,7 +73,7 @@ def test_same_deck_from_two_run_folders_is_one_key_and_a_cache_hit(tmp_path):
     assert cache_key(sweep) == key
     assert not first.cached and second.cached
     assert second.values == first.values and second.points == 3
-    assert second.cpu_s == 0.0
+    assert second.cpu_s == first.cpu_s and second.simulated == first.simulated
     assert entries(tmp_path / "cache") == [tmp_path / "cache" / key[:2] / f"{key}.json"]
     assert not (tmp_path / "b").exists()
 
@@ -225,38 +225,61 @@ def test_repeated_different_value_fails(tmp_path, first, second):
     assert entries(tmp_path / "cache") == []
 
 
-def test_garbled_cache_entry_fails_naming_its_path(tmp_path):
-    sweep = rc_sweep()
-    run_sweep(sweep, tmp_path / "a", cache_dir=tmp_path / "cache")
-    [entry] = entries(tmp_path / "cache")
-    entry.write_text('{"key": "')
-
-    with pytest.raises(SimError, match=f"rc step: cache entry {entry} cannot be read"):
-        run_sweep(sweep, tmp_path / "b", cache_dir=tmp_path / "cache")
-    assert not (tmp_path / "b").exists()
+def truncate(text):
+    return text[:len(text) // 2]
 
 
-def test_cache_entry_of_another_key_fails(tmp_path):
-    sweep = rc_sweep()
-    run_sweep(sweep, tmp_path / "a", cache_dir=tmp_path / "cache")
-    [entry] = entries(tmp_path / "cache")
-    stored = json.loads(entry.read_text())
-    entry.write_text(json.dumps(dict(stored, key="0" * 64)))
-
-    with pytest.raises(SimError, match=f"cache entry {entry} does not hold key"):
-        run_sweep(sweep, tmp_path / "b", cache_dir=tmp_path / "cache")
+def other_key(text):
+    return json.dumps(dict(json.loads(text), key="0" * 64))
 
 
-def test_cache_entry_without_an_expected_name_fails(tmp_path):
-    sweep = rc_sweep()
-    run_sweep(sweep, tmp_path / "a", cache_dir=tmp_path / "cache")
-    [entry] = entries(tmp_path / "cache")
-    stored = json.loads(entry.read_text())
+def lacking_name(text):
+    stored = json.loads(text)
     del stored["values"]["p1_t50"]
-    entry.write_text(json.dumps(stored))
+    return json.dumps(stored)
 
-    with pytest.raises(SimError, match=f"point p1: meas p1_t50 not printed \\(cache entry {entry}\\)"):
-        run_sweep(sweep, tmp_path / "b", cache_dir=tmp_path / "cache")
+
+def extra_name(text):
+    stored = json.loads(text)
+    stored["values"]["p3_t50"] = 1.0
+    return json.dumps(stored)
+
+
+def no_cost(text):
+    stored = json.loads(text)
+    del stored["cpu_s"]
+    return json.dumps(stored)
+
+
+@pytest.mark.parametrize("spoil, reason", [
+    (truncate, "cannot be read"),
+    (lambda text: os.urandom(len(text)), "cannot be read"),
+    (other_key, "does not hold key"),
+    (lacking_name, "lacks meas p1_t50 of point p1"),
+    (extra_name, "holds unexpected meas p3_t50"),
+    (no_cost, "has no valid cpu_s"),
+])
+def test_unusable_cache_entry_is_set_aside_and_simulated_again(tmp_path, capsys, spoil, reason):
+    sweep = rc_sweep()
+    first = run_sweep(sweep, tmp_path / "a", cache_dir=tmp_path / "cache")
+    [entry] = entries(tmp_path / "cache")
+    spoilt = spoil(entry.read_text())
+    if isinstance(spoilt, bytes):
+        entry.write_bytes(spoilt)
+    else:
+        entry.write_text(spoilt)
+    capsys.readouterr()
+
+    again = run_sweep(sweep, tmp_path / "b", cache_dir=tmp_path / "cache")
+
+    lines = capsys.readouterr().err.splitlines()
+    assert len(lines) == 1 and str(entry) in lines[0] and reason in lines[0]
+    assert "set aside" in lines[0]
+    assert not again.cached and again.values == first.values
+    aside = entry.with_name(entry.name + ".unusable")
+    assert aside.read_bytes() == (spoilt if isinstance(spoilt, bytes) else spoilt.encode())
+    assert json.loads(entry.read_text())["values"] == first.values
+    assert run_sweep(sweep, tmp_path / "c", cache_dir=tmp_path / "cache").cached
 
 
 def test_non_empty_run_folder_fails(tmp_path):
@@ -300,40 +323,60 @@ def test_version_line():
 
 # parallel runs
 
-def test_run_sweeps_keeps_order_and_uses_two_folders(tmp_path):
+def test_run_sweeps_keeps_order_in_a_run_folder_of_its_own(tmp_path):
     loads = [("3p", "3p", "3p"), ("1p", "1p", "1p"), ("2p", "2p", "2p"), ("1.5p", "1.5p", "1.5p")]
     sweeps = [rc_sweep(label=f"rc {load[0]}", loads=load) for load in loads]
+    stale = tmp_path / "runs" / "w0"
+    stale.mkdir(parents=True)
+    (stale / "deck.sp").write_text("another run's deck\n")
     progress = io.StringIO()
-    results = run_sweeps(sweeps, jobs=2, cache_dir=tmp_path / "cache", run_root=tmp_path / "runs", progress=progress)
+    results = run_sweeps(sweeps, jobs=2, cache_dir=tmp_path / "cache", run_root=tmp_path / "runs",
+                         progress=Progress(progress), stage="rc")
 
     expected = [1e3 * float(load[0][:-1]) * 1e-12 * math.log(2) for load in loads]
     assert [result.values["p0_t50"] for result in results] == pytest.approx(expected, rel=0.01)
-    assert sorted(path.name for path in (tmp_path / "runs").iterdir()) == ["w0", "w1"]
-    decks = {(tmp_path / "runs" / worker / "deck.sp").read_text() for worker in ("w0", "w1")}
-    assert len(decks) == 2 and decks <= {sweep.deck for sweep in sweeps}
-
+    assert sorted(path.name for path in (tmp_path / "runs").iterdir()) == ["w0"]
+    assert (stale / "deck.sp").read_text() == "another run's deck\n"
     lines = progress.getvalue().splitlines()
-    assert [line.split("]")[0] for line in lines] == [f"brwire: [{index}/4" for index in range(1, 5)]
-    assert all(line.endswith(" s cpu") and ": 3 points, " in line for line in lines)
+    assert [line.split(" sweeps")[0] for line in lines] == [f"brwire: rc: {index}/4" for index in range(1, 5)]
 
     progress = io.StringIO()
-    again = run_sweeps(sweeps, jobs=2, cache_dir=tmp_path / "cache", run_root=tmp_path / "runs", progress=progress)
+    again = run_sweeps(sweeps, jobs=2, cache_dir=tmp_path / "cache", run_root=tmp_path / "runs",
+                       progress=Progress(progress), stage="rc")
     assert [result.values for result in again] == [result.values for result in results]
     assert all(result.cached for result in again)
-    assert all(line.endswith(": 3 points, cached") for line in progress.getvalue().splitlines())
+    assert progress.getvalue() == "brwire: rc: 4/4 sweeps, 4 of this batch from the cache\n"
 
 
-def test_run_sweeps_stops_at_first_error(tmp_path):
+def test_progress_counts_on_across_batches_of_one_stage(tmp_path):
+    stream = io.StringIO()
+    progress = Progress(stream)
+    first = [rc_sweep(label="rc a", loads=("1p", "1p", "1p"))]
+    second = [rc_sweep(label="rc b", loads=("2p", "2p", "2p")), rc_sweep(label="rc a", loads=("1p", "1p", "1p"))]
+    run_sweeps(first, jobs=1, cache_dir=tmp_path / "cache", run_root=tmp_path / "runs", progress=progress, stage="one")
+    run_sweeps(second, jobs=1, cache_dir=tmp_path / "cache", run_root=tmp_path / "runs", progress=progress, stage="one")
+    run_sweeps(first, jobs=1, cache_dir=tmp_path / "cache", run_root=tmp_path / "runs", progress=progress, stage="two")
+    lines = stream.getvalue().splitlines()
+    assert lines[0].startswith("brwire: one: 1/1 sweeps, rc a ")
+    assert lines[1] == "brwire: one: 2/3 sweeps, 1 of this batch from the cache"
+    assert lines[2].startswith("brwire: one: 3/3 sweeps, rc b ")
+    assert lines[3] == "brwire: two: 1/1 sweeps, 1 of this batch from the cache"
+    assert len(lines) == 4
+
+
+def test_run_sweeps_stops_at_first_error_and_keeps_its_folder(tmp_path):
     bad = case_sweep("rc_no_crossing.sp", {"p0": ["p0_t50"], "p1": ["p1_t50"]})
     sweeps = [rc_sweep(label="rc first"), bad, rc_sweep(label="rc last", loads=("4p", "4p", "4p"))]
     progress = io.StringIO()
     with pytest.raises(SimError, match="rc_no_crossing.sp: point p1: meas p1_t50 failed"):
-        run_sweeps(sweeps, jobs=1, cache_dir=tmp_path / "cache", run_root=tmp_path / "runs", progress=progress)
+        run_sweeps(sweeps, jobs=1, cache_dir=tmp_path / "cache", run_root=tmp_path / "runs", progress=Progress(progress))
 
     key = cache_key(sweeps[0])
     assert entries(tmp_path / "cache") == [tmp_path / "cache" / key[:2] / f"{key}.json"]
-    assert progress.getvalue().startswith("brwire: [1/3] rc first: 3 points, ")
+    assert progress.getvalue().startswith("brwire: sweeps: 1/3 sweeps, rc first ")
     assert len(progress.getvalue().splitlines()) == 1
+    [folder] = (tmp_path / "runs").iterdir()
+    assert (folder / "w0" / "deck.sp").read_text() == bad.deck
 
 
 def test_run_sweeps_refuses_zero_jobs(tmp_path):
@@ -344,4 +387,15 @@ def test_run_sweeps_refuses_zero_jobs(tmp_path):
 def test_run_sweeps_without_cache(tmp_path):
     results = run_sweeps([rc_sweep()], cache_dir=None, run_root=tmp_path / "runs", progress=None)
     assert len(results) == 1 and not results[0].cached
-    assert sorted(path.name for path in (tmp_path / "runs").iterdir()) == ["w0"]
+    assert list((tmp_path / "runs").iterdir()) == []
+
+
+def test_stopped_children_are_killed_and_no_more_start(tmp_path):
+    children = Children()
+    sweep = rc_sweep()
+    process = children.start(sweep, ["sleep", "30"])
+    children.stop()
+    assert process.wait() == -9
+    children.done(process)
+    with pytest.raises(SimError, match="rc step: not started, the batch is stopping"):
+        children.start(sweep, ["sleep", "30"])

@@ -1,0 +1,25 @@
+import pytest
+
+from brwire import kit
+
+
+def missing_kit():
+    try:
+        root = kit.pdk_root()
+    except kit.KitError as error:
+        return str(error)
+
+    folders = [folder for folder, _ in kit.LIBERTY.values()]
+    files = [*kit.NETLIST.values(), *kit.LEF.values(), kit.MODEL_LIBRARY]
+    absent = [name for name in folders if not (root / name).is_dir()]
+    absent += [name for name in files if not (root / name).is_file()]
+    if absent:
+        return f"PDK_ROOT {root} lacks {', '.join(absent)}"
+    return None
+
+
+# checked once before collection, so tests that set or delete PDK_ROOT themselves still run
+def pytest_configure(config):
+    problem = missing_kit()
+    if problem:
+        pytest.exit(f"the tests need the sky130 kit at $PDK_ROOT, but {problem}", returncode=pytest.ExitCode.USAGE_ERROR)

@@ -1,0 +1,86 @@
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+from types import SimpleNamespace
+
+from brwire import report
+from brwire.characterize import Characterized, Phase
+from brwire.grid import Refined, Round
+
+ROOT = Path(__file__).resolve().parent.parent
+HEADER = SimpleNamespace(library="sky130_fd_sc_hd__tt_025C_1v80", derate=1.0, cap_unit_f=1e-12, time_unit_s=1e-9)
+
+
+def done(worst=0.5):
+    rounds = [Round(9, [], [], [], worst, ((0.15, 0.001), "cell_rise"))]
+    return [Characterized("inv_2", 0.2, (0.004, 0.0041), Refined((0.1, 0.2), (0.001, 0.002), {}, rounds, True))]
+
+
+def setup(cpu_s, simulated):
+    return SimpleNamespace(header=HEADER, total=Phase(sweeps=3, points=12, cpu_s=cpu_s, simulated=simulated))
+
+
+def test_report_keeps_the_record_of_the_run_that_made_it(tmp_path):
+    path = tmp_path / "report.md"
+    assert report.write_characterisation(path, setup(2.5, "2026-12-19"), done(), "brwire characterize", "commit abc")
+    first = path.read_text()
+    assert "the last of them on 2026-12-19, with 2.5 s of ngspice CPU time" in first
+
+    assert not report.write_characterisation(path, setup(2.7, "2026-12-20"), done(), "brwire characterize", "commit abc")
+    assert path.read_text() == first
+
+    assert report.write_characterisation(path, setup(2.7, "2026-12-20"), done(0.6), "brwire characterize", "commit abc")
+    assert "2.7 s" in path.read_text() and "| 0.600 |" in path.read_text()
+    assert report.write_characterisation(path, setup(2.7, "2026-12-20"), done(0.6), "brwire characterize", "commit def")
+    assert "from the sources of commit def" in path.read_text()
+
+
+def test_write_if_changed_leaves_equal_text_alone(tmp_path):
+    path = tmp_path / "file.txt"
+    assert report.write_if_changed(path, "one\n")
+    stamp = path.stat().st_mtime_ns
+    assert not report.write_if_changed(path, "one\n")
+    assert path.stat().st_mtime_ns == stamp
+    assert report.write_if_changed(path, "two\n") and path.read_text() == "two\n"
+
+
+def provenance_in(tree, *inputs):
+    code = f"from brwire import report; print(report.provenance({list(inputs)!r}))"
+    return subprocess.run([sys.executable, "-c", code], cwd=tree, capture_output=True, text=True, check=True).stdout.strip()
+
+
+def git(tree, *words):
+    return subprocess.run(["git", *words], cwd=tree, capture_output=True, text=True, check=True).stdout.strip()
+
+
+def test_provenance_names_the_last_commit_of_the_sources(tmp_path):
+    tree = tmp_path / "tree"
+    for name in ("brwire", "decks", "lib"):
+        shutil.copytree(ROOT / name, tree / name, ignore=shutil.ignore_patterns("__pycache__"))
+    shutil.copy(ROOT / "pyproject.toml", tree)
+    git(tree, "init", "-q")
+    git(tree, "add", ".")
+    git(tree, "-c", "user.name=t", "-c", "user.email=t@t", "commit", "-q", "-m", "sources")
+    sources = git(tree, "rev-parse", "--short", "HEAD")
+
+    # a later commit of generated files alone does not move it
+    (tree / "lib" / "sky130_fd_sc_hd__tt_025C_1v80.lib").write_text("regenerated\n")
+    git(tree, "-c", "user.name=t", "-c", "user.email=t@t", "commit", "-q", "-am", "libraries")
+    assert provenance_in(tree) == f"commit {sources}"
+
+    # nor does an uncommitted generated file, while a changed source or input does
+    (tree / "lib" / "sky130_fd_sc_hd__tt_025C_1v80.lib").write_text("again\n")
+    assert provenance_in(tree) == f"commit {sources}"
+    index = "lib/sky130_fd_sc_hd__tt_025C_1v80.index.json"
+    (tree / index).write_text("{}\n")
+    assert provenance_in(tree, index) == f"commit {sources} with uncommitted changes to its sources"
+    assert provenance_in(tree) == f"commit {sources}"
+    (tree / "decks" / "arc.sp").write_text("changed\n")
+    assert provenance_in(tree) == f"commit {sources} with uncommitted changes to its sources"
+
+
+def test_provenance_outside_a_checkout(tmp_path):
+    tree = tmp_path / "tree"
+    shutil.copytree(ROOT / "brwire", tree / "brwire", ignore=shutil.ignore_patterns("__pycache__"))
+    assert provenance_in(tree) == "no git commit (run outside a checkout)"

@@ -11,7 +11,7 @@ make          # characterise with refinement, write lib/ and reports/, print the
 make test     # unit tests, characterisation on the committed index, and signoff run on both twins
 ```
 
-Both install the Python dependencies (numpy, liberty-parser and pytest) with pip first.
+Both first make a virtual environment in `build/venv` and install brwire with numpy, liberty-parser and pytest into it, leaving the Python on your PATH unchanged. The tests need the sky130 kit at `$PDK_ROOT` and stop with one message when it is missing.
 
 ## Tools
 
@@ -24,7 +24,7 @@ Both install the Python dependencies (numpy, liberty-parser and pytest) with pip
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`, which `make` and CI print.
 
-spicelib 1.6.4 is not used, although the plan names it. Its `SpiceEditor` refuses lower-case instance names such as `vvgnd`, which ngspice accepts, and its ngspice runner returns only the exit code, adds `-o` and `-r` switches that merge ngspice's error output into the log, and gives no CPU time of the ngspice process. brwire fills its deck templates as text and runs ngspice with its own runner in `brwire/sim.py`. scipy is not installed yet because no part built so far imports it.
+spicelib 1.6.4 is not used. Its `SpiceEditor` refuses lower-case instance names such as `vvgnd`, which ngspice accepts, and its ngspice runner returns only the exit code, adds `-o` and `-r` switches that merge ngspice's error output into the log, and gives no CPU time of the ngspice process. brwire fills its deck templates as text and runs ngspice with its own runner in `brwire/sim.py`. scipy is not installed yet because no part built so far imports it.
 
 ## Commands
 
@@ -35,7 +35,15 @@ spicelib 1.6.4 is not used, although the plan names it. Its `SpiceEditor` refuse
 | `brwire characterize ... --index lib/LIBRARY.index.json --out build/lib` | characterises on a committed index without refinement, as CI does |
 | `brwire pending` | prints `signoff/pending` and fails if a row covers an accuracy gate |
 
-Every subcommand takes `--help`. `--jobs` sets the number of ngspice processes, one thread each, and defaults to the cores the process may use. Results are cached under `build/cache/` by the content of each deck and of every file it includes. A bad input (a missing `$PDK_ROOT`, a cell or corner the kit lacks, an unreadable cache entry) stops with a one-line error and writes nothing.
+Every subcommand takes `--help`. Cells are given by short name (`inv_2`) or full kit name (`sky130_fd_sc_hd__inv_2`), each once. A bad input stops with a one-line error and writes nothing. Bad inputs include a missing `$PDK_ROOT`, a cell or corner the kit lacks, a cell brwire has no arcs for, and an index that fails the checks below.
+
+## Runs
+
+`--jobs` sets the number of ngspice processes, one thread each, and defaults to the cores the process may use. Each batch of sweeps runs in a folder of its own under `build/run/`, named by the process ID and a random suffix, so that several runs can share a clone and a cache. The folder is removed when the batch succeeds and kept when it fails, because the error names the deck in it.
+
+Results are cached under `build/cache/` by the content of each deck and of every file it includes. An entry holds the values, the ngspice CPU time and the date of the run that simulated them. An entry that cannot be used (truncated, garbled, of another key or lacking a value) is named in one line, renamed to `KEY.json.unusable` and simulated again. It is never turned into a value.
+
+Progress is printed as one count of sweeps done out of planned for each phase and refinement round, with cached sweeps summarised in one line a batch. Ctrl-C, or SIGTERM, stops the run at once with one line and exit status 130 (143 for SIGTERM). Every ngspice process of the batch is killed, nothing is cached from it, and no Liberty, index or report is written.
 
 ## Characterisation
 
@@ -43,18 +51,22 @@ The input is a straight ramp whose 20 to 80 percent time equals the table's inpu
 
 `max_capacitance` is the load at which the slower output edge reaches `default_max_transition` with the input at `default_max_transition`. Each cell's grid starts at 8 geometric points from 5 ps to `default_max_transition` and from 0.5 fF to `max_capacitance`. Every axis midpoint and every grid-cell centre is then simulated, and an interval whose bilinear estimate misses such a point by more than 0.6 of the bound (5% or 2 ps, whichever is larger) is split, for at most 4 rounds. Pin capacitance is the charge drawn from the input source over a full swing divided by the swing, for each edge, at the fourth point of each starting axis.
 
+A committed index is checked when it is read, before any simulation. Each cell appears once, by short or full name, with `slews` and `loads` of at least two positive, strictly increasing numbers. The slews end at or below `default_max_transition`. The loads must end at or below the cell's `max_capacitance`, which is checked as soon as that is measured, before any table sweep. Index values are rounded to six significant digits, so an end may pass its limit by 5e-6 of it. Every error names the file, the cell and the axis.
+
 `make` writes the refined libraries under `lib/` with their index files, and the reports under `reports/`. CI characterises afresh on the committed index without refinement and writes `build/lib/`, which sign-off judges and compares with `lib/` (`[[rebuilt]]`).
+
+Each report names the last commit that changed its sources (`brwire/`, `decks/`, `pyproject.toml` and, on a committed index, the index file), and says whether they had uncommitted changes. That state is taken once, before anything is written, and the generated files are not part of it. The report's last paragraph gives the sweeps, the date and the ngspice CPU time of the runs that simulated its results, taken from the cache entries when they are replayed. A file whose text would not change is not rewritten, and a report whose tables and figures are unchanged keeps the record of the run that first made them, so a rerun on unchanged sources leaves `git status` clean.
 
 ## Files
 
 | Path | Contents |
 | --- | --- |
-| `brwire/` | kit reader, simulation layer, characterisation, tables, Liberty writer and reader, command line |
+| `brwire/` | kit reader (`kit`), runner and cache (`sim`), deck filling and thresholds (`testbench`), grid refinement (`grid`), committed index (`index`), characterisation, tables, Liberty writer and reader, reports, command line |
 | `decks/` | ngspice deck templates, with `{{name}}` placeholders |
 | `lib/` | the written tt libraries of both twins and their committed index files, generated by `make` |
 | `reports/` | the characterisation report of each library, generated by `make` |
-| `signoff/` | sign-off configurations, the locked limits copied from the specification, and `pending` |
-| `doc/design_review.rst` | the design review findings and the cases of the second review, with what covers each |
+| `signoff/` | sign-off configurations, the locked limits files copied unchanged, and `pending` |
+| `doc/design_review.rst` | the design review findings of every round, with what covers each and the runs of the review scripts |
 | `scripts/` | the characterisation benchmark and the review calculations |
 | `tests/` | pytest tests, with `cases/` written here and `fixtures/` taken from elsewhere |
 
