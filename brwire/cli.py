@@ -66,7 +66,7 @@ def _characterize(args):
     if args.report:
         report.write_characterisation(Path(args.report), setup, done, generator, commit)
     total = setup.total
-    print(f"brwire: {library}: {len(passed)} cells written to {out}, {total.sweeps} sweeps of {total.points} points, "
+    print(f"brwire: {library}: {len(passed)} cells in {out / (library + '.lib')}, {total.sweeps} sweeps of {total.points} points, "
           f"{total.cached} from the cache, {total.spent_s:.1f} s ngspice cpu in this run", file=sys.stderr)
     return 0 if not missed else 3
 
