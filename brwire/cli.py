@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 from . import index, kit, pending, report, sim, testbench
-from .characterize import CharacterizeError, Setup, cell_model, characterize_cells, select_cells, short_name
+from .characterize import CharacterizeError, Setup, cell_model, characterize_cells, short_name
 from .corners import CELLS, CORNERS, TWINS
 from .liberty import LibertyError, write_library
 from .table import TableError
@@ -41,7 +41,7 @@ def _characterize(args):
         raise CharacterizeError(f"output folder {out} does not exist")
     setup = Setup.load(args.twin, args.corner, args.cells, jobs=args.jobs, cache_dir=Path(args.cache),
                        run_root=Path(args.runs), progress=sim.Progress())
-    cells = select_cells(args.twin, args.cells)
+    cells = list(setup.netlists)
     library = setup.header.library
     committed = None
     if args.index:

@@ -1,6 +1,7 @@
 import pytest
 
-from brwire.characterize import CharacterizeError, crossing, select_cells, short_name, worst_transition
+from brwire.characterize import CharacterizeError, Phase, crossing, select_cells, short_name, worst_transition
+from brwire.sim import Result
 
 @pytest.mark.parametrize("rise, fall", [(1.2, 0.9), (0.9, 1.2)])
 def test_worst_transition_takes_the_slower_edge(rise, fall):
@@ -47,3 +48,13 @@ def test_kit_cell_without_arcs_is_named_as_such():
         select_cells("hd", ["sky130_fd_sc_hd__nand2_1"])
     message = str(caught.value)
     assert "not one that brwire characterises" in message and "netlist" not in message
+
+
+@pytest.mark.parametrize("dates", [("2026-12-19", "2026-12-20"), ("2026-12-20", "2026-12-19")])
+def test_phase_keeps_the_latest_date_and_counts_only_fresh_cpu(dates):
+    phase = Phase()
+    phase.add(Result({}, 3, 1.5, True, dates[0]))
+    phase.add(Result({}, 4, 2.0, False, dates[1]))
+    assert phase.simulated == "2026-12-20"
+    assert (phase.sweeps, phase.points, phase.cached) == (2, 7, 1)
+    assert phase.cpu_s == 3.5 and phase.spent_s == 2.0
