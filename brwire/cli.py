@@ -10,7 +10,7 @@ from .liberty import LibertyError, write_library
 from .table import TableError
 
 ERRORS = (kit.KitError, sim.SimError, CharacterizeError, index.IndexFileError, testbench.TestbenchError, TableError,
-          LibertyError, pending.PendingError)
+          LibertyError, report.ReportError, pending.PendingError)
 
 
 def _header(args):
@@ -46,7 +46,6 @@ def _characterize(args):
     committed = None
     if args.index:
         committed = index.read(args.index, setup.header, lambda name: short_name(args.twin, name))
-        committed.check_cells(cells)
 
     # the state of the sources is taken before anything is written
     commit = report.provenance([args.index] if args.index else [])

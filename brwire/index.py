@@ -18,6 +18,10 @@ class IndexFileError(Exception):
     pass
 
 
+def _past(value, limit):
+    return value > limit * (1 + ROUNDING)
+
+
 def _unique_keys(pairs):
     keys = [key for key, _ in pairs]
     repeated = sorted({key for key in keys if keys.count(key) > 1})
@@ -39,7 +43,7 @@ class Index:
 
     def check_loads(self, cell, max_capacitance):
         loads = self.cells[cell][1]
-        if loads[-1] > max_capacitance * (1 + ROUNDING):
+        if _past(loads[-1], max_capacitance):
             raise IndexFileError(f"index {self.path}: cell {cell}: loads end at {loads[-1]:.6g}, "
                                  f"past its measured max_capacitance {max_capacitance:.6g}")
 
@@ -54,7 +58,7 @@ def _axis(path, cell, name, values, limit):
     for low, high in zip(values, values[1:]):
         if high <= low:
             raise IndexFileError(f"{where}: {high:.6g} follows {low:.6g}, so the axis is not strictly increasing")
-    if limit is not None and values[-1] > limit * (1 + ROUNDING):
+    if limit is not None and _past(values[-1], limit):
         raise IndexFileError(f"{where}: {values[-1]:.6g} is past the limit {limit:.6g}")
     return tuple(float(value) for value in values)
 

@@ -9,6 +9,10 @@ SOURCES = ("brwire", "decks", "pyproject.toml")
 RECORD = "The tables were simulated"
 
 
+class ReportError(Exception):
+    pass
+
+
 def provenance(inputs=()):
     """The last commit that changed the sources behind a result, and whether they differ from it.
 
@@ -43,8 +47,12 @@ def write_if_changed(path, text):
     except (OSError, UnicodeDecodeError):
         pass
     temporary = path.with_name(f".{path.name}.tmp")
-    temporary.write_text(text)
-    os.replace(temporary, path)
+    try:
+        temporary.write_text(text)
+        os.replace(temporary, path)
+    except OSError as error:
+        temporary.unlink(missing_ok=True)
+        raise ReportError(f"{path} cannot be written: {error.strerror}") from None
     return True
 
 

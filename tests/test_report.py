@@ -4,6 +4,8 @@ import sys
 from pathlib import Path
 from types import SimpleNamespace
 
+import pytest
+
 from brwire import report
 from brwire.characterize import Characterized, Phase
 from brwire.grid import Refined, Round
@@ -84,3 +86,11 @@ def test_provenance_outside_a_checkout(tmp_path):
     tree = tmp_path / "tree"
     shutil.copytree(ROOT / "brwire", tree / "brwire", ignore=shutil.ignore_patterns("__pycache__"))
     assert provenance_in(tree) == "no git commit (run outside a checkout)"
+
+
+def test_unwritable_report_fails_in_one_line(tmp_path):
+    path = tmp_path / "absent" / "report.md"
+    with pytest.raises(report.ReportError) as caught:
+        report.write_if_changed(path, "text\n")
+    assert str(caught.value) == f"{path} cannot be written: No such file or directory"
+    assert not (tmp_path / "absent").exists()
