@@ -1,5 +1,5 @@
 PYTHON ?= python3
-CORNER ?= tt_025C_1v80
+CORNERS ?= tt_025C_1v80 ss_n40C_1v44 ff_100C_1v95
 CELLS ?= inv_2 buf_8
 JOBS ?=
 
@@ -8,8 +8,7 @@ VENV_PYTHON := $(VENV)/bin/python
 
 BRWIRE := $(VENV_PYTHON) -m brwire
 JOBS_FLAG := $(if $(JOBS),--jobs $(JOBS))
-HD := sky130_fd_sc_hd__$(CORNER)
-HDLL := sky130_fd_sc_hdll__$(CORNER)
+TWINS := hd hdll
 
 .PHONY: all install libs ci-libs test unit signoff pending bench clean
 
@@ -22,16 +21,22 @@ build/installed.stamp: pyproject.toml
 	$(VENV_PYTHON) -m pip install --quiet --disable-pip-version-check -e ".[test]"
 	touch $@
 
-# full build: refined grids, committed under lib/ with their index and report
+# full build: refined grids, committed under lib/ with their index and report, each twin at each corner
 libs: install
-	$(BRWIRE) characterize --twin hd --corner $(CORNER) --cells $(CELLS) --refine --out lib --report reports/$(HD).md $(JOBS_FLAG)
-	$(BRWIRE) characterize --twin hdll --corner $(CORNER) --cells $(CELLS) --refine --out lib --report reports/$(HDLL).md $(JOBS_FLAG)
+	set -e; for corner in $(CORNERS); do for twin in $(TWINS); do \
+	    library=sky130_fd_sc_$${twin}__$$corner; \
+	    $(BRWIRE) characterize --twin $$twin --corner $$corner --cells $(CELLS) --refine --out lib \
+	        --report reports/$$library.md $(JOBS_FLAG); \
+	done; done
 
-# ci build: the committed index, no refinement
+# ci build: the committed index of each twin and corner, no refinement
 ci-libs: install
 	mkdir -p build/lib
-	$(BRWIRE) characterize --twin hd --corner $(CORNER) --cells $(CELLS) --index lib/$(HD).index.json --out build/lib $(JOBS_FLAG)
-	$(BRWIRE) characterize --twin hdll --corner $(CORNER) --cells $(CELLS) --index lib/$(HDLL).index.json --out build/lib $(JOBS_FLAG)
+	set -e; for corner in $(CORNERS); do for twin in $(TWINS); do \
+	    library=sky130_fd_sc_$${twin}__$$corner; \
+	    $(BRWIRE) characterize --twin $$twin --corner $$corner --cells $(CELLS) --index lib/$$library.index.json \
+	        --out build/lib $(JOBS_FLAG); \
+	done; done
 
 test: unit ci-libs signoff pending
 
@@ -49,7 +54,7 @@ pending: install
 	$(BRWIRE) pending
 
 bench: install
-	$(VENV_PYTHON) scripts/bench_characterize.py --twin hd --corner $(CORNER) --cell inv_2
+	$(VENV_PYTHON) scripts/bench_characterize.py --twin hd --corner tt_025C_1v80 --cell inv_2
 
 clean:
 	rm -rf build

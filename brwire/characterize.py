@@ -82,6 +82,7 @@ class Setup:
         cells = select_cells(twin, cells)
         section = kit.check_corner(twin, corner)
         header = kit.read_header(twin, corner)
+        kit.check_liberty_cells(twin, corner, cells)
         setup = cls(twin, corner, header, kit.model_header(section.models), jobs, cache_dir, run_root, progress)
         for cell in cells:
             setup.netlists[cell] = kit.cell_netlist(twin, cell)

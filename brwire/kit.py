@@ -65,6 +65,7 @@ PREFIXES = {"": 1.0, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f":
 UNIT = re.compile(r"^\s*([0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?)\s*([A-Za-z]+)\s*$")
 
 CELL_GROUP = re.compile(r"^\s*cell\s*\(")
+CELL_NAME = re.compile(r'^\s*cell\s*\(\s*"?([^"\s)]+)"?\s*\)')
 
 # device parameters kept from the CDL, and those dropped as layout-only
 CDL_KEPT = ("w", "l", "m", "mult", "sa", "sb", "sd")
@@ -196,6 +197,34 @@ def _header_text(path):
     except (OSError, UnicodeDecodeError, EOFError) as error:
         raise KitError(f"Liberty {path} is unreadable: {_one_line(error)}") from None
     raise KitError(f"Liberty {path} has no cell group, so its header has no end")
+
+
+def liberty_cells(path):
+    """The names of the cell groups of the Liberty at path, read line by line."""
+    path = Path(path)
+    opener = gzip.open if path.name.endswith(".gz") else open
+    names = set()
+    try:
+        with opener(path, "rt", encoding="utf-8") as stream:
+            for line in stream:
+                match = CELL_NAME.match(line)
+                if match:
+                    names.add(match.group(1))
+    except FileNotFoundError:
+        raise KitError(f"Liberty {path} not found") from None
+    except (OSError, UnicodeDecodeError, EOFError) as error:
+        raise KitError(f"Liberty {path} is unreadable: {_one_line(error)}") from None
+    return names
+
+
+def check_liberty_cells(twin, corner, cells):
+    """Each cell must be in the kit Liberty of the corner, whose tables sign-off compares against."""
+    path = liberty_path(twin, corner)
+    present = liberty_cells(path)
+    for cell in cells:
+        name = f"{check_twin(twin)}__{cell}"
+        if name not in present:
+            raise KitError(f"corner {corner}: cell {name} is not in the kit Liberty {path}")
 
 
 def _parse_header(path, text):

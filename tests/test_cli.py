@@ -8,13 +8,14 @@ from pathlib import Path
 
 import pytest
 
-from brwire import cli, kit, sim
+from brwire import cli, corners, kit, sim
 from brwire.characterize import CELLS, SEARCH_LOADS_PF, SEARCH_TAIL_S, Job, Setup, arc_sweeps
 
 ROOT = Path(__file__).resolve().parent.parent
 SMALL = ROOT / "tests" / "cases" / "index" / "hdll_tt_small.index.json"
 HDLL = "sky130_fd_sc_hdll__tt_025C_1v80"
 EARLIER = "library (earlier) { }\n"
+FAKE_ROOT = ROOT / "tests" / "cases" / "kit" / "pdk"
 
 
 @pytest.fixture
@@ -62,6 +63,21 @@ def test_corner_the_header_lacks_stops(out, tmp_path, capsys):
     untouched(out)
 
 
+def test_corner_unknown_to_the_kit_stops(out, tmp_path, capsys):
+    assert characterize(out, tmp_path, corner="nokit_corner") == 1
+    one_line_error(capsys, "nokit_corner")
+    untouched(out)
+
+
+def test_corner_whose_kit_liberty_lacks_the_cell_stops(out, tmp_path, capsys, monkeypatch):
+    # the made-up kit's nokit_corner Liberty holds buf_8 and not inv_2
+    monkeypatch.setenv("PDK_ROOT", str(FAKE_ROOT))
+    monkeypatch.setitem(corners.CORNERS, "nokit_corner", corners.Corner("nokit_corner", "ff", "min"))
+    assert characterize(out, tmp_path, corner="nokit_corner") == 1
+    one_line_error(capsys, "sky130_fd_sc_hd__inv_2", "is not in the kit Liberty", "sky130_fd_sc_hd__nokit_corner.lib")
+    untouched(out)
+
+
 def test_wrong_kit_stops(out, tmp_path, capsys):
     assert characterize(out, tmp_path, twin="nokit") == 1
     one_line_error(capsys, "nokit")
@@ -99,6 +115,16 @@ def test_index_is_checked_before_any_simulation(tmp_path, capsys):
     index.write_text(SMALL.read_text().replace("[0.001, 0.01, 0.1]", "[0.001, 0.1, 0.01]", 1))
     assert on_index(out, tmp_path, index=index) == 1
     one_line_error(capsys, str(index), "inv_2", "loads", "not strictly increasing")
+    assert not (tmp_path / "cache").exists() and not (tmp_path / "run").exists()
+    assert list(out.iterdir()) == []
+
+
+def test_index_of_another_corner_stops_before_any_simulation(tmp_path, capsys):
+    out = tmp_path / "lib"
+    out.mkdir()
+    index = ROOT / "lib" / "sky130_fd_sc_hdll__ss_n40C_1v44.index.json"
+    assert on_index(out, tmp_path, index=index) == 1
+    one_line_error(capsys, str(index), "is for sky130_fd_sc_hdll__ss_n40C_1v44, not sky130_fd_sc_hdll__tt_025C_1v80")
     assert not (tmp_path / "cache").exists() and not (tmp_path / "run").exists()
     assert list(out.iterdir()) == []
 

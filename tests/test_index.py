@@ -3,12 +3,13 @@ from pathlib import Path
 
 import pytest
 
-from brwire import index, kit
+from brwire import corners, index, kit
 from brwire.characterize import short_name
 from brwire.index import IndexFileError
 
 CASES = Path(__file__).parent / "cases" / "index"
 SMALL = CASES / "hdll_tt_small.index.json"
+LIB = Path(__file__).resolve().parent.parent / "lib"
 
 
 @pytest.fixture(scope="module")
@@ -43,11 +44,30 @@ def test_small_index_reads(header):
     committed.check_cells(["inv_2", "buf_8"])
 
 
-def test_committed_indexes_read():
-    for twin in ("hd", "hdll"):
-        header = kit.read_header(twin, "tt_025C_1v80")
-        committed = index.read(Path("lib") / f"{header.library}.index.json", header, lambda name: short_name(twin, name))
-        assert sorted(committed.cells) == ["buf_8", "inv_2"]
+@pytest.mark.parametrize("twin", ["hd", "hdll"])
+@pytest.mark.parametrize("corner", list(corners.CORNERS))
+def test_committed_indexes_read(twin, corner):
+    header = kit.read_header(twin, corner)
+    committed = index.read(LIB / f"{header.library}.index.json", header, lambda name: short_name(twin, name))
+    assert sorted(committed.cells) == ["buf_8", "inv_2"]
+
+
+@pytest.mark.parametrize("written, read_at", [("ss_n40C_1v44", "ff_100C_1v95"), ("ff_100C_1v95", "ss_n40C_1v44"),
+                                              ("tt_025C_1v80", "ss_n40C_1v44")])
+def test_index_of_another_corner_fails(written, read_at):
+    path = LIB / f"sky130_fd_sc_hd__{written}.index.json"
+    with pytest.raises(IndexFileError, match=f"is for sky130_fd_sc_hd__{written}, not sky130_fd_sc_hd__{read_at}"):
+        index.read(path, kit.read_header("hd", read_at), lambda name: short_name("hd", name))
+
+
+def test_ss_index_renamed_for_ff_fails_on_its_slews(tmp_path):
+    # the ss slews reach 5 ns, past ff's default_max_transition of 1.5 ns
+    data = json.loads((LIB / "sky130_fd_sc_hd__ss_n40C_1v44.index.json").read_text())
+    data["library"] = "sky130_fd_sc_hd__ff_100C_1v95"
+    path = tmp_path / "renamed.index.json"
+    path.write_text(json.dumps(data))
+    with pytest.raises(IndexFileError, match="cell inv_2: slews: 5 is past the limit 1.5"):
+        index.read(path, kit.read_header("hd", "ff_100C_1v95"), lambda name: short_name("hd", name))
 
 
 def test_full_names_are_accepted(tmp_path, header):

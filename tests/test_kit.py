@@ -322,6 +322,26 @@ def test_corner_missing_from_hdll_kit_fails():
     assert "ss_100C_1v40" in failure(kit.read_header, "hdll", "ss_100C_1v40")
 
 
+@pytest.mark.parametrize("twin", ["hd", "hdll"])
+@pytest.mark.parametrize("corner", list(corners.CORNERS))
+def test_study_cells_are_in_each_corner_liberty(twin, corner):
+    kit.check_liberty_cells(twin, corner, ["inv_2", "buf_8"])
+
+
+def test_cell_missing_from_corner_liberty_fails(monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(FAKE_ROOT))
+    kit.check_liberty_cells("hd", "nokit_corner", ["buf_8"])
+    message = failure(kit.check_liberty_cells, "hd", "nokit_corner", ["buf_8", "inv_2"])
+    assert "sky130_fd_sc_hd__inv_2" in message and "sky130_fd_sc_hd__nokit_corner.lib" in message
+
+
+def test_cells_of_missing_or_garbled_liberty_fail(tmp_path):
+    assert "not found" in failure(kit.liberty_cells, tmp_path / "absent.lib")
+    garbled = tmp_path / "garbled.lib.gz"
+    garbled.write_bytes(b"not gzip at all")
+    assert "unreadable" in failure(kit.liberty_cells, garbled)
+
+
 def test_kit_corner_outside_study_fails():
     assert kit.liberty_path("hd", "ss_100C_1v40").is_file()
     message = failure(kit.check_corner, "hd", "ss_100C_1v40")
