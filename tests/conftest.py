@@ -1,6 +1,6 @@
 import pytest
 
-from brwire import kit
+from brwire import corners, kit
 
 
 def missing_kit():
@@ -13,6 +13,9 @@ def missing_kit():
     files = [*kit.NETLIST.values(), *kit.LEF.values(), kit.MODEL_LIBRARY]
     absent = [name for name in folders if not (root / name).is_dir()]
     absent += [name for name in files if not (root / name).is_file()]
+    # the Liberty of each twin at each study corner
+    absent += [str(kit.liberty_path(twin, corner).relative_to(root)) for twin in corners.TWINS for corner in corners.CORNERS
+               if not kit.liberty_path(twin, corner).is_file()]
     if absent:
         return f"PDK_ROOT {root} lacks {', '.join(absent)}"
     return None
