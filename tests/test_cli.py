@@ -198,7 +198,9 @@ def test_interrupt_stops_at_once_and_takes_ngspice_down(tmp_path):
     argv = [sys.executable, "-m", "brwire", "characterize", "--twin", "hd", "--corner", "tt_025C_1v80", "--cells",
             "inv_2", "buf_8", "--refine", "--out", str(out), "--report", str(out / "report.md"),
             "--cache", str(tmp_path / "cache"), "--runs", str(tmp_path / "run"), "--jobs", "2"]
-    run = subprocess.Popen(argv, cwd=ROOT, stderr=subprocess.PIPE, text=True)
+    # a job started in the background of a shell inherits SIGINT ignored, so the child gets the default back
+    run = subprocess.Popen(argv, cwd=ROOT, stderr=subprocess.PIPE, text=True,
+                           preexec_fn=lambda: signal.signal(signal.SIGINT, signal.SIG_DFL))
 
     # wait for the first ngspice processes, by count of polls
     running = []

@@ -61,6 +61,8 @@ def test_provenance_names_the_last_commit_of_the_sources(tmp_path):
     for name in ("brwire", "decks", "lib"):
         shutil.copytree(ROOT / name, tree / name, ignore=shutil.ignore_patterns("__pycache__"))
     shutil.copy(ROOT / "pyproject.toml", tree)
+    # the project's ignore list, so that bytecode written on import is not taken for a changed source
+    shutil.copy(ROOT / ".gitignore", tree)
     git(tree, "init", "-q")
     git(tree, "add", ".")
     git(tree, "-c", "user.name=t", "-c", "user.email=t@t", "commit", "-q", "-m", "sources")
