@@ -43,7 +43,7 @@ Figures in a failing case are the reviewers' own, from runs outside the project,
      - CI could not finish in 60 minutes on 2 cores with an empty cache.
      - high
      - Refinement runs only in ``make``. Its chosen index is committed beside each Liberty sample as ``lib/LIBRARY.index.json``, and CI characterises on that index without refinement. The held-out study runs only inside the sign-off benches.
-     - The empty-cache CI run on two cores in the README (section Measurements), which holds inv_2 and buf_8 of both twins at tt. The other cells and corners are not built yet (their rows in ``signoff/pending``), nor are the benches (pending row ``brwire:benches``).
+     - The empty-cache CI run on two cores in the README (section Measurements): 104 s at commit 204f4ee for inv_2 and buf_8 of both twins at the three corners. The other cells are not built yet (their rows in ``signoff/pending``), nor are the benches (pending row ``brwire:benches``).
    * - R7
      - The cache could not hit between ``make``, the sign-off benches and a fault's copy, because paths entered the key.
      - medium
@@ -53,7 +53,7 @@ Figures in a failing case are the reviewers' own, from runs outside the project,
      - The characterisation budget was understated. hd mux2_1 at ss costs 140 ms a point (reviewers' figure, not reproduced here).
      - medium
      - The budget is kept per arc state and corner from measured costs.
-     - ``scripts/bench_characterize.py`` and its costs for inv_2 and buf_8 of both twins at tt in the README (section Measurements). The other cells and corners are not characterised yet (their rows in ``signoff/pending``).
+     - ``scripts/bench_characterize.py`` and its costs for inv_2 and buf_8 of both twins at the three corners in the README (section Measurements). At ss these cells cost 24 to 104 ms a point, no more than at tt. The other cells, mux2_1 among them, are not characterised yet (their rows in ``signoff/pending``).
    * - R9
      - Refinement on axis midpoints alone misses cell centres, where the sign-off between-points check lands.
      - low
@@ -158,7 +158,7 @@ After the receiver model and the chosen-order load were added, one reviewer who 
      - A ``corners`` key on the gates would leave the written ss and ff libraries unjudged, and sign-off reserves that key for projects whose requirements name fewer corners.
      - medium
      - The ss and ff libraries are built before the first gate, and every gate holds at all three corners with no ``corners`` key.
-     - Not built yet, pending rows ``brwire_hd:liberty:ss_n40C_1v44/present``, ``brwire_hd:liberty:ff_100C_1v95/present``, their hdll twins and ``brwire:benches``.
+     - The ss and ff libraries of inv_2 and buf_8 of both twins are written, and each configuration lists the three corners. In the CI run at commit 204f4ee these cells passed ``liberty``, ``logic``, ``arcs`` and ``reference`` at every corner, and the verdict stayed SIGNOFF OPEN on the rows of the four cells not built. The benches are not built yet (pending row ``brwire:benches``).
 
 Runs of the review scripts
 --------------------------

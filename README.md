@@ -72,15 +72,49 @@ Each report names the last commit that changed its sources (`brwire/`, `decks/`,
 
 ## Measurements
 
-The cost of characterising one cell at tt_025C_1v80, from an empty cache, was measured with `python3 scripts/bench_characterize.py --twin T --cell C` at commit 3048d5c on 2026-12-19. Each of these cells has one arc state, and a point is one rise and one fall transient.
+### Cost of characterisation
 
-| Cell | Grid after refinement | Points | ngspice CPU (s) | ms a point |
-| --- | --- | --- | --- | --- |
-| hd inv_2 | 14 x 16 | 860 | 23.2 | 27 |
-| hd buf_8 | 10 x 9 | 346 | 37.3 | 108 |
-| hdll inv_2 | 13 x 13 | 648 | 15.8 | 24 |
-| hdll buf_8 | 9 x 9 | 312 | 11.1 | 36 |
+The cost of characterising one cell from an empty cache was measured with `python3 scripts/bench_characterize.py --twin T --corner C --cell X --jobs 2` at commit 922af26 on 2026-12-20, each run pinned to two cores of its own. Each of these cells has one arc state, and a point is one rise and one fall transient. The grid is the refined one, slews by loads, and equals the committed index.
 
-The hd buf_8 netlist draws each finger as its own transistor (22 devices), while the hdll CDL gives the same stages as four devices with `m`, which explains most of the difference in cost a point. The starting 8 by 8 grid alone (`--no-refine`) cost hd inv_2 87 points and 3.2 s.
+| Cell | Corner | Grid after refinement | Points | ngspice CPU (s) | ms a point |
+| --- | --- | --- | --- | --- | --- |
+| hd inv_2 | tt_025C_1v80 | 14 x 16 | 860 | 25.8 | 30 |
+| hd inv_2 | ss_n40C_1v44 | 17 x 13 | 848 | 20.8 | 25 |
+| hd inv_2 | ff_100C_1v95 | 11 x 15 | 632 | 17.7 | 28 |
+| hd buf_8 | tt_025C_1v80 | 10 x 9 | 346 | 37.9 | 110 |
+| hd buf_8 | ss_n40C_1v44 | 10 x 8 | 308 | 32.0 | 104 |
+| hd buf_8 | ff_100C_1v95 | 10 x 9 | 346 | 35.3 | 102 |
+| hdll inv_2 | tt_025C_1v80 | 13 x 13 | 648 | 15.4 | 24 |
+| hdll inv_2 | ss_n40C_1v44 | 16 x 12 | 736 | 17.3 | 24 |
+| hdll inv_2 | ff_100C_1v95 | 14 x 14 | 752 | 17.4 | 23 |
+| hdll buf_8 | tt_025C_1v80 | 9 x 9 | 312 | 13.6 | 44 |
+| hdll buf_8 | ss_n40C_1v44 | 10 x 8 | 308 | 9.7 | 32 |
+| hdll buf_8 | ff_100C_1v95 | 9 x 8 | 278 | 11.6 | 42 |
 
-A whole CI run (`.ci/run` in a fresh clone with an empty HOME and an empty cache, under `taskset -c 0,1`) took 40 s of wall time at commit 3048d5c on 2026-12-19, of which characterising both twins on the committed index took 25 s of ngspice CPU.
+At ss_n40C_1v44 the header's `default_max_transition` is 5 ns against 1.5 ns at the other two corners, so the slew index runs to 5 ns. Refinement held there: every cell passed within 4 rounds (hd inv_2 took 3 rounds, the most of any), and the reports under `reports/` give each round. A point at ss did not cost more than at tt in these runs. The hd buf_8 netlist draws each finger as its own transistor (22 devices), while the hdll CDL gives the same stages as four devices with `m`, which explains most of the difference in cost a point.
+
+### CI time
+
+A whole CI run (`.ci/run` in a fresh clone of commit 204f4ee with an empty HOME and an empty cache, under `taskset -c 0,1`) took 104 s of wall time on 2026-12-20. Characterising both twins at the three corners on the committed index took 73 s of ngspice CPU of that, and the unit tests 27 s.
+
+### Sign-off figures
+
+From the `signoff run` of both configurations in that CI run (commit 204f4ee, 2026-12-20). The kit median is the `reference` check's median error of our delays and slews against the kit's tables of the same corner, with a limit of 25% for a plain netlist. The worst arc item is the `arcs` item whose table value is furthest from sign-off's ngspice run, as a share of the bound (5% or 2 ps, whichever is larger), computed from the `table_ps` and `ngspice_ps` of `build/signoff/NAME/report.json`.
+
+| Twin | Corner | kit median | worst arc item | table / ngspice (ps) | share of bound |
+| --- | --- | --- | --- | --- | --- |
+| hd | tt_025C_1v80 | 10.25% | buf_8 delay A-X rise, between points (slew 1291 ps, load 1.004 fF) | 138.9 / 139.8 | 0.13 |
+| hd | ss_n40C_1v44 | 13.35% | buf_8 slew A-X fall, between points (slew 840.9 ps, load 3.143 fF) | 32.90 / 32.34 | 0.28 |
+| hd | ff_100C_1v95 | 10.13% | buf_8 slew A-X rise, between points (slew 571.6 ps, load 9.695 fF) | 34.07 / 34.69 | 0.31 |
+| hdll | tt_025C_1v80 | 7.79% | buf_8 delay A-X rise, between points (slew 479 ps, load 6.346 fF) | 140.6 / 144.0 | 0.46 |
+| hdll | ss_n40C_1v44 | 12.96% | inv_2 slew A-Y fall, on a grid point (slew 694.7 ps, load 1.249 fF) | 80.96 / 81.50 | 0.13 |
+| hdll | ff_100C_1v95 | 9.21% | inv_2 delay A-Y fall, between points (slew 1396 ps, load 8.858 fF) | 37.15 / 37.52 | 0.19 |
+
+The cell furthest from the kit is buf_8 at ss on both twins: sign-off names it at 27.5% (hd) and 36.5% (hdll), against corner medians of 13.35% and 12.96%. This is not explained yet and was not studied here.
+
+### Second simulations
+
+`tests/test_corners.py` runs each of these again in ngspice, and the figures below are from its run on 2026-12-20 at commit 204f4ee:
+
+- `max_capacitance` at ss_n40C_1v44: at the written value, with the input at 5 ns, the slower output edge took 4.9996 ns (hd inv_2), 4.9993 ns (hd buf_8), 5.0000 ns (hdll inv_2) and 4.9998 ns (hdll buf_8). The test holds each within 1% of 5 ns.
+- Pin capacitance at ff_100C_1v95: a run at the same slew and 20 times the load of the measuring point gave each edge of pin A within 0.02% of the written value on all four cells. The test holds each within 1%.
