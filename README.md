@@ -91,7 +91,7 @@ The cost of characterising one cell from an empty cache was measured with `pytho
 | hdll buf_8 | ss_n40C_1v44 | 10 x 8 | 308 | 9.7 | 32 |
 | hdll buf_8 | ff_100C_1v95 | 9 x 8 | 278 | 11.6 | 42 |
 
-At ss_n40C_1v44 the header's `default_max_transition` is 5 ns against 1.5 ns at the other two corners, so the slew index runs to 5 ns. Refinement held there: every cell passed within 4 rounds (hd inv_2 took 3 rounds, the most of any), and the reports under `reports/` give each round. A point at ss did not cost more than at tt in these runs. The hd buf_8 netlist draws each finger as its own transistor (22 devices), while the hdll CDL gives the same stages as four devices with `m`, which explains most of the difference in cost a point.
+At ss_n40C_1v44 the header's `default_max_transition` is 5 ns against 1.5 ns at the other two corners, so the slew index runs to 5 ns. Refinement held there, and every cell passed within the 4 rounds allowed. hd inv_2 at ss took 3 rounds, the most of any cell, and the reports under `reports/` give each round. A point at ss did not cost more than at tt in these runs. The hd buf_8 netlist draws each finger as its own transistor (22 devices), while the hdll CDL gives the same stages as four devices with `m`, which explains most of the difference in cost a point.
 
 ### CI time
 
@@ -116,5 +116,5 @@ The cell furthest from the kit is buf_8 at ss on both twins: sign-off names it a
 
 `tests/test_corners.py` runs each of these again in ngspice, and the figures below are from its run on 2026-12-20 at commit 204f4ee:
 
-- `max_capacitance` at ss_n40C_1v44: at the written value, with the input at 5 ns, the slower output edge took 4.9996 ns (hd inv_2), 4.9993 ns (hd buf_8), 5.0000 ns (hdll inv_2) and 4.9998 ns (hdll buf_8). The test holds each within 1% of 5 ns.
-- Pin capacitance at ff_100C_1v95: a run at the same slew and 20 times the load of the measuring point gave each edge of pin A within 0.02% of the written value on all four cells. The test holds each within 1%.
+- At ss_n40C_1v44, each cell loaded with its written `max_capacitance` and driven by a 5 ns input gave a slower output edge of 4.9996 ns (hd inv_2), 4.9993 ns (hd buf_8), 5.0000 ns (hdll inv_2) and 4.9998 ns (hdll buf_8). The test holds each within 1% of 5 ns.
+- At ff_100C_1v95, pin capacitance measured at the same slew and 20 times the load of the measuring point was within 0.02% of the written value for each edge of pin A of all four cells. The test holds each within 1%.
