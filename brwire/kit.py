@@ -183,38 +183,30 @@ def read_header_file(path, twin=None, corner=None):
     return Header(twin=twin, corner=corner, path=path, library=library, group=group, **values)
 
 
-def _header_text(path):
+def _liberty_lines(path):
     opener = gzip.open if path.name.endswith(".gz") else open
-    lines = []
     try:
         with opener(path, "rt", encoding="utf-8") as stream:
-            for line in stream:
-                if CELL_GROUP.match(line):
-                    return "".join(lines) + "}\n"
-                lines.append(line)
+            yield from stream
     except FileNotFoundError:
         raise KitError(f"Liberty {path} not found") from None
     except (OSError, UnicodeDecodeError, EOFError) as error:
         raise KitError(f"Liberty {path} is unreadable: {_one_line(error)}") from None
+
+
+def _header_text(path):
+    lines = []
+    for line in _liberty_lines(path):
+        if CELL_GROUP.match(line):
+            return "".join(lines) + "}\n"
+        lines.append(line)
     raise KitError(f"Liberty {path} has no cell group, so its header has no end")
 
 
 def liberty_cells(path):
     """The names of the cell groups of the Liberty at path, read line by line."""
-    path = Path(path)
-    opener = gzip.open if path.name.endswith(".gz") else open
-    names = set()
-    try:
-        with opener(path, "rt", encoding="utf-8") as stream:
-            for line in stream:
-                match = CELL_NAME.match(line)
-                if match:
-                    names.add(match.group(1))
-    except FileNotFoundError:
-        raise KitError(f"Liberty {path} not found") from None
-    except (OSError, UnicodeDecodeError, EOFError) as error:
-        raise KitError(f"Liberty {path} is unreadable: {_one_line(error)}") from None
-    return names
+    matches = (CELL_NAME.match(line) for line in _liberty_lines(Path(path)))
+    return {match.group(1) for match in matches if match}
 
 
 def check_liberty_cells(twin, corner, cells):
