@@ -54,8 +54,8 @@ def test_pin_capacitance_at_ff_holds_at_another_load(ff, twin):
     # slew and a load 20 times larger gives each edge within 1%
     setup = ff[twin]
     for cell in ("inv_2", "buf_8"):
-        output = written(twin, "ff_100C_1v95", cell)[CELLS[cell].output]
-        pin = written(twin, "ff_100C_1v95", cell)["A"]
+        pins = written(twin, "ff_100C_1v95", cell)
+        output, pin = pins[CELLS[cell].output], pins["A"]
         slews, loads = characterize.start_index(setup, output.max_capacitance)
         other_load = 20 * loads[3]
         assert other_load < output.max_capacitance
