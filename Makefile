@@ -10,9 +10,12 @@ BRWIRE := $(VENV_PYTHON) -m brwire
 JOBS_FLAG := $(if $(JOBS),--jobs $(JOBS))
 TWINS := hd hdll
 
-.PHONY: all install libs ci-libs test unit signoff pending bench clean
+STUDY := tests/cases/study/sets.json
+STUDY_CORNERS := tt_025C_1v80 ss_n40C_1v44 ff_100C_1v95
 
-all: libs pending
+.PHONY: all install libs study stages ci-libs test unit signoff pending bench clean
+
+all: libs study stages pending
 
 install: build/installed.stamp
 
@@ -28,6 +31,14 @@ libs: install
 	    $(BRWIRE) characterize --twin $$twin --corner $$corner --cells $(CELLS) --refine --out lib \
 	        --report reports/$$library.md $(JOBS_FLAG); \
 	done; done
+
+# wires, length limits and the study sets, drawn on the committed libraries of every corner
+study: libs
+	$(BRWIRE) wire --corners $(STUDY_CORNERS) --sets $(STUDY) --report reports/wire.md $(JOBS_FLAG)
+
+# direct runs of the development set, with each stage's SPEF, Verilog and SDC read by OpenSTA
+stages: study
+	$(BRWIRE) stages --sets $(STUDY) --set dev --out build/stages --report reports/stages.md $(JOBS_FLAG)
 
 # ci build: the committed index of each twin and corner, no refinement
 ci-libs: install

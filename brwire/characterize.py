@@ -210,10 +210,19 @@ def grid_tail(setup):
 
 
 def start_index(setup, cmax):
-    header = setup.header
+    return start_axes(setup.header, cmax)
+
+
+def start_axes(header, cmax):
     slews = np.geomspace(FIRST_SLEW_NS * 1e-9 / header.time_unit_s, header.default_max_transition, GRID_POINTS)
     loads = np.geomspace(FIRST_LOAD_PF * 1e-12 / header.cap_unit_f, cmax, GRID_POINTS)
     return tuple(float(f"{x:.6g}") for x in slews), tuple(float(f"{x:.6g}") for x in loads)
+
+
+def capacitance_point(header, cmax):
+    """Input transition and output load at which pin capacitance is measured, the fourth point of each start axis."""
+    slews, loads = start_axes(header, cmax)
+    return slews[GRID_POINTS // 2 - 1], loads[GRID_POINTS // 2 - 1]
 
 
 def capacitance_sweep(setup, cell, slew, load):
@@ -271,8 +280,7 @@ def characterize_cells(setup, cells, index=None, refine_grid=True):
 
     sweeps = []
     for cell in cells:
-        slews, loads = start_index(setup, cmax[cell])
-        sweeps.append(capacitance_sweep(setup, cell, slews[GRID_POINTS // 2 - 1], loads[GRID_POINTS // 2 - 1]))
+        sweeps.append(capacitance_sweep(setup, cell, *capacitance_point(setup.header, cmax[cell])))
     capacitances = [charge_capacitance(setup, result) for result in setup.run(sweeps, "capacitance")]
     return [Characterized(cell, cmax[cell], capacitance, refined[cell]) for cell, capacitance in zip(cells, capacitances)]
 

@@ -1,16 +1,22 @@
 import argparse
+import os
 import signal
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import index, kit, pending, report, sim, testbench
-from .characterize import CharacterizeError, Setup, cell_model, characterize_cells, short_name
+from . import index, kit, pending, report, sim, spef, stage, study, testbench, wire
+from .characterize import CharacterizeError, Setup, cell_model, characterize_cells, select_cells, short_name
 from .corners import CELLS, CORNERS, TWINS
 from .liberty import LibertyError, write_library
 from .table import TableError
 
 ERRORS = (kit.KitError, sim.SimError, CharacterizeError, index.IndexFileError, testbench.TestbenchError, TableError,
-          LibertyError, report.ReportError, pending.PendingError)
+          LibertyError, report.ReportError, pending.PendingError, wire.WireError, stage.StageError, study.StudyError,
+          spef.SpefError)
+
+# capacitor-ended runs whose driver transition is this many times the line's RC are held to the Elmore delay
+ELMORE_SPAN = 10
 
 
 def _header(args):
@@ -70,6 +76,95 @@ def _characterize(args):
     return 0 if not missed else 3
 
 
+def _runner(args):
+    return stage.Runner(jobs=args.jobs, cache_dir=Path(args.cache), run_root=Path(args.runs), progress=sim.Progress())
+
+
+def _benches(args, twins, corners):
+    return {(twin, corner): stage.Bench.load(twin, corner, library_dir=Path(args.lib_dir))
+            for twin in twins for corner in corners}
+
+
+def _check_choices(kind, given, known):
+    for name in given:
+        if name not in known:
+            raise study.StudyError(f"unknown {kind} {name!r} (known: {', '.join(known)})")
+
+
+def _wire(args):
+    _check_choices("twin", args.twins, TWINS)
+    _check_choices("corner", args.corners, CORNERS)
+    _check_choices("layer", args.layers, wire.LAYERS)
+    cells = select_cells(args.twins[0], args.cells)
+    commit = report.provenance([args.lib_dir])
+    generator = "brwire " + " ".join(args.argv)
+
+    rcs = list(dict.fromkeys(CORNERS[corner].rc for corner in args.corners))
+    wires = [item for rc in rcs for item in wire.read_wires(rc).values() if item.layer in args.layers]
+    for line in wire.wire_report_lines(wires):
+        print(line)
+    print()
+
+    benches = _benches(args, args.twins, args.corners)
+    runner = _runner(args)
+    limits = study.compute_limits(benches, runner, cells, args.layers)
+    for line in study.limit_table(limits):
+        print(line)
+
+    if args.sets:
+        chosen = study.draw(limits, benches)
+        study.check_sets(limits, chosen, benches)
+        report.write_if_changed(Path(args.sets), study.render_sets(generator, limits, chosen))
+        print(f"brwire: {len(chosen)} study stages in {args.sets}", file=sys.stderr)
+    if args.report:
+        report.write_wire(Path(args.report), wires, limits, generator, commit, runner.total)
+    return 0
+
+
+def _stages(args):
+    limits, chosen = study.read_sets(args.sets)
+    picked = [(name, identity, item) for name, identity, item in chosen if name == args.set]
+    if not picked:
+        raise study.StudyError(f"{args.sets} has no stage in set {args.set}")
+    twins = list(dict.fromkeys(item.twin for _, _, item in picked))
+    corners = list(dict.fromkeys(item.corner for _, _, item in picked))
+    benches = _benches(args, twins, corners)
+    study.check_sets(limits, chosen, benches)
+    commit = report.provenance([args.sets, args.lib_dir])
+    generator = "brwire " + " ".join(args.argv)
+
+    runner = _runner(args)
+    results = stage.run_stages(benches, [item for _, _, item in picked], runner)
+    elmore = stage.elmore_check(benches, results, ELMORE_SPAN)
+
+    if args.out:
+        out = Path(args.out)
+        date = runner.total.simulated
+        nets = []
+        for (_, identity, item), result in zip(picked, results):
+            bench = benches[(item.twin, item.corner)]
+            nets.append((bench.library, out / identity, stage.stage_net(bench, item, result.runs["receiver"].sections)))
+        _write_and_read(nets, date, args.jobs)
+        print(f"brwire: OpenSTA read the {len(nets)} stages written under {out}", file=sys.stderr)
+    if args.report:
+        report.write_stages(Path(args.report), results, benches, generator, commit, runner.total, elmore)
+    print(f"brwire: {len(results)} stages of set {args.set}, {runner.total.sweeps} sweeps, {runner.total.cached} "
+          f"from the cache, {runner.total.spent_s:.1f} s ngspice cpu in this run", file=sys.stderr)
+    return 0
+
+
+def _write_and_read(nets, date, jobs):
+    """Writes each stage's files and has OpenSTA read them, one sta process a stage."""
+    def one(item):
+        library, folder, net = item
+        folder.mkdir(parents=True, exist_ok=True)
+        files = spef.write_stage(folder, net, date)
+        return spef.read_with_opensta(library, files, net)
+
+    with ThreadPoolExecutor(max_workers=jobs or len(os.sched_getaffinity(0))) as pool:
+        list(pool.map(one, nets))
+
+
 def _pending(args):
     rows = pending.read(args.file)
     print(f"{args.file}: {len(rows)} open rows")
@@ -104,16 +199,45 @@ def parser():
     grid.add_argument("--index", help="characterise on this committed index, without refinement")
     characterize.add_argument("--out", required=True, help="folder for the Liberty file")
     characterize.add_argument("--report", help="write the characterisation report here")
-    characterize.add_argument("--jobs", type=int, default=None, help="ngspice processes at once (default: the cores this process may use)")
-    characterize.add_argument("--cache", default="build/cache", help="result cache folder (default: build/cache)")
-    characterize.add_argument("--runs", default="build/run", help="folder of the workers' run folders (default: build/run)")
+    _run_options(characterize)
     characterize.set_defaults(run=_characterize)
+
+    wiring = commands.add_parser("wire", help="print per-unit wire values and the length limits, and draw the study sets",
+                                 description="Print the per-unit R and C of each studied layer from the technology "
+                                             "LEF, compute every driver's length limits in ngspice, and optionally "
+                                             "draw the study sets and write the wire report.")
+    wiring.add_argument("--twins", nargs="+", default=list(TWINS), help=f"twins (default: {' '.join(TWINS)})")
+    wiring.add_argument("--corners", nargs="+", default=list(CORNERS), help="Liberty corners (default: all three)")
+    wiring.add_argument("--cells", nargs="+", default=list(CELLS), help=f"driver cells (default: {' '.join(CELLS)})")
+    wiring.add_argument("--layers", nargs="+", default=list(wire.LAYERS), help=f"layers (default: {' '.join(wire.LAYERS)})")
+    wiring.add_argument("--lib-dir", default="lib", help="folder of the written libraries (default: lib)")
+    wiring.add_argument("--sets", help="write the development and held-out sets here")
+    wiring.add_argument("--report", help="write the wire report here")
+    _run_options(wiring)
+    wiring.set_defaults(run=_wire)
+
+    stages = commands.add_parser("stages", help="run one study set's stages in ngspice",
+                                 description="Run the stages of one study set on the converged ladder with both "
+                                             "terminations, and write their SPEF, Verilog and SDC for OpenSTA.")
+    stages.add_argument("--sets", required=True, help="study file written by brwire wire --sets")
+    stages.add_argument("--set", default="dev", choices=study.SETS, help="which set to run (default: dev)")
+    stages.add_argument("--lib-dir", default="lib", help="folder of the written libraries (default: lib)")
+    stages.add_argument("--out", help="write each stage's SPEF, Verilog and SDC under this folder and read them in OpenSTA")
+    stages.add_argument("--report", help="write the stage report here")
+    _run_options(stages)
+    stages.set_defaults(run=_stages)
 
     listing = commands.add_parser("pending", help="print the open rows of the pending list",
                                   description="Print the open rows of signoff/pending.")
     listing.add_argument("--file", default="signoff/pending", help="pending list (default: signoff/pending)")
     listing.set_defaults(run=_pending)
     return top
+
+
+def _run_options(command):
+    command.add_argument("--jobs", type=int, default=None, help="ngspice processes at once (default: the cores this process may use)")
+    command.add_argument("--cache", default="build/cache", help="result cache folder (default: build/cache)")
+    command.add_argument("--runs", default="build/run", help="folder of the workers' run folders (default: build/run)")
 
 
 class Stopped(BaseException):

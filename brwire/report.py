@@ -3,6 +3,9 @@ import subprocess
 from pathlib import Path
 
 from .grid import BOUND_PCT, BOUND_PS, REFINE_MARGIN, REFINE_ROUNDS
+from .stage import FIGURES, SETTLED_PCT, TERMINATIONS
+from .study import limit_table
+from .wire import LENGTH_MAX_UM, LENGTH_MIN_UM, wire_report_lines
 
 ROOT = Path(__file__).resolve().parent.parent
 SOURCES = ("brwire", "decks", "pyproject.toml")
@@ -111,10 +114,142 @@ def write_characterisation(path, setup, done, generator, commit):
     record = (f"{RECORD} in {total.sweeps} sweeps of {total.points} points, the last of them on {total.simulated}, "
               f"with {total.cpu_s:.1f} s of ngspice CPU time in all. A later run that reproduces every table "
               f"leaves this report as it is.\n")
+    return _written(path, body, record, RECORD)
+
+
+def _written(path, body, record, marker):
+    """Writes body and record, unless the file differs from them only in its record."""
     path = Path(path)
     try:
-        if path.read_text().partition(RECORD)[0] == body:
+        if path.read_text().partition(marker)[0] == body:
             return False
     except (OSError, UnicodeDecodeError):
         pass
     return write_if_changed(path, body + record)
+
+
+WIRE_RECORD = "The limits were simulated"
+
+
+def write_wire(path, wires, limits, generator, commit, total):
+    """The per-unit values with the kit line of each, and the length limits of every driver."""
+    lines = [
+        "# Wires and length limits",
+        "",
+        f"Written by `{generator}` from the sources of {commit}.",
+        "",
+        "A wire is a uniform line on one layer at the layer's minimum width. Its resistance per micron is RPERSQ "
+        "over the width and its capacitance per micron is CPERSQDIST times the width plus twice EDGECAPACITANCE, "
+        "each read from the technology LEF of the corner's RC corner at the line given.",
+        "",
+        *wire_report_lines(wires),
+        "",
+        f"Study lengths run from {LENGTH_MIN_UM:g} um to {LENGTH_MAX_UM:g} um. A driver's limit on a layer is the "
+        "shorter of two lengths. Up to the first, the line and the receiver's written pin capacitance stay within the "
+        "driver's written max_capacitance. Up to the second, the far-end transition stays within "
+        "default_max_transition, taken as the worse of both edges and both terminations with the input at the last "
+        "slew of the driver's index. The second is bisected on a logarithmic scale to 0.1 um steps and the last "
+        "length inside is kept. 'Set by' names the limit that binds (load, slew, or the 4 mm length).",
+        "",
+        *limit_table(limits),
+        "",
+    ]
+    body = "\n".join(lines) + "\n"
+    record = (f"{WIRE_RECORD} in {total.sweeps} sweeps, the last of them on {total.simulated}, with "
+              f"{total.cpu_s:.1f} s of ngspice CPU time in all.\n")
+    return _written(path, body, record, WIRE_RECORD)
+
+
+STAGES_RECORD = "The stages were simulated"
+
+
+def _pct(value, reference):
+    return f"{(value / reference - 1) * 100:+.2f}" if reference else "n/a"
+
+
+def write_stages(path, results, benches, generator, commit, total, elmore):
+    """Every direct run of a set, both terminations, and the receiver's difference against the capacitor."""
+    worst_check = max(max(run.check_moves_pct.values()) for result in results for run in result.runs.values())
+    sections = sorted({run.sections for result in results for run in result.runs.values()})
+    lines = [
+        "# Direct runs of the development set",
+        "",
+        f"Written by `{generator}` from the sources of {commit}.",
+        "",
+        "Each stage is a driver's arc on a uniform line of N identical pi sections, R/N with C/(2N) at each end, "
+        "ended either by the A pin of inv_2 of the same twin or by a capacitor equal to that pin's written "
+        "capacitance. The receiver's output Y carries the load at which that capacitance was measured. The input "
+        "is a straight ramp by the header's slew thresholds and derate. Delays run from the input threshold of the "
+        "input to the output threshold at the driving point (cell delay) and at the far end. Transitions are "
+        "the times between the header's slew thresholds divided by the derate. All figures are in ps.",
+        "",
+        f"N starts at 8 and doubles until cell delay, far-end delay and far-end transition each move by less "
+        f"than {SETTLED_PCT:g}%, for at most 9 doublings. The settled N of this set ranges over "
+        f"{', '.join(map(str, sections))}. Every run was also simulated at twice its settled N, and the worst move "
+        f"of any of the four figures there is {worst_check:.3f}%.",
+        "",
+    ]
+
+    # elmore
+    lines += [
+        "The far-end delay minus the cell delay is compared with the Elmore delay R (C/2 + CL) of the line and the "
+        "receiver's pin capacitance on every capacitor-ended run whose driver transition is at least "
+        f"{elmore['span']:g} times RC, where the ramp at the driving point is slow against the line. "
+        + (f"{elmore['count']} runs qualify, and their ratios run from {elmore['low']:.3f} to {elmore['high']:.3f}."
+           if elmore["count"] else "No run of the set qualifies."),
+        "",
+    ]
+
+    # receiver against capacitor
+    lines += ["## The receiver against its capacitance", "",
+              "Each figure of the receiver-ended run against the capacitor-ended one, the most negative and the most "
+              "positive difference over the stages of each driver, layer and corner.", "",
+              "| Twin | Corner | Cell | Layer | Stages | Cell delay (%) | Driver transition (%) | Far-end delay (%) | "
+              "Far-end transition (%) |",
+              "| --- | --- | --- | --- | --- | --- | --- | --- | --- |"]
+    groups = {}
+    for result in results:
+        stage = result.stage
+        groups.setdefault((stage.twin, stage.corner, stage.cell, stage.layer), []).append(result)
+    names = FIGURES
+    for key, group in groups.items():
+        spans = []
+        for name in names:
+            moves = [(result.runs["receiver"].figures[name] / result.runs["capacitor"].figures[name] - 1) * 100
+                     for result in group if result.runs["capacitor"].figures[name]]
+            spans.append(f"{min(moves):+.2f} to {max(moves):+.2f}" if moves else "n/a")
+        lines.append(f"| {' | '.join(key)} | {len(group)} | {' | '.join(spans)} |")
+    lines.append("")
+
+    # every run
+    for twin, corner in benches:
+        rows = [result for result in results if (result.stage.twin, result.stage.corner) == (twin, corner)]
+        if not rows:
+            continue
+        bench = benches[(twin, corner)]
+        femto = bench.header.cap_unit_f / 1e-15
+        lines += [f"## {twin} at {corner}", "",
+                  f"The receiver's pin capacitance is {bench.receiver_capacitance * femto:.4g} fF and its output load "
+                  f"{bench.receiver_load * femto:.4g} fF. Each figure is given as receiver / capacitor, with the "
+                  "receiver's difference in percent.", "",
+                  "| Cell | Arc | Edge | Side | Layer | Length (um) | Slew (ps) | N | Cell delay | Driver transition | "
+                  "Far-end delay | Far-end transition |",
+                  "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |"]
+        for result in rows:
+            stage = result.stage
+            receiver, capacitor = (result.runs[name] for name in TERMINATIONS)
+            unit = bench.header.time_unit_s / 1e-12
+            cells = []
+            for name in names:
+                value, reference = receiver.figures[name] * unit, capacitor.figures[name] * unit
+                cells.append(f"{value:.1f} / {reference:.1f} ({_pct(value, reference)})")
+            side = " ".join(f"{pin}={level}" for pin, level in stage.side) or "none"
+            lines.append(f"| {stage.cell} | {stage.related}-{stage.pin} | {stage.edge} | {side} | {stage.layer} | "
+                         f"{stage.length_um:g} | {stage.slew * unit:.4g} | {receiver.sections} / {capacitor.sections} | "
+                         + " | ".join(cells) + " |")
+        lines.append("")
+
+    body = "\n".join(lines) + "\n"
+    record = (f"{STAGES_RECORD} in {total.sweeps} sweeps, the last of them on {total.simulated}, with "
+              f"{total.cpu_s:.1f} s of ngspice CPU time in all.\n")
+    return _written(path, body, record, STAGES_RECORD)

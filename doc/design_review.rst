@@ -23,7 +23,7 @@ Figures in a failing case are the reviewers' own, from runs outside the project,
      - Weak drivers on long wires fall outside their own tables. hdll ebufn_2 at ss_n40C_1v44 has a maximum capacitance near 92 fF against 343 fF of load on 4 mm of met1 (reviewers' figures, not reproduced here).
      - high
      - Study lengths keep the total load within the written ``max_capacitance`` and the far-end slew within ``default_max_transition``. The characteriser measures ``max_capacitance`` as the load at which the slowest output transition reaches ``default_max_transition`` and ends each load index there.
-     - ``max_capacitance`` is measured and written now (``tests/test_characterize.py``, the crossing and worst-edge cases). The study lengths are not built yet, pending row ``brwire:wire``.
+     - ``max_capacitance`` is measured and written now (``tests/test_characterize.py``, the crossing and worst-edge cases). ``brwire wire`` computes the length limit of inv_2 and buf_8 of both twins on met1 and met4 at every corner and prints it, and ``reports/wire.md`` lists them. The far-end slew sets the limit of inv_2 on most layers and corners, and the 4 mm length that of buf_8. ``tests/test_study.py`` holds every committed study stage inside its driver's tables and its limit, refuses a stage just past either, and simulates the hd inv_2 tt met1 limit again (the far end within ``default_max_transition`` at the limit and past it at the first length the bisection found outside). The limits of the four cells not characterised are pending row ``brwire:direct``.
    * - R3
      - The Thevenin driver fit is underdetermined. For hd buf_8 on 2 mm of met1, Rd of 50 ohm and of 693 ohm both reproduce the table (reviewers' figures, not reproduced here).
      - high
@@ -38,7 +38,7 @@ Figures in a failing case are the reviewers' own, from runs outside the project,
      - The side state of a direct run was undefined. In the kit's hdll tt tables mux2_1 A1 to X differs by 14% between A0 low and A0 high (reviewers' reading, not reproduced here).
      - medium
      - The side state is part of each stage's identity, and a direct run uses the slowest one.
-     - Not built yet, pending row ``brwire:direct`` and the mux2_1, nand2_4 and ebufn_2 rows.
+     - Every stage carries its side state, and a stage of a cell with side inputs that does not give each of them at 0 or 1 is refused (``tests/test_stage.py``, on the plan's definitions of nand2_4, mux2_1 and ebufn_2, which brwire does not characterise yet). inv_2 and buf_8 have no side inputs. The runs of the three cells at their slowest side state are pending row ``brwire:direct``.
    * - R6
      - CI could not finish in 60 minutes on 2 cores with an empty cache.
      - high
@@ -115,7 +115,7 @@ Reference runs after the first landing found two more faults (*Design review of 
      - Fix
      - Covered by
    * - R12
-     - The receiver at the far end is not a linear capacitor, so ending the line in the receiver's charge-over-swing pin capacitance misses on short lines, where the receiver is a large share of the load. For hd inv_2 at tt on 60 um of met4 into hd inv_2 with a 20 ps input, the driver delay and transition were 6.4% and 5.6% high on a rising input and 3.1% high and 5.7% low on a falling one, against the real receiver. No single capacitance fixes both.
+     - The receiver at the far end is not a linear capacitor, so ending the line in the receiver's charge-over-swing pin capacitance misses on short lines, where the receiver is a large share of the load. For hd inv_2 at tt on 60 um of met4 into hd inv_2 with a 20 ps input, the driver delay and transition were 6.4% and 5.6% high on a rising input and 3.1% high and 5.7% low on a falling one, against the real receiver. No single capacitance fixes both. The project's direct runs reproduce these figures to the tenth of a percent when the receiver's own output is left open. With that output loaded as the direct runs load it, the falling transition turns to 2.1% high (see `Runs of the review scripts`_).
      - high
      - Every input pin gets two receiver capacitances per edge as Liberty's composite current source model defines them, C1 up to the delay threshold and C2 after it, measured as tables of input transition and written as ``receiver_capacitance`` groups. Predictions step the far-end capacitance from C1 to C2 where the far end crosses the delay threshold. The reduction gate keeps a line ended by a capacitor as its reference, because a reduced load can only stand for a linear load.
      - Not built yet, pending row ``brwire:receiver``. Once built, the Ceff gates against direct runs with the real receiver, and a second simulation of the receiver's charge in each window.
@@ -163,9 +163,9 @@ After the receiver model and the chosen-order load were added, one reviewer who 
 Runs of the review scripts
 --------------------------
 
-Both scripts were run from the work tree on 2026-12-20 with ``PDK_ROOT`` set to the installed kit.
+The scripts were run from the work tree on 2026-12-20 with ``PDK_ROOT`` set to the installed kit.
 
-``python3 scripts/review_pi_range.py`` drives hd buf_8 with a 50 ps falling input into met1 ended by hd inv_2 and compares the pi with a 128-section ladder. Its default corner is ff_100C_1v95, and ``--corner tt_025C_1v80`` gives the tt columns. The per-unit values are the nominal met1 figures at both corners, because the wire model is not built yet. The ladder ends in a real inv_2, while the pi holds the receiver as its pin capacitance (4.11 fF, pin A of the committed tt library), so the errors carry the receiver's share (R12) as well as the reduction's. An error is the pi's driving-point figure against the ladder's.
+``python3 scripts/review_pi_range.py`` drives hd buf_8 with a 50 ps falling input into met1 ended by hd inv_2 and compares the pi with a 128-section ladder. Its default corner is ff_100C_1v95, and ``--corner tt_025C_1v80`` gives the tt columns. The per-unit values are the nominal met1 figures at both corners, as in the reviewers' case. The wire model pairs ff_100C_1v95 with the min technology LEF instead, whose met1 has 0.75 ohm/um against 0.893 at nom. The ladder ends in a real inv_2, while the pi holds the receiver as its pin capacitance (4.11 fF, pin A of the committed tt library), so the errors carry the receiver's share (R12) as well as the reduction's. An error is the pi's driving-point figure against the ladder's.
 
 .. list-table::
    :header-rows: 1
@@ -223,3 +223,45 @@ Both scripts were run from the work tree on 2026-12-20 with ``PDK_ROOT`` set to 
    * - 20%
      - 193.8
      - 127.0
+
+``build/venv/bin/python scripts/review_receiver_load.py`` runs the R12 stage, hd inv_2 at tt_025C_1v80 with a 20 ps input into 60 um of met4 and hd inv_2, through the direct-run code, once with the line ended by the receiver and once by its written pin capacitance (4.112 fF). It repeats the pair for several loads on the receiver's own output. 7.553 fF is the load at which the pin capacitance was measured, and the direct runs use it. A figure is the capacitor-ended run against the receiver-ended one.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Receiver output load (fF)
+     - Input edge
+     - Delay
+     - Transition
+   * - 0
+     - rise
+     - +6.4%
+     - +5.6%
+   * - 0
+     - fall
+     - +3.1%
+     - -5.7%
+   * - 0.5
+     - rise
+     - +6.3%
+     - +6.0%
+   * - 0.5
+     - fall
+     - +3.2%
+     - -6.0%
+   * - 7.553
+     - rise
+     - +5.9%
+     - +6.6%
+   * - 7.553
+     - fall
+     - +3.0%
+     - +2.1%
+   * - 20
+     - rise
+     - +5.6%
+     - +6.6%
+   * - 20
+     - fall
+     - +2.4%
+     - +4.6%

@@ -1,6 +1,6 @@
 import pytest
 
-from brwire import corners, kit
+from brwire import corners, kit, wire
 
 
 def missing_kit():
@@ -10,7 +10,8 @@ def missing_kit():
         return str(error)
 
     folders = [folder for folder, _ in kit.LIBERTY.values()]
-    files = [*kit.NETLIST.values(), *kit.LEF.values(), kit.MODEL_LIBRARY]
+    files = [*kit.NETLIST.values(), *kit.LEF.values(), kit.MODEL_LIBRARY,
+             *(wire.TECH_LEF.format(rc=rc) for rc in wire.RC_CORNERS)]
     absent = [name for name in folders if not (root / name).is_dir()]
     absent += [name for name in files if not (root / name).is_file()]
     # the Liberty of each twin at each study corner

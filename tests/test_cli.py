@@ -235,7 +235,7 @@ def test_garbled_index_stops(out, tmp_path, capsys):
     untouched(out)
 
 
-@pytest.mark.parametrize("command", [[], ["header"], ["characterize"], ["pending"]])
+@pytest.mark.parametrize("command", [[], ["header"], ["characterize"], ["wire"], ["stages"], ["pending"]])
 def test_every_command_has_help(command):
     done = subprocess.run([sys.executable, "-m", "brwire", *command, "--help"], cwd=ROOT, capture_output=True, text=True)
     assert done.returncode == 0
@@ -245,3 +245,41 @@ def test_every_command_has_help(command):
 def test_header_command_prints_the_derate(capsys):
     assert cli.main(["header", "--twin", "hdll", "--corner", "tt_025C_1v80"]) == 0
     assert re.search(r"^slew derate +0.75$", capsys.readouterr().out, re.M)
+
+
+# wires and stages
+
+def test_wire_prints_values_and_limits_and_stages_run_the_drawn_set(tmp_path, capsys):
+    sets, wire_report, stage_report = tmp_path / "sets.json", tmp_path / "wire.md", tmp_path / "stages.md"
+    common = ["--cache", str(tmp_path / "cache"), "--runs", str(tmp_path / "run"), "--jobs", "2"]
+    assert cli.main(["wire", "--twins", "hd", "--corners", "tt_025C_1v80", "--cells", "buf_8", "--layers", "met4",
+                     "--sets", str(sets), "--report", str(wire_report), *common]) == 0
+    printed = capsys.readouterr().out
+    assert "| met4 | nom | 0.3 | 0.1567 | 0.07588 |" in printed
+    assert "| hd | tt_025C_1v80 | buf_8 | met4 | 1.137 | 4000 | 4000 | length |" in printed
+    assert "| hd | tt_025C_1v80 | buf_8 | met4 |" in wire_report.read_text()
+
+    assert cli.main(["stages", "--sets", str(sets), "--set", "dev", "--out", str(tmp_path / "stages"),
+                     "--report", str(stage_report), *common]) == 0
+    assert "OpenSTA read the 12 stages" in capsys.readouterr().err
+    assert len(list((tmp_path / "stages").glob("*/stage_hd_buf_8.spef"))) == 12
+    rows = [line for line in stage_report.read_text().splitlines() if line.startswith("| buf_8 | A-X |")]
+    assert len(rows) == 12
+
+
+@pytest.mark.parametrize("words, names", [
+    (["--layers", "met9"], ["unknown layer 'met9'"]),
+    (["--twins", "nokit"], ["unknown twin 'nokit'"]),
+    (["--corners", "nokit_corner"], ["unknown corner 'nokit_corner'"]),
+    (["--cells", "nokit"], ["nokit"]),
+])
+def test_wire_refuses_bad_choices(tmp_path, capsys, words, names):
+    assert cli.main(["wire", "--cache", str(tmp_path / "cache"), "--runs", str(tmp_path / "run"), *words]) == 1
+    one_line_error(capsys, *names)
+
+
+def test_stages_refuse_a_garbled_study_file(tmp_path, capsys):
+    path = tmp_path / "sets.json"
+    path.write_text('{"format": 1, "limits": [')
+    assert cli.main(["stages", "--sets", str(path), "--cache", str(tmp_path / "cache")]) == 1
+    one_line_error(capsys, str(path), "garbled at line 1")

@@ -3,7 +3,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from brwire import corners, kit
+from brwire import corners, kit, wire
 
 ROOT = Path(__file__).resolve().parent.parent
 QUICK = "tests/test_table.py::test_first_interval_of_both_axes"
@@ -40,17 +40,27 @@ def test_pdk_root_that_is_not_a_folder_stops_the_run(tmp_path):
     assert f"PDK_ROOT {plain} is not a folder" in run_without_kit(plain)
 
 
-def test_kit_lacking_a_corner_liberty_stops_the_run(tmp_path):
-    # a copy of the kit by links, whose hdll Liberty folder lacks ff_100C_1v95
+def linked_kit(folder, left_out):
+    """A copy of the kit by links to every file the tests need, but left_out, relative to the kit root."""
     real = kit.pdk_root()
-    for name in [*kit.NETLIST.values(), *kit.LEF.values(), kit.MODEL_LIBRARY]:
-        (tmp_path / name).parent.mkdir(parents=True, exist_ok=True)
-        (tmp_path / name).symlink_to(real / name)
-    for twin in corners.TWINS:
-        for corner in corners.CORNERS:
-            path = kit.liberty_path(twin, corner).relative_to(real)
-            (tmp_path / path).parent.mkdir(parents=True, exist_ok=True)
-            if (twin, corner) != ("hdll", "ff_100C_1v95"):
-                (tmp_path / path).symlink_to(real / path)
-    output = run_without_kit(tmp_path)
-    assert "lacks sky130_fd_sc_hdll/nldm/sky130_fd_sc_hdll__ff_100C_1v95.lib.gz" in output
+    names = [*kit.NETLIST.values(), *kit.LEF.values(), kit.MODEL_LIBRARY,
+             *(wire.TECH_LEF.format(rc=rc) for rc in wire.RC_CORNERS),
+             *(str(kit.liberty_path(twin, corner).relative_to(real)) for twin in corners.TWINS
+               for corner in corners.CORNERS)]
+    for name in names:
+        (folder / name).parent.mkdir(parents=True, exist_ok=True)
+        if name != left_out:
+            (folder / name).symlink_to(real / name)
+    return folder
+
+
+def test_kit_lacking_a_corner_liberty_stops_the_run(tmp_path):
+    left_out = "sky130_fd_sc_hdll/nldm/sky130_fd_sc_hdll__ff_100C_1v95.lib.gz"
+    output = run_without_kit(linked_kit(tmp_path, left_out))
+    assert output.strip().endswith(f"lacks {left_out}")
+
+
+def test_kit_lacking_a_technology_lef_stops_the_run(tmp_path):
+    left_out = wire.TECH_LEF.format(rc="max")
+    output = run_without_kit(linked_kit(tmp_path, left_out))
+    assert output.strip().endswith(f"lacks {left_out}")

@@ -1,0 +1,481 @@
+import math
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import kit, sim, spef, testbench, wire
+from .characterize import Phase, capacitance_point, settling_s
+from .corners import CELLS, TWINS, full_name
+from .liberty import LibertyError, read_library
+from .table import TableError
+
+LIB = Path(__file__).resolve().parent.parent / "lib"
+
+RECEIVER = "inv_2"
+RECEIVER_PIN = "A"
+TERMINATIONS = ("receiver", "capacitor")
+FIGURES = ("cell_delay", "driver_transition", "far_delay", "far_transition")
+SETTLING_FIGURES = ("cell_delay", "far_delay", "far_transition")
+
+# ladder sections: 8 doubled at most 9 times, then once more for the check at twice the settled count
+FIRST_SECTIONS = 8
+DOUBLINGS = 9
+SETTLED_PCT = 0.5
+WINDOWS = ((8, 16, 32, 64), (128, 256), (512, 1024), (2048, 4096), (8192,))
+
+# transient tail past the ramp, in Elmore delays of the line beyond the table's settling time
+TAIL_ELMORES = 10
+
+POWER_PORTS = ("vgnd", "vnb", "vpb", "vpwr")
+TAGS = {"receiver": "r", "capacitor": "c"}
+
+
+class StageError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Stage:
+    """A driver arc on a line of one layer, for one input edge. The slew is in library time units."""
+
+    twin: str
+    corner: str
+    cell: str
+    related: str
+    pin: str
+    side: tuple
+    layer: str
+    length_um: float
+    slew: float
+    edge: str
+
+    @property
+    def name(self):
+        side = " ".join(f"{pin}={level}" for pin, level in self.side) or "no side inputs"
+        return (f"{self.twin} {self.cell} {self.corner} {self.related}-{self.pin} {self.edge} ({side}) "
+                f"{self.layer} {self.length_um:g} um {self.slew:g} ns")
+
+    def pair(self):
+        """The stage without its edge, which one deck runs at both edges."""
+        return (self.twin, self.corner, self.cell, self.related, self.pin, self.side, self.layer, self.length_um,
+                self.slew)
+
+
+@dataclass(frozen=True)
+class Run:
+    """One termination of a stage at its settled section count, with figures in library time units."""
+
+    sections: int
+    figures: dict
+    check_moves_pct: dict
+    history: tuple
+
+
+@dataclass
+class StageResult:
+    stage: Stage
+    runs: dict
+    total_capacitance: float
+
+
+def check_side(cell, related, side):
+    """The side state must hold every input of the cell but the arc's own, each at 0 or 1, and nothing else."""
+    needed = [name for name in cell.inputs if name != related]
+    given = dict(side)
+    if len(given) != len(side):
+        raise StageError(f"cell {cell.name} arc {related}: side state {side} names a pin twice")
+    missing = [name for name in needed if name not in given]
+    if missing:
+        raise StageError(f"cell {cell.name} arc {related} to {cell.output} needs the side state of "
+                         f"{', '.join(missing)}, and the stage gives {'none' if not side else dict(side)}")
+    extra = [name for name in given if name not in needed]
+    if extra:
+        raise StageError(f"cell {cell.name} arc {related} to {cell.output}: {', '.join(extra)} is not a side input")
+    for name, level in side:
+        if level not in (0, 1) or isinstance(level, bool):
+            raise StageError(f"cell {cell.name} arc {related}: side input {name} is {level!r}, not 0 or 1")
+
+
+def move_pct(before, after):
+    if before == 0:
+        return math.inf
+    return abs(after / before - 1) * 100
+
+
+def settle(sequence, label="line"):
+    """Index into sequence (figures at 8, 16, 32 ... sections) of the settled count, or None while more are needed.
+
+    The count settles at the first doubling that moves each of the settling figures by less than SETTLED_PCT.
+    """
+    for index in range(1, min(len(sequence), DOUBLINGS + 1)):
+        before, after = sequence[index - 1], sequence[index]
+        if all(move_pct(before[name], after[name]) < SETTLED_PCT for name in SETTLING_FIGURES):
+            return index
+    if len(sequence) > DOUBLINGS:
+        last = sequence[DOUBLINGS - 1], sequence[DOUBLINGS]
+        moves = ", ".join(f"{name} {move_pct(last[0][name], last[1][name]):.3f}%" for name in SETTLING_FIGURES)
+        raise StageError(f"{label}: ladder has not settled after {DOUBLINGS} doublings to "
+                         f"{FIRST_SECTIONS << DOUBLINGS} sections (last doubling moved {moves})")
+    return None
+
+
+def check_at_double(sequence, index, label="line"):
+    """Moves of every figure from the settled count to twice it, which must each stay within SETTLED_PCT."""
+    settled, doubled = sequence[index], sequence[index + 1]
+    moves = {name: move_pct(settled[name], doubled[name]) for name in FIGURES}
+    worst = max(moves, key=moves.get)
+    if moves[worst] > SETTLED_PCT:
+        raise StageError(f"{label}: {FIRST_SECTIONS << (index + 1)} sections move {worst} by {moves[worst]:.3f}% "
+                         f"from the settled {FIRST_SECTIONS << index}, more than {SETTLED_PCT}%")
+    return moves
+
+
+@dataclass
+class Bench:
+    """What the direct runs of one twin and corner read: the header, models, netlists, library and wires."""
+
+    twin: str
+    corner: str
+    header: kit.Header
+    models: str
+    library: Path
+    cells: dict
+    wires: dict
+    netlists: dict
+    receiver_capacitance: float
+    receiver_load: float
+    cell_defs: dict = field(default_factory=lambda: dict(CELLS))
+
+    @classmethod
+    def load(cls, twin, corner, library_dir=LIB):
+        section = kit.check_corner(twin, corner)
+        header = kit.read_header(twin, corner)
+        path = Path(library_dir) / f"{header.library}.lib"
+        try:
+            name, models = read_library(path)
+        except LibertyError as error:
+            raise StageError(str(error)) from None
+        if name != header.library:
+            raise StageError(f"{path} holds library {name}, not {header.library}")
+        cells = {model.name: model for model in models}
+        receiver = cells.get(full_name(twin, RECEIVER))
+        if receiver is None:
+            raise StageError(f"{path} has no {full_name(twin, RECEIVER)}, the receiver of every stage")
+        pins = {pin.name: pin for pin in receiver.pins}
+        capacitance = pins[RECEIVER_PIN].capacitance
+        output = pins[CELLS[RECEIVER].output]
+        if capacitance is None or output.max_capacitance is None:
+            raise StageError(f"{path} {receiver.name} lacks the capacitance of A or the max_capacitance of Y")
+        # the receiver's output carries the load its pin capacitance was measured at
+        _, load = capacitance_point(header, output.max_capacitance)
+        netlists = {}
+        for short in {RECEIVER, *(model.name.split("__", 1)[1] for model in models)}:
+            netlists[short] = kit.cell_netlist(twin, short)
+        return cls(twin, corner, header, kit.model_header(section.models), path, cells,
+                   wire.read_wires(section.rc), netlists, capacitance, load)
+
+    # lookups
+
+    def driver(self, stage):
+        model = self.cells.get(full_name(self.twin, stage.cell))
+        if model is None:
+            raise StageError(f"{stage.name}: {self.library} has no {full_name(self.twin, stage.cell)}")
+        for timing in model.timings.get(stage.pin, []):
+            if timing.related_pin == stage.related:
+                return model, timing
+        raise StageError(f"{stage.name}: {model.name} in {self.library} has no arc {stage.related} to {stage.pin}")
+
+    def max_capacitance(self, cell):
+        model = self.cells[full_name(self.twin, cell)]
+        (value,) = [pin.max_capacitance for pin in model.pins if pin.name == CELLS[cell].output]
+        return value
+
+    def wire_of(self, stage):
+        if stage.layer not in self.wires:
+            raise StageError(f"{stage.name}: layer {stage.layer} is not a studied layer ({', '.join(self.wires)})")
+        return self.wires[stage.layer]
+
+    def total_capacitance(self, stage):
+        """Line and receiver, in library capacitance units."""
+        line = self.wire_of(stage).capacitance_f(stage.length_um) / self.header.cap_unit_f
+        return line + self.receiver_capacitance
+
+    def check(self, stage):
+        if stage.twin != self.twin or stage.corner != self.corner:
+            raise StageError(f"{stage.name}: not a stage of {self.twin} at {self.corner}")
+        if stage.cell not in self.cell_defs:
+            raise StageError(f"{stage.name}: cell {stage.cell} is not one that brwire characterises")
+        cell = self.cell_defs[stage.cell]
+        if not any(arc.related == stage.related and arc.pin == stage.pin for arc in cell.arcs):
+            raise StageError(f"{stage.name}: cell {stage.cell} has no arc {stage.related} to {stage.pin}")
+        try:
+            check_side(cell, stage.related, stage.side)
+        except StageError as error:
+            raise StageError(f"{stage.name}: {error}") from None
+        if stage.edge not in testbench.OPPOSITE:
+            raise StageError(f"{stage.name}: edge {stage.edge!r} is not rise or fall")
+        if not (isinstance(stage.length_um, (int, float)) and math.isfinite(stage.length_um) and stage.length_um > 0):
+            raise StageError(f"{stage.name}: length {stage.length_um!r} um is not a positive length")
+        if not (isinstance(stage.slew, (int, float)) and math.isfinite(stage.slew) and stage.slew > 0):
+            raise StageError(f"{stage.name}: input slew {stage.slew!r} is not a positive transition")
+        self.wire_of(stage)
+        self.lookup(stage)
+
+    def lookup(self, stage):
+        """Table delay and transition of the driver's output edge at the stage's slew and total load."""
+        _, timing = self.driver(stage)
+        out_edge = self.out_edge(stage)
+        total = self.total_capacitance(stage)
+        try:
+            delay = timing.tables[f"cell_{out_edge}"].lookup(stage.slew, total)
+            transition = timing.tables[f"{out_edge}_transition"].lookup(stage.slew, total)
+        except TableError as error:
+            raise StageError(f"{stage.name}: outside the driver's tables, {error} (total load {total:.6g})") from None
+        return delay, transition
+
+    def out_edge(self, stage):
+        arc = next(arc for arc in self.cell_defs[stage.cell].arcs
+                   if arc.related == stage.related and arc.pin == stage.pin)
+        return dict(testbench.edges(arc))[stage.edge]
+
+
+
+@dataclass
+class Runner:
+    """The worker pool, cache and run folders that every batch of direct runs shares."""
+
+    jobs: int | None = None
+    cache_dir: Path | None = None
+    run_root: Path | None = None
+    progress: sim.Progress | None = None
+    total: Phase = field(default_factory=Phase)
+
+    def run(self, sweeps, stage):
+        results = sim.run_sweeps(sweeps, jobs=self.jobs, cache_dir=self.cache_dir, run_root=self.run_root,
+                                 progress=self.progress, stage=stage)
+        for result in results:
+            self.total.add(result)
+        return results
+
+
+# deck
+
+def _instance(name, netlist, mapping, cell):
+    nodes = []
+    for port in kit.subckt_ports(netlist):
+        node = port.lower()
+        if node in mapping:
+            nodes.append(mapping[node])
+        elif node in POWER_PORTS:
+            nodes.append(node)
+        else:
+            raise StageError(f"{cell}: port {port} is neither the arc's, a side input nor a supply")
+    return f"{name} {' '.join(nodes)} {cell}"
+
+
+def copy_lines(bench, stage, termination, sections):
+    """One copy of the stage: the driver, the ladder and its termination, on nodes of its own."""
+    tag = f"{TAGS[termination]}{sections}"
+    line = bench.wire_of(stage)
+    resistance = line.resistance_ohm(stage.length_um) / sections
+    capacitance = line.capacitance_f(stage.length_um) / sections
+
+    def node(k):
+        return f"{tag}_{k}"
+
+    mapping = {stage.related.lower(): "in", bench.cell_defs[stage.cell].output.lower(): node(0)}
+    mapping.update({pin.lower(): "vpwr" if level else "vgnd" for pin, level in stage.side})
+    lines = [f"* {termination}, {sections} sections",
+             _instance(f"x{tag}_drv", bench.netlists[stage.cell], mapping, full_name(bench.twin, stage.cell))]
+    for k in range(sections):
+        lines.append(f"r{tag}_{k + 1} {node(k)} {node(k + 1)} {resistance:.6g}")
+    for k in range(sections + 1):
+        share = capacitance / 2 if k in (0, sections) else capacitance
+        lines.append(f"c{tag}_{k} {node(k)} 0 {share:.6g}")
+
+    unit = bench.header.cap_unit_f
+    if termination == "receiver":
+        receiver = {RECEIVER_PIN.lower(): node(sections), CELLS[RECEIVER].output.lower(): f"{tag}_y"}
+        lines.append(_instance(f"x{tag}_rcv", bench.netlists[RECEIVER], receiver, full_name(bench.twin, RECEIVER)))
+        lines.append(f"c{tag}_y {tag}_y 0 {bench.receiver_load * unit:.6g}")
+    else:
+        lines.append(f"c{tag}_end {node(sections)} 0 {bench.receiver_capacitance * unit:.6g}")
+    return tag, node(0), node(sections), lines
+
+
+def meas_name(edge, tag, figure):
+    return f"{edge}_{tag}_{figure}"
+
+
+def pair_sweep(bench, stages, window):
+    """One deck of a stage at its edges, every termination and every section count of the window."""
+    header = bench.header
+    first = stages[0]
+    copies, probes = [], []
+    for termination in TERMINATIONS:
+        for sections in window:
+            tag, near, far, lines = copy_lines(bench, first, termination, sections)
+            copies += lines + [""]
+            probes.append((tag, near, far))
+
+    line = bench.wire_of(first)
+    elmore = line.resistance_ohm(first.length_um) * (
+        line.capacitance_f(first.length_um) / 2 + bench.receiver_capacitance * header.cap_unit_f)
+    steps, expected = [], {}
+    for stage in stages:
+        out_edge = bench.out_edge(stage)
+        delay, transition = bench.lookup(stage)
+        ramp = testbench.ramp_s(header, stage.slew, stage.edge)
+        stop = testbench.START_S + ramp + settling_s(header, transition) + delay * header.time_unit_s \
+            + TAIL_ELMORES * elmore
+        steps += [testbench.ramp_pwl(header, "vin", stage.slew, stage.edge, 2 * stop),
+                  f"tran {ramp / testbench.STEPS_PER_RAMP:.6g} {stop:.6g} 0 {stop / 50:.6g}"]
+        names = []
+        for tag, near, far in probes:
+            steps += [
+                testbench.delay_meas(header, meas_name(stage.edge, tag, "cell_delay"), "in", stage.edge, near, out_edge),
+                testbench.transition_meas(header, meas_name(stage.edge, tag, "driver_transition"), near, out_edge),
+                testbench.delay_meas(header, meas_name(stage.edge, tag, "far_delay"), "in", stage.edge, far, out_edge),
+                testbench.transition_meas(header, meas_name(stage.edge, tag, "far_transition"), far, out_edge),
+            ]
+            names += [meas_name(stage.edge, tag, figure) for figure in FIGURES]
+        steps.append("destroy all")
+        expected[f"{stage.edge} sections {','.join(map(str, window))}"] = names
+
+    label = f"{first.name.replace(f' {first.edge} ', ' ')} sections {window[0]}-{window[-1]}"
+    deck = sim.render(testbench.DECKS / "stage.sp", {
+        "label": label,
+        **testbench.supplies(header),
+        "copies": "\n".join(copies).rstrip(),
+        "steps": "\n".join(steps),
+    })
+    cells = bench.netlists[first.cell] + "\n"
+    if first.cell != RECEIVER:
+        cells += bench.netlists[RECEIVER] + "\n"
+    return sim.Sweep(label, deck, {"header.spice": bench.models, "cells.spice": cells}, expected)
+
+
+def _figures(bench, values, edge, tag):
+    unit, derate = bench.header.time_unit_s, bench.header.derate
+    figures = {}
+    for figure in FIGURES:
+        value = values[meas_name(edge, tag, figure)] / unit
+        figures[figure] = value / derate if figure.endswith("transition") else value
+    return figures
+
+
+def bench_of(benches, stage):
+    bench = benches.get((stage.twin, stage.corner))
+    if bench is None:
+        raise StageError(f"{stage.name}: no bench of {stage.twin} at {stage.corner} is loaded")
+    return bench
+
+
+def run_stages(benches, stages, runner, phase="direct runs"):
+    """Direct runs of stages, each termination on a ladder doubled from 8 sections until it settles.
+
+    benches maps (twin, corner) to its Bench, and every sweep of a batch goes to the runner's one pool.
+    """
+    for stage in stages:
+        bench_of(benches, stage).check(stage)
+    pairs = {}
+    for stage in stages:
+        group = pairs.setdefault(stage.pair(), [])
+        if any(other.edge == stage.edge for other in group):
+            raise StageError(f"{stage.name}: listed twice")
+        group.append(stage)
+
+    sequences = {(key, stage.edge, termination): [] for key, group in pairs.items() for stage in group
+                 for termination in TERMINATIONS}
+    windows = dict.fromkeys(pairs, 0)
+    settled = {}
+    active = list(pairs)
+    while active:
+        sweeps = [pair_sweep(bench_of(benches, pairs[key][0]), pairs[key], WINDOWS[windows[key]]) for key in active]
+        results = runner.run(sweeps, phase)
+        following = []
+        for key, result in zip(active, results):
+            more = False
+            for stage in pairs[key]:
+                for termination in TERMINATIONS:
+                    sequence = sequences[(key, stage.edge, termination)]
+                    for sections in WINDOWS[windows[key]]:
+                        tag = f"{TAGS[termination]}{sections}"
+                        sequence.append(_figures(bench_of(benches, stage), result.values, stage.edge, tag))
+                    label = f"{stage.name}, {termination}"
+                    index = settle(sequence, label)
+                    if index is None or index + 1 >= len(sequence):
+                        more = True
+                    else:
+                        settled[(key, stage.edge, termination)] = (index, check_at_double(sequence, index, label))
+            if more:
+                windows[key] += 1
+                if windows[key] == len(WINDOWS):
+                    raise StageError(f"{pairs[key][0].name}: no section counts left to run")
+                settled = {item: value for item, value in settled.items() if item[0] != key}
+                following.append(key)
+        active = following
+
+    done = []
+    for stage in stages:
+        key = stage.pair()
+        runs = {}
+        for termination in TERMINATIONS:
+            sequence = sequences[(key, stage.edge, termination)]
+            index, moves = settled[(key, stage.edge, termination)]
+            history = tuple((FIRST_SECTIONS << k, figures) for k, figures in enumerate(sequence))
+            runs[termination] = Run(FIRST_SECTIONS << index, sequence[index], moves, history)
+        done.append(StageResult(stage, runs, bench_of(benches, stage).total_capacitance(stage)))
+    return done
+
+
+def elmore_ns(bench, stage):
+    """R (C/2 + CL) of the stage's line and receiver, in library time units."""
+    line = bench.wire_of(stage)
+    load = line.capacitance_f(stage.length_um) / 2 + bench.receiver_capacitance * bench.header.cap_unit_f
+    return line.resistance_ohm(stage.length_um) * load / bench.header.time_unit_s
+
+
+def stage_of(twin, corner, cell, layer, length_um, slew, edge, side=()):
+    """A stage of the first arc of a characterised cell."""
+    if twin not in TWINS:
+        raise StageError(f"unknown twin {twin!r}")
+    if cell not in CELLS:
+        raise StageError(f"cell {cell} is not one that brwire characterises (known: {', '.join(CELLS)})")
+    arc = CELLS[cell].arcs[0]
+    return Stage(twin, corner, cell, arc.related, arc.pin, tuple(side), layer, float(length_um), float(slew), edge)
+
+
+def elmore_check(benches, results, span):
+    """Far-end delay minus cell delay over R (C/2 + CL), on capacitor-ended runs whose driver transition is at
+    least span times the line's RC."""
+    ratios = []
+    for result in results:
+        stage = result.stage
+        bench = bench_of(benches, stage)
+        line = bench.wire_of(stage)
+        rc = line.resistance_ohm(stage.length_um) * line.capacitance_f(stage.length_um) / bench.header.time_unit_s
+        run = result.runs["capacitor"]
+        measured_transition = run.figures["driver_transition"] * bench.header.derate
+        if measured_transition >= span * rc:
+            lag = run.figures["far_delay"] - run.figures["cell_delay"]
+            ratios.append(lag / elmore_ns(bench, stage))
+    return {"span": span, "count": len(ratios), "low": min(ratios, default=math.nan),
+            "high": max(ratios, default=math.nan)}
+
+
+def stage_net(bench, stage, sections):
+    """The stage's detailed ladder and its instances, for SPEF, Verilog and SDC."""
+    line = bench.wire_of(stage)
+    return spef.StageNet(
+        design=f"stage_{stage.twin}_{stage.cell}",
+        driver=full_name(bench.twin, stage.cell),
+        driver_input=stage.related,
+        driver_output=stage.pin,
+        receiver=full_name(bench.twin, RECEIVER),
+        resistance_ohm=line.resistance_ohm(stage.length_um),
+        capacitance_f=line.capacitance_f(stage.length_um),
+        sections=sections,
+        input_slew=stage.slew,
+        output_load=bench.receiver_load,
+        side=stage.side,
+    )

@@ -1,0 +1,287 @@
+import dataclasses
+import re
+from pathlib import Path
+
+import pytest
+
+from brwire import kit, sim, stage, testbench
+from brwire.corners import CELLS, Arc, Cell
+from brwire.stage import (DOUBLINGS, FIGURES, SETTLED_PCT, Bench, Runner, StageError, check_at_double, run_stages,
+                          settle, stage_of)
+
+TT = "tt_025C_1v80"
+
+# side inputs of the plan's multi-input cells, which brwire does not characterise yet
+NAND2_4 = Cell("nand2_4", ("A", "B"), "Y", "!(A&B)", (Arc("A", "Y", "negative_unate"), Arc("B", "Y", "negative_unate")))
+MUX2_1 = Cell("mux2_1", ("A0", "A1", "S"), "X", "(A0&!S)|(A1&S)",
+              (Arc("A0", "X", "positive_unate"), Arc("A1", "X", "positive_unate"), Arc("S", "X", "positive_unate")))
+EBUFN_2 = Cell("ebufn_2", ("A", "TE_B"), "Z", "A", (Arc("A", "Z", "positive_unate", when="!TE_B"),))
+
+
+@pytest.fixture(scope="module")
+def benches():
+    return {(twin, TT): Bench.load(twin, TT) for twin in ("hd", "hdll")}
+
+
+@pytest.fixture
+def runner(tmp_path):
+    return Runner(jobs=2, cache_dir=None, run_root=tmp_path / "run")
+
+
+def figures(cell_delay, driver=1.0, far_delay=None, far=1.0):
+    return {"cell_delay": cell_delay, "driver_transition": driver,
+            "far_delay": cell_delay if far_delay is None else far_delay, "far_transition": far}
+
+
+# settling of the ladder
+
+def test_ladder_settles_on_a_move_just_under_the_limit():
+    moved = 1 + (SETTLED_PCT - 0.001) / 100
+    assert settle([figures(100.0), figures(100.0 * moved)]) == 1
+
+
+def test_ladder_does_not_settle_on_a_move_just_past_the_limit():
+    moved = 1 + (SETTLED_PCT + 0.001) / 100
+    assert settle([figures(100.0), figures(100.0 * moved)]) is None
+    assert settle([figures(100.0), figures(100.0 * moved), figures(100.0 * moved)]) == 2
+
+
+@pytest.mark.parametrize("name", ["far_delay", "far_transition"])
+def test_every_settling_figure_must_settle(name):
+    first = figures(100.0, far_delay=200.0)
+    second = dict(first)
+    second[name] = first[name] * 1.01
+    assert settle([first, second]) is None
+
+
+def test_driver_transition_does_not_hold_the_count_back():
+    first = figures(100.0, driver=50.0)
+    assert settle([first, {**first, "driver_transition": 55.0}]) == 1
+
+
+def test_ladder_settling_at_the_last_doubling_passes():
+    # every doubling moves 1% until the ninth
+    sequence = [figures(100.0 * 1.01 ** k) for k in range(DOUBLINGS)]
+    sequence.append(dict(sequence[-1]))
+    assert len(sequence) == DOUBLINGS + 1
+    assert settle(sequence) == DOUBLINGS
+
+
+def test_ladder_still_moving_after_nine_doublings_fails():
+    sequence = [figures(100.0 * 1.01 ** k) for k in range(DOUBLINGS + 1)]
+    with pytest.raises(StageError, match=r"has not settled after 9 doublings to 4096 sections"):
+        settle(sequence, "hd inv_2 stage")
+
+
+def test_a_count_past_nine_doublings_is_never_taken():
+    # the tenth doubling would settle, but it is never run
+    sequence = [figures(100.0 * 1.01 ** k) for k in range(DOUBLINGS + 1)] + [figures(100.0 * 1.01 ** DOUBLINGS)]
+    with pytest.raises(StageError, match="not settled"):
+        settle(sequence)
+
+
+def test_check_at_twice_the_count_takes_the_worst_figure_in_either_order():
+    settled = figures(100.0, driver=50.0)
+    for worse in ("driver_transition", "cell_delay"):
+        doubled = dict(settled)
+        doubled[worse] *= 1 + 0.6 / 100
+        other = "cell_delay" if worse == "driver_transition" else "driver_transition"
+        doubled[other] *= 1 + 0.2 / 100
+        with pytest.raises(StageError, match=f"32 sections move {worse} by 0.600% from the settled 16"):
+            check_at_double([settled, settled, doubled], 1)
+
+
+def test_check_at_twice_the_count_holds_at_the_limit():
+    settled = figures(100.0)
+    doubled = {name: value * (1 + SETTLED_PCT / 100) for name, value in settled.items()}
+    moves = check_at_double([settled, doubled], 0)
+    assert max(moves.values()) == pytest.approx(SETTLED_PCT)
+    doubled = {name: value * (1 + (SETTLED_PCT + 0.001) / 100) for name, value in settled.items()}
+    with pytest.raises(StageError):
+        check_at_double([settled, doubled], 0)
+
+
+# stage checks
+
+def test_stage_without_the_side_state_its_cell_needs_is_refused(benches):
+    bench = dataclasses.replace(benches[("hd", TT)], cell_defs={**CELLS, "nand2_4": NAND2_4, "mux2_1": MUX2_1,
+                                                                  "ebufn_2": EBUFN_2})
+    for cell, related, pin, missing in (("nand2_4", "A", "Y", "B"), ("mux2_1", "A1", "X", "A0, S"),
+                                        ("ebufn_2", "A", "Z", "TE_B")):
+        given = stage.Stage("hd", TT, cell, related, pin, (), "met1", 100.0, 0.05, "rise")
+        with pytest.raises(StageError, match=f"needs the side state of {missing}"):
+            bench.check(given)
+
+
+def test_side_state_naming_the_arc_pin_or_a_stranger_is_refused():
+    with pytest.raises(StageError, match="A is not a side input"):
+        stage.check_side(NAND2_4, "A", (("A", 1), ("B", 1)))
+    with pytest.raises(StageError, match="Q is not a side input"):
+        stage.check_side(NAND2_4, "A", (("B", 1), ("Q", 0)))
+    with pytest.raises(StageError, match="not 0 or 1"):
+        stage.check_side(NAND2_4, "A", (("B", 2),))
+    stage.check_side(NAND2_4, "A", (("B", 1),))
+    stage.check_side(CELLS["inv_2"], "A", ())
+
+
+def test_side_input_is_tied_to_its_rail(benches):
+    bench = benches[("hd", TT)]
+    netlist = ".subckt sky130_fd_sc_hd__nand2_4 A B VGND VNB VPB VPWR Y\n.ends\n"
+    bench = dataclasses.replace(bench, cell_defs={**CELLS, "nand2_4": NAND2_4},
+                                netlists={**bench.netlists, "nand2_4": netlist})
+    given = stage.Stage("hd", TT, "nand2_4", "A", "Y", (("B", 1),), "met1", 100.0, 0.05, "rise")
+    _, _, _, lines = stage.copy_lines(bench, given, "capacitor", 8)
+    assert lines[1] == "xc8_drv in vpwr vgnd vnb vpb vpwr c8_0 sky130_fd_sc_hd__nand2_4"
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"length_um": -100.0}, "length -100.0 um is not a positive length"),
+    ({"length_um": 0.0}, "is not a positive length"),
+    ({"length_um": float("nan")}, "is not a positive length"),
+    ({"layer": "met9"}, "layer met9 is not a studied layer (met1, met4)"),
+    ({"layer": "nokit"}, "layer nokit is not a studied layer"),
+    ({"slew": -0.05}, "input slew -0.05 is not a positive transition"),
+    ({"slew": 9.0}, "outside the driver's tables, input transition 9 lies outside index_1"),
+    ({"edge": "up"}, "edge 'up' is not rise or fall"),
+    ({"pin": "Z"}, "has no arc A to Z"),
+    ({"corner": "ss_n40C_1v44"}, "not a stage of hd at tt_025C_1v80"),
+])
+def test_bad_stage_is_refused(benches, change, message):
+    given = dataclasses.replace(stage_of("hd", TT, "inv_2", "met1", 100.0, 0.05, "rise"), **change)
+    with pytest.raises(StageError, match=re.escape(message)):
+        benches[("hd", TT)].check(given)
+
+
+def test_stage_just_past_the_load_limit_lies_outside_the_table(benches):
+    bench = benches[("hd", TT)]
+    line = bench.wires["met4"]
+    cmax = bench.max_capacitance("inv_2")
+    unit = bench.header.cap_unit_f
+    at_limit = (cmax - bench.receiver_capacitance) * unit / line.farad_per_um
+    bench.check(stage_of("hd", TT, "inv_2", "met4", at_limit * (1 - 1e-6), 0.05, "rise"))
+    with pytest.raises(StageError, match="output capacitance 0.28.* lies outside index_2"):
+        bench.check(stage_of("hd", TT, "inv_2", "met4", at_limit * 1.001, 0.05, "rise"))
+
+
+def test_unknown_cell_is_refused():
+    with pytest.raises(StageError, match="cell nokit is not one that brwire characterises"):
+        stage_of("hd", TT, "nokit", "met1", 100.0, 0.05, "rise")
+
+
+def test_library_of_another_corner_is_refused(tmp_path):
+    (tmp_path / "sky130_fd_sc_hd__tt_025C_1v80.lib").write_text(
+        (Path(stage.LIB) / "sky130_fd_sc_hd__ss_n40C_1v44.lib").read_text())
+    with pytest.raises(StageError, match="holds library sky130_fd_sc_hd__ss_n40C_1v44, not sky130_fd_sc_hd__tt_025C_1v80"):
+        Bench.load("hd", TT, library_dir=tmp_path)
+
+
+def test_missing_library_is_refused(tmp_path):
+    with pytest.raises(StageError, match="cannot read library"):
+        Bench.load("hd", TT, library_dir=tmp_path)
+
+
+def test_stage_listed_twice_is_refused(benches, runner):
+    given = stage_of("hd", TT, "inv_2", "met1", 100.0, 0.05, "rise")
+    with pytest.raises(StageError, match="listed twice"):
+        run_stages(benches, [given, given], runner)
+
+
+# runs against a second simulation
+
+def test_short_line_matches_the_table_at_a_grid_point(benches, runner):
+    # the capacitor-ended run of a line short enough to be lumped, with its slew and total load on the driver's
+    # grid, against the characteriser's own value there: catches a swapped edge, a lost derate or a wrong node
+    chosen = []
+    for twin in ("hd", "hdll"):
+        bench = benches[(twin, TT)]
+        _, timing = bench.driver(stage_of(twin, TT, "inv_2", "met4", 100.0, 0.05, "rise"))
+        table = timing.tables["cell_rise"]
+        slew = float(table.index_1[3])
+        load = next(float(value) for value in table.index_2 if value > bench.receiver_capacitance + 0.0025)
+        length = (load - bench.receiver_capacitance) * bench.header.cap_unit_f / bench.wires["met4"].farad_per_um
+        assert length > 20
+        chosen += [(bench, timing, stage_of(twin, TT, "inv_2", "met4", length, slew, edge)) for edge in ("rise", "fall")]
+    results = run_stages(benches, [item for _, _, item in chosen], runner)
+    for (bench, timing, given), result in zip(chosen, results):
+        out_edge = testbench.OPPOSITE[given.edge]
+        figures = result.runs["capacitor"].figures
+        slew, load = given.slew, result.total_capacitance
+        print(given.name, figures, timing.tables[f"cell_{out_edge}"].lookup(slew, load))
+        assert figures["cell_delay"] == pytest.approx(timing.tables[f"cell_{out_edge}"].lookup(slew, load), rel=0.01)
+        assert figures["driver_transition"] == pytest.approx(
+            timing.tables[f"{out_edge}_transition"].lookup(slew, load), rel=0.01)
+
+
+def test_receiver_ended_run_matches_a_deck_written_by_hand(benches, runner, tmp_path):
+    # hd inv_2 into 40 um of met4 and hd inv_2, against the same circuit with the line lumped into one capacitor
+    bench = benches[("hd", TT)]
+    given = stage_of("hd", TT, "inv_2", "met4", 40.0, 0.05, "rise")
+    (result,) = run_stages(benches, [given], runner)
+    line = bench.wires["met4"].capacitance_f(40.0)
+    ramp = testbench.ramp_s(bench.header, 0.05, "rise")
+    deck = f"""hand stage
+.include header.spice
+.include cells.spice
+.temp 25
+.option {testbench.OPTIONS}
+vvgnd vgnd 0 0
+vvnb vnb 0 0
+vvpb vpb 0 1.8
+vvpwr vpwr 0 1.8
+vin a 0 pwl(0 0 20p 0 {20e-12 + ramp:.6g} 1.8)
+xdrv a vgnd vnb vpb vpwr y sky130_fd_sc_hd__inv_2
+cline y 0 {line:.6g}
+xrcv y vgnd vnb vpb vpwr z sky130_fd_sc_hd__inv_2
+cz z 0 {bench.receiver_load * 1e-12:.6g}
+.control
+tran 1p 1n 0 5p
+meas tran delay trig v(a) val=0.9 rise=1 targ v(y) val=0.9 fall=1
+meas tran slew trig v(y) val=1.44 fall=1 targ v(y) val=0.36 fall=1
+.endc
+.end
+"""
+    files = {"header.spice": bench.models, "cells.spice": bench.netlists["inv_2"]}
+    (hand,) = sim.run_sweeps([sim.Sweep("hand", deck, files, {"p": ["delay", "slew"]})], jobs=1, cache_dir=None,
+                             run_root=tmp_path / "hand")
+    figures = result.runs["receiver"].figures
+    assert figures["cell_delay"] * 1e-9 == pytest.approx(hand.values["delay"], rel=0.01)
+    assert figures["driver_transition"] * 1e-9 == pytest.approx(hand.values["slew"], rel=0.01)
+
+
+def test_far_end_lag_on_a_slow_ramp_is_the_elmore_delay(benches, runner):
+    # 1 mm of met1 (RC about 76 ps) behind a driver transition of hundreds of ps
+    bench = benches[("hd", TT)]
+    given = stage_of("hd", TT, "inv_2", "met1", 1000.0, 1.5, "fall")
+    (result,) = run_stages(benches, [given], runner)
+    figures = result.runs["capacitor"].figures
+    line = bench.wires["met1"]
+    assert figures["driver_transition"] * 1e-9 > 5 * line.resistance_ohm(1000.0) * line.capacitance_f(1000.0)
+    elmore = line.resistance_ohm(1000.0) * (line.capacitance_f(1000.0) / 2 + bench.receiver_capacitance * 1e-12)
+    lag = (figures["far_delay"] - figures["cell_delay"]) * 1e-9
+    print(f"lag {lag * 1e12:.2f} ps, Elmore {elmore * 1e12:.2f} ps")
+    assert lag == pytest.approx(elmore, rel=0.2)
+
+
+def test_twice_the_settled_count_in_a_deck_of_its_own_moves_no_figure_past_the_limit(benches, runner):
+    # hd buf_8 on 2 mm of met1, where the line is far from lumped
+    given = stage_of("hd", TT, "buf_8", "met1", 2000.0, 0.05, "fall")
+    (result,) = run_stages(benches, [given], runner)
+    bench = benches[("hd", TT)]
+    for termination, run in result.runs.items():
+        sweep = stage.pair_sweep(bench, [given], (2 * run.sections,))
+        (again,) = runner.run([sweep], "second simulation")
+        doubled = stage._figures(bench, again.values, "fall", f"{stage.TAGS[termination]}{2 * run.sections}")
+        for name in FIGURES:
+            assert stage.move_pct(run.figures[name], doubled[name]) <= SETTLED_PCT, (termination, name)
+
+
+def test_runs_record_their_sections_and_history(benches, runner):
+    given = stage_of("hdll", TT, "buf_8", "met1", 3000.0, 0.2, "rise")
+    (result,) = run_stages(benches, [given], runner)
+    for run in result.runs.values():
+        counts = [sections for sections, _ in run.history]
+        assert counts[:4] == [8, 16, 32, 64]
+        assert run.sections in counts
+        assert dict(run.history)[run.sections] == run.figures
+    # the receiver and the capacitor differ, so the two terminations did not share a node
+    assert result.runs["receiver"].figures != result.runs["capacitor"].figures

@@ -1,13 +1,13 @@
 # brwire
 
-brwire characterises sky130 standard cells of the hd and hdll libraries from their transistor netlists in ngspice and writes NLDM Liberty that OpenSTA and Yosys read. It reads every threshold, unit, derate and operating condition from the kit's own Liberty header, simulates with the kit's combined device models, and refines each table's grid until its bilinear estimate holds between points. The same simulation layer will drive the long-wire studies: pi reduction by admittance moments, effective capacitance by charge matching and the second-order driver model of the fractional-order interconnect thesis, each checked against transistor-level ngspice runs.
+brwire characterises sky130 standard cells of the hd and hdll libraries from their transistor netlists in ngspice and writes NLDM Liberty that OpenSTA and Yosys read. It reads every threshold, unit, derate and operating condition from the kit's own Liberty header, simulates with the kit's combined device models, and refines each table's grid until its bilinear estimate holds between points. It reads the per-unit resistance and capacitance of met1 and met4 from the technology LEF, bounds each driver's wire lengths by its own tables, and runs each stage of a cell driving a long line in ngspice at transistor level, on a ladder refined until it settles. Those direct runs are the reference for the long-wire models still to come: the moment-matched load, effective capacitance by charge matching and the second-order driver model of the fractional-order interconnect thesis.
 
 ## Setting up
 
 On a fresh machine with the tools listed below, two commands serve:
 
 ```
-make          # characterise with refinement, write lib/ and reports/, print the pending list
+make          # characterise with refinement, compute the wire limits, draw the study sets, run the development set
 make test     # unit tests, characterisation on the committed index, and signoff run on both twins
 ```
 
@@ -19,7 +19,7 @@ Both characterise inv_2 and buf_8 of both twins at the three corners tt_025C_1v8
 | --- | --- |
 | ngspice 45 | every simulation |
 | `signoff` | the project's sign-off, `signoff run signoff/brwire_hd.toml` and `signoff/brwire_hdll.toml` |
-| OpenSTA (`sta`) and Yosys | reading the written Liberty, in the tests and in sign-off |
+| OpenSTA (`sta`) and Yosys | reading the written Liberty, in the tests and in sign-off, and OpenSTA reading every written SPEF |
 | the sky130 kit at `$PDK_ROOT` | Liberty headers, cell netlists, LEF and device models |
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`, which `make` and CI print.
@@ -33,6 +33,8 @@ spicelib 1.6.4 is not used. Its `SpiceEditor` refuses lower-case instance names 
 | `brwire header --twin hd --corner tt_025C_1v80` | prints the kit header values that every measurement uses |
 | `brwire characterize --twin T --corner C --cells ... --refine --out lib` | characterises with refinement and writes `LIBRARY.lib` and `LIBRARY.index.json` |
 | `brwire characterize ... --index lib/LIBRARY.index.json --out build/lib` | characterises on a committed index without refinement, as CI does |
+| `brwire wire --sets tests/cases/study/sets.json --report reports/wire.md` | prints the per-unit wire values and every driver's length limits, draws the study sets and writes the wire report |
+| `brwire stages --sets tests/cases/study/sets.json --set dev --out build/stages --report reports/stages.md` | runs one study set in ngspice with both terminations, writes each stage's SPEF, Verilog and SDC, has OpenSTA read them, and writes the stage report |
 | `brwire pending` | prints `signoff/pending` and fails if a row covers an accuracy gate |
 
 Every subcommand takes `--help`. Cells are given by short name (`inv_2`) or full kit name (`sky130_fd_sc_hd__inv_2`), each once. A bad input stops with a one-line error and writes nothing. Bad inputs include a missing `$PDK_ROOT`, a corner the kit has no Liberty for, a cell the kit's netlist or the corner's kit Liberty lacks, a cell brwire has no arcs for, and an index that fails the checks below, such as the index of another corner.
@@ -57,18 +59,31 @@ A committed index is checked when it is read, before any simulation. Each cell a
 
 Each report names the last commit that changed its sources (`brwire/`, `decks/`, `pyproject.toml` and, on a committed index, the index file), and says whether they had uncommitted changes. That state is taken once, before anything is written, and the generated files are not part of it. The report's last paragraph gives the sweeps, the date and the ngspice CPU time of the runs that simulated its results, taken from the cache entries when they are replayed. A file whose text would not change is not rewritten, and a report whose tables and figures are unchanged keeps the record of the run that first made them, so a rerun on unchanged sources leaves `git status` clean.
 
+## Wires and direct runs
+
+A wire is a uniform line on met1 (0.14 um) or met4 (0.30 um). Its resistance per micron is RPERSQ over the width, and its capacitance per micron is CPERSQDIST times the width plus twice EDGECAPACITANCE. Both are read from the technology LEF of the corner's RC corner (nom at tt, max at ss, min at ff). The three LEF files differ only in resistance. `reports/wire.md` gives each value with its file and line.
+
+A stage is a driver arc with its side state, an input edge and slew, a layer and a length at one corner. The line is N identical pi sections, R/N with C/(2N) at each end. It is ended either by the A pin of inv_2 of the same twin or by a capacitor equal to that pin's written capacitance. The receiver's own output carries the load at which that capacitance was measured (7.55 fF for hd at tt), because the receiver's load moves the driver's falling transition by several percent (see the R12 runs in `doc/design_review.rst`). One deck holds the stage at 8, 16, 32 and 64 sections for both terminations, all driven by one input source, so the models load once and one transient per edge gives every count. N doubles from 8 until cell delay, far-end delay and far-end transition each move by less than 0.5%, for at most 9 doublings, and a further deck runs the next counts when 64 is not enough. The figures at twice the settled N must stay within 0.5% as well. A line that does not settle is an error. Each run gives cell delay, driver output transition, far-end delay and far-end transition by the header's thresholds and derate.
+
+A driver's wire lengths run from 20 um to 4 mm. They stop where the line and the receiver's pin capacitance exceed the driver's written `max_capacitance`, or where the far-end transition exceeds `default_max_transition`. The far end is judged at the last slew of the driver's index, on the worse of both edges and both terminations, and its limit is bisected on a logarithmic scale to 0.1 um steps. `brwire wire` prints both limits for each twin, corner, cell and layer.
+
+The study sets are drawn once, with a fixed seed, into `tests/cases/study/sets.json`. Each twin, corner, cell and layer gets 12 lengths, one in each of 12 equal logarithmic strata from 20 um to its limit. Each pair of neighbouring strata gives one length to the development set and one to the held-out set, so both sets span every allowed length. Slews are drawn the same way over the driver's slew index, and every length and slew pair runs at both input edges. A stage whose slew or total load equals an index value of the driver's tables is drawn again. The held-out set also holds hd buf_8 on 3 mm of met4 at tt with a 50 ps input, kept for the planted pi-swap fault, which is not built yet. `make` runs the development set. The held-out set is left for the sign-off benches.
+
+Each stage of a run is written as SPEF (`*D_NET` with every internal node, in the Liberty's units) with its Verilog and SDC under `build/stages/`. `sta/stage.tcl` reads them with the written Liberty, and brwire fails the run when OpenSTA prints a warning or an error, leaves the net unannotated, or reports a wire capacitance or a pi model on either edge that does not match the written line. `*R_NET` is never written, because OpenSTA 3.1.0 applies a reduced pi to the rising arc alone and times the falling arc against the receiver pin only.
+
 ## Files
 
 | Path | Contents |
 | --- | --- |
-| `brwire/` | kit reader (`kit`), runner and cache (`sim`), deck filling and thresholds (`testbench`), grid refinement (`grid`), committed index (`index`), characterisation, tables, Liberty writer and reader, reports, command line |
+| `brwire/` | kit reader (`kit`), runner and cache (`sim`), deck filling and thresholds (`testbench`), grid refinement (`grid`), committed index (`index`), characterisation, tables, Liberty writer and reader, wires and length limits (`wire`), direct runs (`stage`), study sets (`study`), SPEF, Verilog and SDC (`spef`), reports, command line |
 | `decks/` | ngspice deck templates, with `{{name}}` placeholders |
 | `lib/` | the written libraries of both twins at the three corners and their committed index files, generated by `make` |
-| `reports/` | the characterisation report of each library, generated by `make` |
+| `reports/` | the characterisation report of each library, the wire report and the development set's stage report, generated by `make` |
+| `sta/` | Tcl for OpenSTA |
 | `signoff/` | sign-off configurations, the locked limits files copied unchanged, and `pending` |
 | `doc/design_review.rst` | the design review findings of every round, with what covers each and the runs of the review scripts |
 | `scripts/` | the characterisation benchmark and the review calculations |
-| `tests/` | pytest tests, with `cases/` written here and `fixtures/` taken from elsewhere |
+| `tests/` | pytest tests, with `cases/` written here and `fixtures/` taken from elsewhere. `cases/study/sets.json` is generated by `brwire wire --sets` |
 
 ## Measurements
 
