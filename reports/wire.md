@@ -1,17 +1,17 @@
 # Wires and length limits
 
-Written by `brwire wire --sets tests/cases/study/sets.json --report reports/wire.md` from the sources of commit ea11f55 with uncommitted changes to its sources.
+Written by `brwire wire --corners tt_025C_1v80 ss_n40C_1v44 ff_100C_1v95 --sets tests/cases/study/sets.json --report reports/wire.md` from the sources of commit 596ebda.
 
 A wire is a uniform line on one layer at the layer's minimum width. Its resistance per micron is RPERSQ over the width and its capacitance per micron is CPERSQDIST times the width plus twice EDGECAPACITANCE, each read from the technology LEF of the corner's RC corner at the line given.
 
-| layer | RC corner | width (um) | ohm/um | fF/um | WIDTH | RPERSQ | CPERSQDIST | EDGECAPACITANCE |
-| --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| met1 | nom | 0.14 | 0.8929 | 0.08474 | $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef:107 | $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef:129 | $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef:122 | $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef:121 |
-| met4 | nom | 0.3 | 0.1567 | 0.07588 | $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef:236 | $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef:248 | $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef:247 | $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef:246 |
-| met1 | max | 0.14 | 1.036 | 0.08474 | $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__max.tlef:107 | $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__max.tlef:129 | $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__max.tlef:122 | $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__max.tlef:121 |
-| met4 | max | 0.3 | 0.1867 | 0.07588 | $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__max.tlef:236 | $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__max.tlef:248 | $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__max.tlef:247 | $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__max.tlef:246 |
-| met1 | min | 0.14 | 0.75 | 0.08474 | $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__min.tlef:107 | $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__min.tlef:129 | $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__min.tlef:122 | $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__min.tlef:121 |
-| met4 | min | 0.3 | 0.1267 | 0.07588 | $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__min.tlef:236 | $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__min.tlef:248 | $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__min.tlef:247 | $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__min.tlef:246 |
+| Layer | RC corner | Width (um) | R (ohm/um) | C (fF/um) | File | Lines of WIDTH, RPERSQ, CPERSQDIST, EDGECAPACITANCE |
+| --- | --- | --- | --- | --- | --- | --- |
+| met1 | nom | 0.14 | 0.8929 | 0.08474 | $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef | 107, 129, 122, 121 |
+| met4 | nom | 0.3 | 0.1567 | 0.07588 | $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef | 236, 248, 247, 246 |
+| met1 | max | 0.14 | 1.036 | 0.08474 | $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__max.tlef | 107, 129, 122, 121 |
+| met4 | max | 0.3 | 0.1867 | 0.07588 | $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__max.tlef | 236, 248, 247, 246 |
+| met1 | min | 0.14 | 0.75 | 0.08474 | $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__min.tlef | 107, 129, 122, 121 |
+| met4 | min | 0.3 | 0.1267 | 0.07588 | $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__min.tlef | 236, 248, 247, 246 |
 
 Study lengths run from 20 um to 4000 um. A driver's limit on a layer is the shorter of two lengths. Up to the first, the line and the receiver's written pin capacitance stay within the driver's written max_capacitance. Up to the second, the far-end transition stays within default_max_transition, taken as the worse of both edges and both terminations with the input at the last slew of the driver's index. The second is bisected on a logarithmic scale to 0.1 um steps and the last length inside is kept. 'Set by' names the limit that binds (load, slew, or the 4 mm length).
 
