@@ -6,7 +6,7 @@ from types import SimpleNamespace
 
 import pytest
 
-from brwire import report
+from brwire import report, stage
 from brwire.characterize import Characterized, Phase
 from brwire.grid import Refined, Round
 
@@ -96,3 +96,24 @@ def test_unwritable_report_fails_in_one_line(tmp_path):
         report.write_if_changed(path, "text\n")
     assert str(caught.value) == f"{path} cannot be written: No such file or directory"
     assert not (tmp_path / "absent").exists()
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_stage_report_spans_the_receiver_differences_in_either_order(tmp_path, order):
+    benches = {("hd", "tt_025C_1v80"): stage.Bench.load("hd", "tt_025C_1v80")}
+    items = [stage.stage_of("hd", "tt_025C_1v80", "inv_2", "met4", length, 0.05, "rise") for length in (100.0, 200.0)]
+    capacitor = {"cell_delay": 0.1, "driver_transition": 0.1, "far_delay": 0.1, "far_transition": 0.1}
+    results = []
+    for item, share, move in zip(items, (0.9, 1.05), (0.1, 0.3)):
+        receiver = {name: value * share for name, value in capacitor.items()}
+        runs = {"receiver": stage.Run(16, receiver, dict.fromkeys(capacitor, move), ()),
+                "capacitor": stage.Run(32, capacitor, dict.fromkeys(capacitor, 0.0), ())}
+        results.append(stage.StageResult(item, runs, 0.01))
+    path = tmp_path / "stage.md"
+    report.write_stages(path, results[::order], benches, "brwire stages", "commit 0000000", Phase(),
+                        {"span": 10, "count": 0, "low": float("nan"), "high": float("nan")})
+    text = path.read_text()
+    assert "| hd | tt_025C_1v80 | inv_2 | met4 | 2 | -10.00 to +5.00 | -10.00 to +5.00 |" in text
+    assert "worst move of any of the four figures there is 0.300%" in text
+    assert "ranges over 16, 32" in text
+    assert "No run of the set qualifies." in text

@@ -212,14 +212,18 @@ def test_short_line_matches_the_table_at_a_grid_point(benches, runner):
             timing.tables[f"{out_edge}_transition"].lookup(slew, load), rel=0.01)
 
 
-def test_receiver_ended_run_matches_a_deck_written_by_hand(benches, runner, tmp_path):
-    # hd inv_2 into 40 um of met4 and hd inv_2, against the same circuit with the line lumped into one capacitor
-    bench = benches[("hd", TT)]
-    given = stage_of("hd", TT, "inv_2", "met4", 40.0, 0.05, "rise")
-    (result,) = run_stages(benches, [given], runner)
-    line = bench.wires["met4"].capacitance_f(40.0)
+def hand_deck(bench, sections, length, ending):
+    """hd inv_2 at tt with a 50 ps rising input into met1, the ladder and its ending written out here."""
+    line = bench.wires["met1"]
+    resistance = line.resistance_ohm(length) / sections
+    capacitance = line.capacitance_f(length) / sections
     ramp = testbench.ramp_s(bench.header, 0.05, "rise")
-    deck = f"""hand stage
+    ladder = []
+    for k in range(sections):
+        ladder.append(f"rl{k} w{k} w{k + 1} {resistance:.6g}")
+        ladder.append(f"cl{k} w{k} 0 {capacitance / (2 if k == 0 else 1):.6g}")
+    ladder.append(f"cl{sections} w{sections} 0 {capacitance / 2:.6g}")
+    return f"""hand stage
 .include header.spice
 .include cells.spice
 .temp 25
@@ -229,23 +233,38 @@ vvnb vnb 0 0
 vvpb vpb 0 1.8
 vvpwr vpwr 0 1.8
 vin a 0 pwl(0 0 20p 0 {20e-12 + ramp:.6g} 1.8)
-xdrv a vgnd vnb vpb vpwr y sky130_fd_sc_hd__inv_2
-cline y 0 {line:.6g}
-xrcv y vgnd vnb vpb vpwr z sky130_fd_sc_hd__inv_2
-cz z 0 {bench.receiver_load * 1e-12:.6g}
+xdrv a vgnd vnb vpb vpwr w0 sky130_fd_sc_hd__inv_2
+{chr(10).join(ladder)}
+{ending}
 .control
-tran 1p 1n 0 5p
-meas tran delay trig v(a) val=0.9 rise=1 targ v(y) val=0.9 fall=1
-meas tran slew trig v(y) val=1.44 fall=1 targ v(y) val=0.36 fall=1
+tran 1p 2n 0 5p
+meas tran cell_delay trig v(a) val=0.9 rise=1 targ v(w0) val=0.9 fall=1
+meas tran driver_transition trig v(w0) val=1.44 fall=1 targ v(w0) val=0.36 fall=1
+meas tran far_delay trig v(a) val=0.9 rise=1 targ v(w{sections}) val=0.9 fall=1
+meas tran far_transition trig v(w{sections}) val=1.44 fall=1 targ v(w{sections}) val=0.36 fall=1
 .endc
 .end
 """
+
+
+def test_both_endings_match_a_deck_written_by_hand(benches, runner, tmp_path):
+    # hd inv_2 into 500 um of met1, ended by hd inv_2 or by its pin capacitance, at the settled section count
+    bench = benches[("hd", TT)]
+    given = stage_of("hd", TT, "inv_2", "met1", 500.0, 0.05, "rise")
+    (result,) = run_stages(benches, [given], runner)
+    endings = {
+        "receiver": f"xrcv w{{n}} vgnd vnb vpb vpwr z sky130_fd_sc_hd__inv_2\ncz z 0 {bench.receiver_load * 1e-12:.6g}",
+        "capacitor": f"cend w{{n}} 0 {bench.receiver_capacitance * 1e-12:.6g}",
+    }
     files = {"header.spice": bench.models, "cells.spice": bench.netlists["inv_2"]}
-    (hand,) = sim.run_sweeps([sim.Sweep("hand", deck, files, {"p": ["delay", "slew"]})], jobs=1, cache_dir=None,
-                             run_root=tmp_path / "hand")
-    figures = result.runs["receiver"].figures
-    assert figures["cell_delay"] * 1e-9 == pytest.approx(hand.values["delay"], rel=0.01)
-    assert figures["driver_transition"] * 1e-9 == pytest.approx(hand.values["slew"], rel=0.01)
+    for termination, ending in endings.items():
+        run = result.runs[termination]
+        deck = hand_deck(bench, run.sections, 500.0, ending.format(n=run.sections))
+        (hand,) = sim.run_sweeps([sim.Sweep(f"hand {termination}", deck, files, {"p": list(FIGURES)})], jobs=1,
+                                 cache_dir=None, run_root=tmp_path / termination)
+        for name in FIGURES:
+            assert run.figures[name] * 1e-9 == pytest.approx(hand.values[name], rel=0.01), (termination, name)
+    assert result.runs["receiver"].figures["cell_delay"] != result.runs["capacitor"].figures["cell_delay"]
 
 
 def test_far_end_lag_on_a_slow_ramp_is_the_elmore_delay(benches, runner):
@@ -285,3 +304,32 @@ def test_runs_record_their_sections_and_history(benches, runner):
         assert dict(run.history)[run.sections] == run.figures
     # the receiver and the capacitor differ, so the two terminations did not share a node
     assert result.runs["receiver"].figures != result.runs["capacitor"].figures
+
+
+def fake_result(item, capacitor, receiver=None):
+    runs = {"capacitor": stage.Run(16, capacitor, dict.fromkeys(FIGURES, 0.0), ()),
+            "receiver": stage.Run(16, receiver or capacitor, dict.fromkeys(FIGURES, 0.0), ())}
+    return stage.StageResult(item, runs, 0.01)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_elmore_check_reports_the_least_and_greatest_ratio_in_either_order(benches, order):
+    bench = benches[("hd", TT)]
+    items = [stage_of("hd", TT, "inv_2", "met1", 1000.0, slew, "rise") for slew in (0.5, 1.0)]
+    elmore = stage.elmore_ns(bench, items[0])
+    results = [fake_result(item, figures(0.1, driver=1.0, far_delay=0.1 + ratio * elmore))
+               for item, ratio in zip(items, (0.9, 1.1))][::order]
+    found = stage.elmore_check(benches, results, 10)
+    assert found["count"] == 2
+    assert found["low"] == pytest.approx(0.9) and found["high"] == pytest.approx(1.1)
+
+
+def test_elmore_check_leaves_out_a_run_just_under_its_span(benches):
+    bench = benches[("hd", TT)]
+    item = stage_of("hd", TT, "inv_2", "met1", 1000.0, 0.5, "rise")
+    line = bench.wires["met1"]
+    rc_ns = line.resistance_ohm(1000.0) * line.capacitance_f(1000.0) / 1e-9
+    inside = fake_result(item, figures(0.1, driver=10 * rc_ns, far_delay=0.2))
+    outside = fake_result(item, figures(0.1, driver=10 * rc_ns * 0.999, far_delay=0.2))
+    assert stage.elmore_check(benches, [inside], 10)["count"] == 1
+    assert stage.elmore_check(benches, [outside], 10)["count"] == 0

@@ -176,13 +176,16 @@ def test_empty_set_is_refused(committed, benches):
 @pytest.mark.parametrize("change, message", [
     (lambda document: document.update(format=2), "not a study file of format 1"),
     (lambda document: document.update(limits=[]), "no limits"),
-    (lambda document: document.update(stages=[]), "no stages"),
-    (lambda document: document["stages"][0].update(set="train"), "set 'train' is not one of dev, held_out"),
-    (lambda document: document["stages"][0].pop("length_um"), "no length_um"),
-    (lambda document: document["stages"][0].update(length_um="40um"), "length_um is '40um', not a float"),
-    (lambda document: document["stages"][0].update(slew=float("nan")), "slew is not finite"),
-    (lambda document: document["stages"][0].update(side=["B", 1]), "is not a map of pins to 0 or 1"),
-    (lambda document: document["stages"][1].update(id=document["stages"][0]["id"]), "listed twice"),
+    (lambda document: document.update(pairs=[]), "no stages"),
+    (lambda document: document["pairs"][0].update(set="train"), "set 'train' is not one of dev, held_out"),
+    (lambda document: document["pairs"][0].pop("length_um"), "no length_um"),
+    (lambda document: document["pairs"][0].update(length_um="40um"), "length_um is '40um', not a float"),
+    (lambda document: document["pairs"][0].update(slew=float("nan")), "slew is not finite"),
+    (lambda document: document["pairs"][0].update(side=["B", 1]), "is not a map of pins to 0 or 1"),
+    (lambda document: document["pairs"][0].update(edges=["rise", "rise"]), "are not a list of rise and fall"),
+    (lambda document: document["pairs"][0].update(edges=["up"]), "are not a list of rise and fall"),
+    (lambda document: document["pairs"][0].update(edges=[]), "are not a list of rise and fall"),
+    (lambda document: document["pairs"][1].update(id=document["pairs"][0]["id"]), "listed twice"),
     (lambda document: document["limits"][0].pop("length_um"), "limit 0: no length_um"),
 ])
 def test_garbled_study_file_is_refused(tmp_path, change, message):
