@@ -247,7 +247,7 @@ meas tran far_transition trig v(w{sections}) val=1.44 fall=1 targ v(w{sections})
 """
 
 
-def test_both_endings_match_a_deck_written_by_hand(benches, runner, tmp_path):
+def test_both_endings_match_a_deck_written_in_the_test(benches, runner, tmp_path):
     # hd inv_2 into 500 um of met1, ended by hd inv_2 or by its pin capacitance, at the settled section count
     bench = benches[("hd", TT)]
     given = stage_of("hd", TT, "inv_2", "met1", 500.0, 0.05, "rise")

@@ -11,7 +11,7 @@ CASES = Path(__file__).parent / "cases" / "wire"
 SMALL = CASES / "small.tlef"
 FAKE_ROOT = Path(__file__).parent / "cases" / "kit" / "pdk"
 
-# figures worked by hand from the nom tech LEF: ohm/um and fF/um
+# hand calculation from the nom technology LEF, in ohm/um and fF/um
 HAND = {"met1": (0.893, 0.0847), "met4": (0.157, 0.0759)}
 
 
