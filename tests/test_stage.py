@@ -333,3 +333,11 @@ def test_elmore_check_leaves_out_a_run_just_under_its_span(benches):
     outside = fake_result(item, figures(0.1, driver=10 * rc_ns * 0.999, far_delay=0.2))
     assert stage.elmore_check(benches, [inside], 10)["count"] == 1
     assert stage.elmore_check(benches, [outside], 10)["count"] == 0
+
+
+def test_delay_near_zero_is_judged_in_percent_and_can_stop_the_run():
+    # a cell delay of 0.01 ps moving by 0.0001 ps a doubling never settles by the percent rule, so the run stops
+    # with an error rather than taking a count: inv_2 at ff with a slow rising input on a short line can come near
+    sequence = [figures(1e-5 + 1e-7 * (DOUBLINGS - k), far_delay=0.1) for k in range(DOUBLINGS + 1)]
+    with pytest.raises(StageError, match="not settled after 9 doublings"):
+        settle(sequence)
