@@ -317,9 +317,7 @@ def pair_sweep(bench, stages, window):
             copies += lines + [""]
             probes.append((tag, near, far))
 
-    line = bench.wire_of(first)
-    elmore = line.resistance_ohm(first.length_um) * (
-        line.capacitance_f(first.length_um) / 2 + bench.receiver_capacitance * header.cap_unit_f)
+    elmore = elmore_ns(bench, first) * header.time_unit_s
     steps, expected = [], {}
     for stage in stages:
         out_edge = bench.out_edge(stage)

@@ -88,8 +88,7 @@ def compute_limits(benches, runner, cells, layers=wire.LAYERS):
                 except wire.WireError as error:
                     raise StudyError(f"{twin} {cell} {corner} {layer}: {error}") from None
                 probe = stage_of(twin, corner, cell, layer, wire.LENGTH_MIN_UM, 1.0, "rise")
-                _, timing = bench.driver(probe)
-                slew = float(timing.tables[next(iter(timing.tables))].index_1[-1])
+                slew = _index_values(bench, probe)[0][-1]
                 items[(twin, corner, cell, layer)] = {"load_um": load_um, "slew": slew, "cmax": cmax,
                                                       "low": None, "high": load_um, "steps": 0}
 
