@@ -129,7 +129,7 @@ The cell furthest from the kit is buf_8 at ss on both twins: sign-off names it a
 
 ### Wires and direct runs
 
-From `make` at commit c74008c on 2026-12-20, whose reports are `reports/wire.md` and `reports/stages.md`. The length limits took 134 sweeps and 75.0 s of ngspice CPU. The far-end transition sets the limit of inv_2 in 8 of its 12 twins, corners and layers, from 2348 um (hdll, tt, met1) to 3903 um (hdll, ss, met4), and the other 4 reach 4 mm. buf_8 reaches 4 mm everywhere. The development set's 288 stages took 144 sweeps and 110.5 s of ngspice CPU, about 0.4 s a stage with both edges and both terminations at 8 to 64 sections. Every line settled at 16 or 32 sections, and the worst move of any figure at twice the settled count was 0.238%. On the 202 capacitor-ended runs whose driver transition is at least ten times the line's RC, the far-end delay less the cell delay came within 0.987 to 1.026 of the Elmore delay R (C/2 + CL). OpenSTA read all 288 written stages without a warning.
+From `make` at commit c74008c on 2026-12-20, repeated at 2dc4730 with the same figures, whose reports are `reports/wire.md` and `reports/stages.md`. The length limits took 134 sweeps and 75.0 s of ngspice CPU. The far-end transition sets the limit of inv_2 in 8 of its 12 twins, corners and layers, from 2348 um (hdll, tt, met1) to 3903 um (hdll, ss, met4), and the other 4 reach 4 mm. buf_8 reaches 4 mm everywhere. The development set's 288 stages took 144 sweeps and 110.5 s of ngspice CPU, about 0.4 s a stage with both edges and both terminations at 8 to 64 sections. Every line settled at 16 or 32 sections, and the worst move of any figure at twice the settled count was 0.238%. On the 202 capacitor-ended runs whose driver transition is at least ten times the line's RC, the far-end delay less the cell delay came within 0.987 to 1.026 of the Elmore delay R (C/2 + CL). OpenSTA read all 288 written stages without a warning.
 
 Ending the line in the real receiver rather than its pin capacitance matters most for inv_2 on short lines. The largest difference is in the cell delay of hd inv_2 at ff_100C_1v95 on 28 um of met1 with a 759 ps rising input, 14.6 ps with the receiver against 18.4 ps with the capacitor (-20.7%). For buf_8 the cell delays differ by at most 1.5% and the driver transitions by at most 5.8%.
 
