@@ -384,19 +384,22 @@ def run_stages(benches, stages, runner, phase="direct runs"):
 
     sequences = {(key, stage.edge, termination): [] for key, group in pairs.items() for stage in group
                  for termination in TERMINATIONS}
+    counts = {key: [] for key in pairs}
     windows = dict.fromkeys(pairs, 0)
     settled = {}
     active = list(pairs)
     while active:
-        sweeps = [pair_sweep(bench_of(benches, pairs[key][0]), pairs[key], WINDOWS[windows[key]]) for key in active]
+        built = {key: WINDOWS[windows[key]] for key in active}
+        sweeps = [pair_sweep(bench_of(benches, pairs[key][0]), pairs[key], built[key]) for key in active]
         results = runner.run(sweeps, phase)
         following = []
         for key, result in zip(active, results):
+            counts[key] += built[key]
             more = False
             for stage in pairs[key]:
                 for termination in TERMINATIONS:
                     sequence = sequences[(key, stage.edge, termination)]
-                    for sections in WINDOWS[windows[key]]:
+                    for sections in built[key]:
                         tag = f"{TAGS[termination]}{sections}"
                         sequence.append(_figures(bench_of(benches, stage), result.values, stage.edge, tag))
                     label = f"{stage.name}, {termination}"
@@ -420,8 +423,8 @@ def run_stages(benches, stages, runner, phase="direct runs"):
         for termination in TERMINATIONS:
             sequence = sequences[(key, stage.edge, termination)]
             index, moves = settled[(key, stage.edge, termination)]
-            history = tuple((FIRST_SECTIONS << k, figures) for k, figures in enumerate(sequence))
-            runs[termination] = Run(FIRST_SECTIONS << index, sequence[index], moves, history)
+            history = tuple(zip(counts[key], sequence))
+            runs[termination] = Run(counts[key][index], sequence[index], moves, history)
         done.append(StageResult(stage, runs, bench_of(benches, stage).total_capacitance(stage)))
     return done
 

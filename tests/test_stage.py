@@ -211,13 +211,46 @@ def test_short_line_matches_the_table_at_a_grid_point(benches, runner):
         assert figures["driver_transition"] == pytest.approx(
             timing.tables[f"{out_edge}_transition"].lookup(slew, load), rel=0.01)
 
+        # the line's RC is a fraction of a ps, so the far end follows the driving point
+        far_delay, far_transition = (timing.tables[f"cell_{out_edge}"].lookup(slew, load),
+                                     timing.tables[f"{out_edge}_transition"].lookup(slew, load))
+        print(f"{given.name}: far delay {figures['far_delay']:.6g} ns against {far_delay:.6g}, "
+              f"far transition {figures['far_transition']:.6g} ns against {far_transition:.6g}")
+        assert figures["far_delay"] == pytest.approx(far_delay, rel=0.01)
+        assert figures["far_transition"] == pytest.approx(far_transition, rel=0.01)
 
-def hand_deck(bench, sections, length, ending):
-    """hd inv_2 at tt with a 50 ps rising input into met1, the ladder and its ending written out here."""
-    line = bench.wires["met1"]
-    resistance = line.resistance_ohm(length) / sections
-    capacitance = line.capacitance_f(length) / sections
-    ramp = testbench.ramp_s(bench.header, 0.05, "rise")
+
+# met1 at the nom RC corner: RPERSQ 0.125 ohm over 0.14 um, CPERSQDIST 25.7784e-6 pF/um2 x 0.14 um plus
+# EDGECAPACITANCE 2 x 40.567e-6 pF/um
+MET1_OHM_PER_UM = 0.125 / 0.14
+MET1_F_PER_UM = (25.7784e-6 * 0.14 + 2 * 40.567e-6) * 1e-12
+
+# receiver inv_2 at tt: the A capacitance written in lib/, and the fourth load of the starting axis,
+# 0.5 fF x (max_capacitance / 0.5 fF) ** (3 / 7) with max_capacitance 282.05 fF (hd) and 228.71 fF (hdll)
+RECEIVER_PIN_FF = {"hd": 4.112, "hdll": 4.512}
+RECEIVER_LOAD_FF = {"hd": 7.553, "hdll": 6.904}
+
+DERATE = {"hd": 1.0, "hdll": 0.75}
+
+
+@pytest.mark.parametrize("twin", ["hd", "hdll"])
+def test_receiver_figures_are_the_written_ones(benches, twin):
+    bench = benches[(twin, TT)]
+    assert bench.receiver_capacitance * 1e3 == pytest.approx(RECEIVER_PIN_FF[twin], rel=1e-3)
+    assert bench.receiver_load * 1e3 == pytest.approx(RECEIVER_LOAD_FF[twin], rel=1e-3)
+
+
+def hand_deck(twin, edge, sections, length, ending):
+    """inv_2 at tt with a 50 ps input into met1, with the ladder, its ending and the thresholds written out here."""
+    resistance = MET1_OHM_PER_UM * length / sections
+    capacitance = MET1_F_PER_UM * length / sections
+
+    # 20 to 80% of the ramp is the 50 ps slew times the derate
+    ramp = 0.05e-9 * DERATE[twin] / 0.6
+    low, high = (0, 1.8) if edge == "rise" else (1.8, 0)
+    out = "fall" if edge == "rise" else "rise"
+    first, last = (1.44, 0.36) if out == "fall" else (0.36, 1.44)
+
     ladder = []
     for k in range(sections):
         ladder.append(f"rl{k} w{k} w{k + 1} {resistance:.6g}")
@@ -232,39 +265,55 @@ vvgnd vgnd 0 0
 vvnb vnb 0 0
 vvpb vpb 0 1.8
 vvpwr vpwr 0 1.8
-vin a 0 pwl(0 0 20p 0 {20e-12 + ramp:.6g} 1.8)
-xdrv a vgnd vnb vpb vpwr w0 sky130_fd_sc_hd__inv_2
+vin a 0 pwl(0 {low} 20p {low} {20e-12 + ramp:.6g} {high})
+xdrv a vgnd vnb vpb vpwr w0 sky130_fd_sc_{twin}__inv_2
 {chr(10).join(ladder)}
 {ending}
 .control
 tran 1p 2n 0 5p
-meas tran cell_delay trig v(a) val=0.9 rise=1 targ v(w0) val=0.9 fall=1
-meas tran driver_transition trig v(w0) val=1.44 fall=1 targ v(w0) val=0.36 fall=1
-meas tran far_delay trig v(a) val=0.9 rise=1 targ v(w{sections}) val=0.9 fall=1
-meas tran far_transition trig v(w{sections}) val=1.44 fall=1 targ v(w{sections}) val=0.36 fall=1
+meas tran cell_delay trig v(a) val=0.9 {edge}=1 targ v(w0) val=0.9 {out}=1
+meas tran driver_transition trig v(w0) val={first} {out}=1 targ v(w0) val={last} {out}=1
+meas tran far_delay trig v(a) val=0.9 {edge}=1 targ v(w{sections}) val=0.9 {out}=1
+meas tran far_transition trig v(w{sections}) val={first} {out}=1 targ v(w{sections}) val={last} {out}=1
 .endc
 .end
 """
 
 
-def test_both_endings_match_a_deck_written_in_the_test(benches, runner, tmp_path):
-    # hd inv_2 into 500 um of met1, ended by hd inv_2 or by its pin capacitance, at the settled section count
-    bench = benches[("hd", TT)]
-    given = stage_of("hd", TT, "inv_2", "met1", 500.0, 0.05, "rise")
-    (result,) = run_stages(benches, [given], runner)
+@pytest.mark.parametrize("twin", ["hd", "hdll"])
+def test_both_endings_match_a_deck_written_in_the_test(benches, runner, tmp_path, twin):
+    # inv_2 into 500 um of met1, ended by inv_2 or by its pin capacitance, at the settled section count, on both
+    # input edges
+    bench = benches[(twin, TT)]
+    given = [stage_of(twin, TT, "inv_2", "met1", 500.0, 0.05, edge) for edge in ("rise", "fall")]
+    results = run_stages(benches, given, runner)
     endings = {
-        "receiver": f"xrcv w{{n}} vgnd vnb vpb vpwr z sky130_fd_sc_hd__inv_2\ncz z 0 {bench.receiver_load * 1e-12:.6g}",
-        "capacitor": f"cend w{{n}} 0 {bench.receiver_capacitance * 1e-12:.6g}",
+        "receiver": f"xrcv w{{n}} vgnd vnb vpb vpwr z sky130_fd_sc_{twin}__inv_2\n"
+                    f"cz z 0 {RECEIVER_LOAD_FF[twin]}f",
+        "capacitor": f"cend w{{n}} 0 {RECEIVER_PIN_FF[twin]}f",
     }
     files = {"header.spice": bench.models, "cells.spice": bench.netlists["inv_2"]}
-    for termination, ending in endings.items():
-        run = result.runs[termination]
-        deck = hand_deck(bench, run.sections, 500.0, ending.format(n=run.sections))
-        (hand,) = sim.run_sweeps([sim.Sweep(f"hand {termination}", deck, files, {"p": list(FIGURES)})], jobs=1,
-                                 cache_dir=None, run_root=tmp_path / termination)
-        for name in FIGURES:
-            assert run.figures[name] * 1e-9 == pytest.approx(hand.values[name], rel=0.01), (termination, name)
-    assert result.runs["receiver"].figures["cell_delay"] != result.runs["capacitor"].figures["cell_delay"]
+    for result in results:
+        edge = result.stage.edge
+        for termination, ending in endings.items():
+            run = result.runs[termination]
+            deck = hand_deck(twin, edge, run.sections, 500.0, ending.format(n=run.sections))
+            (hand,) = sim.run_sweeps([sim.Sweep(f"hand {termination}", deck, files, {"p": list(FIGURES)})], jobs=1,
+                                     cache_dir=None, run_root=tmp_path / f"{edge}_{termination}")
+            for name in FIGURES:
+                # in ps, because approx allows 1e-12 besides rel; the stage's transitions are library values,
+                # the measured time over the derate
+                expected = hand.values[name] * 1e12 / (DERATE[twin] if name.endswith("transition") else 1.0)
+                print(f"{twin} {edge} {termination} {name}: stage {run.figures[name] * 1e3:.4f} ps, "
+                      f"hand {expected:.4f} ps")
+                assert run.figures[name] * 1e3 == pytest.approx(expected, rel=0.01), (edge, termination, name)
+        assert result.runs["receiver"].figures["cell_delay"] != result.runs["capacitor"].figures["cell_delay"]
+
+
+def test_elmore_delay_of_a_millimetre_of_met1(benches):
+    # 0.893 kohm x (84.7 fF / 2 + 4.112 fF) = 41.5 ps, where the whole line's C would give about 80 ps
+    given = stage_of("hd", TT, "inv_2", "met1", 1000.0, 1.5, "fall")
+    assert stage.elmore_ns(benches[("hd", TT)], given) == pytest.approx(0.0415, rel=0.01)
 
 
 def test_far_end_lag_on_a_slow_ramp_is_the_elmore_delay(benches, runner):
@@ -294,16 +343,71 @@ def test_twice_the_settled_count_in_a_deck_of_its_own_moves_no_figure_past_the_l
             assert stage.move_pct(run.figures[name], doubled[name]) <= SETTLED_PCT, (termination, name)
 
 
-def test_runs_record_their_sections_and_history(benches, runner):
+@dataclasses.dataclass
+class Recording(Runner):
+    decks: list = dataclasses.field(default_factory=list)
+
+    def run(self, sweeps, stage):
+        self.decks += [sweep.deck for sweep in sweeps]
+        return super().run(sweeps, stage)
+
+
+def ladders(deck):
+    """Resistors of each ladder copy in a deck, by the copy's name."""
+    copies = {}
+    for line in deck.splitlines():
+        found = re.match(r"r(\w+)_\d+ ", line)
+        if found:
+            copies[found[1]] = copies.get(found[1], 0) + 1
+    return copies
+
+
+def ran(decks):
+    """Section counts the decks ran, in order, each held by one copy of each termination."""
+    counts = []
+    for deck in decks:
+        sizes = sorted(ladders(deck).values())
+        assert sizes[::2] == sizes[1::2], sizes
+        counts += sizes[::2]
+    return counts
+
+
+def test_windows_are_the_doublings_from_8_to_8192():
+    assert stage.WINDOWS == ((8, 16, 32, 64), (128, 256), (512, 1024), (2048, 4096), (8192,))
+
+
+@pytest.mark.parametrize("window", [(8, 16, 32, 64), (128, 256), (512, 1024), (2048, 4096), (8192,)])
+def test_deck_of_a_window_holds_a_ladder_of_each_count(benches, window):
+    given = stage_of("hd", TT, "inv_2", "met1", 500.0, 0.05, "rise")
+    sweep = stage.pair_sweep(benches[("hd", TT)], [given], window)
+    assert sorted(ladders(sweep.deck).values()) == sorted(window * 2)
+
+
+def test_runs_record_their_sections_and_history(benches, tmp_path):
+    recording = Recording(jobs=2, cache_dir=None, run_root=tmp_path / "run")
     given = stage_of("hdll", TT, "buf_8", "met1", 3000.0, 0.2, "rise")
-    (result,) = run_stages(benches, [given], runner)
+    (result,) = run_stages(benches, [given], recording)
     for run in result.runs.values():
         counts = [sections for sections, _ in run.history]
         assert counts[:4] == [8, 16, 32, 64]
+        assert counts == ran(recording.decks)
         assert run.sections in counts
         assert dict(run.history)[run.sections] == run.figures
     # the receiver and the capacitor differ, so the two terminations did not share a node
     assert result.runs["receiver"].figures != result.runs["capacitor"].figures
+
+
+def test_history_follows_the_windows_the_decks_ran(benches, tmp_path, monkeypatch):
+    # windows that do not start at 8, one or two counts a deck: the record must name what each deck held
+    monkeypatch.setattr(stage, "WINDOWS", ((12,), (24,), (48, 96), (192, 384)))
+    recording = Recording(jobs=2, cache_dir=None, run_root=tmp_path / "run")
+    given = stage_of("hd", TT, "inv_2", "met1", 500.0, 0.05, "rise")
+    (result,) = run_stages(benches, [given], recording)
+    assert ran(recording.decks) == [12, 24, 48, 96]
+    for run in result.runs.values():
+        assert [sections for sections, _ in run.history] == [12, 24, 48, 96]
+        assert run.sections in (12, 24, 48)
+        assert dict(run.history)[run.sections] == run.figures
 
 
 def fake_result(item, capacitor, receiver=None):
@@ -314,9 +418,9 @@ def fake_result(item, capacitor, receiver=None):
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_elmore_check_reports_the_least_and_greatest_ratio_in_either_order(benches, order):
-    bench = benches[("hd", TT)]
     items = [stage_of("hd", TT, "inv_2", "met1", 1000.0, slew, "rise") for slew in (0.5, 1.0)]
-    elmore = stage.elmore_ns(bench, items[0])
+    # 0.892857 ohm/um x 1000 um x (84.742976 fF / 2 + 4.112256 fF)
+    elmore = 0.041503342
     results = [fake_result(item, figures(0.1, driver=1.0, far_delay=0.1 + ratio * elmore))
                for item, ratio in zip(items, (0.9, 1.1))][::order]
     found = stage.elmore_check(benches, results, 10)
