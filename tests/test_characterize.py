@@ -1,7 +1,10 @@
 import pytest
 
-from brwire.characterize import CharacterizeError, Phase, crossing, select_cells, short_name, worst_transition
+from brwire import kit
+from brwire.characterize import (CharacterizeError, Phase, capacitance_point, crossing, select_cells, short_name,
+                                 start_axes, worst_transition)
 from brwire.sim import Result
+
 
 @pytest.mark.parametrize("rise, fall", [(1.2, 0.9), (0.9, 1.2)])
 def test_worst_transition_takes_the_slower_edge(rise, fall):
@@ -58,3 +61,22 @@ def test_phase_keeps_the_latest_date_and_counts_only_fresh_cpu(dates):
     assert phase.simulated == "2026-12-20"
     assert (phase.sweeps, phase.points, phase.cached) == (2, 7, 1)
     assert phase.cpu_s == 3.5 and phase.spent_s == 2.0
+
+
+def test_starting_axes_of_hd_inv_2_at_tt():
+    # 8 geometric points from 5 ps to default_max_transition 1.5 ns and from 0.5 fF to max_capacitance 282.05 fF
+    header = kit.read_header("hd", "tt_025C_1v80")
+    slews, loads = start_axes(header, 0.2820475475)
+    assert len(slews) == 8 and len(loads) == 8
+    assert slews[0] == 0.005 and slews[-1] == 1.5
+    assert loads[0] == 0.0005 and loads[-1] == pytest.approx(0.2820475475, rel=1e-5)
+
+    # each step is (1.5 ns / 5 ps) ** (1 / 7) = 2.25878 on the slews and (282.05 / 0.5) ** (1 / 7) = 2.47201 on the loads
+    for axis, step in ((slews, 2.25878), (loads, 2.47201)):
+        for low, high in zip(axis, axis[1:]):
+            assert high / low == pytest.approx(step, rel=1e-5)
+
+    # the fourth points, where pin capacitance is measured: 5 ps x 300 ** (3 / 7) and 0.5 fF x 564.095 ** (3 / 7)
+    assert slews[3] == pytest.approx(0.0576227, rel=1e-5)
+    assert loads[3] == pytest.approx(0.00755303, rel=1e-5)
+    assert capacitance_point(header, 0.2820475475) == (slews[3], loads[3])

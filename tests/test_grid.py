@@ -116,3 +116,46 @@ def test_fixed_grid_asks_for_the_grid_once_and_tests_nothing():
     assert [request.round for request in asked] == [0]
     assert len(asked[0].points) == 6
     assert refined.passed and refined.rounds == [] and refined.slews == slews
+
+
+# three unequal intervals on each axis, so that each midpoint has one right pair of neighbours
+SLEWS = (0.1, 0.2, 0.4, 0.7)
+LOADS = (0.001, 0.002, 0.005, 0.01)
+SLEW_MIDPOINTS = {0.15: 0, 0.3: 1, 0.55: 2}
+LOAD_MIDPOINTS = {0.0015: 0, 0.0035: 1, 0.0075: 2}
+
+
+def test_test_points_of_unequal_intervals_take_their_own_neighbours():
+    expected = {}
+    for slew, i in SLEW_MIDPOINTS.items():
+        for load in LOADS:
+            expected[(slew, load)] = ((0, i),)
+    for load, j in LOAD_MIDPOINTS.items():
+        for slew in SLEWS:
+            expected[(slew, load)] = ((1, j),)
+    for slew, i in SLEW_MIDPOINTS.items():
+        for load, j in LOAD_MIDPOINTS.items():
+            expected[(slew, load)] = ((0, i), (1, j))
+    assert grid.test_points(SLEWS, LOADS) == expected
+
+
+def test_split_of_an_inner_interval_adds_its_own_midpoint():
+    # misses at the midpoint of the third slew interval and of the second load interval
+    def evaluate(points):
+        return {point: same(0.01 + (0.002 if point in ((0.55, 0.001), (0.1, 0.0035)) else 0.0)) for point in points}
+
+    generator = refinement(SLEWS, LOADS)
+    first = next(generator)
+    tests = generator.send(evaluate(first.points))
+    assert tests.round == 0 and len(tests.points) == 33
+    following = generator.send(evaluate(tests.points))
+    assert following.round == 1
+    slews = (0.1, 0.2, 0.4, 0.55, 0.7)
+    loads = (0.001, 0.002, 0.0035, 0.005, 0.01)
+    assert {slew for slew, _ in following.points} - set(slews) == {0.15, 0.3, 0.475, 0.625}
+    assert {load for _, load in following.points} - set(loads) == {0.0015, 0.00275, 0.00425, 0.0075}
+
+    refined = refine(SLEWS, LOADS, evaluate, rounds=1)
+    assert refined.rounds[0].added_slews == [0.55]
+    assert refined.rounds[0].added_loads == [0.0035]
+    assert refined.slews == slews and refined.loads == loads
