@@ -135,6 +135,7 @@ def _stages(args):
 
     runner = _runner(args)
     results = stage.run_stages(benches, [item for _, _, item in picked], runner)
+    study.check_far_ends(results, benches)
     elmore = stage.elmore_check(benches, results, ELMORE_SPAN)
 
     if args.out:

@@ -4,7 +4,7 @@ from pathlib import Path
 
 from .grid import BOUND_PCT, BOUND_PS, REFINE_MARGIN, REFINE_ROUNDS
 from .stage import FIGURES, SETTLED_PCT, TERMINATIONS
-from .study import limit_table
+from .study import LENGTH_STEP_UM, LIMIT_BISECTIONS, MARGIN, limit_table
 from .wire import LENGTH_MAX_UM, LENGTH_MIN_UM, wire_report_lines
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -145,11 +145,18 @@ def write_wire(path, wires, limits, generator, commit, total):
         *wire_report_lines(wires),
         "",
         f"Study lengths run from {LENGTH_MIN_UM:g} um to {LENGTH_MAX_UM:g} um. A driver's limit on a layer is the "
-        "shorter of two lengths. Up to the first, the line and the receiver's written pin capacitance stay within the "
-        "driver's written max_capacitance. Up to the second, the far-end transition stays within "
-        "default_max_transition, taken as the worse of both edges and both terminations with the input at the last "
-        "slew of the driver's index. The second is bisected on a logarithmic scale to 0.1 um steps and the last "
-        "length inside is kept. 'Set by' names the limit that binds (load, slew, or the 4 mm length).",
+        "shorter of two lengths, each of which keeps a margin of the accuracy bound "
+        f"({BOUND_PCT:g}%) to the end of the tables, so that a prediction that misses by less than the bound still "
+        "looks up its next table inside it. Up to the first length, the line and the receiver's written pin "
+        f"capacitance stay within the driver's written max_capacitance over {MARGIN:g}. Up to the second, the "
+        f"far-end transition stays within default_max_transition over {MARGIN:g}, taken as the worse of both edges "
+        "and both terminations with the input at the last slew of the driver's index. Where the far end is too "
+        "slow at the first length, the second is found by "
+        f"{LIMIT_BISECTIONS} bisections on a logarithmic scale between {LENGTH_MIN_UM:g} um and the first length, "
+        f"with every length floored to {LENGTH_STEP_UM:g} um. The last length inside is kept, and the first length "
+        "found outside is given under 'Just past'. The gap between the two is the resolution of that limit. "
+        "'Set by' names the limit that binds (load, slew, or the 4 mm length), and the far-end transition at the "
+        f"limit is given against default_max_transition over {MARGIN:g}.",
         "",
         *limit_table(limits),
         "",

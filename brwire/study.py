@@ -7,7 +7,8 @@ import numpy as np
 
 from . import wire
 from .corners import CELLS, CORNERS, TWINS, full_name
-from .stage import TERMINATIONS, Stage, StageError, run_stages, stage_of
+from .grid import BOUND_PCT
+from .stage import TERMINATIONS, Stage, StageError, bench_of, run_stages, stage_of
 
 SEED = 7413
 PAIRS_PER_SET = 6
@@ -23,8 +24,16 @@ REDRAWS = 100
 # an index value and a drawn point this close, relative, count as one
 ON_GRID = 1e-6
 
+# limits stop short of max_capacitance and default_max_transition by the accuracy bound, so that a prediction
+# within the bound still looks its next table up inside that table
+MARGIN = 1 + BOUND_PCT / 100
+BINDINGS = ("load", "slew", "length")
+
 # held out at every draw, so that a planted swap of the pi's capacitors has a stage of order 1 to fail on
 FIXED = {"twin": "hd", "corner": "tt_025C_1v80", "cell": "buf_8", "layer": "met4", "length_um": 3000.0, "slew": 0.05}
+
+# held out at every draw at its full limit length, with a slew between the last two of the driver's index
+AT_LIMIT = {"twin": "hd", "corner": "tt_025C_1v80", "cell": "inv_2", "layer": "met1", "slew": 1.45}
 
 FORMAT = 1
 
@@ -60,6 +69,26 @@ def floor_length(length_um):
     return round(math.floor(length_um / LENGTH_STEP_UM + 1e-9) * LENGTH_STEP_UM, 6)
 
 
+def transition_target(default_max_transition):
+    return default_max_transition / MARGIN
+
+
+def load_limit(bench, cell, layer):
+    """Longest length whose line and receiver stay within the driver's max_capacitance less the margin."""
+    unit = bench.header.cap_unit_f
+    try:
+        length = wire.load_limit_um(bench.wires[layer], bench.max_capacitance(cell) * unit / MARGIN,
+                                    bench.receiver_capacitance * unit)
+    except wire.WireError as error:
+        raise StudyError(f"{bench.twin} {cell} {bench.corner} {layer}: {error}") from None
+    return floor_length(length)
+
+
+def last_slew(bench, cell, layer):
+    probe = stage_of(bench.twin, bench.corner, cell, layer, wire.LENGTH_MIN_UM, 1.0, "rise")
+    return _index_values(bench, probe)[0][-1]
+
+
 def _worst_far_transition(result):
     return max(run.figures["far_transition"] for run in result.runs.values())
 
@@ -71,26 +100,19 @@ def combinations(cells, layers=wire.LAYERS, twins=TWINS, corners=CORNERS):
 def compute_limits(benches, runner, cells, layers=wire.LAYERS):
     """Length limit of every twin, corner, cell and layer.
 
-    The total load (line and receiver capacitance) stays within the driver's written max_capacitance, and the
-    far-end transition at the driver's largest input slew, the worse of both edges and both terminations, stays
-    within default_max_transition.
+    The total load (line and receiver capacitance) stays within the driver's written max_capacitance over
+    MARGIN, and the far-end transition at the driver's largest input slew, the worse of both edges and both
+    terminations, stays within default_max_transition over MARGIN.
     """
     items = {}
     for twin, corner in benches:
         bench = benches[(twin, corner)]
-        unit = bench.header.cap_unit_f
         for cell in cells:
             for layer in layers:
-                line = bench.wires[layer]
-                cmax = bench.max_capacitance(cell)
-                try:
-                    load_um = floor_length(wire.load_limit_um(line, cmax * unit, bench.receiver_capacitance * unit))
-                except wire.WireError as error:
-                    raise StudyError(f"{twin} {cell} {corner} {layer}: {error}") from None
-                probe = stage_of(twin, corner, cell, layer, wire.LENGTH_MIN_UM, 1.0, "rise")
-                slew = _index_values(bench, probe)[0][-1]
-                items[(twin, corner, cell, layer)] = {"load_um": load_um, "slew": slew, "cmax": cmax,
-                                                      "low": None, "high": load_um, "steps": 0}
+                load_um = load_limit(bench, cell, layer)
+                items[(twin, corner, cell, layer)] = {"load_um": load_um, "slew": last_slew(bench, cell, layer),
+                                                      "cmax": bench.max_capacitance(cell), "low": None,
+                                                      "high": load_um}
 
     def evaluate(lengths):
         stages = [stage_of(key[0], key[1], key[2], key[3], length, items[key]["slew"], edge)
@@ -103,7 +125,7 @@ def compute_limits(benches, runner, cells, layers=wire.LAYERS):
         return worst
 
     # the load limit first
-    target = {key: benches[key[:2]].header.default_max_transition for key in items}
+    target = {key: transition_target(benches[key[:2]].header.default_max_transition) for key in items}
     at_load = evaluate({key: item["load_um"] for key, item in items.items()})
     open_items = {}
     for key, item in items.items():
@@ -119,8 +141,8 @@ def compute_limits(benches, runner, cells, layers=wire.LAYERS):
         for key, item in open_items.items():
             if at_min[key] > target[key]:
                 raise StudyError(f"{' '.join(key)}: the far-end transition is {at_min[key]:.4g} at "
-                                 f"{wire.LENGTH_MIN_UM:g} um, past default_max_transition {target[key]:g}, "
-                                 f"so no study length is within the limits")
+                                 f"{wire.LENGTH_MIN_UM:g} um, past {target[key]:.4g} (default_max_transition "
+                                 f"over {MARGIN:g}), so no study length is within the limits")
             item["low"], item["at_low"] = wire.LENGTH_MIN_UM, at_min[key]
     for _ in range(LIMIT_BISECTIONS):
         middles = {}
@@ -146,8 +168,9 @@ def compute_limits(benches, runner, cells, layers=wire.LAYERS):
         else:
             binding = "length" if item["load_um"] >= wire.LENGTH_MAX_UM else "load"
             past, past_transition = None, None
-        limits.append(Limit(*key, item["cmax"], bench.receiver_capacitance, target[key], item["slew"],
-                            item["load_um"], item["low"], binding, item["at_low"], past, past_transition))
+        limits.append(Limit(*key, item["cmax"], bench.receiver_capacitance, bench.header.default_max_transition,
+                            item["slew"], item["load_um"], item["low"], binding, item["at_low"], past,
+                            past_transition))
     return limits
 
 
@@ -188,7 +211,8 @@ def draw(limits, benches, seed=SEED):
     each pair of neighbouring strata gives one length to each set, so both sets span the whole range. Slews are
     drawn the same way over the driver's index_1, in PAIRS_PER_SET strata for each set, and paired with the
     lengths in a random order. Each pair runs at both input edges. A draw that lands on an index value of the
-    driver's tables is drawn again.
+    driver's tables is drawn again. The held-out set also gets the FIXED stage and the AT_LIMIT stage at its
+    limit's length.
     """
     generator = np.random.default_rng(seed)
     chosen = []
@@ -219,8 +243,18 @@ def draw(limits, benches, seed=SEED):
                     if grid_problem(bench, stages[0]) is None:
                         break
                 chosen += [(name, f"{name}{pair}", stage) for stage in stages]
-    if any(limit.key() == (FIXED["twin"], FIXED["corner"], FIXED["cell"], FIXED["layer"]) for limit in limits):
+
+    # the fixed stages
+    by_key = {limit.key(): limit for limit in limits}
+    if (FIXED["twin"], FIXED["corner"], FIXED["cell"], FIXED["layer"]) in by_key:
         chosen += [("held_out", "fixed", stage_of(edge=edge, **FIXED)) for edge in EDGES]
+    limit = by_key.get((AT_LIMIT["twin"], AT_LIMIT["corner"], AT_LIMIT["cell"], AT_LIMIT["layer"]))
+    if limit is not None:
+        stages = [stage_of(length_um=limit.length_um, edge=edge, **AT_LIMIT) for edge in EDGES]
+        problem = grid_problem(benches[(limit.twin, limit.corner)], stages[0])
+        if problem:
+            raise StudyError(f"{stages[0].name}: held out at the limit, but its {problem}")
+        chosen += [("held_out", "limit", stage) for stage in stages]
     return chosen
 
 
@@ -267,6 +301,14 @@ def _field(record, name, kind, where):
     return value
 
 
+def _unknown(twin, corner, cell, layer):
+    for kind, value, known in (("twin", twin, TWINS), ("corner", corner, CORNERS), ("cell", cell, CELLS),
+                               ("layer", layer, wire.LAYERS)):
+        if value not in known:
+            return f"unknown {kind} {value!r} (known: {', '.join(known)})"
+    return None
+
+
 def read_sets(path):
     """Limits and stages of a committed study file, the stages as (set, id, Stage)."""
     path = Path(path)
@@ -276,8 +318,14 @@ def read_sets(path):
         raise StudyError(f"{path}: cannot be read: {error}") from None
     except json.JSONDecodeError as error:
         raise StudyError(f"{path}: garbled at line {error.lineno}: {error.msg}") from None
-    if not isinstance(document, dict) or document.get("format") != FORMAT:
-        raise StudyError(f"{path}: not a study file of format {FORMAT}")
+    if not isinstance(document, dict):
+        raise StudyError(f"{path}: not a study file of format {FORMAT} (it holds a JSON {type(document).__name__}, "
+                         f"not an object)")
+    if "format" not in document:
+        raise StudyError(f"{path}: not a study file of format {FORMAT} (it gives no format)")
+    found = document["format"]
+    if found != FORMAT or isinstance(found, bool):
+        raise StudyError(f"{path}: not a study file of format {FORMAT} (it gives format {found!r})")
 
     limits = []
     for number, record in enumerate(document.get("limits") or []):
@@ -291,7 +339,13 @@ def read_sets(path):
                 values[name] = None
                 continue
             values[name] = _field(record, name, str if kind is str else float, where)
-        limits.append(Limit(**values))
+        limit = Limit(**values)
+        where = f"{path} limit {number} ({' '.join(limit.key())})"
+        unknown = _unknown(*limit.key())
+        problems = [unknown] if unknown else limit_problems(limit)
+        if problems:
+            raise StudyError(f"{where}: {problems[0]}")
+        limits.append(limit)
     if not limits:
         raise StudyError(f"{path}: no limits")
 
@@ -316,23 +370,128 @@ def read_sets(path):
         if not isinstance(edges, list) or not edges or len(set(edges)) != len(edges) or \
                 not all(edge in EDGES for edge in edges):
             raise StudyError(f"{where}: edges {edges!r} are not a list of rise and fall, each at most once")
-        values = [_field(record, field_name, str, where) for field_name in ("twin", "corner", "cell", "related", "pin")]
-        values += [tuple(sorted(side.items())), _field(record, "layer", str, where),
-                   _field(record, "length_um", float, where), _field(record, "slew", float, where)]
+        twin, corner, cell, related, pin = (_field(record, field_name, str, where)
+                                            for field_name in ("twin", "corner", "cell", "related", "pin"))
+        layer = _field(record, "layer", str, where)
+        problem = _unknown(twin, corner, cell, layer)
+        if problem:
+            raise StudyError(f"{where}: {problem}")
+        values = [twin, corner, cell, related, pin, tuple(sorted(side.items())), layer,
+                  _field(record, "length_um", float, where), _field(record, "slew", float, where)]
         stages += [(name, f"{identity}-{edge}", Stage(*values, edge)) for edge in edges]
     if not stages:
         raise StudyError(f"{path}: no stages")
     return limits, stages
 
 
+# checks of the limits and stages
+
+def limit_problems(limit):
+    """What is wrong with a limit's own figures, read without a bench."""
+    problems = []
+    target = transition_target(limit.default_max_transition)
+    if limit.binding not in BINDINGS:
+        problems.append(f"binding {limit.binding!r} is not one of {', '.join(BINDINGS)}")
+    if limit.far_transition > target:
+        problems.append(f"far-end transition {limit.far_transition:.6g} at the limit is past {target:.6g}, "
+                        f"default_max_transition {limit.default_max_transition:g} over {MARGIN:g}")
+
+    # lengths
+    if limit.load_um > wire.LENGTH_MAX_UM:
+        problems.append(f"load limit {limit.load_um:g} um is past {wire.LENGTH_MAX_UM:g} um")
+    if limit.length_um > wire.LENGTH_MAX_UM:
+        problems.append(f"length {limit.length_um:g} um is past {wire.LENGTH_MAX_UM:g} um")
+    if limit.length_um > limit.load_um:
+        problems.append(f"length {limit.length_um:g} um is past its load limit {limit.load_um:g} um")
+    if limit.length_um < wire.LENGTH_MIN_UM:
+        problems.append(f"length {limit.length_um:g} um is short of {wire.LENGTH_MIN_UM:g} um")
+
+    # binding against its figures
+    past = (limit.past_um, limit.past_transition)
+    if limit.binding in ("load", "length") and past != (None, None):
+        problems.append(f"binding {limit.binding} has no length just past it, and the limit gives "
+                        f"{limit.past_um!r} um and {limit.past_transition!r}")
+    if limit.binding == "load" and not limit.length_um == limit.load_um < wire.LENGTH_MAX_UM:
+        problems.append(f"binding load needs the length at a load limit short of {wire.LENGTH_MAX_UM:g} um, "
+                        f"and the limit gives {limit.length_um:g} um against {limit.load_um:g} um")
+    if limit.binding == "length" and limit.length_um != wire.LENGTH_MAX_UM:
+        problems.append(f"binding length needs {wire.LENGTH_MAX_UM:g} um, not {limit.length_um:g} um")
+    if limit.binding == "slew":
+        if limit.length_um >= limit.load_um:
+            problems.append(f"binding slew needs a length short of the load limit {limit.load_um:g} um, "
+                            f"not {limit.length_um:g} um")
+        if None in past:
+            problems.append("binding slew needs the length just past the limit and its far-end transition")
+        elif not (limit.past_um > limit.length_um and limit.past_transition > target):
+            problems.append(f"binding slew needs a far-end transition past {target:.6g} beyond {limit.length_um:g} "
+                            f"um, and the limit gives {limit.past_transition:.6g} at {limit.past_um:g} um")
+    return problems
+
+
+def bench_problems(limit, bench):
+    """Where a limit differs from what the bench gives now."""
+    library = bench.header.library
+    if full_name(limit.twin, limit.cell) not in bench.cells:
+        return [f"{library} has no {full_name(limit.twin, limit.cell)}"]
+    try:
+        slew = last_slew(bench, limit.cell, limit.layer)
+        load_um = load_limit(bench, limit.cell, limit.layer)
+    except (StageError, StudyError) as error:
+        return [str(error)]
+    problems = []
+    for name, value, expected in (
+            ("max_capacitance", limit.max_capacitance, bench.max_capacitance(limit.cell)),
+            ("receiver_capacitance", limit.receiver_capacitance, bench.receiver_capacitance),
+            ("default_max_transition", limit.default_max_transition, bench.header.default_max_transition),
+            ("input_slew", limit.input_slew, slew)):
+        if value != expected:
+            problems.append(f"{name} {value!r} is not the {expected!r} of {library}")
+    if limit.length_um > load_um:
+        problems.append(f"length {limit.length_um:g} um is past the load limit {load_um:g} um that "
+                        f"{library} gives")
+    elif limit.load_um != load_um:
+        problems.append(f"load limit {limit.load_um:g} um is not the {load_um:g} um that {library} gives")
+    return problems
+
+
+def stage_problems(name, stage, limit, bench):
+    """Why a stage of a set lies outside its driver's tables or its limit."""
+    try:
+        bench.check(stage)
+    except StageError as error:
+        return [str(error)]
+    problems = []
+    if not wire.LENGTH_MIN_UM <= stage.length_um <= limit.length_um:
+        problems.append(f"length {stage.length_um:g} um is outside {wire.LENGTH_MIN_UM:g} to "
+                        f"{limit.length_um:g} um, the limit of {stage.cell} on {stage.layer}")
+    total = bench.total_capacitance(stage)
+    ceiling = bench.max_capacitance(stage.cell) / MARGIN
+    if total > ceiling:
+        problems.append(f"total load {total:.7g} is past {ceiling:.7g}, max_capacitance "
+                        f"{bench.max_capacitance(stage.cell):.7g} over {MARGIN:g}")
+    if name == "held_out":
+        problem = grid_problem(bench, stage)
+        if problem:
+            problems.append(f"held out, but its {problem}")
+    return problems
+
+
 def check_sets(limits, stages, benches):
-    """Every stage inside its driver's tables and its limit, and no held-out stage on an index value."""
+    """Every limit as its bench gives it, every stage inside its driver's tables and its limit, and no held-out
+    stage on an index value."""
+    problems = []
     by_key = {}
     for limit in limits:
+        where = f"limit {' '.join(limit.key())}"
         if limit.key() in by_key:
-            raise StudyError(f"limit of {' '.join(limit.key())} is listed twice")
+            raise StudyError(f"{where} is listed twice")
         by_key[limit.key()] = limit
-    problems = []
+        bench = benches.get((limit.twin, limit.corner))
+        if bench is None:
+            problems.append(f"{where}: no bench of {limit.twin} at {limit.corner}")
+            continue
+        problems += [f"{where}: {problem}" for problem in limit_problems(limit) + bench_problems(limit, bench)]
+
     counts = {}
     for name, identity, stage in stages:
         limit = by_key.get((stage.twin, stage.corner, stage.cell, stage.layer))
@@ -343,29 +502,33 @@ def check_sets(limits, stages, benches):
         if bench is None:
             problems.append(f"{identity}: no bench of {stage.twin} at {stage.corner}")
             continue
-        try:
-            bench.check(stage)
-        except StageError as error:
-            problems.append(f"{identity}: {error}")
-            continue
-        if not wire.LENGTH_MIN_UM <= stage.length_um <= limit.length_um:
-            problems.append(f"{identity}: length {stage.length_um:g} um is outside {wire.LENGTH_MIN_UM:g} to "
-                            f"{limit.length_um:g} um, the limit of {stage.cell} on {stage.layer}")
-        total = bench.total_capacitance(stage)
-        if total > bench.max_capacitance(stage.cell):
-            problems.append(f"{identity}: total load {total:.6g} exceeds max_capacitance "
-                            f"{bench.max_capacitance(stage.cell):.6g}")
-        if name == "held_out":
-            problem = grid_problem(bench, stage)
-            if problem:
-                problems.append(f"{identity}: held out, but its {problem}")
+        problems += [f"{identity}: {problem}" for problem in stage_problems(name, stage, limit, bench)]
         counts[(limit.key(), name)] = counts.get((limit.key(), name), 0) + 1
     for key in by_key:
         for name in SETS:
             if not counts.get((key, name)):
                 problems.append(f"{' '.join(key)}: the {name} set is empty")
     if problems:
-        raise StudyError(f"{len(problems)} study stages fail: {problems[0]}" +
+        raise StudyError(f"{len(problems)} study problems: {problems[0]}" +
+                         (f" (and {len(problems) - 1} more)" if len(problems) > 1 else ""))
+
+
+def check_far_ends(results, benches):
+    """Every direct run's far-end transition within the header's own default_max_transition.
+
+    The limit search runs lengths past the limit on purpose, so this is applied to the runs of a set alone.
+    """
+    problems = []
+    for result in results:
+        stage = result.stage
+        ceiling = bench_of(benches, stage).header.default_max_transition
+        for termination in TERMINATIONS:
+            value = result.runs[termination].figures["far_transition"]
+            if not value <= ceiling:
+                problems.append(f"{stage.name}, {termination}: far-end transition {value:.7g} is past "
+                                f"default_max_transition {ceiling:g}")
+    if problems:
+        raise StudyError(f"{len(problems)} direct runs pass default_max_transition: {problems[0]}" +
                          (f" (and {len(problems) - 1} more)" if len(problems) > 1 else ""))
 
 
@@ -378,5 +541,5 @@ def limit_table(limits):
         past = "" if limit.past_um is None else f"{limit.past_um:g}, {limit.past_transition:.4g}"
         rows.append(f"| {limit.twin} | {limit.corner} | {limit.cell} | {limit.layer} | {limit.max_capacitance:.4g} | "
                     f"{limit.load_um:g} | {limit.length_um:g} | {limit.binding} | {limit.far_transition:.4g} "
-                    f"(of {limit.default_max_transition:g}) | {past} |")
+                    f"(of {transition_target(limit.default_max_transition):.4g}) | {past} |")
     return rows

@@ -7,13 +7,18 @@ from types import SimpleNamespace
 
 import pytest
 
-from brwire import study, wire
+from brwire import cli, study, wire
 from brwire.corners import CORNERS, TWINS
 from brwire.stage import Bench, Runner, run_stages, stage_of
 from brwire.study import StudyError, check_sets, compute_limits, draw, read_sets, render_sets
 
 SETS = Path(__file__).parent / "cases" / "study" / "sets.json"
 TT = "tt_025C_1v80"
+
+# default_max_transition of hd at tt over the 5% bound, and the last two slews of the hd tt index of both cells
+TARGET = 1.5 / 1.05
+LAST_SLEW = 1.5
+SECOND_LAST_SLEW = {"inv_2": 1.29102, "buf_8": 1.08204}
 
 
 @pytest.fixture(scope="module")
@@ -41,7 +46,7 @@ def test_committed_sets_lie_inside_their_tables_and_limits(committed, benches):
     check_sets(limits, stages, benches)
     assert len(limits) == len(TWINS) * len(CORNERS) * 2 * len(wire.LAYERS)
     for limit in limits:
-        assert limit.far_transition <= limit.default_max_transition
+        assert limit.far_transition <= limit.default_max_transition / 1.05
         assert wire.LENGTH_MIN_UM < limit.length_um <= limit.load_um <= wire.LENGTH_MAX_UM
 
 
@@ -57,10 +62,15 @@ def test_committed_load_limits_follow_from_the_written_libraries(committed, benc
     for limit in limits:
         bench = benches[(limit.twin, limit.corner)]
         unit = bench.header.cap_unit_f
-        expected = study.floor_length(wire.load_limit_um(bench.wires[limit.layer], bench.max_capacitance(limit.cell) * unit,
+        ceiling = bench.max_capacitance(limit.cell) * unit / 1.05
+        expected = study.floor_length(wire.load_limit_um(bench.wires[limit.layer], ceiling,
                                                          bench.receiver_capacitance * unit))
         assert limit.load_um == pytest.approx(expected, abs=1e-9), limit.key()
         assert limit.max_capacitance == bench.max_capacitance(limit.cell)
+
+    # (282.0475 fF / 1.05 - 4.1123 fF) / 0.084743 fF/um = 3121.26 um, floored to 0.1 um
+    (limit,) = [entry for entry in limits if entry.key() == ("hd", TT, "inv_2", "met1")]
+    assert limit.load_um == 3121.2
 
 
 def test_both_sets_span_the_lengths_of_every_limit(committed):
@@ -69,19 +79,33 @@ def test_both_sets_span_the_lengths_of_every_limit(committed):
         for name in study.SETS:
             lengths = [item.length_um for set_name, identity, item in stages
                        if set_name == name and (item.twin, item.corner, item.cell, item.layer) == limit.key()
-                       and not identity.endswith("fixed-rise") and not identity.endswith("fixed-fall")]
+                       and identity.rsplit("-", 2)[1] not in ("fixed", "limit")]
             span = math.log(limit.length_um / wire.LENGTH_MIN_UM)
             assert math.log(min(lengths) / wire.LENGTH_MIN_UM) < span / 6, (limit.key(), name)
             assert math.log(max(lengths) / wire.LENGTH_MIN_UM) > span * 5 / 6, (limit.key(), name)
 
 
-def test_held_out_set_holds_the_fixed_stage(committed):
-    _, stages = committed
-    fixed = [item for name, identity, item in stages if "-fixed-" in identity]
-    assert {item.edge for item in fixed} == {"rise", "fall"}
-    for item in fixed:
-        assert (item.twin, item.cell, item.corner, item.layer, item.length_um) == ("hd", "buf_8", TT, "met4", 3000.0)
-    assert all(name == "held_out" for name, identity, _ in stages if "-fixed-" in identity)
+def test_held_out_set_holds_the_fixed_stages(committed, benches):
+    limits, stages = committed
+    fixed = [(name, item) for name, identity, item in stages if "-fixed-" in identity]
+    assert sorted(item.edge for _, item in fixed) == ["fall", "rise"]
+    for name, item in fixed:
+        assert name == "held_out"
+        assert (item.twin, item.cell, item.corner, item.layer, item.length_um, item.slew) == \
+            ("hd", "buf_8", TT, "met4", 3000.0, 0.05)
+
+    # the stage at the limit sits at its full length, with a slew between the last two index values
+    (limit,) = [entry for entry in limits if entry.key() == ("hd", TT, "inv_2", "met1")]
+    at_limit = [(name, item) for name, identity, item in stages if "-limit-" in identity]
+    assert sorted(item.edge for _, item in at_limit) == ["fall", "rise"]
+    bench = benches[("hd", TT)]
+    for name, item in at_limit:
+        assert name == "held_out"
+        assert (item.twin, item.cell, item.corner, item.layer) == ("hd", "inv_2", TT, "met1")
+        assert item.length_um == limit.length_um
+        assert SECOND_LAST_SLEW["inv_2"] < item.slew < LAST_SLEW
+        bench.check(item)
+        assert study.grid_problem(bench, item) is None
 
 
 def test_slew_limit_holds_in_a_second_simulation(committed, benches, tmp_path):
@@ -95,7 +119,7 @@ def test_slew_limit_holds_in_a_second_simulation(committed, benches, tmp_path):
     worst = [max(study._worst_far_transition(result) for result in results[:2]),
              max(study._worst_far_transition(result) for result in results[2:])]
     print(f"far-end transition {worst[0]:.5g} at {limit.length_um:g} um, {worst[1]:.5g} at {limit.past_um:g} um")
-    assert worst[0] <= limit.default_max_transition < worst[1]
+    assert worst[0] <= TARGET < worst[1]
     assert worst[0] == pytest.approx(limit.far_transition, rel=1e-3)
 
 
@@ -145,23 +169,28 @@ def test_stage_past_its_limit_is_refused(committed, benches):
     inside = dataclasses.replace(item, length_um=limit.length_um)
     check_sets(limits, stages[:index] + [(name, identity, inside)] + stages[index + 1:], benches)
     past = dataclasses.replace(item, length_um=limit.length_um + study.LENGTH_STEP_UM)
-    with pytest.raises(StudyError, match=f"{identity}: length 2881.2 um is outside 20 to 2881.1 um"):
+    with pytest.raises(StudyError, match=f"{identity}: length 2745.4 um is outside 20 to 2745.3 um"):
         check_sets(limits, stages[:index] + [(name, identity, past)] + stages[index + 1:], benches)
     short = dataclasses.replace(item, length_um=19.9)
     with pytest.raises(StudyError, match="length 19.9 um is outside"):
         check_sets(limits, stages[:index] + [(name, identity, short)] + stages[index + 1:], benches)
 
 
-def test_stage_past_max_capacitance_is_refused_even_under_a_wrong_limit(committed, benches):
-    limits, stages = committed
-    key = ("hd", TT, "inv_2", "met4")
-    limits = [dataclasses.replace(entry, length_um=3900.0) if entry.key() == key else entry for entry in limits]
-    index = next(number for number, (_, _, item) in enumerate(stages)
-                 if (item.twin, item.corner, item.cell, item.layer) == key)
-    name, identity, item = stages[index]
-    past = dataclasses.replace(item, length_um=3700.0)
-    with pytest.raises(StudyError, match="outside the driver's tables"):
-        check_sets(limits, stages[:index] + [(name, identity, past)] + stages[index + 1:], benches)
+def test_stage_past_the_load_margin_is_refused_even_under_a_wrong_limit(committed, benches):
+    # the load limit of hd tt inv_2 on met1 is 3121.2 um, where the total load stays within 282.0475 fF / 1.05
+    limits, _ = committed
+    (limit,) = [entry for entry in limits if entry.key() == ("hd", TT, "inv_2", "met1")]
+    wrong = dataclasses.replace(limit, length_um=3900.0)
+    bench = benches[("hd", TT)]
+    inside = stage_of("hd", TT, "inv_2", "met1", 3121.2, 0.7, "rise")
+    assert study.stage_problems("dev", inside, wrong, bench) == []
+    past = stage_of("hd", TT, "inv_2", "met1", 3121.3, 0.7, "rise")
+    assert study.stage_problems("dev", past, wrong, bench) == \
+        ["total load 0.2686205 is past 0.2686167, max_capacitance 0.2820475 over 1.05"]
+
+    # past max_capacitance itself the stage leaves the driver's tables
+    (problem,) = study.stage_problems("dev", stage_of("hd", TT, "inv_2", "met1", 3300.0, 0.7, "rise"), wrong, bench)
+    assert "outside the driver's tables" in problem
 
 
 def test_empty_set_is_refused(committed, benches):
@@ -174,7 +203,10 @@ def test_empty_set_is_refused(committed, benches):
 
 
 @pytest.mark.parametrize("change, message", [
-    (lambda document: document.update(format=2), "not a study file of format 1"),
+    (lambda document: document.update(format=2), "not a study file of format 1 (it gives format 2)"),
+    (lambda document: document.update(format="1"), "not a study file of format 1 (it gives format '1')"),
+    (lambda document: document.update(format=True), "not a study file of format 1 (it gives format True)"),
+    (lambda document: document.pop("format"), "not a study file of format 1 (it gives no format)"),
     (lambda document: document.update(limits=[]), "no limits"),
     (lambda document: document.update(pairs=[]), "no stages"),
     (lambda document: document["pairs"][0].update(set="train"), "set 'train' is not one of dev, held_out"),
@@ -193,6 +225,36 @@ def test_garbled_study_file_is_refused(tmp_path, change, message):
         read_sets(rewritten(tmp_path, change))
 
 
+@pytest.mark.parametrize("field, value, known", [
+    ("twin", "nokit", "hd, hdll"),
+    ("corner", "nokit_corner", "tt_025C_1v80, ss_n40C_1v44, ff_100C_1v95"),
+    ("cell", "nokit_cell", "inv_2, buf_8"),
+    ("layer", "met9", "met1, met4"),
+])
+def test_unknown_name_in_a_study_file_is_refused_with_the_file_and_the_pair(tmp_path, field, value, known):
+    document = json.loads(SETS.read_text())
+    identity = document["pairs"][3]["id"]
+    path = rewritten(tmp_path, lambda document: document["pairs"][3].update({field: value}))
+    message = f"unknown {field} {value!r} (known: {known})"
+    with pytest.raises(StudyError, match=re.escape(f"{path} pair {identity}: {message}")):
+        read_sets(path)
+
+    # and in a limit
+    path = rewritten(tmp_path, lambda document: document["limits"][5].update({field: value}))
+    key = {"twin": "hd", "corner": "ss_n40C_1v44", "cell": "inv_2", "layer": "met4", field: value}
+    where = f"{path} limit 5 ({key['twin']} {key['corner']} {key['cell']} {key['layer']})"
+    with pytest.raises(StudyError, match=re.escape(f"{where}: {message}")):
+        read_sets(path)
+
+
+def test_study_file_that_is_not_an_object_is_refused(tmp_path):
+    path = tmp_path / "sets.json"
+    path.write_text("[1]")
+    with pytest.raises(StudyError, match=re.escape(f"{path}: not a study file of format 1 (it holds a JSON list, "
+                                                   "not an object)")):
+        read_sets(path)
+
+
 def test_study_file_that_is_not_json_is_refused(tmp_path):
     path = tmp_path / "sets.json"
     path.write_text(SETS.read_text()[:-200])
@@ -208,14 +270,192 @@ def test_limit_listed_twice_is_refused(committed, benches):
         check_sets(limits + limits[:1], stages, benches)
 
 
+# checks of a limit
+
+SLEW_BOUND = ("hd", TT, "inv_2", "met1")
+LENGTH_BOUND = ("hd", TT, "buf_8", "met4")
+HD_TT = "sky130_fd_sc_hd__tt_025C_1v80"
+UP, DOWN = math.inf, -math.inf
+
+
+def limit_problems(limits, benches, key, **changes):
+    (limit,) = [entry for entry in limits if entry.key() == key]
+    limit = dataclasses.replace(limit, **changes)
+    return study.limit_problems(limit) + study.bench_problems(limit, benches[key[:2]])
+
+
+def as_load_bound(length):
+    return {"binding": "load", "length_um": length, "load_um": length, "past_um": None, "past_transition": None}
+
+
+# each case names the limit it edits, the edit, and the one problem the edit must raise
+PAST = [
+    (SLEW_BOUND, {"binding": "garbage"}, "binding 'garbage' is not one of load, slew, length"),
+    (SLEW_BOUND, {"far_transition": 9.0},
+     "far-end transition 9 at the limit is past 1.42857, default_max_transition 1.5 over 1.05"),
+    (SLEW_BOUND, {"far_transition": math.nextafter(TARGET, UP)}, "far-end transition 1.42857 at the limit is past"),
+    (SLEW_BOUND, as_load_bound(3121.3), f"length 3121.3 um is past the load limit 3121.2 um that {HD_TT} gives"),
+    (SLEW_BOUND, {"load_um": 3121.3}, f"load limit 3121.3 um is not the 3121.2 um that {HD_TT} gives"),
+    (SLEW_BOUND, {"length_um": 3121.3}, "length 3121.3 um is past its load limit 3121.2 um"),
+    (LENGTH_BOUND, {"length_um": 4000.1, "load_um": 4000.1}, "length 4000.1 um is past 4000 um"),
+    (LENGTH_BOUND, {"length_um": 4000.1, "load_um": 4000.1}, "load limit 4000.1 um is past 4000 um"),
+    (SLEW_BOUND, {"length_um": 19.9}, "length 19.9 um is short of 20 um"),
+    (SLEW_BOUND, {"input_slew": SECOND_LAST_SLEW["inv_2"]}, f"input_slew 1.29102 is not the 1.5 of {HD_TT}"),
+    (SLEW_BOUND, {"input_slew": math.nextafter(LAST_SLEW, UP)},
+     f"input_slew 1.5000000000000002 is not the 1.5 of {HD_TT}"),
+    (SLEW_BOUND, {"input_slew": math.nextafter(LAST_SLEW, DOWN)}, "input_slew 1.4999999999999998 is not the 1.5"),
+    (LENGTH_BOUND, {"input_slew": SECOND_LAST_SLEW["buf_8"]}, f"input_slew 1.08204 is not the 1.5 of {HD_TT}"),
+    (SLEW_BOUND, {"max_capacitance": math.nextafter(0.2820475475, UP)}, "max_capacitance 0.28204754750000005 is not"),
+    (SLEW_BOUND, {"max_capacitance": math.nextafter(0.2820475475, DOWN)},
+     "max_capacitance 0.28204754749999994 is not"),
+    (SLEW_BOUND, {"receiver_capacitance": math.nextafter(0.004112255556, UP)},
+     "receiver_capacitance 0.004112255556000001 is not"),
+    (SLEW_BOUND, {"receiver_capacitance": math.nextafter(0.004112255556, DOWN)},
+     "receiver_capacitance 0.004112255555999999 is not"),
+    (SLEW_BOUND, {"default_max_transition": math.nextafter(1.5, UP)},
+     "default_max_transition 1.5000000000000002 is not"),
+    (SLEW_BOUND, {"default_max_transition": math.nextafter(1.5, DOWN)},
+     "default_max_transition 1.4999999999999998 is not"),
+    (SLEW_BOUND, {**as_load_bound(3121.1), "load_um": 3121.2},
+     "binding load needs the length at a load limit short of 4000 um, and the limit gives 3121.1 um against 3121.2 um"),
+    (LENGTH_BOUND, {"binding": "load"}, "binding load needs the length at a load limit short of 4000 um"),
+    (SLEW_BOUND, {**as_load_bound(3121.2), "past_um": 3121.3, "past_transition": 1.5},
+     "binding load has no length just past it"),
+    (LENGTH_BOUND, {"length_um": 3999.9}, "binding length needs 4000 um, not 3999.9 um"),
+    (LENGTH_BOUND, {"past_um": 4000.1, "past_transition": 1.0}, "binding length has no length just past it"),
+    (SLEW_BOUND, {"length_um": 3121.2, "past_um": 3121.3},
+     "binding slew needs a length short of the load limit 3121.2 um, not 3121.2 um"),
+    (SLEW_BOUND, {"past_um": None}, "binding slew needs the length just past the limit and its far-end transition"),
+    (SLEW_BOUND, {"past_transition": None}, "binding slew needs the length just past the limit"),
+    (SLEW_BOUND, {"past_um": 2745.3}, "binding slew needs a far-end transition past 1.42857 beyond 2745.3 um"),
+    (SLEW_BOUND, {"past_transition": TARGET},
+     "binding slew needs a far-end transition past 1.42857 beyond 2745.3 um"),
+]
+
+INSIDE = [
+    (SLEW_BOUND, {}),
+    (LENGTH_BOUND, {}),
+    (SLEW_BOUND, {"far_transition": TARGET}),
+    (SLEW_BOUND, as_load_bound(3121.2)),
+    (SLEW_BOUND, {"length_um": 3121.1, "past_um": 3121.2}),
+    (SLEW_BOUND, {"length_um": 20.0}),
+    (SLEW_BOUND, {"past_um": 2745.4}),
+    (SLEW_BOUND, {"past_transition": math.nextafter(TARGET, UP)}),
+    (LENGTH_BOUND, {"length_um": 4000.0, "load_um": 4000.0, "far_transition": TARGET}),
+]
+
+
+@pytest.mark.parametrize("key, changes, message", PAST)
+def test_limit_just_past_a_rule_is_refused(committed, benches, key, changes, message):
+    limits, stages = committed
+    problems = limit_problems(limits, benches, key, **changes)
+    assert any(problem.startswith(message) for problem in problems), problems
+
+    # check_sets names the limit with its first problem
+    changed = [dataclasses.replace(entry, **changes) if entry.key() == key else entry for entry in limits]
+    with pytest.raises(StudyError, match=re.escape(f"limit {' '.join(key)}: {problems[0]}")):
+        check_sets(changed, stages, benches)
+
+
+@pytest.mark.parametrize("key, changes", INSIDE)
+def test_limit_just_inside_every_rule_is_taken(committed, benches, key, changes):
+    limits, _ = committed
+    assert limit_problems(limits, benches, key, **changes) == []
+
+
+def test_limit_edited_past_its_load_limit_is_refused_with_its_stage(committed, benches):
+    # the example of the issue: a limit edited to 3200 um, and a stage at 3150 um under it
+    limits, stages = committed
+    index = next(number for number, (_, _, item) in enumerate(stages)
+                 if (item.twin, item.corner, item.cell, item.layer) == SLEW_BOUND)
+    name, identity, item = stages[index]
+    changed = [dataclasses.replace(entry, length_um=3200.0) if entry.key() == SLEW_BOUND else entry for entry in limits]
+    moved = stages[:index] + [(name, identity, dataclasses.replace(item, length_um=3150.0))] + stages[index + 1:]
+    with pytest.raises(StudyError) as caught:
+        check_sets(changed, moved, benches)
+    # five: 3200 um past the load limit by the file and by the bench, a slew binding at or past the load limit,
+    # a length just past the limit (2758.9 um) short of the limit, and the stage's total load past the margin
+    assert str(caught.value).startswith(f"5 study problems: limit hd {TT} inv_2 met1: length 3200 um is past its "
+                                        f"load limit 3121.2 um")
+    assert str(caught.value).endswith("(and 4 more)")
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda document: document["limits"][0].update(binding="garbage"),
+     "limit 0 (hd tt_025C_1v80 inv_2 met1): binding 'garbage' is not one of load, slew, length"),
+    (lambda document: document["limits"][0].update(far_transition=9.0),
+     "limit 0 (hd tt_025C_1v80 inv_2 met1): far-end transition 9 at the limit is past 1.42857"),
+    (lambda document: document["limits"][0].update(past_um=None),
+     "limit 0 (hd tt_025C_1v80 inv_2 met1): binding slew needs the length just past the limit"),
+    (lambda document: document["limits"][2].update(length_um=4000.1, load_um=4000.1),
+     "limit 2 (hd tt_025C_1v80 buf_8 met1): load limit 4000.1 um is past 4000 um"),
+])
+def test_study_file_with_a_limit_against_its_own_figures_is_refused(tmp_path, change, message):
+    path = rewritten(tmp_path, change)
+    with pytest.raises(StudyError, match=re.escape(f"{path} {message}")):
+        read_sets(path)
+
+
+# far ends of the direct runs
+
+def far_end_results(termination, edge, value):
+    """A result of each edge of one stage, the given termination and edge at value and every other run at 1 ns."""
+    results = []
+    for each in study.EDGES:
+        item = stage_of("hd", TT, "inv_2", "met1", 2745.3, 1.45, each)
+        runs = {name: SimpleNamespace(figures={"far_transition": value if (name, each) == (termination, edge) else 1.0})
+                for name in ("receiver", "capacitor")}
+        results.append(SimpleNamespace(stage=item, runs=runs))
+    return results
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+@pytest.mark.parametrize("termination", ["receiver", "capacitor"])
+def test_direct_run_past_default_max_transition_is_an_error(benches, termination, edge):
+    # the header's own 1.5 ns holds here, without the margin of the limits
+    study.check_far_ends(far_end_results(termination, edge, 1.5), benches)
+    name = stage_of("hd", TT, "inv_2", "met1", 2745.3, 1.45, edge).name
+    with pytest.raises(StudyError, match=re.escape(f"1 direct runs pass default_max_transition: {name}, {termination}: "
+                                                   "far-end transition 1.500001 is past default_max_transition 1.5")):
+        study.check_far_ends(far_end_results(termination, edge, 1.500001), benches)
+
+
+def test_direct_run_far_end_at_ss_is_held_to_its_own_header(benches):
+    # default_max_transition is 5 ns at ss_n40C_1v44
+    item = stage_of("hd", "ss_n40C_1v44", "inv_2", "met1", 100.0, 1.0, "rise")
+    result = SimpleNamespace(stage=item, runs={name: SimpleNamespace(figures={"far_transition": 5.0})
+                                               for name in ("receiver", "capacitor")})
+    study.check_far_ends([result], benches)
+    result.runs["capacitor"].figures["far_transition"] = 5.00001
+    with pytest.raises(StudyError, match="far-end transition 5.00001 is past default_max_transition 5$"):
+        study.check_far_ends([result], benches)
+
+
+def test_stages_command_stops_on_a_slow_far_end_before_writing(tmp_path, capsys, monkeypatch):
+    # a dev run whose receiver-ended far end takes 1.6 ns at tt stops the run with no report and no stage files
+    def slow(benches, stages, runner, phase="direct runs"):
+        return [SimpleNamespace(stage=item, runs={name: SimpleNamespace(figures={"far_transition": 1.6 if
+                                                                               name == "receiver" else 1.0})
+                                                  for name in ("receiver", "capacitor")}) for item in stages]
+    monkeypatch.setattr(cli.stage, "run_stages", slow)
+    report = tmp_path / "stages.md"
+    assert cli.main(["stages", "--sets", str(SETS), "--set", "dev", "--out", str(tmp_path / "out"),
+                     "--report", str(report), "--cache", str(tmp_path / "cache"), "--runs", str(tmp_path / "run")]) == 1
+    error = capsys.readouterr().err.strip().splitlines()
+    assert len(error) == 1 and "receiver: far-end transition 1.6 is past default_max_transition 1.5" in error[0]
+    assert not report.exists() and not (tmp_path / "out").exists()
+
+
 # limits on made-up far-end transitions
 
 def fake_runs(transition_of):
-    """A stand-in for run_stages whose far-end transitions follow transition_of(stage, termination)."""
+    """A stand-in for run_stages whose far-end transitions follow transition_of(stage, termination), scaled by the
+    input slew over the 1.5 ns that ends the hd tt index, so a limit drawn at another slew lands elsewhere."""
     def run(benches, stages, runner, phase):
         results = []
         for item in stages:
-            runs = {termination: SimpleNamespace(figures={"far_transition": transition_of(item, termination)})
+            runs = {termination: SimpleNamespace(figures={"far_transition": transition_of(item, termination) *
+                                                          (item.slew / LAST_SLEW)})
                     for termination in ("receiver", "capacitor")}
             results.append(SimpleNamespace(stage=item, runs=runs))
         return results
@@ -230,39 +470,79 @@ def tt(benches):
 @pytest.mark.parametrize("slow_edge", ["rise", "fall"])
 @pytest.mark.parametrize("slow_termination", ["receiver", "capacitor"])
 def test_slew_limit_takes_the_worse_edge_and_termination(tt, monkeypatch, slow_edge, slow_termination):
-    # the far end reaches 1.5 ns at 1000 um on the slow edge and termination, at 2000 um on the others
+    # the far end reaches 1.5 / 1.05 ns at 1000 um on the slow edge and termination, at 2000 um on the others
     def transition(item, termination):
         slow = item.edge == slow_edge and termination == slow_termination
-        return 1.5 * item.length_um / (1000.0 if slow else 2000.0)
+        return TARGET * item.length_um / (1000.0 if slow else 2000.0)
     monkeypatch.setattr(study, "run_stages", fake_runs(transition))
     (limit,) = compute_limits(tt, None, ["buf_8"], ["met4"])
     assert limit.binding == "slew"
     assert 995.0 <= limit.length_um <= 1000.0
     assert limit.length_um < limit.past_um <= 1005.0
-    assert limit.far_transition <= 1.5 < limit.past_transition
+    assert limit.far_transition <= TARGET < limit.past_transition
+
+
+@pytest.mark.parametrize("cell", ["inv_2", "buf_8"])
+def test_slew_limit_is_taken_at_the_last_index_slew(tt, monkeypatch, cell):
+    # at 1.5 ns the far end reaches 1.5 / 1.05 ns at 1000 um; at the second last slew it would only at
+    # 1000 * 1.5 / 1.29102 = 1161.9 um (inv_2) or 1000 * 1.5 / 1.08204 = 1386.3 um (buf_8)
+    monkeypatch.setattr(study, "run_stages", fake_runs(lambda item, termination: TARGET * item.length_um / 1000.0))
+    (limit,) = compute_limits(tt, None, [cell], ["met1"])
+    assert limit.input_slew == 1.5
+    assert limit.binding == "slew"
+    assert 995.0 <= limit.length_um <= 1000.0 < limit.past_um <= 1005.0
 
 
 def test_load_limit_binds_when_the_far_end_is_fast_enough(tt, monkeypatch):
     monkeypatch.setattr(study, "run_stages", fake_runs(lambda item, termination: 0.1))
     limits = {limit.cell: limit for limit in compute_limits(tt, None, ["inv_2", "buf_8"], ["met1"])}
-    assert limits["inv_2"].binding == "load" and limits["inv_2"].length_um == limits["inv_2"].load_um < 4000.0
+    # (282.0475 fF / 1.05 - 4.1123 fF) / 0.084743 fF/um = 3121.26 um, floored to 0.1 um
+    assert limits["inv_2"].binding == "load" and limits["inv_2"].length_um == limits["inv_2"].load_um == 3121.2
     assert limits["buf_8"].binding == "length" and limits["buf_8"].length_um == 4000.0
+    for limit in limits.values():
+        assert limit.input_slew == 1.5 and limit.far_transition == 0.1
+        assert study.limit_problems(limit) == []
 
 
 def test_far_end_too_slow_at_the_shortest_length_is_an_error(tt, monkeypatch):
     monkeypatch.setattr(study, "run_stages", fake_runs(lambda item, termination: 2.0))
-    with pytest.raises(StudyError, match="far-end transition is 2 at 20 um, past default_max_transition 1.5"):
+    with pytest.raises(StudyError, match=re.escape("far-end transition is 2 at 20 um, past 1.429 (default_max_transition "
+                                                   "over 1.05)")):
         compute_limits(tt, None, ["inv_2"], ["met1"])
+
+    # just past the target at 20 um is refused, and exactly at it the far end is fast enough everywhere
+    monkeypatch.setattr(study, "run_stages", fake_runs(lambda item, termination: math.nextafter(TARGET, math.inf)))
+    with pytest.raises(StudyError, match="far-end transition is 1.429 at 20 um"):
+        compute_limits(tt, None, ["inv_2"], ["met1"])
+    monkeypatch.setattr(study, "run_stages", fake_runs(lambda item, termination: TARGET))
+    (limit,) = compute_limits(tt, None, ["inv_2"], ["met1"])
+    assert limit.binding == "load"
 
 
 def test_slew_limit_just_past_a_crossing_between_bisections(tt, monkeypatch):
     # a transition that crosses the target exactly at a length: that length is inside, one step more is not
-    monkeypatch.setattr(study, "run_stages", fake_runs(lambda item, termination: 1.5 * item.length_um / 1234.5))
+    monkeypatch.setattr(study, "run_stages", fake_runs(lambda item, termination: TARGET * item.length_um / 1234.5))
     (limit,) = compute_limits(tt, None, ["buf_8"], ["met4"])
     assert limit.length_um <= 1234.5 < limit.past_um
 
 
 # drawing
+
+def test_held_out_stage_at_the_limit_on_an_index_value_stops_the_draw(committed, benches):
+    # a limit length whose line and receiver add up to the load index value 0.198072 pF of hd tt inv_2:
+    # (198.072 fF - 4.1123 fF) / 0.084743 fF/um = 2288.8 um
+    limits, _ = committed
+    (limit,) = [entry for entry in limits if entry.key() == SLEW_BOUND]
+    length = (0.198072 - 0.004112255556) * 1e-12 / benches[("hd", TT)].wires["met1"].farad_per_um
+    assert length == pytest.approx(2288.8, abs=0.1)
+    with pytest.raises(StudyError, match="met1 2288.8.* um 1.45 ns: held out at the limit, but its total load "
+                                         "0.198072 is an index_2"):
+        draw([dataclasses.replace(limit, length_um=length)], benches)
+
+    # a tenth of a micron shorter it is taken
+    chosen = draw([dataclasses.replace(limit, length_um=study.floor_length(length) - 0.1)], benches)
+    assert [item.length_um for name, pair, item in chosen if pair == "limit"] == [study.floor_length(length) - 0.1] * 2
+
 
 def test_draw_is_fixed_by_its_seed(committed, benches):
     limits, _ = committed

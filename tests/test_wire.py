@@ -4,10 +4,12 @@ from pathlib import Path
 
 import pytest
 
-from brwire import corners, kit, wire
+from brwire import corners, kit, report, study, wire
+from brwire.characterize import Phase
 from brwire.wire import WireError
 
 CASES = Path(__file__).parent / "cases" / "wire"
+SETS = Path(__file__).parent / "cases" / "study" / "sets.json"
 SMALL = CASES / "small.tlef"
 FAKE_ROOT = Path(__file__).parent / "cases" / "kit" / "pdk"
 
@@ -258,3 +260,19 @@ def test_report_names_files_outside_the_kit_in_full():
     line = wire.wire_report_lines([wire.read_wire("met1", "nom", SMALL)])[2]
     assert f"| {SMALL} | " in line
     assert line.endswith(" | 33, 40, 38, 38 |")
+
+
+def test_wire_report_states_the_margin_and_how_the_slew_limit_is_found(tmp_path):
+    limits, _ = study.read_sets(SETS)
+    path = tmp_path / "wire.md"
+    report.write_wire(path, wire.read_wires("nom"), limits, "brwire wire", "commit 0000000", Phase())
+    text = " ".join(path.read_text().split())
+    assert "within the driver's written max_capacitance over 1.05" in text
+    assert "stays within default_max_transition over 1.05" in text
+    assert "10 bisections on a logarithmic scale between 20 um and the first length" in text
+    assert "every length floored to 0.1 um" in text
+    assert "the first length found outside is given under 'Just past'" in text
+    assert "to 0.1 um steps" not in text
+    # 1.5 ns / 1.05 = 1.429 ns
+    row = "| hd | tt_025C_1v80 | inv_2 | met1 | 0.282 | 3121.2 | 2745.3 | slew | 1.422 (of 1.429) | 2758.9, 1.429 |"
+    assert row in text
