@@ -1,7 +1,7 @@
-import os
 import subprocess
 from pathlib import Path
 
+from . import files
 from .grid import BOUND_PCT, BOUND_PS, REFINE_MARGIN, REFINE_ROUNDS
 from .stage import FIGURES, SETTLED_PCT, TERMINATIONS
 from .study import limit_table
@@ -42,19 +42,16 @@ def provenance(inputs=()):
 
 
 def write_if_changed(path, text):
-    """Writes text to path through a temporary file, unless path holds exactly that text."""
+    """Writes text to path, unless path holds exactly that text."""
     path = Path(path)
     try:
         if path.read_text() == text:
             return False
     except (OSError, UnicodeDecodeError):
         pass
-    temporary = path.with_name(f".{path.name}.tmp")
     try:
-        temporary.write_text(text)
-        os.replace(temporary, path)
+        files.replace_text(path, text)
     except OSError as error:
-        temporary.unlink(missing_ok=True)
         raise ReportError(f"{path} cannot be written: {error.strerror}") from None
     return True
 

@@ -47,6 +47,17 @@ def test_write_if_changed_leaves_equal_text_alone(tmp_path):
     assert report.write_if_changed(path, "two\n") and path.read_text() == "two\n"
 
 
+def test_each_writer_has_a_temporary_of_its_own(tmp_path):
+    # another run's temporary, half written, under the one name that a shared scheme would give both
+    path = tmp_path / "report.md"
+    other = tmp_path / ".report.md.tmp"
+    other.write_text("another run's half\n")
+    assert report.write_if_changed(path, "mine\n")
+    assert path.read_text() == "mine\n"
+    assert other.read_text() == "another run's half\n"
+    assert sorted(item.name for item in tmp_path.iterdir()) == [".report.md.tmp", "report.md"]
+
+
 def provenance_in(tree, *inputs):
     code = f"from brwire import report; print(report.provenance({list(inputs)!r}))"
     return subprocess.run([sys.executable, "-c", code], cwd=tree, capture_output=True, text=True, check=True).stdout.strip()
