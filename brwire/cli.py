@@ -5,15 +5,16 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import index, kit, pending, report, sim, spef, stage, study, testbench, wire
+from . import files, index, kit, pending, report, sim, spef, stage, study, testbench, wire
 from .characterize import CharacterizeError, Setup, cell_model, characterize_cells, select_cells, short_name
 from .corners import CELLS, CORNERS, TWINS
 from .liberty import LibertyError, write_library
 from .table import TableError
 
+
 ERRORS = (kit.KitError, sim.SimError, CharacterizeError, index.IndexFileError, testbench.TestbenchError, TableError,
           LibertyError, report.ReportError, pending.PendingError, wire.WireError, stage.StageError, study.StudyError,
-          spef.SpefError)
+          spef.SpefError, files.FileError)
 
 # capacitor-ended runs whose driver transition is this many times the line's RC are held to the Elmore delay
 ELMORE_SPAN = 10
@@ -43,12 +44,15 @@ def _header(args):
 
 def _characterize(args):
     out = Path(args.out)
-    if not out.is_dir():
-        raise CharacterizeError(f"output folder {out} does not exist")
+    files.check_folder(out, make=False)
+    _check_outputs(args, [args.report])
     setup = Setup.load(args.twin, args.corner, args.cells, jobs=args.jobs, cache_dir=Path(args.cache),
                        run_root=Path(args.runs), progress=sim.Progress())
     cells = list(setup.netlists)
     library = setup.header.library
+    files.check_file(out / f"{library}.lib")
+    if args.refine:
+        files.check_file(out / f"{library}.index.json")
     committed = None
     if args.index:
         committed = index.read(args.index, setup.header, lambda name: short_name(args.twin, name))
@@ -76,6 +80,16 @@ def _characterize(args):
     return 0 if not missed else 3
 
 
+def _check_outputs(args, named_files, named_folders=()):
+    """Stops on an output that cannot be written, before anything is simulated or written."""
+    for name in named_files:
+        if name:
+            files.check_file(name)
+    for name in (*named_folders, args.cache, args.runs):
+        if name:
+            files.check_folder(name)
+
+
 def _runner(args):
     return stage.Runner(jobs=args.jobs, cache_dir=Path(args.cache), run_root=Path(args.runs), progress=sim.Progress())
 
@@ -92,6 +106,7 @@ def _check_choices(kind, given, known):
 
 
 def _wire(args):
+    _check_outputs(args, [args.sets, args.report])
     _check_choices("twin", args.twins, TWINS)
     _check_choices("corner", args.corners, CORNERS)
     _check_choices("layer", args.layers, wire.LAYERS)
@@ -122,10 +137,14 @@ def _wire(args):
 
 
 def _stages(args):
+    _check_outputs(args, [args.report], [args.out])
     limits, chosen = study.read_sets(args.sets)
     picked = [(name, identity, item) for name, identity, item in chosen if name == args.set]
     if not picked:
         raise study.StudyError(f"{args.sets} has no stage in set {args.set}")
+    if args.out:
+        for _, identity, _ in picked:
+            files.check_folder(Path(args.out) / identity)
     twins = list(dict.fromkeys(item.twin for _, _, item in picked))
     corners = list(dict.fromkeys(item.corner for _, _, item in picked))
     benches = _benches(args, twins, corners)

@@ -1,4 +1,5 @@
 import os
+import stat
 import tempfile
 from pathlib import Path
 
@@ -19,3 +20,60 @@ def replace_text(path, text):
     except BaseException:
         Path(temporary).unlink(missing_ok=True)
         raise
+
+
+class FileError(Exception):
+    pass
+
+
+def _is_folder(path):
+    """True for a folder, False for anything else that exists, None when nothing is there."""
+    try:
+        return stat.S_ISDIR(os.stat(path).st_mode)
+    except (FileNotFoundError, NotADirectoryError):
+        return None
+    except OSError as error:
+        raise FileError(f"{path} cannot be read: {error.strerror}") from None
+
+
+def _probe(folder, path):
+    # a trial file, because os.access goes by the mode bits where a file system may still refuse
+    try:
+        handle, trial = tempfile.mkstemp(prefix=".brwire.", suffix=".probe", dir=folder)
+        os.close(handle)
+        os.unlink(trial)
+    except OSError as error:
+        raise FileError(f"{path} cannot be written: folder {folder}: {error.strerror}") from None
+
+
+def _existing(path, start):
+    """The nearest of start and its parents that exists, which must be a folder."""
+    for place in (start, *start.parents):
+        kind = _is_folder(place)
+        if kind is None:
+            continue
+        if not kind:
+            what = "it" if place == path else place
+            raise FileError(f"{path} cannot be written: {what} is a file, not a folder")
+        return place
+    raise FileError(f"{path} cannot be written: no part of it exists")
+
+
+def check_file(path):
+    """Stops unless a file can be written at path, in a folder that exists already."""
+    path = Path(path)
+    if _is_folder(path):
+        raise FileError(f"{path} cannot be written: it is a folder, not a file")
+    folder = _existing(path, path.parent)
+    if folder != path.parent:
+        raise FileError(f"{path} cannot be written: folder {path.parent} does not exist")
+    _probe(folder, path)
+
+
+def check_folder(path, make=True):
+    """Stops unless files can be written in the folder at path, which is made later when make is true."""
+    path = Path(path)
+    folder = _existing(path, path)
+    if folder != path and not make:
+        raise FileError(f"{path} cannot be written: the folder does not exist")
+    _probe(folder, path)

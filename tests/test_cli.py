@@ -1,3 +1,4 @@
+import json
 import os
 import re
 import signal
@@ -283,3 +284,115 @@ def test_stages_refuse_a_garbled_study_file(tmp_path, capsys):
     path.write_text('{"format": 1, "limits": [')
     assert cli.main(["stages", "--sets", str(path), "--cache", str(tmp_path / "cache")]) == 1
     one_line_error(capsys, str(path), "garbled at line 1")
+
+
+# outputs that cannot be written
+
+STUDY = ROOT / "tests" / "cases" / "study" / "sets.json"
+
+
+def small_sets(tmp_path):
+    """The committed study file cut down to hd buf_8 on met4 at tt, with one pair of each set."""
+    document = json.loads(STUDY.read_text())
+    key = {"twin": "hd", "corner": "tt_025C_1v80", "cell": "buf_8", "layer": "met4"}
+
+    def chosen(record):
+        return all(record[name] == value for name, value in key.items())
+    document["limits"] = [limit for limit in document["limits"] if chosen(limit)]
+    document["pairs"] = [next(pair for pair in document["pairs"] if chosen(pair) and pair["set"] == name)
+                         for name in ("dev", "held_out")]
+    path = tmp_path / "small_sets.json"
+    path.write_text(json.dumps(document))
+    return path, document["pairs"][0]["id"]
+
+
+def outputs_command(tmp_path, command, **given):
+    """A run of command whose outputs are all good but those given, which replace them."""
+    paths = {"--cache": tmp_path / "cache", "--runs": tmp_path / "run"}
+    if command == "characterize":
+        (tmp_path / "lib").mkdir(exist_ok=True)
+        head = ["characterize", "--twin", "hdll", "--corner", "tt_025C_1v80", "--cells", "inv_2"]
+        head += ["--refine"] if given.pop("refine", False) else ["--index", str(SMALL)]
+        paths.update({"--out": tmp_path / "lib", "--report": tmp_path / "report.md"})
+    elif command == "wire":
+        head = ["wire", "--twins", "hd", "--corners", "tt_025C_1v80", "--cells", "buf_8", "--layers", "met4"]
+        paths.update({"--sets": tmp_path / "sets.json", "--report": tmp_path / "wire.md"})
+    else:
+        head = ["stages", "--sets", str(small_sets(tmp_path)[0])]
+        paths.update({"--out": tmp_path / "stages", "--report": tmp_path / "stages.md"})
+    paths.update({f"--{option}": path for option, path in given.items()})
+    return head + [word for option, path in paths.items() for word in (option, str(path))] + ["--jobs", "2"]
+
+
+@pytest.fixture
+def locked(tmp_path):
+    folder = tmp_path / "locked"
+    folder.mkdir()
+    folder.chmod(0o555)
+    # root writes through the mode bits, but not into an immutable folder
+    if os.geteuid() == 0:
+        subprocess.run(["chattr", "+i", str(folder)], check=True)
+    yield folder
+    if os.geteuid() == 0:
+        subprocess.run(["chattr", "-i", str(folder)], check=True)
+    folder.chmod(0o755)
+
+
+def tree(tmp_path):
+    return sorted((str(path.relative_to(tmp_path)), path.is_dir() or path.read_bytes()) for path in tmp_path.rglob("*"))
+
+
+def bad_output(tmp_path, locked, cause, kind):
+    """The path given for an output and what the error must say besides it."""
+    plain = tmp_path / "plain"
+    plain.write_text("a regular file\n")
+    if cause == "under a file":
+        return plain / "inside", [f"{plain} is a file, not a folder"]
+    if cause == "wrong kind" and kind == "file":
+        (tmp_path / "folder").mkdir()
+        return tmp_path / "folder", ["it is a folder, not a file"]
+    if cause == "wrong kind":
+        return plain, ["it is a file, not a folder"]
+    if kind == "existing folder":
+        return locked, []
+    return locked / "inside", [f"folder {locked}"]
+
+
+OUTPUTS = [("characterize", "report", "file"), ("characterize", "out", "existing folder"),
+           ("characterize", "cache", "folder"), ("characterize", "runs", "folder"),
+           ("wire", "sets", "file"), ("wire", "report", "file"), ("wire", "cache", "folder"), ("wire", "runs", "folder"),
+           ("stages", "report", "file"), ("stages", "out", "folder"), ("stages", "cache", "folder"),
+           ("stages", "runs", "folder")]
+
+
+@pytest.mark.parametrize("cause", ["under a file", "wrong kind", "locked parent"])
+@pytest.mark.parametrize("command, option, kind", OUTPUTS)
+def test_output_that_cannot_be_written_stops_before_anything_runs(tmp_path, locked, capsys, command, option, kind, cause):
+    path, names = bad_output(tmp_path, locked, cause, kind)
+    argv = outputs_command(tmp_path, command, **{option: path})
+    before = tree(tmp_path)
+    assert cli.main(argv) == 1
+    one_line_error(capsys, str(path), *names)
+    assert tree(tmp_path) == before
+
+
+@pytest.mark.parametrize("name, refine", [(f"{HDLL}.lib", False), (f"{HDLL}.index.json", True)])
+def test_folder_where_a_written_library_file_goes_stops(tmp_path, capsys, name, refine):
+    argv = outputs_command(tmp_path, "characterize", refine=refine)
+    (tmp_path / "lib" / name).mkdir()
+    before = tree(tmp_path)
+    assert cli.main(argv) == 1
+    one_line_error(capsys, str(tmp_path / "lib" / name), "it is a folder, not a file")
+    assert tree(tmp_path) == before
+
+
+def test_file_where_a_stage_folder_goes_stops(tmp_path, capsys):
+    argv = outputs_command(tmp_path, "stages")
+    _, identity = small_sets(tmp_path)
+    (tmp_path / "stages").mkdir()
+    (tmp_path / "stages" / f"{identity}-rise").write_text("a regular file\n")
+    before = tree(tmp_path)
+    assert cli.main(argv) == 1
+    one_line_error(capsys, str(tmp_path / "stages" / f"{identity}-rise"), "it is a file, not a folder")
+    assert tree(tmp_path) == before
+
