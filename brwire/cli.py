@@ -12,9 +12,13 @@ from .liberty import LibertyError, write_library
 from .table import TableError
 
 
+class UsageError(Exception):
+    pass
+
+
 ERRORS = (kit.KitError, sim.SimError, CharacterizeError, index.IndexFileError, testbench.TestbenchError, TableError,
           LibertyError, report.ReportError, pending.PendingError, wire.WireError, stage.StageError, study.StudyError,
-          spef.SpefError, files.FileError)
+          spef.SpefError, files.FileError, UsageError)
 
 # capacitor-ended runs whose driver transition is this many times the line's RC are held to the Elmore delay
 ELMORE_SPAN = 10
@@ -273,6 +277,8 @@ def main(argv=None):
     args.argv = argv
     previous = signal.signal(signal.SIGTERM, _stop)
     try:
+        if getattr(args, "jobs", None) is not None and args.jobs < 1:
+            raise UsageError(f"--jobs must be at least 1, got {args.jobs}")
         return args.run(args) or 0
     except ERRORS as error:
         print(f"brwire: error: {error}", file=sys.stderr)

@@ -396,3 +396,21 @@ def test_file_where_a_stage_folder_goes_stops(tmp_path, capsys):
     one_line_error(capsys, str(tmp_path / "stages" / f"{identity}-rise"), "it is a file, not a folder")
     assert tree(tmp_path) == before
 
+
+# job count
+
+@pytest.mark.parametrize("jobs", ["0", "-1"])
+@pytest.mark.parametrize("command", ["characterize", "wire", "stages"])
+def test_jobs_below_one_stop_before_anything_runs(tmp_path, capsys, command, jobs):
+    argv = outputs_command(tmp_path, command) + ["--jobs", jobs]
+    before = tree(tmp_path)
+    assert cli.main(argv) == 1
+    one_line_error(capsys, f"--jobs must be at least 1, got {jobs}")
+    assert tree(tmp_path) == before
+
+
+def test_one_job_is_taken(tmp_path, capsys):
+    # the layer error shows that the count passed
+    argv = outputs_command(tmp_path, "wire") + ["--jobs", "1", "--layers", "met9"]
+    assert cli.main(argv) == 1
+    one_line_error(capsys, "unknown layer 'met9'")
