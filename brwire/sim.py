@@ -594,12 +594,14 @@ def run_sweeps(sweeps, jobs=None, cache_dir=CACHE_DIR, run_root=RUN_ROOT, progre
         for future in futures:
             future.result()
     except BaseException:
+        # only an interrupt gets here, and no error names the decks of the killed runs, so their folder goes
         with lock:
             state["next"] = len(queue)
         children.stop()
-        raise
-    finally:
         pool.shutdown(wait=True)
+        shutil.rmtree(batch, ignore_errors=True)
+        raise
+    pool.shutdown(wait=True)
 
     if state["failure"] is not None:
         raise state["failure"]

@@ -187,13 +187,23 @@ def test_rerun_on_unchanged_sources_rewrites_nothing(tmp_path):
 
 
 def children(pid):
+    """The ngspice runs of sweeps that pid has started, leaving out its version query."""
     found = []
     for task in Path(f"/proc/{pid}/task").iterdir():
         found += [int(child) for child in (task / "children").read_text().split()]
-    return found
+    running = []
+    for child in found:
+        try:
+            if Path(f"/proc/{child}/cmdline").read_bytes().split(b"\0")[-2] == sim.DECK_NAME.encode():
+                running.append(child)
+        except FileNotFoundError:
+            pass
+    return running
 
 
-def test_interrupt_stops_at_once_and_takes_ngspice_down(tmp_path):
+@pytest.mark.parametrize("number, code, last", [(signal.SIGINT, 130, "brwire: interrupted"),
+                                                (signal.SIGTERM, 143, "brwire: stopped by signal 15")])
+def test_interrupt_stops_at_once_and_takes_ngspice_down(tmp_path, number, code, last):
     out = tmp_path / "lib"
     out.mkdir()
     argv = [sys.executable, "-m", "brwire", "characterize", "--twin", "hd", "--corner", "tt_025C_1v80", "--cells",
@@ -212,17 +222,18 @@ def test_interrupt_stops_at_once_and_takes_ngspice_down(tmp_path):
         time.sleep(0.05)
     assert running, "no ngspice process was started"
 
-    os.kill(run.pid, signal.SIGINT)
+    os.kill(run.pid, number)
     _, errors = run.communicate(timeout=20)
-    assert run.returncode == 130
+    assert run.returncode == code
     lines = errors.strip().splitlines()
-    assert lines[-1] == "brwire: interrupted"
+    assert lines[-1] == last
     assert "Traceback" not in errors
     for pid in running:
         assert not Path(f"/proc/{pid}").exists() or "zombie" in Path(f"/proc/{pid}/status").read_text()
 
     # the sweeps that were running were killed, not finished and cached
     assert list((tmp_path / "cache").rglob("*.json")) == []
+    assert list((tmp_path / "run").iterdir()) == []
     assert list(out.iterdir()) == []
 
 
@@ -414,3 +425,53 @@ def test_one_job_is_taken(tmp_path, capsys):
     argv = outputs_command(tmp_path, "wire") + ["--jobs", "1", "--layers", "met9"]
     assert cli.main(argv) == 1
     one_line_error(capsys, "unknown layer 'met9'")
+
+
+def test_interrupt_keeps_the_finished_sweeps_and_removes_the_batch_folder(tmp_path):
+    out = tmp_path / "lib"
+    out.mkdir()
+    argv = [sys.executable, "-m", "brwire", "characterize", "--twin", "hd", "--corner", "tt_025C_1v80", "--cells",
+            "inv_2", "buf_8", "--refine", "--out", str(out), "--cache", str(tmp_path / "cache"),
+            "--runs", str(tmp_path / "run"), "--jobs", "1"]
+    # a group of its own, so that the interrupt reaches ngspice too, as Ctrl-C at a terminal does
+    run = subprocess.Popen(argv, cwd=ROOT, stderr=subprocess.PIPE, text=True, start_new_session=True,
+                           preexec_fn=lambda: signal.signal(signal.SIGINT, signal.SIG_DFL))
+
+    # the first batch holds the coarse search of both cells, run one after the other
+    printed = []
+    for line in run.stderr:
+        printed.append(line.rstrip("\n"))
+        if line.startswith("brwire: max_capacitance: 1/2 sweeps"):
+            break
+    running = []
+    for _ in range(400):
+        running = children(run.pid)
+        if running:
+            break
+        time.sleep(0.05)
+    assert running, "the second sweep was not started"
+
+    os.killpg(run.pid, signal.SIGINT)
+    _, rest = run.communicate(timeout=20)
+    printed += rest.splitlines()
+    assert run.returncode == 130, printed
+    assert printed[-1] == "brwire: interrupted"
+    assert not any("Traceback" in line for line in printed)
+
+    # the sweep that finished stays whole in the cache, and the one that was killed is not there
+    setup = Setup.load("hd", "tt_025C_1v80", ["inv_2", "buf_8"])
+    search = [(setup.header.default_max_transition, load) for load in SEARCH_LOADS_PF]
+
+    def coarse(cell):
+        [sweep] = arc_sweeps(setup, Job(cell, CELLS[cell].arcs[0], search, SEARCH_TAIL_S, "max_capacitance coarse"))
+        return sweep
+    finished, killed = coarse("inv_2"), coarse("buf_8")
+    done = [line for line in printed if " sweeps, " in line]
+    assert len(done) == 1 and f" sweeps, {finished.label} " in done[0]
+    [entry] = (tmp_path / "cache").rglob("*.json")
+    stored = json.loads(entry.read_text())
+    assert stored["label"] == finished.label
+    assert sim.lookup(finished, tmp_path / "cache").values == stored["values"]
+    assert sim.lookup(killed, tmp_path / "cache") is None
+    assert list((tmp_path / "run").iterdir()) == []
+    assert list(out.iterdir()) == []
