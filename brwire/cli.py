@@ -63,7 +63,7 @@ def _characterize(args):
 
     # the state of the sources is taken before anything is written
     commit = report.provenance([args.index] if args.index else [])
-    generator = "brwire " + " ".join(args.argv)
+    generator = args.generator
 
     done = characterize_cells(setup, cells, index=committed, refine_grid=args.refine)
     passed = [item for item in done if item.refined.passed]
@@ -116,7 +116,7 @@ def _wire(args):
     _check_choices("layer", args.layers, wire.LAYERS)
     cells = select_cells(args.twins[0], args.cells)
     commit = report.provenance([args.lib_dir])
-    generator = "brwire " + " ".join(args.argv)
+    generator = args.generator
 
     rcs = list(dict.fromkeys(CORNERS[corner].rc for corner in args.corners))
     wires = [item for rc in rcs for item in wire.read_wires(rc).values() if item.layer in args.layers]
@@ -154,7 +154,7 @@ def _stages(args):
     benches = _benches(args, twins, corners)
     study.check_sets(limits, chosen, benches)
     commit = report.provenance([args.sets, args.lib_dir])
-    generator = "brwire " + " ".join(args.argv)
+    generator = args.generator
 
     runner = _runner(args)
     results = stage.run_stages(benches, [item for _, _, item in picked], runner)
@@ -201,6 +201,10 @@ def _pending(args):
 
 
 def parser():
+    return _parsers()[0]
+
+
+def _parsers():
     top = argparse.ArgumentParser(prog="brwire", description="sky130 cell characterisation in ngspice and long-wire driver models")
     commands = top.add_subparsers(dest="command", required=True)
 
@@ -254,7 +258,30 @@ def parser():
                                   description="Print the open rows of signoff/pending.")
     listing.add_argument("--file", default="signoff/pending", help="pending list (default: signoff/pending)")
     listing.set_defaults(run=_pending)
-    return top
+    return top, commands.choices
+
+
+# how a run is carried out, not what it computes, so they stay out of every written file
+RUN_OPTIONS = ("jobs", "cache", "runs")
+
+
+def generated_by(argv):
+    """The command line named in written files, rebuilt from the options given, without the run options."""
+    top, commands = _parsers()
+    args = top.parse_args(argv)
+    unset = object()
+    rest = argv[argv.index(args.command) + 1:]
+    given = commands[args.command].parse_args(rest, argparse.Namespace(**dict.fromkeys(vars(args), unset)))
+    words = ["brwire", args.command]
+    for name, value in vars(given).items():
+        if value is unset or name in RUN_OPTIONS:
+            continue
+        words.append("--" + name.replace("_", "-"))
+        if isinstance(value, list):
+            words += map(str, value)
+        elif value is not True:
+            words.append(str(value))
+    return " ".join(words)
 
 
 def _run_options(command):
@@ -274,7 +301,7 @@ def _stop(number, frame):
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else list(argv)
     args = parser().parse_args(argv)
-    args.argv = argv
+    args.generator = generated_by(argv)
     previous = signal.signal(signal.SIGTERM, _stop)
     try:
         if getattr(args, "jobs", None) is not None and args.jobs < 1:

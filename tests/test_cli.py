@@ -475,3 +475,45 @@ def test_interrupt_keeps_the_finished_sweeps_and_removes_the_batch_folder(tmp_pa
     assert sim.lookup(killed, tmp_path / "cache") is None
     assert list((tmp_path / "run").iterdir()) == []
     assert list(out.iterdir()) == []
+
+
+# the command named in written files
+
+LIBS = ["characterize", "--twin", "hd", "--corner", "tt_025C_1v80", "--cells", "inv_2", "buf_8", "--refine", "--out", "lib",
+        "--report", "reports/sky130_fd_sc_hd__tt_025C_1v80.md"]
+STUDY_RUN = ["wire", "--corners", "tt_025C_1v80", "ss_n40C_1v44", "ff_100C_1v95", "--sets", "tests/cases/study/sets.json",
+             "--report", "reports/wire.md"]
+STAGES_RUN = ["stages", "--sets", "tests/cases/study/sets.json", "--set", "dev", "--out", "build/stages",
+              "--report", "reports/stages.md"]
+
+
+@pytest.mark.parametrize("run_options", [
+    [], ["--jobs", "2"], ["--jobs=2"], ["--job", "2"], ["--j=2"], ["--cache", "elsewhere"], ["--cach=elsewhere"],
+    ["--runs", "elsewhere"], ["--ru", "elsewhere"], ["--jobs", "1", "--cache=c", "--runs", "r", "--jobs", "3"],
+])
+@pytest.mark.parametrize("argv, expected", [
+    (LIBS, "brwire characterize --twin hd --corner tt_025C_1v80 --cells inv_2 buf_8 --refine --out lib "
+           "--report reports/sky130_fd_sc_hd__tt_025C_1v80.md"),
+    (STUDY_RUN, "brwire wire --corners tt_025C_1v80 ss_n40C_1v44 ff_100C_1v95 --sets tests/cases/study/sets.json "
+                "--report reports/wire.md"),
+    (STAGES_RUN, "brwire stages --sets tests/cases/study/sets.json --set dev --out build/stages --report reports/stages.md"),
+])
+def test_written_command_leaves_out_the_run_options(argv, expected, run_options):
+    assert cli.generated_by(argv + run_options) == expected
+    # before the other options as well as after them
+    assert cli.generated_by(argv[:1] + run_options + argv[1:]) == expected
+
+
+def test_runs_with_and_without_a_job_count_write_the_same_bytes(tmp_path):
+    out = tmp_path / "lib"
+    out.mkdir()
+    report = out / "report.md"
+    written = []
+    for run_options in (["--jobs", "2"], [], ["--job=1"]):
+        assert on_index(out, tmp_path, "--report", str(report), *run_options) == 0
+        written.append({path.name: path.read_bytes() for path in out.iterdir()})
+    assert sorted(written[0]) == ["report.md", f"{HDLL}.lib"]
+    assert written[1] == written[0] and written[2] == written[0]
+    assert written[0][f"{HDLL}.lib"].startswith(
+        f"/* brwire generated this library: brwire characterize --twin hdll --corner tt_025C_1v80 --cells inv_2 "
+        f"--index {SMALL} --out {out} --report {report} */\n".encode())
