@@ -5,11 +5,11 @@ import numpy as np
 
 from . import grid, kit, sim, testbench
 from .corners import CELLS, TWINS, full_name
+from .grid import capacitance_point, start_axes
 from .liberty import CellModel, Pin, Timing
+from .sim import Phase
+from .testbench import settling_s
 
-GRID_POINTS = 8
-FIRST_SLEW_NS = 0.005
-FIRST_LOAD_PF = 0.0005
 POINTS_PER_SWEEP = 24
 
 # max_capacitance search at the largest input transition
@@ -43,24 +43,6 @@ def select_cells(twin, names):
             raise CharacterizeError(f"cell {cell} is listed twice")
         cells.append(cell)
     return cells
-
-
-@dataclass
-class Phase:
-    sweeps: int = 0
-    points: int = 0
-    cached: int = 0
-    cpu_s: float = 0.0
-    spent_s: float = 0.0
-    simulated: str = ""
-
-    def add(self, result):
-        self.sweeps += 1
-        self.points += result.points
-        self.cached += result.cached
-        self.cpu_s += result.cpu_s
-        self.spent_s += 0.0 if result.cached else result.cpu_s
-        self.simulated = max(self.simulated, result.simulated)
 
 
 @dataclass
@@ -169,10 +151,6 @@ def crossing(loads, transitions, target):
     raise CharacterizeError(f"the output transition does not cross {target:g} between loads {loads[0]:g} and {loads[-1]:g}")
 
 
-def settling_s(header, transition):
-    return 4 * transition * header.time_unit_s * header.derate / 0.6
-
-
 def max_capacitance(setup, cells):
     """Load of each cell at which the slower output edge reaches default_max_transition with the input at it."""
     target = setup.header.default_max_transition
@@ -211,18 +189,6 @@ def grid_tail(setup):
 
 def start_index(setup, cmax):
     return start_axes(setup.header, cmax)
-
-
-def start_axes(header, cmax):
-    slews = np.geomspace(FIRST_SLEW_NS * 1e-9 / header.time_unit_s, header.default_max_transition, GRID_POINTS)
-    loads = np.geomspace(FIRST_LOAD_PF * 1e-12 / header.cap_unit_f, cmax, GRID_POINTS)
-    return tuple(float(f"{x:.6g}") for x in slews), tuple(float(f"{x:.6g}") for x in loads)
-
-
-def capacitance_point(header, cmax):
-    """Input transition and output load at which pin capacitance is measured, the fourth point of each start axis."""
-    slews, loads = start_axes(header, cmax)
-    return slews[GRID_POINTS // 2 - 1], loads[GRID_POINTS // 2 - 1]
 
 
 def capacitance_sweep(setup, cell, slew, load):

@@ -17,7 +17,7 @@ class UsageError(Exception):
 
 
 ERRORS = (kit.KitError, sim.SimError, CharacterizeError, index.IndexFileError, testbench.TestbenchError, TableError,
-          LibertyError, report.ReportError, pending.PendingError, wire.WireError, stage.StageError, study.StudyError,
+          LibertyError, pending.PendingError, wire.WireError, stage.StageError, study.StudyError,
           spef.SpefError, files.FileError, UsageError)
 
 # capacitor-ended runs whose driver transition is this many times the line's RC are held to the Elmore delay
@@ -133,7 +133,7 @@ def _wire(args):
     if args.sets:
         chosen = study.draw(limits, benches)
         study.check_sets(limits, chosen, benches)
-        report.write_if_changed(Path(args.sets), study.render_sets(generator, limits, chosen))
+        files.write_if_changed(Path(args.sets), study.render_sets(generator, limits, chosen))
         print(f"brwire: {len(chosen)} study stages in {args.sets}", file=sys.stderr)
     if args.report:
         report.write_wire(Path(args.report), wires, limits, generator, commit, runner.total)

@@ -4,6 +4,10 @@ import tempfile
 from pathlib import Path
 
 
+class FileError(Exception):
+    pass
+
+
 def replace_text(path, text):
     """Puts text at path through a temporary file of this writer's own, beside it in the same folder.
 
@@ -22,8 +26,19 @@ def replace_text(path, text):
         raise
 
 
-class FileError(Exception):
-    pass
+def write_if_changed(path, text):
+    """Writes text to path, unless path holds exactly that text."""
+    path = Path(path)
+    try:
+        if path.read_text() == text:
+            return False
+    except (OSError, UnicodeDecodeError):
+        pass
+    try:
+        replace_text(path, text)
+    except OSError as error:
+        raise FileError(f"{path} cannot be written: {error.strerror}") from None
+    return True
 
 
 def _is_folder(path):

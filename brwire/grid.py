@@ -9,9 +9,26 @@ BOUND_PS = 2.0
 REFINE_MARGIN = 0.6
 REFINE_ROUNDS = 4
 
+# starting grid
+GRID_POINTS = 8
+FIRST_SLEW_NS = 0.005
+FIRST_LOAD_PF = 0.0005
+
 
 def bound(value_ns):
     return max(abs(value_ns) * BOUND_PCT / 100, BOUND_PS * 1e-3)
+
+
+def start_axes(header, cmax):
+    slews = np.geomspace(FIRST_SLEW_NS * 1e-9 / header.time_unit_s, header.default_max_transition, GRID_POINTS)
+    loads = np.geomspace(FIRST_LOAD_PF * 1e-12 / header.cap_unit_f, cmax, GRID_POINTS)
+    return tuple(float(f"{x:.6g}") for x in slews), tuple(float(f"{x:.6g}") for x in loads)
+
+
+def capacitance_point(header, cmax):
+    """Input transition and output load at which pin capacitance is measured, the fourth point of each start axis."""
+    slews, loads = start_axes(header, cmax)
+    return slews[GRID_POINTS // 2 - 1], loads[GRID_POINTS // 2 - 1]
 
 
 def midpoint(low, high):

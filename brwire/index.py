@@ -5,7 +5,7 @@ from pathlib import Path
 
 from .characterize import CharacterizeError
 from .corners import CELLS
-from .report import write_if_changed
+from .files import write_if_changed
 
 # index values are rounded to 6 significant digits, half a unit of which lets an end pass its limit by
 # up to 5e-6, relative

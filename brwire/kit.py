@@ -8,7 +8,7 @@ from liberty.parser import ExceptionWithLineNum, parse_liberty
 from liberty.tokenized import UnexpectedEndOfFile, UnexpectedToken
 from liberty.types import EscapedString, Group
 
-from brwire import corners
+from . import corners
 
 
 class KitError(Exception):

@@ -9,7 +9,7 @@ import numpy as np
 from liberty.parser import ExceptionWithLineNum, parse_liberty
 from liberty.types import Attribute, EscapedString, Group
 
-from brwire.table import Table, TableError
+from .table import Table, TableError
 
 TABLE_NAMES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 TIMING_SENSES = ("positive_unate", "negative_unate", "non_unate")

@@ -12,10 +12,6 @@ SOURCES = ("brwire", "decks", "pyproject.toml")
 RECORD = "The tables were simulated"
 
 
-class ReportError(Exception):
-    pass
-
-
 def provenance(inputs=()):
     """The last commit that changed the sources behind a result, and whether they differ from it.
 
@@ -39,21 +35,6 @@ def provenance(inputs=()):
     if not commit:
         return "no commit of its sources"
     return f"commit {commit}" + (" with uncommitted changes to its sources" if changed else "")
-
-
-def write_if_changed(path, text):
-    """Writes text to path, unless path holds exactly that text."""
-    path = Path(path)
-    try:
-        if path.read_text() == text:
-            return False
-    except (OSError, UnicodeDecodeError):
-        pass
-    try:
-        files.replace_text(path, text)
-    except OSError as error:
-        raise ReportError(f"{path} cannot be written: {error.strerror}") from None
-    return True
 
 
 def _values(values, digits=4):
@@ -122,7 +103,7 @@ def _written(path, body, record, marker):
             return False
     except (OSError, UnicodeDecodeError):
         pass
-    return write_if_changed(path, body + record)
+    return files.write_if_changed(path, body + record)
 
 
 WIRE_RECORD = "The limits were simulated"

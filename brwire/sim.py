@@ -57,6 +57,24 @@ class Result:
     simulated: str
 
 
+@dataclass
+class Phase:
+    sweeps: int = 0
+    points: int = 0
+    cached: int = 0
+    cpu_s: float = 0.0
+    spent_s: float = 0.0
+    simulated: str = ""
+
+    def add(self, result):
+        self.sweeps += 1
+        self.points += result.points
+        self.cached += result.cached
+        self.cpu_s += result.cpu_s
+        self.spent_s += 0.0 if result.cached else result.cpu_s
+        self.simulated = max(self.simulated, result.simulated)
+
+
 def render(template, values):
     if isinstance(template, Path) or "\n" not in template:
         source = f"template {template}"

@@ -7,7 +7,7 @@ import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
-from brwire import __version__, corners
+from . import __version__, corners
 
 STA_SCRIPT = Path(__file__).resolve().parent.parent / "sta" / "stage.tcl"
 

@@ -3,10 +3,12 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import kit, sim, spef, testbench, wire
-from .characterize import Phase, capacitance_point, settling_s
 from .corners import CELLS, TWINS, full_name
+from .grid import capacitance_point
 from .liberty import LibertyError, read_library
+from .sim import Phase
 from .table import TableError
+from .testbench import settling_s
 
 LIB = Path(__file__).resolve().parent.parent / "lib"
 

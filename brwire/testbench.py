@@ -41,6 +41,10 @@ def ramp_s(header, slew, edge):
     return slew * header.time_unit_s * header.derate / abs(last - first)
 
 
+def settling_s(header, transition):
+    return 4 * transition * header.time_unit_s * header.derate / 0.6
+
+
 def edges(arc):
     if arc.sense == "positive_unate":
         return (("rise", "rise"), ("fall", "fall"))

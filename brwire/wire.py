@@ -4,7 +4,7 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from brwire import kit
+from . import kit
 
 LAYERS = ("met1", "met4")
 RC_CORNERS = ("nom", "max", "min")

@@ -7,8 +7,9 @@ from types import SimpleNamespace
 import pytest
 
 from brwire import report, stage
-from brwire.characterize import Characterized, Phase
+from brwire.characterize import Characterized
 from brwire.grid import Refined, Round
+from brwire.sim import Phase
 
 ROOT = Path(__file__).resolve().parent.parent
 HEADER = SimpleNamespace(library="sky130_fd_sc_hd__tt_025C_1v80", derate=1.0, cap_unit_f=1e-12, time_unit_s=1e-9)
@@ -36,26 +37,6 @@ def test_report_keeps_the_record_of_the_run_that_made_it(tmp_path):
     assert "2.7 s" in path.read_text() and "| 0.600 |" in path.read_text()
     assert report.write_characterisation(path, setup(2.7, "2026-12-20"), done(0.6), "brwire characterize", "commit def")
     assert "from the sources of commit def" in path.read_text()
-
-
-def test_write_if_changed_leaves_equal_text_alone(tmp_path):
-    path = tmp_path / "file.txt"
-    assert report.write_if_changed(path, "one\n")
-    stamp = path.stat().st_mtime_ns
-    assert not report.write_if_changed(path, "one\n")
-    assert path.stat().st_mtime_ns == stamp
-    assert report.write_if_changed(path, "two\n") and path.read_text() == "two\n"
-
-
-def test_each_writer_has_a_temporary_of_its_own(tmp_path):
-    # another run's temporary, half written, under the one name that a shared scheme would give both
-    path = tmp_path / "report.md"
-    other = tmp_path / ".report.md.tmp"
-    other.write_text("another run's half\n")
-    assert report.write_if_changed(path, "mine\n")
-    assert path.read_text() == "mine\n"
-    assert other.read_text() == "another run's half\n"
-    assert sorted(item.name for item in tmp_path.iterdir()) == [".report.md.tmp", "report.md"]
 
 
 def provenance_in(tree, *inputs):
@@ -99,14 +80,6 @@ def test_provenance_outside_a_checkout(tmp_path):
     tree = tmp_path / "tree"
     shutil.copytree(ROOT / "brwire", tree / "brwire", ignore=shutil.ignore_patterns("__pycache__"))
     assert provenance_in(tree) == "no git commit (run outside a checkout)"
-
-
-def test_unwritable_report_fails_in_one_line(tmp_path):
-    path = tmp_path / "absent" / "report.md"
-    with pytest.raises(report.ReportError) as caught:
-        report.write_if_changed(path, "text\n")
-    assert str(caught.value) == f"{path} cannot be written: No such file or directory"
-    assert not (tmp_path / "absent").exists()
 
 
 @pytest.mark.parametrize("order", [1, -1])

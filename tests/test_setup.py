@@ -1,7 +1,10 @@
+import ast
 import os
 import subprocess
 import sys
 from pathlib import Path
+
+import pytest
 
 from brwire import corners, kit, wire
 
@@ -64,3 +67,31 @@ def test_kit_lacking_a_technology_lef_stops_the_run(tmp_path):
     left_out = wire.TECH_LEF.format(rc="max")
     output = run_without_kit(linked_kit(tmp_path, left_out))
     assert output.strip().endswith(f"lacks {left_out}")
+
+# package layout
+
+def package_imports(path):
+    """(module, relative) for each import of a brwire module in the file at path."""
+    found = []
+    for node in ast.walk(ast.parse(path.read_text())):
+        if isinstance(node, ast.Import):
+            found += [(alias.name, False) for alias in node.names if alias.name.split(".")[0] == "brwire"]
+        elif isinstance(node, ast.ImportFrom) and node.level:
+            if node.module:
+                found.append((f"brwire.{node.module}", True))
+            else:
+                found += [(f"brwire.{alias.name}", True) for alias in node.names]
+        elif isinstance(node, ast.ImportFrom) and node.module.split(".")[0] == "brwire":
+            found.append((node.module, False))
+    return found
+
+
+def test_the_package_imports_itself_by_relative_imports_only():
+    absolute = [f"{path.name}: {module}" for path in sorted((ROOT / "brwire").glob("*.py"))
+                for module, relative in package_imports(path) if not relative]
+    assert absolute == []
+
+
+@pytest.mark.parametrize("name, apart", [("index.py", "brwire.report"), ("stage.py", "brwire.characterize")])
+def test_modules_keep_apart(name, apart):
+    assert apart not in [module for module, _ in package_imports(ROOT / "brwire" / name)]
