@@ -5,15 +5,20 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import index, kit, pending, report, sim, spef, stage, study, testbench, wire
+from . import files, index, kit, pending, report, sim, spef, stage, study, testbench, wire
 from .characterize import CharacterizeError, Setup, cell_model, characterize_cells, select_cells, short_name
 from .corners import CELLS, CORNERS, TWINS
 from .liberty import LibertyError, write_library
 from .table import TableError
 
+
+class UsageError(Exception):
+    pass
+
+
 ERRORS = (kit.KitError, sim.SimError, CharacterizeError, index.IndexFileError, testbench.TestbenchError, TableError,
-          LibertyError, report.ReportError, pending.PendingError, wire.WireError, stage.StageError, study.StudyError,
-          spef.SpefError)
+          LibertyError, pending.PendingError, wire.WireError, stage.StageError, study.StudyError,
+          spef.SpefError, files.FileError, UsageError)
 
 # capacitor-ended runs whose driver transition is this many times the line's RC are held to the Elmore delay
 ELMORE_SPAN = 10
@@ -43,19 +48,22 @@ def _header(args):
 
 def _characterize(args):
     out = Path(args.out)
-    if not out.is_dir():
-        raise CharacterizeError(f"output folder {out} does not exist")
+    files.check_folder(out, make=False)
+    _check_outputs(args, [args.report])
     setup = Setup.load(args.twin, args.corner, args.cells, jobs=args.jobs, cache_dir=Path(args.cache),
                        run_root=Path(args.runs), progress=sim.Progress())
     cells = list(setup.netlists)
     library = setup.header.library
+    files.check_file(out / f"{library}.lib")
+    if args.refine:
+        files.check_file(out / f"{library}.index.json")
     committed = None
     if args.index:
         committed = index.read(args.index, setup.header, lambda name: short_name(args.twin, name))
 
     # the state of the sources is taken before anything is written
     commit = report.provenance([args.index] if args.index else [])
-    generator = "brwire " + " ".join(args.argv)
+    generator = args.generator
 
     done = characterize_cells(setup, cells, index=committed, refine_grid=args.refine)
     passed = [item for item in done if item.refined.passed]
@@ -76,6 +84,16 @@ def _characterize(args):
     return 0 if not missed else 3
 
 
+def _check_outputs(args, named_files, named_folders=()):
+    """Stops on an output that cannot be written, before anything is simulated or written."""
+    for name in named_files:
+        if name:
+            files.check_file(name)
+    for name in (*named_folders, args.cache, args.runs):
+        if name:
+            files.check_folder(name)
+
+
 def _runner(args):
     return stage.Runner(jobs=args.jobs, cache_dir=Path(args.cache), run_root=Path(args.runs), progress=sim.Progress())
 
@@ -92,12 +110,13 @@ def _check_choices(kind, given, known):
 
 
 def _wire(args):
+    _check_outputs(args, [args.sets, args.report])
     _check_choices("twin", args.twins, TWINS)
     _check_choices("corner", args.corners, CORNERS)
     _check_choices("layer", args.layers, wire.LAYERS)
     cells = select_cells(args.twins[0], args.cells)
     commit = report.provenance([args.lib_dir])
-    generator = "brwire " + " ".join(args.argv)
+    generator = args.generator
 
     rcs = list(dict.fromkeys(CORNERS[corner].rc for corner in args.corners))
     wires = [item for rc in rcs for item in wire.read_wires(rc).values() if item.layer in args.layers]
@@ -114,7 +133,7 @@ def _wire(args):
     if args.sets:
         chosen = study.draw(limits, benches)
         study.check_sets(limits, chosen, benches)
-        report.write_if_changed(Path(args.sets), study.render_sets(generator, limits, chosen))
+        files.write_if_changed(Path(args.sets), study.render_sets(generator, limits, chosen))
         print(f"brwire: {len(chosen)} study stages in {args.sets}", file=sys.stderr)
     if args.report:
         report.write_wire(Path(args.report), wires, limits, generator, commit, runner.total)
@@ -122,16 +141,20 @@ def _wire(args):
 
 
 def _stages(args):
+    _check_outputs(args, [args.report], [args.out])
     limits, chosen = study.read_sets(args.sets)
     picked = [(name, identity, item) for name, identity, item in chosen if name == args.set]
     if not picked:
         raise study.StudyError(f"{args.sets} has no stage in set {args.set}")
+    if args.out:
+        for _, identity, _ in picked:
+            files.check_folder(Path(args.out) / identity)
     twins = list(dict.fromkeys(item.twin for _, _, item in picked))
     corners = list(dict.fromkeys(item.corner for _, _, item in picked))
     benches = _benches(args, twins, corners)
     study.check_sets(limits, chosen, benches)
     commit = report.provenance([args.sets, args.lib_dir])
-    generator = "brwire " + " ".join(args.argv)
+    generator = args.generator
 
     runner = _runner(args)
     results = stage.run_stages(benches, [item for _, _, item in picked], runner)
@@ -179,6 +202,10 @@ def _pending(args):
 
 
 def parser():
+    return _parsers()[0]
+
+
+def _parsers():
     top = argparse.ArgumentParser(prog="brwire", description="sky130 cell characterisation in ngspice and long-wire driver models")
     commands = top.add_subparsers(dest="command", required=True)
 
@@ -232,7 +259,30 @@ def parser():
                                   description="Print the open rows of signoff/pending.")
     listing.add_argument("--file", default="signoff/pending", help="pending list (default: signoff/pending)")
     listing.set_defaults(run=_pending)
-    return top
+    return top, commands.choices
+
+
+# how a run is carried out, not what it computes, so they stay out of every written file
+RUN_OPTIONS = ("jobs", "cache", "runs")
+
+
+def generated_by(argv):
+    """The command line named in written files, rebuilt from the options given, without the run options."""
+    top, commands = _parsers()
+    args = top.parse_args(argv)
+    unset = object()
+    rest = argv[argv.index(args.command) + 1:]
+    given = commands[args.command].parse_args(rest, argparse.Namespace(**dict.fromkeys(vars(args), unset)))
+    words = ["brwire", args.command]
+    for name, value in vars(given).items():
+        if value is unset or name in RUN_OPTIONS:
+            continue
+        words.append("--" + name.replace("_", "-"))
+        if isinstance(value, list):
+            words += map(str, value)
+        elif value is not True:
+            words.append(str(value))
+    return " ".join(words)
 
 
 def _run_options(command):
@@ -252,9 +302,11 @@ def _stop(number, frame):
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else list(argv)
     args = parser().parse_args(argv)
-    args.argv = argv
+    args.generator = generated_by(argv)
     previous = signal.signal(signal.SIGTERM, _stop)
     try:
+        if getattr(args, "jobs", None) is not None and args.jobs < 1:
+            raise UsageError(f"--jobs must be at least 1, got {args.jobs}")
         return args.run(args) or 0
     except ERRORS as error:
         print(f"brwire: error: {error}", file=sys.stderr)

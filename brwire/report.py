@@ -1,7 +1,7 @@
-import os
 import subprocess
 from pathlib import Path
 
+from . import files
 from .grid import BOUND_PCT, BOUND_PS, REFINE_MARGIN, REFINE_ROUNDS
 from .stage import FIGURES, SETTLED_PCT, TERMINATIONS
 from .study import LENGTH_STEP_UM, LIMIT_BISECTIONS, MARGIN, limit_table
@@ -10,10 +10,6 @@ from .wire import LENGTH_MAX_UM, LENGTH_MIN_UM, wire_report_lines
 ROOT = Path(__file__).resolve().parent.parent
 SOURCES = ("brwire", "decks", "pyproject.toml")
 RECORD = "The tables were simulated"
-
-
-class ReportError(Exception):
-    pass
 
 
 def provenance(inputs=()):
@@ -39,24 +35,6 @@ def provenance(inputs=()):
     if not commit:
         return "no commit of its sources"
     return f"commit {commit}" + (" with uncommitted changes to its sources" if changed else "")
-
-
-def write_if_changed(path, text):
-    """Writes text to path through a temporary file, unless path holds exactly that text."""
-    path = Path(path)
-    try:
-        if path.read_text() == text:
-            return False
-    except (OSError, UnicodeDecodeError):
-        pass
-    temporary = path.with_name(f".{path.name}.tmp")
-    try:
-        temporary.write_text(text)
-        os.replace(temporary, path)
-    except OSError as error:
-        temporary.unlink(missing_ok=True)
-        raise ReportError(f"{path} cannot be written: {error.strerror}") from None
-    return True
 
 
 def _values(values, digits=4):
@@ -125,7 +103,7 @@ def _written(path, body, record, marker):
             return False
     except (OSError, UnicodeDecodeError):
         pass
-    return write_if_changed(path, body + record)
+    return files.write_if_changed(path, body + record)
 
 
 WIRE_RECORD = "The limits were simulated"

@@ -1,3 +1,4 @@
+import json
 import os
 import re
 import signal
@@ -186,13 +187,23 @@ def test_rerun_on_unchanged_sources_rewrites_nothing(tmp_path):
 
 
 def children(pid):
+    """The ngspice runs of sweeps that pid has started, leaving out its version query."""
     found = []
     for task in Path(f"/proc/{pid}/task").iterdir():
         found += [int(child) for child in (task / "children").read_text().split()]
-    return found
+    running = []
+    for child in found:
+        try:
+            if Path(f"/proc/{child}/cmdline").read_bytes().split(b"\0")[-2] == sim.DECK_NAME.encode():
+                running.append(child)
+        except FileNotFoundError:
+            pass
+    return running
 
 
-def test_interrupt_stops_at_once_and_takes_ngspice_down(tmp_path):
+@pytest.mark.parametrize("number, code, last", [(signal.SIGINT, 130, "brwire: interrupted"),
+                                                (signal.SIGTERM, 143, "brwire: stopped by signal 15")])
+def test_interrupt_stops_at_once_and_takes_ngspice_down(tmp_path, number, code, last):
     out = tmp_path / "lib"
     out.mkdir()
     argv = [sys.executable, "-m", "brwire", "characterize", "--twin", "hd", "--corner", "tt_025C_1v80", "--cells",
@@ -211,17 +222,18 @@ def test_interrupt_stops_at_once_and_takes_ngspice_down(tmp_path):
         time.sleep(0.05)
     assert running, "no ngspice process was started"
 
-    os.kill(run.pid, signal.SIGINT)
+    os.kill(run.pid, number)
     _, errors = run.communicate(timeout=20)
-    assert run.returncode == 130
+    assert run.returncode == code
     lines = errors.strip().splitlines()
-    assert lines[-1] == "brwire: interrupted"
+    assert lines[-1] == last
     assert "Traceback" not in errors
     for pid in running:
         assert not Path(f"/proc/{pid}").exists() or "zombie" in Path(f"/proc/{pid}/status").read_text()
 
     # the sweeps that were running were killed, not finished and cached
     assert list((tmp_path / "cache").rglob("*.json")) == []
+    assert list((tmp_path / "run").iterdir()) == []
     assert list(out.iterdir()) == []
 
 
@@ -283,3 +295,225 @@ def test_stages_refuse_a_garbled_study_file(tmp_path, capsys):
     path.write_text('{"format": 1, "limits": [')
     assert cli.main(["stages", "--sets", str(path), "--cache", str(tmp_path / "cache")]) == 1
     one_line_error(capsys, str(path), "garbled at line 1")
+
+
+# outputs that cannot be written
+
+STUDY = ROOT / "tests" / "cases" / "study" / "sets.json"
+
+
+def small_sets(tmp_path):
+    """The committed study file cut down to hd buf_8 on met4 at tt, with one pair of each set."""
+    document = json.loads(STUDY.read_text())
+    key = {"twin": "hd", "corner": "tt_025C_1v80", "cell": "buf_8", "layer": "met4"}
+
+    def chosen(record):
+        return all(record[name] == value for name, value in key.items())
+    document["limits"] = [limit for limit in document["limits"] if chosen(limit)]
+    document["pairs"] = [next(pair for pair in document["pairs"] if chosen(pair) and pair["set"] == name)
+                         for name in ("dev", "held_out")]
+    path = tmp_path / "small_sets.json"
+    path.write_text(json.dumps(document))
+    return path, document["pairs"][0]["id"]
+
+
+def outputs_command(tmp_path, command, **given):
+    """A run of command whose outputs are all good but those given, which replace them."""
+    paths = {"--cache": tmp_path / "cache", "--runs": tmp_path / "run"}
+    if command == "characterize":
+        (tmp_path / "lib").mkdir(exist_ok=True)
+        head = ["characterize", "--twin", "hdll", "--corner", "tt_025C_1v80", "--cells", "inv_2"]
+        head += ["--refine"] if given.pop("refine", False) else ["--index", str(SMALL)]
+        paths.update({"--out": tmp_path / "lib", "--report": tmp_path / "report.md"})
+    elif command == "wire":
+        head = ["wire", "--twins", "hd", "--corners", "tt_025C_1v80", "--cells", "buf_8", "--layers", "met4"]
+        paths.update({"--sets": tmp_path / "sets.json", "--report": tmp_path / "wire.md"})
+    else:
+        head = ["stages", "--sets", str(small_sets(tmp_path)[0])]
+        paths.update({"--out": tmp_path / "stages", "--report": tmp_path / "stages.md"})
+    paths.update({f"--{option}": path for option, path in given.items()})
+    return head + [word for option, path in paths.items() for word in (option, str(path))] + ["--jobs", "2"]
+
+
+@pytest.fixture
+def locked(tmp_path):
+    folder = tmp_path / "locked"
+    folder.mkdir()
+    folder.chmod(0o555)
+    # root writes through the mode bits, but not into an immutable folder
+    if os.geteuid() == 0:
+        subprocess.run(["chattr", "+i", str(folder)], check=True)
+    yield folder
+    if os.geteuid() == 0:
+        subprocess.run(["chattr", "-i", str(folder)], check=True)
+    folder.chmod(0o755)
+
+
+def tree(tmp_path):
+    return sorted((str(path.relative_to(tmp_path)), path.is_dir() or path.read_bytes()) for path in tmp_path.rglob("*"))
+
+
+def bad_output(tmp_path, locked, cause, kind):
+    """The path given for an output and what the error must say besides it."""
+    plain = tmp_path / "plain"
+    plain.write_text("a regular file\n")
+    if cause == "under a file":
+        return plain / "inside", [f"{plain} is a file, not a folder"]
+    if cause == "wrong kind" and kind == "file":
+        (tmp_path / "folder").mkdir()
+        return tmp_path / "folder", ["it is a folder, not a file"]
+    if cause == "wrong kind":
+        return plain, ["it is a file, not a folder"]
+    if kind == "existing folder":
+        return locked, []
+    return locked / "inside", [f"folder {locked}"]
+
+
+OUTPUTS = [("characterize", "report", "file"), ("characterize", "out", "existing folder"),
+           ("characterize", "cache", "folder"), ("characterize", "runs", "folder"),
+           ("wire", "sets", "file"), ("wire", "report", "file"), ("wire", "cache", "folder"), ("wire", "runs", "folder"),
+           ("stages", "report", "file"), ("stages", "out", "folder"), ("stages", "cache", "folder"),
+           ("stages", "runs", "folder")]
+
+
+@pytest.mark.parametrize("cause", ["under a file", "wrong kind", "locked parent"])
+@pytest.mark.parametrize("command, option, kind", OUTPUTS)
+def test_output_that_cannot_be_written_stops_before_anything_runs(tmp_path, locked, capsys, command, option, kind, cause):
+    path, names = bad_output(tmp_path, locked, cause, kind)
+    argv = outputs_command(tmp_path, command, **{option: path})
+    before = tree(tmp_path)
+    assert cli.main(argv) == 1
+    one_line_error(capsys, str(path), *names)
+    assert tree(tmp_path) == before
+
+
+@pytest.mark.parametrize("name, refine", [(f"{HDLL}.lib", False), (f"{HDLL}.index.json", True)])
+def test_folder_where_a_written_library_file_goes_stops(tmp_path, capsys, name, refine):
+    argv = outputs_command(tmp_path, "characterize", refine=refine)
+    (tmp_path / "lib" / name).mkdir()
+    before = tree(tmp_path)
+    assert cli.main(argv) == 1
+    one_line_error(capsys, str(tmp_path / "lib" / name), "it is a folder, not a file")
+    assert tree(tmp_path) == before
+
+
+def test_file_where_a_stage_folder_goes_stops(tmp_path, capsys):
+    argv = outputs_command(tmp_path, "stages")
+    _, identity = small_sets(tmp_path)
+    (tmp_path / "stages").mkdir()
+    (tmp_path / "stages" / f"{identity}-rise").write_text("a regular file\n")
+    before = tree(tmp_path)
+    assert cli.main(argv) == 1
+    one_line_error(capsys, str(tmp_path / "stages" / f"{identity}-rise"), "it is a file, not a folder")
+    assert tree(tmp_path) == before
+
+
+# job count
+
+@pytest.mark.parametrize("jobs", ["0", "-1"])
+@pytest.mark.parametrize("command", ["characterize", "wire", "stages"])
+def test_jobs_below_one_stop_before_anything_runs(tmp_path, capsys, command, jobs):
+    argv = outputs_command(tmp_path, command) + ["--jobs", jobs]
+    before = tree(tmp_path)
+    assert cli.main(argv) == 1
+    one_line_error(capsys, f"--jobs must be at least 1, got {jobs}")
+    assert tree(tmp_path) == before
+
+
+def test_one_job_is_taken(tmp_path, capsys):
+    # the layer error shows that the count passed
+    argv = outputs_command(tmp_path, "wire") + ["--jobs", "1", "--layers", "met9"]
+    assert cli.main(argv) == 1
+    one_line_error(capsys, "unknown layer 'met9'")
+
+
+def test_interrupt_keeps_the_finished_sweeps_and_removes_the_batch_folder(tmp_path):
+    out = tmp_path / "lib"
+    out.mkdir()
+    argv = [sys.executable, "-m", "brwire", "characterize", "--twin", "hd", "--corner", "tt_025C_1v80", "--cells",
+            "inv_2", "buf_8", "--refine", "--out", str(out), "--cache", str(tmp_path / "cache"),
+            "--runs", str(tmp_path / "run"), "--jobs", "1"]
+    # a group of its own, so that the interrupt reaches ngspice too, as Ctrl-C at a terminal does
+    run = subprocess.Popen(argv, cwd=ROOT, stderr=subprocess.PIPE, text=True, start_new_session=True,
+                           preexec_fn=lambda: signal.signal(signal.SIGINT, signal.SIG_DFL))
+
+    # the first batch holds the coarse search of both cells, run one after the other
+    printed = []
+    for line in run.stderr:
+        printed.append(line.rstrip("\n"))
+        if line.startswith("brwire: max_capacitance: 1/2 sweeps"):
+            break
+    running = []
+    for _ in range(400):
+        running = children(run.pid)
+        if running:
+            break
+        time.sleep(0.05)
+    assert running, "the second sweep was not started"
+
+    os.killpg(run.pid, signal.SIGINT)
+    _, rest = run.communicate(timeout=20)
+    printed += rest.splitlines()
+    assert run.returncode == 130, printed
+    assert printed[-1] == "brwire: interrupted"
+    assert not any("Traceback" in line for line in printed)
+
+    # the sweep that finished stays whole in the cache, and the one that was killed is not there
+    setup = Setup.load("hd", "tt_025C_1v80", ["inv_2", "buf_8"])
+    search = [(setup.header.default_max_transition, load) for load in SEARCH_LOADS_PF]
+
+    def coarse(cell):
+        [sweep] = arc_sweeps(setup, Job(cell, CELLS[cell].arcs[0], search, SEARCH_TAIL_S, "max_capacitance coarse"))
+        return sweep
+    finished, killed = coarse("inv_2"), coarse("buf_8")
+    done = [line for line in printed if " sweeps, " in line]
+    assert len(done) == 1 and f" sweeps, {finished.label} " in done[0]
+    [entry] = (tmp_path / "cache").rglob("*.json")
+    stored = json.loads(entry.read_text())
+    assert stored["label"] == finished.label
+    assert sim.lookup(finished, tmp_path / "cache").values == stored["values"]
+    assert sim.lookup(killed, tmp_path / "cache") is None
+    assert list((tmp_path / "run").iterdir()) == []
+    assert list(out.iterdir()) == []
+
+
+# the command named in written files
+
+LIBS = ["characterize", "--twin", "hd", "--corner", "tt_025C_1v80", "--cells", "inv_2", "buf_8", "--refine", "--out", "lib",
+        "--report", "reports/sky130_fd_sc_hd__tt_025C_1v80.md"]
+STUDY_RUN = ["wire", "--corners", "tt_025C_1v80", "ss_n40C_1v44", "ff_100C_1v95", "--sets", "tests/cases/study/sets.json",
+             "--report", "reports/wire.md"]
+STAGES_RUN = ["stages", "--sets", "tests/cases/study/sets.json", "--set", "dev", "--out", "build/stages",
+              "--report", "reports/stages.md"]
+
+
+@pytest.mark.parametrize("run_options", [
+    [], ["--jobs", "2"], ["--jobs=2"], ["--job", "2"], ["--j=2"], ["--cache", "elsewhere"], ["--cach=elsewhere"],
+    ["--runs", "elsewhere"], ["--ru", "elsewhere"], ["--jobs", "1", "--cache=c", "--runs", "r", "--jobs", "3"],
+])
+@pytest.mark.parametrize("argv, expected", [
+    (LIBS, "brwire characterize --twin hd --corner tt_025C_1v80 --cells inv_2 buf_8 --refine --out lib "
+           "--report reports/sky130_fd_sc_hd__tt_025C_1v80.md"),
+    (STUDY_RUN, "brwire wire --corners tt_025C_1v80 ss_n40C_1v44 ff_100C_1v95 --sets tests/cases/study/sets.json "
+                "--report reports/wire.md"),
+    (STAGES_RUN, "brwire stages --sets tests/cases/study/sets.json --set dev --out build/stages --report reports/stages.md"),
+])
+def test_written_command_leaves_out_the_run_options(argv, expected, run_options):
+    assert cli.generated_by(argv + run_options) == expected
+    # before the other options as well as after them
+    assert cli.generated_by(argv[:1] + run_options + argv[1:]) == expected
+
+
+def test_runs_with_and_without_a_job_count_write_the_same_bytes(tmp_path):
+    out = tmp_path / "lib"
+    out.mkdir()
+    report = out / "report.md"
+    written = []
+    for run_options in (["--jobs", "2"], [], ["--job=1"]):
+        assert on_index(out, tmp_path, "--report", str(report), *run_options) == 0
+        written.append({path.name: path.read_bytes() for path in out.iterdir()})
+    assert sorted(written[0]) == ["report.md", f"{HDLL}.lib"]
+    assert written[1] == written[0] and written[2] == written[0]
+    assert written[0][f"{HDLL}.lib"].startswith(
+        f"/* brwire generated this library: brwire characterize --twin hdll --corner tt_025C_1v80 --cells inv_2 "
+        f"--index {SMALL} --out {out} --report {report} */\n".encode())
