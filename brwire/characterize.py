@@ -187,10 +187,6 @@ def grid_tail(setup):
     return settling_s(setup.header, setup.header.default_max_transition)
 
 
-def start_index(setup, cmax):
-    return start_axes(setup.header, cmax)
-
-
 def capacitance_sweep(setup, cell, slew, load):
     """Sweep of the charge drawn from the input source over a full swing of each edge."""
     header = setup.header
@@ -231,7 +227,7 @@ def characterize_cells(setup, cells, index=None, refine_grid=True):
             index.check_loads(cell, cmax[cell])
             slews, loads = index.cells[cell]
         else:
-            slews, loads = start_index(setup, cmax[cell])
+            slews, loads = start_axes(setup.header, cmax[cell])
         generators[cell] = grid.refinement(slews, loads) if refine_grid else grid.fixed_grid(slews, loads)
 
     tail = grid_tail(setup)

@@ -1,9 +1,9 @@
 import pytest
 
 from brwire import kit
-from brwire.characterize import (CharacterizeError, Phase, capacitance_point, crossing, select_cells, short_name,
-                                 start_axes, worst_transition)
-from brwire.sim import Result
+from brwire.characterize import CharacterizeError, crossing, select_cells, short_name, worst_transition
+from brwire.grid import capacitance_point, start_axes
+from brwire.sim import Phase, Result
 
 
 @pytest.mark.parametrize("rise, fall", [(1.2, 0.9), (0.9, 1.2)])

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from brwire import cli, corners, kit, sim
+from brwire import cli, corners, sim
 from brwire.characterize import CELLS, SEARCH_LOADS_PF, SEARCH_TAIL_S, Job, Setup, arc_sweeps
 
 ROOT = Path(__file__).resolve().parent.parent

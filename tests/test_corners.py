@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from brwire import characterize, corners, kit, sim
+from brwire import characterize, corners, grid, kit, sim, testbench
 from brwire.characterize import CELLS, Job, Setup, measure, worst_transition
 from brwire.liberty import read_library
 
@@ -40,7 +40,7 @@ def test_max_capacitance_at_ss_reaches_the_transition_limit(ss, twin):
     jobs = []
     for cell in ("inv_2", "buf_8"):
         load = written(twin, "ss_n40C_1v44", cell)[CELLS[cell].output].max_capacitance
-        jobs.append(Job(cell, CELLS[cell].arcs[0], [(target, load)], characterize.settling_s(setup.header, target),
+        jobs.append(Job(cell, CELLS[cell].arcs[0], [(target, load)], testbench.settling_s(setup.header, target),
                         "max_capacitance second"))
     for job, values in zip(jobs, measure(setup, jobs, "max_capacitance second")):
         (point,) = job.points
@@ -56,7 +56,7 @@ def test_pin_capacitance_at_ff_holds_at_another_load(ff, twin):
     for cell in ("inv_2", "buf_8"):
         pins = written(twin, "ff_100C_1v95", cell)
         output, pin = pins[CELLS[cell].output], pins["A"]
-        slews, loads = characterize.start_index(setup, output.max_capacitance)
+        slews, loads = grid.start_axes(setup.header, output.max_capacitance)
         other_load = 20 * loads[3]
         assert other_load < output.max_capacitance
         (result,) = setup.run([characterize.capacitance_sweep(setup, cell, slews[3], other_load)], "capacitance second")

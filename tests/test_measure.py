@@ -1,8 +1,8 @@
 import pytest
 
 from brwire import characterize, sim, testbench
-from brwire.characterize import CELLS, Job, Setup, arc_sweeps, measure, start_index
-from brwire.grid import bound
+from brwire.characterize import CELLS, Job, Setup, arc_sweeps, measure
+from brwire.grid import bound, start_axes
 from brwire.testbench import ramp_s
 
 
@@ -39,7 +39,7 @@ def test_inverter_edges_are_crossed_and_buffer_edges_are_not():
 
 
 def test_pin_capacitance_agrees_with_a_constant_current(hd):
-    slews, loads = start_index(hd, 0.282)
+    slews, loads = start_axes(hd.header, 0.282)
     slew, load = slews[3], loads[3]
     (result,) = hd.run([characterize.capacitance_sweep(hd, "inv_2", slew, load)], "capacitance")
     rise, fall = characterize.charge_capacitance(hd, result)

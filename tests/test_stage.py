@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from brwire import kit, sim, stage, testbench
+from brwire import sim, stage, testbench
 from brwire.corners import CELLS, Arc, Cell
 from brwire.stage import (DOUBLINGS, FIGURES, SETTLED_PCT, Bench, Runner, StageError, check_at_double, run_stages,
                           settle, stage_of)

@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 from brwire import corners, kit, report, study, wire
-from brwire.characterize import Phase
+from brwire.sim import Phase
 from brwire.wire import WireError
 
 CASES = Path(__file__).parent / "cases" / "wire"
