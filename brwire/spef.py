@@ -7,7 +7,7 @@ import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import __version__, corners
+from . import __version__, corners, files
 
 STA_SCRIPT = Path(__file__).resolve().parent.parent / "sta" / "stage.tcl"
 
@@ -180,7 +180,7 @@ def write_spef(path, net, date):
     lines += ["", "*RES"]
     lines += [f"{index} {nodes[index - 1]} {nodes[index]} {_format(resistance)}" for index in range(1, len(nodes))]
     lines.append("*END")
-    Path(path).write_text("\n".join(lines) + "\n")
+    files.replace_text(path, "\n".join(lines) + "\n")
 
 
 def write_verilog(path, net):
@@ -198,7 +198,7 @@ def write_verilog(path, net):
         f"  {net.receiver} {RECEIVER} (.{RECEIVER_INPUT}({NET}), .{RECEIVER_OUTPUT}({OUTPUT_PORT}));\n"
         "endmodule\n"
     )
-    Path(path).write_text(text)
+    files.replace_text(path, text)
 
 
 def write_sdc(path, net):
@@ -210,21 +210,21 @@ def write_sdc(path, net):
         f"set_input_transition {_format(net.input_slew)} [get_ports {INPUT_PORT}]\n"
         f"set_load {_format(net.output_load)} [get_ports {OUTPUT_PORT}]\n"
     )
-    Path(path).write_text(text)
+    files.replace_text(path, text)
 
 
 def write_stage(folder, net, date):
     check_stage(net)
     folder = Path(folder)
-    files = {
+    paths = {
         "spef": folder / f"{net.design}.spef",
         "verilog": folder / f"{net.design}.v",
         "sdc": folder / f"{net.design}.sdc",
     }
-    write_spef(files["spef"], net, date)
-    write_verilog(files["verilog"], net)
-    write_sdc(files["sdc"], net)
-    return files
+    write_spef(paths["spef"], net, date)
+    write_verilog(paths["verilog"], net)
+    write_sdc(paths["sdc"], net)
+    return paths
 
 
 # near cap, resistance and far cap of the line loaded by the receiver pin, matched to
@@ -241,22 +241,22 @@ def ladder_pi(net, pin_capacitance):
 
 # running OpenSTA
 
-def read_with_opensta(liberty, files, net):
+def read_with_opensta(liberty, paths, net):
     check_stage(net)
     executable = shutil.which("sta")
     if executable is None:
         raise SpefError("sta: not found on PATH")
-    spef = Path(files["spef"])
+    spef = Path(paths["spef"])
     for name in ("spef", "verilog", "sdc"):
-        if not Path(files[name]).is_file():
-            raise SpefError(f"stage {net.design}: {name} file {files[name]} does not exist")
+        if not Path(paths[name]).is_file():
+            raise SpefError(f"stage {net.design}: {name} file {paths[name]} does not exist")
 
     environment = dict(os.environ)
     environment.update({
         "STAGE_LIBERTY": str(Path(liberty).resolve()),
-        "STAGE_VERILOG": str(Path(files["verilog"]).resolve()),
+        "STAGE_VERILOG": str(Path(paths["verilog"]).resolve()),
         "STAGE_TOP": net.design,
-        "STAGE_SDC": str(Path(files["sdc"]).resolve()),
+        "STAGE_SDC": str(Path(paths["sdc"]).resolve()),
         "STAGE_SPEF": str(spef.resolve()),
         "STAGE_DRIVER_INPUT": net.driver_input,
         "STAGE_DRIVER_OUTPUT": net.driver_output,

@@ -517,3 +517,20 @@ def test_runs_with_and_without_a_job_count_write_the_same_bytes(tmp_path):
     assert written[0][f"{HDLL}.lib"].startswith(
         f"/* brwire generated this library: brwire characterize --twin hdll --corner tt_025C_1v80 --cells inv_2 "
         f"--index {SMALL} --out {out} --report {report} */\n".encode())
+
+
+def test_a_failed_opensta_read_drops_the_stages_not_started(tmp_path, monkeypatch):
+    # one worker, twenty stages, and the first read fails: at most the one read already taken may follow it
+    read = []
+
+    def fail_first(library, paths, net):
+        read.append(net)
+        if len(read) == 1:
+            raise cli.spef.SpefError("first read fails")
+
+    monkeypatch.setattr(cli.spef, "write_stage", lambda folder, net, date: {})
+    monkeypatch.setattr(cli.spef, "read_with_opensta", fail_first)
+    nets = [("library.lib", tmp_path / f"stage{number}", f"net{number}") for number in range(20)]
+    with pytest.raises(cli.spef.SpefError, match="first read fails"):
+        cli._write_and_read(nets, "2026-12-20", 1)
+    assert len(read) <= 2
