@@ -2,6 +2,7 @@ import subprocess
 from pathlib import Path
 
 from . import files
+from .corners import CORNERS
 from .grid import BOUND_PCT, BOUND_PS, REFINE_MARGIN, REFINE_ROUNDS
 from .stage import FIGURES, SETTLED_PCT, TERMINATIONS
 from .study import LENGTH_STEP_UM, LIMIT_BISECTIONS, MARGIN, limit_table
@@ -41,6 +42,17 @@ def _values(values, digits=4):
     return ", ".join(f"{value:.{digits}g}" for value in values)
 
 
+# what scripts/review_ss_models.py showed, stated in every characterisation report
+MODELS_NOTE = (
+    "Against the kit's own tables, buf_8 lies furthest below them at ss_n40C_1v44, for two causes of about equal "
+    "weight found by `scripts/review_ss_models.py --jobs 2` at commit 766203a on 2026-12-20. buf_8 is already low at "
+    "tt (a geometric mean of 0.806 of the kit's delays and transitions for hd and 0.728 for hdll), and 8 fF on its "
+    "internal node and on its output raises it to 1.018 and 0.973, as wiring capacitance that the netlists lack "
+    "would. The rest belongs to the ss section of the combined models, with which every cell falls by 8 to 19% "
+    "against the kit from tt to ss, while with the kit's older ngspice model set the same decks move by -6 to +8%. "
+    "The combined models are kept.")
+
+
 def write_characterisation(path, setup, done, generator, commit):
     """Writes the report, unless it differs from the file only in the record of the run that simulated it."""
     header = setup.header
@@ -53,6 +65,8 @@ def write_characterisation(path, setup, done, generator, commit):
         f"The grid starts at 8 by 8 points and is refined on the midpoint of every interval and the centre of every grid cell, "
         f"where a miss of more than {REFINE_MARGIN:g} of the bound ({BOUND_PCT:g}% or {BOUND_PS:g} ps, whichever is larger) "
         f"splits the interval, for at most {REFINE_ROUNDS} rounds. A run on a committed index tests no point.",
+        "",
+        f"Every deck includes the kit's combined device models, section {CORNERS[setup.corner].models}. {MODELS_NOTE}",
         "",
         "| Cell | max_capacitance (pF) | input rise / fall capacitance (fF) | slews | loads | rounds | points tested | worst tested share of bound | result |",
         "| --- | --- | --- | --- | --- | --- | --- | --- | --- |",
@@ -166,7 +180,9 @@ def write_stages(path, results, benches, generator, commit, total, elmore):
         "capacitance. The receiver's output Y carries the load at which that capacitance was measured. The input "
         "is a straight ramp by the header's slew thresholds and derate. Delays run from the input threshold of the "
         "input to the output threshold at the driving point (cell delay) and at the far end. Transitions are "
-        "the times between the header's slew thresholds divided by the derate. All figures are in ps.",
+        "the times between the header's slew thresholds divided by the derate. All figures are in ps. A run whose "
+        "far-end transition passes the header's default_max_transition stops the command before any report is "
+        "written, so none of these does.",
         "",
         f"N starts at 8 and doubles until cell delay, far-end delay and far-end transition each move by less "
         f"than {SETTLED_PCT:g}%, for at most 9 doublings. The settled N of this set ranges over "

@@ -21,7 +21,8 @@ def done(worst=0.5):
 
 
 def setup(cpu_s, simulated):
-    return SimpleNamespace(header=HEADER, total=Phase(sweeps=3, points=12, cpu_s=cpu_s, simulated=simulated))
+    return SimpleNamespace(header=HEADER, corner="tt_025C_1v80",
+                           total=Phase(sweeps=3, points=12, cpu_s=cpu_s, simulated=simulated))
 
 
 def test_report_keeps_the_record_of_the_run_that_made_it(tmp_path):
