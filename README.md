@@ -11,7 +11,7 @@ make          # characterise with refinement, compute the wire limits, draw the 
 make test     # unit tests, characterisation on the committed index, and signoff run on both twins
 ```
 
-Both characterise inv_2 and buf_8 of both twins at the three corners tt_025C_1v80, ss_n40C_1v44 and ff_100C_1v95 (`make libs CORNERS=tt_025C_1v80` rebuilds one corner's libraries). Both first make a virtual environment in `build/venv` and install brwire with numpy, liberty-parser and pytest into it, leaving the Python on your PATH unchanged. The tests need the sky130 kit at `$PDK_ROOT` and stop with one message when it is missing.
+Both characterise inv_2 and buf_8 of both twins at the three corners tt_025C_1v80, ss_n40C_1v44 and ff_100C_1v95 (`make libs CORNERS=tt_025C_1v80` rebuilds one corner's libraries). `make JOBS=2` runs two ngspice processes at once, where the default is every core the process may use. The job count changes no result and is named in no written file. Both first make a virtual environment in `build/venv` and install brwire with numpy, liberty-parser and pytest into it, leaving the Python on your PATH unchanged. The tests need the sky130 kit at `$PDK_ROOT` and stop with one message when it is missing.
 
 ## Tools
 
@@ -39,13 +39,15 @@ spicelib 1.6.4 is not used. Its `SpiceEditor` refuses lower-case instance names 
 
 Every subcommand takes `--help`. Cells are given by short name (`inv_2`) or full kit name (`sky130_fd_sc_hd__inv_2`), each once. A bad input stops with a one-line error and writes nothing. Bad inputs include a missing `$PDK_ROOT`, a corner the kit has no Liberty for, a cell the kit's netlist or the corner's kit Liberty lacks, a cell brwire has no arcs for, and an index that fails the checks below, such as the index of another corner.
 
+Every output is checked before the first sweep: `--out`, `--report` and `--sets`, with the `--cache` and `--runs` folders. A path under a regular file, a folder given where a file is due (or a file where a folder is due) and a folder that cannot be written each stop the run in one line that names the path.
+
 ## Runs
 
-`--jobs` sets the number of ngspice processes, one thread each, and defaults to the cores the process may use. Each batch of sweeps runs in a folder of its own under `build/run/`, named by the process ID and a random suffix, so that several runs can share a clone and a cache. The folder is removed when the batch succeeds and kept when it fails, because the error names the deck in it.
+`--jobs` sets the number of ngspice processes, one thread each, and defaults to the cores the process may use. A count below 1 is refused. The run options `--jobs`, `--cache` and `--runs` change how a run is carried out and not what it computes, so they are left out of the command named in every written library, index, report and study file, and `make JOBS=2` writes the same files as `make`. Each batch of sweeps runs in a folder of its own under `build/run/`, named by the process ID and a random suffix, so that several runs can share a clone and a cache. The folder is removed when the batch succeeds or is interrupted, and kept when it fails, because the error names the deck in it.
 
 Results are cached under `build/cache/` by the content of each deck and of every file it includes. An entry holds the values, the ngspice CPU time and the date of the run that simulated them. An entry that cannot be used (truncated, garbled, of another key or lacking a value) is named in one line, renamed to `KEY.json.unusable` and simulated again. It is never turned into a value.
 
-Progress is printed as one count of sweeps done out of planned for each phase and refinement round, with cached sweeps summarised in one line a batch. Ctrl-C, or SIGTERM, stops the run at once with one line and exit status 130 (143 for SIGTERM). Every ngspice process of the batch is killed, nothing is cached from it, and no Liberty, index or report is written.
+Progress is printed as one count of sweeps done out of planned for each phase and refinement round, with cached sweeps summarised in one line a batch. Ctrl-C, or SIGTERM, stops the run at once with one line and exit status 130 (143 for SIGTERM). Every ngspice process of the batch is killed, and a sweep whose ngspice was killed is never cached. The sweeps that finished before the interrupt stay in the cache, because each entry is whole, and the next run replays them. No Liberty, index or report is written.
 
 ## Characterisation
 
@@ -57,7 +59,7 @@ A committed index is checked when it is read, before any simulation. Each cell a
 
 `make` writes the refined libraries under `lib/` with their index files, and the reports under `reports/`. CI characterises afresh on the committed index without refinement and writes `build/lib/`, which sign-off judges and compares with `lib/` (`[[rebuilt]]`).
 
-Each report names the last commit that changed its sources (`brwire/`, `decks/`, `pyproject.toml` and, on a committed index, the index file), and says whether they had uncommitted changes. That state is taken once, before anything is written, and the generated files are not part of it. The report's last paragraph gives the sweeps, the date and the ngspice CPU time of the runs that simulated its results, taken from the cache entries when they are replayed. A file whose text would not change is not rewritten, and a report whose tables and figures are unchanged keeps the record of the run that first made them, so a rerun on unchanged sources leaves `git status` clean.
+Each report names the last commit that changed its sources (`brwire/`, `decks/`, `pyproject.toml` and, on a committed index, the index file), and says whether they had uncommitted changes. That state is taken once, before anything is written, and the generated files are not part of it. The report's last paragraph gives the sweeps, the date and the ngspice CPU time of the runs that simulated its results, taken from the cache entries when they are replayed. Each file is put in place through a temporary file of its own in the same folder, so runs that share a clone never write over each other's. A file whose text would not change is not rewritten, and a report whose tables and figures are unchanged keeps the record of the run that first made them, so a rerun on unchanged sources leaves `git status` clean.
 
 ## Wires and direct runs
 
@@ -65,9 +67,11 @@ A wire is a uniform line on met1 (0.14 um) or met4 (0.30 um). Its resistance per
 
 A stage is a driver arc with its side state, an input edge and slew, a layer and a length at one corner. The line is N identical pi sections, R/N with C/(2N) at each end. It is ended either by the A pin of inv_2 of the same twin or by a capacitor equal to that pin's written capacitance. The receiver's own output carries the load at which that capacitance was measured (7.55 fF for hd at tt), because the receiver's load moves the driver's falling transition by several percent (see the R12 runs in `doc/design_review.rst`). One deck holds the stage at 8, 16, 32 and 64 sections for both terminations, all driven by one input source, so the models load once and one transient per edge gives every count. N doubles from 8 until cell delay, far-end delay and far-end transition each move by less than 0.5%, for at most 9 doublings, and a further deck runs the next counts when 64 is not enough. The figures at twice the settled N must stay within 0.5% as well. A line that does not settle is an error. Each run gives cell delay, driver output transition, far-end delay and far-end transition by the header's thresholds and derate.
 
-A driver's wire lengths run from 20 um to 4 mm. They stop where the line and the receiver's pin capacitance exceed the driver's written `max_capacitance`, or where the far-end transition exceeds `default_max_transition`. The far end is judged at the last slew of the driver's index, on the worse of both edges and both terminations, and its limit is bisected on a logarithmic scale to 0.1 um steps. `brwire wire` prints both limits for each twin, corner, cell and layer.
+A driver's wire lengths run from 20 um to 4 mm. A length stops where the line and the receiver's pin capacitance exceed the driver's written `max_capacitance` over 1.05, or where the far-end transition exceeds `default_max_transition` over 1.05. The margin is the accuracy bound's own 5%, so that a prediction within the bound still looks up the receiver's capacitance, or the next stage of a path, inside its table. The far end is judged at the last slew of the driver's index, on the worse of both edges and both terminations. Its limit is found by 10 bisections on a logarithmic scale between 20 um and the load limit, with lengths floored to 0.1 um, and the wire report gives the first length found outside beside the last one inside. `brwire wire` prints both limits for each twin, corner, cell and layer.
 
-The study sets are drawn once, with a fixed seed, into `tests/cases/study/sets.json`. Each twin, corner, cell and layer gets 12 lengths, one in each of 12 equal logarithmic strata from 20 um to its limit. Each pair of neighbouring strata gives one length to the development set and one to the held-out set, so both sets span every allowed length. Slews are drawn the same way over the driver's slew index, and every length and slew pair runs at both input edges. A stage whose slew or total load equals an index value of the driver's tables is drawn again. The held-out set also holds hd buf_8 on 3 mm of met4 at tt with a 50 ps input, kept for the planted pi-swap fault, which is not built yet. `make` runs the development set. The held-out set is left for the sign-off benches.
+A study file is checked when it is read and again against the written libraries before any run. Each limit must carry a binding of load, slew or length that agrees with its figures. Its far-end transition must be within `default_max_transition` over 1.05, and its length within 4 mm and within the load limit that the libraries give now. Its input slew must be the driver's last index slew, and its `max_capacitance`, receiver capacitance and `default_max_transition` must be those of the libraries. Every stage's total load must stay within `max_capacitance` over 1.05. A direct run of a study stage whose far-end transition passes the header's own `default_max_transition` stops the run with an error naming the stage, before anything is written.
+
+The study sets are drawn once, with a fixed seed, into `tests/cases/study/sets.json`. Each twin, corner, cell and layer gets 12 lengths, one in each of 12 equal logarithmic strata from 20 um to its limit. Each pair of neighbouring strata gives one length to the development set and one to the held-out set, so both sets span every allowed length. Slews are drawn the same way over the driver's slew index, and every length and slew pair runs at both input edges. A stage whose slew or total load equals an index value of the driver's tables is drawn again. The held-out set also holds two fixed stages: hd buf_8 on 3 mm of met4 at tt with a 50 ps input, kept for the planted pi-swap fault, which is not built yet, and hd inv_2 on met1 at tt at its full limit length with a 1.45 ns input, between the last two slews of its index. `make` runs the development set. The held-out set is left for the sign-off benches.
 
 Each stage of a run is written as SPEF (`*D_NET` with every internal node, in the Liberty's units) with its Verilog and SDC under `build/stages/`. `sta/stage.tcl` reads them with the written Liberty, and brwire fails the run when OpenSTA prints a warning or an error, leaves the net unannotated, or reports a wire capacitance or a pi model on either edge that does not match the written line. `*R_NET` is never written, because OpenSTA 3.1.0 applies a reduced pi to the rising arc alone and times the falling arc against the receiver pin only.
 
@@ -75,7 +79,7 @@ Each stage of a run is written as SPEF (`*D_NET` with every internal node, in th
 
 | Path | Contents |
 | --- | --- |
-| `brwire/` | kit reader (`kit`), runner and cache (`sim`), deck filling and thresholds (`testbench`), grid refinement (`grid`), committed index (`index`), characterisation, tables, Liberty writer and reader, wires and length limits (`wire`), direct runs (`stage`), study sets (`study`), SPEF, Verilog and SDC (`spef`), reports, command line |
+| `brwire/` | kit reader (`kit`), runner, cache and run tallies (`sim`), deck filling, thresholds and settling time (`testbench`), starting grid and refinement (`grid`), committed index (`index`), characterisation, tables, Liberty writer and reader, wires (`wire`), direct runs (`stage`), length limits and study sets (`study`), SPEF, Verilog and SDC (`spef`), file writing and output checks (`files`), reports, command line |
 | `decks/` | ngspice deck templates, with `{{name}}` placeholders |
 | `lib/` | the written libraries of both twins at the three corners and their committed index files, generated by `make` |
 | `reports/` | the characterisation report of each library, the wire report and the development set's stage report, generated by `make` |
