@@ -22,8 +22,8 @@ Figures in a failing case are the reviewers' own, from runs outside the project,
    * - R2
      - Weak drivers on long wires fall outside their own tables. hdll ebufn_2 at ss_n40C_1v44 has a maximum capacitance near 92 fF against 343 fF of load on 4 mm of met1 (reviewers' figures, not reproduced here).
      - high
-     - Study lengths keep the total load within the written ``max_capacitance`` and the far-end slew within ``default_max_transition``. The characteriser measures ``max_capacitance`` as the load at which the slowest output transition reaches ``default_max_transition`` and ends each load index there.
-     - ``max_capacitance`` is measured and written now (``tests/test_characterize.py``, the crossing and worst-edge cases). ``brwire wire`` computes the length limit of inv_2 and buf_8 of both twins on met1 and met4 at every corner and prints it, and ``reports/wire.md`` lists them. The far-end slew sets the limit of inv_2 on most layers and corners, and the 4 mm length that of buf_8. ``tests/test_study.py`` holds every committed study stage inside its driver's tables and its limit, refuses a stage just past either, and simulates the hd inv_2 tt met1 limit again (the far end within ``default_max_transition`` at the limit and past it at the first length the bisection found outside). The limits of the four cells not characterised are pending row ``brwire:direct``.
+     - Study lengths keep the total load within the written ``max_capacitance`` and the far-end slew within ``default_max_transition``, each over 1.05 since U3. The characteriser measures ``max_capacitance`` as the load at which the slowest output transition reaches ``default_max_transition`` and ends each load index there.
+     - ``max_capacitance`` is measured and written now (``tests/test_characterize.py``, the crossing and worst-edge cases). ``brwire wire`` computes the length limit of inv_2 and buf_8 of both twins on met1 and met4 at every corner and prints it, and ``reports/wire.md`` lists them. The far-end slew sets the limit of inv_2 on 11 of its 12 layers and corners, and the 4 mm length that of buf_8. ``tests/test_study.py`` holds every committed study stage inside its driver's tables and its limit, refuses a stage just past either, and simulates the hd inv_2 tt met1 limit again (the far end within ``default_max_transition`` over 1.05 at the limit and past it at the first length the bisection found outside). The limits of the four cells not characterised are pending row ``brwire:direct``.
    * - R3
      - The Thevenin driver fit is underdetermined. For hd buf_8 on 2 mm of met1, Rd of 50 ohm and of 693 ohm both reproduce the table (reviewers' figures, not reproduced here).
      - high
@@ -160,6 +160,151 @@ After the receiver model and the chosen-order load were added, one reviewer who 
      - The ss and ff libraries are built before the first gate, and every gate holds at all three corners with no ``corners`` key.
      - The ss and ff libraries of inv_2 and buf_8 of both twins are written, and each configuration lists the three corners. In the CI run at commit 204f4ee these cells passed ``liberty``, ``logic``, ``arcs`` and ``reference`` at every corner, and the verdict stayed SIGNOFF OPEN on the rows of the four cells not built. The benches are not built yet (pending row ``brwire:benches``).
 
+Review of the driver model and the Ceff issues
+----------------------------------------------
+
+A driver-model study changed the model to one current-source stage for each channel-connected group, and one reviewer who had no part in it then read the plan and the next three work items (*Design review of the architecture*, section Review of the driver model and the Ceff issues). Five faults held. The figures are the reviewer's own and were not reproduced here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U1
+     - Dropping an arc that misses, inside the gate, lets a planted fault hide. In the copy where Ceff is the total wire capacitance, hd buf_8 on 3 mm of met1 misses by far more than the bound, is dropped, and the row judges what is left or nothing.
+     - high
+     - The arcs left out are one committed file with their measured errors, read by the Liberty writer and the benches. A bench judges every held-out stage of every other arc and drops none. Fault stages and the receiver's arcs can never be on the file.
+     - Not built yet, pending rows ``brwire:benches`` and ``brwire:bound_not_widened``.
+   * - U2
+     - With the driver model fitted over the whole table, neither Ceff nor the reduced load enters the gated waveform figures.
+     - high
+     - Ceff is matched by charge over the Liberty delay window against the driver model's own driving-point current into the reduced load, and the gated cell delay is the table delay at that Ceff.
+     - Not built yet, pending rows ``brwire:ceff`` and ``brwire:driver_model``.
+   * - U3
+     - The length limits ended on the last slew index of every table. An inv_2 stage whose far-end slew is 98% of the maximum, predicted 3% slow, is within the bound but looks up the receiver's tables, or a timed path's next stage, past their end, and stops with an error.
+     - high
+     - Lengths end where the far-end transition reaches ``default_max_transition`` over 1.05 and the total load ``max_capacitance`` over 1.05. One fixed held-out stage sits at a limit.
+     - Built (finding WR11 below). ``tests/test_study.py`` holds the margin on the fake-run limits, on the committed limits and on every stage's load, and keeps hd inv_2 on met1 at tt at its limit length in the held-out set. The gates on that stage are pending row ``brwire:benches``.
+   * - U4
+     - The hdll-table fault can error instead of failing, because an hd stage near its load limit can lie past the hdll table's last load.
+     - high
+     - The fault patches one named arc, and a test holds every held-out stage of that arc inside both twins' tables.
+     - Not built yet, pending row ``brwire:fault_hdll_table``.
+   * - U5
+     - C1 and C2 are tables of the far-end slew, which nothing predicts before the driver model, and a reduced load has no far-end node for the step.
+     - medium
+     - The reduced load ends in C1, looked up at a far-end slew estimated from the linear source on the converged ladder. The step from C1 to C2 belongs to the waveform solve.
+     - Not built yet, pending rows ``brwire:receiver`` and ``brwire:ceff``.
+   * - U6
+     - The output node needs its own capacitance in the driver fit, a second run with Ceff as the only load checks nothing, and a stage sweep cannot give one device's current where both conduct.
+     - low
+     - The output capacitance is fitted, Ceff is checked against the transistor cell's charge into the same reduced load within 10%, and the alpha-power fit sweeps each device alone.
+     - Not built yet, pending rows ``brwire:driver_model`` and ``brwire:thesis``.
+
+Second review of the wire and direct runs
+-----------------------------------------
+
+A second implementation written apart from the project ran 96 inv_2 and buf_8 stages at the three corners and agreed with ``brwire stages`` within 0.14% and 0.77 ps on all four figures and both endings, so the direct runs were found right. Mutation probes and a run as a new user found the weak spots below. The figures in a failing case are the reviewers' unless the row names a run of this project. Every fix has a test that fails on the code before it, and each new test was run once against the bug it guards, planted in a scratch copy.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - WR1
+     - Leaving the slew derate off the far-end transition passed every test, because the hand-written ladder deck covered hd (derate 1.0) on a rising input only, and the hdll short-line test asserted cell delay and driver transition only. The reviewers put the hdll tt inv_2 met1 limit at 2645.5 um instead of 2347.8 um under that fault (not reproduced here).
+     - high
+     - None needed in the product.
+     - ``tests/test_stage.py``. The short-line test asserts far-end delay and transition against the table on both twins and edges (within 0.11% in its run). The hand deck is written for hd and hdll with the derate (1.0 and 0.75) written out, on both edges and both endings, and agreed within 0.06%. With the derate planted off, both fail.
+   * - WR2
+     - Taking the first index slew instead of the last for the slew-bound limit passed every test.
+     - medium
+     - None needed in the product.
+     - ``tests/test_study.py``, where the made-up far-end transition grows with the input slew and the limit must be taken at the last index slew (1.5 ns for hd tt) and at the length that slew gives. The first and the second-last slew, planted, both fail.
+   * - WR3
+     - The expected Elmore ratios were built from the function under test, so C in place of C/2 passed.
+     - medium
+     - None needed in the product.
+     - ``tests/test_stage.py`` holds hd tt on 1 mm of met1 to 0.893 kohm x (42.35 + 4.112) fF = 41.5 ps and builds the ratio cases from that figure. The simulated lag on the same line is held to 41.5 ps within 5% (41.10 ps in its run).
+   * - WR4
+     - The hand deck took the receiver's output load from the code under test, so a wrong load (57.6 fF) passed.
+     - medium
+     - None needed in the product.
+     - ``tests/test_stage.py`` holds the receiver's pin capacitance and output load to written figures (4.112 fF and 7.553 fF for hd, 4.512 fF and 6.904 fF for hdll at tt) and writes them into the hand deck.
+   * - WR5
+     - The ss ``max_capacitance`` and ff pin-capacitance checks used the characteriser's own functions and deck, so a fault shared with them passed.
+     - medium
+     - None needed in the product.
+     - ``tests/test_corners.py`` adds a deck written in the test at ss, with the ramp, thresholds and derate written out, and the constant-current deck at ff. A derate lost in the table writer and a swing of 1.8 V at ff, each planted and carried into the written values, passed the old checks and failed the new ones. The README says which checks are independent.
+   * - WR6
+     - ``check_sets`` took a limit with any binding, a far-end transition of 9 ns, an input slew other than the driver's last and stages past the true limit. A limit edited to 3200 um ran a 3150 um stage with a 1.63 ns far-end transition against 1.5 ns without a word.
+     - high
+     - A limit is refused when its binding is not load, slew or length or disagrees with its figures, when its far-end transition passes ``default_max_transition`` over 1.05, when its length passes 4 mm or the load limit the libraries give now, when its input slew is not the driver's last, and when its ``max_capacitance``, receiver capacitance or ``default_max_transition`` differ from the libraries'. A direct run of a study stage whose far-end transition passes the header's ``default_max_transition`` stops the command naming the stage.
+     - ``tests/test_study.py``, a case just past and just inside each rule, the 3200 um edit, and the far-end check on either ending and edge. ``tests/test_cli.py`` runs a far end of 1.6 ns through ``brwire stages``, which stops with one line and writes nothing.
+   * - WR7
+     - ``brwire stages --out`` or ``--report`` under a regular file, and ``brwire wire --report`` or ``--sets`` there, ended in a traceback after every sweep, and ``wire`` had already written ``sets.json``.
+     - medium
+     - Every output of every command, with the cache and run folders, is checked before the first sweep and stops the run in one line.
+     - ``tests/test_cli.py``, 39 cases of a path under a file, the wrong kind and a locked folder, each leaving the tree unchanged.
+   * - WR8
+     - After Ctrl-C the finished sweeps stayed in the cache, while the README said nothing was cached, and the batch folder stayed under ``build/run/``.
+     - low
+     - Complete entries stay and the README says so. The batch folder is removed on an interrupt and on SIGTERM.
+     - ``tests/test_cli.py`` interrupts a run after one sweep has finished and finds that one entry loadable, the killed sweep absent and no batch folder.
+   * - WR9
+     - Concurrent runs shared one temporary report name.
+     - low
+     - Every writer takes a temporary file of its own (``brwire/files.py``), the stage files included.
+     - ``tests/test_files.py``.
+   * - WR10
+     - ``--jobs 0`` named an internal function, a study file of another format did not say which format it held, and an unknown twin or corner in a study file named neither the file nor the pair.
+     - low
+     - Each message names what it found.
+     - ``tests/test_cli.py`` and ``tests/test_study.py``.
+   * - WR11
+     - Length limits ended on the last table index (finding U3).
+     - high
+     - Limits end at ``default_max_transition`` over 1.05 and ``max_capacitance`` over 1.05, the study sets were drawn again with seed 7413, and hd inv_2 on met1 at tt at its limit length with a 1.45 ns input is held out.
+     - ``tests/test_study.py`` and ``reports/wire.md``. The new limits are in the README (section Measurements).
+   * - WR12
+     - ``make JOBS=2`` dirtied 21 tracked files, because the job count went into every generated-by line.
+     - medium
+     - The command named in a written file is rebuilt from the parsed options without ``--jobs``, ``--cache`` and ``--runs``.
+     - ``tests/test_cli.py`` (every spelling argparse takes, and a run with and without ``--jobs 2`` writing the same bytes), and the README's timed ``make JOBS=2``.
+   * - WR13
+     - The README said the far end set 8 of the 12 inv_2 limits where the wire report showed 10, and that the limit was bisected to 0.1 um steps where the code stopped after 10 bisections with gaps of 11 to 20 um.
+     - low
+     - The README and the wire report say what the run did, with the run named.
+     - The README (section Measurements) and ``tests/test_wire.py`` on the report's wording.
+   * - WR14
+     - A clean clone of 899264b took 4 min 27 s for ``.ci/run`` on two cores against the README's 104 s.
+     - medium
+     - ``make`` from an empty cache and ``.ci/run`` are timed on two cores with an empty HOME and named by commit.
+     - The README (section Measurements).
+   * - WR15
+     - Sign-off's reference check put buf_8 at 27.5% (hd) and 36.5% (hdll) at ss, unexplained.
+     - low
+     - The cause is reproduced and stated, and the combined models are kept.
+     - ``scripts/review_ss_models.py`` (see `Runs of the review scripts`_), the README and every characterisation report.
+   * - WR16
+     - Of 40 mutants drawn with seed 20261220, 11 survived the suite, among them ``elmore_ns`` with C*2, the first grid slew halved, a load midpoint from the wrong neighbour in ``grid.py``, and a first ladder window of 4 sections recorded as 8.
+     - medium
+     - Each ladder run is recorded with the section count its deck held.
+     - ``tests/test_stage.py`` (the windows written out, the ladder copies of each deck and the history of what the decks ran), ``tests/test_characterize.py`` (the starting axes written out) and ``tests/test_grid.py`` (midpoints on axes of unequal intervals). Each named mutant was planted and fails.
+   * - WR17
+     - ``index.py`` imported ``report.py`` only for ``write_if_changed``, and ``stage.py`` imported ``characterize.py`` for ``Phase``, ``capacitance_point`` and ``settling_s``.
+     - low
+     - File writing is in ``files``, the settling time in ``testbench``, the run tally in ``sim`` and the starting grid in ``grid``, and every module imports relatively.
+     - ``tests/test_setup.py``.
+
 Runs of the review scripts
 --------------------------
 
@@ -265,3 +410,56 @@ The scripts were run from the work tree on 2026-12-20 with ``PDK_ROOT`` set to t
      - fall
      - +2.4%
      - +4.6%
+
+``build/venv/bin/python scripts/review_ss_models.py --jobs 2`` (WR15) was run at commit 766203a on 2026-12-20 and took 445.8 s of ngspice CPU in 52 sweeps. It runs the characteriser's own decks for hd and hdll inv_2 and buf_8 at tt_025C_1v80 and ss_n40C_1v44 with two model sets, the kit's combined models and its older ``libs.tech/ngspice`` set, and compares 16 entries a cell and corner with the kit's tables: cell_rise, cell_fall, rise_transition and fall_transition at the 2nd and 5th slew by the 2nd and 5th load of the kit's own index. A figure is the geometric mean of brwire over kit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Models
+     - tt
+     - ss
+     - ss / tt
+   * - hd inv_2
+     - combined
+     - 0.975
+     - 0.893
+     - 0.917
+   * - hd inv_2
+     - ngspice
+     - 0.891
+     - 0.961
+     - 1.078
+   * - hdll inv_2
+     - combined
+     - 0.926
+     - 0.838
+     - 0.905
+   * - hdll inv_2
+     - ngspice
+     - 0.851
+     - 0.862
+     - 1.013
+   * - hd buf_8
+     - combined
+     - 0.806
+     - 0.678
+     - 0.842
+   * - hd buf_8
+     - ngspice
+     - 0.738
+     - 0.770
+     - 1.044
+   * - hdll buf_8
+     - combined
+     - 0.728
+     - 0.592
+     - 0.814
+   * - hdll buf_8
+     - ngspice
+     - 0.662
+     - 0.625
+     - 0.943
+
+With the combined models every cell falls against the kit by 8 to 19% from tt to ss, and with the older set the same decks move by -6 to +8%. The reviewers' run, whose entries are not known, gave 0.822 to 0.685 (hd buf_8), 0.769 to 0.584 (hdll buf_8), 0.988 to 0.908 (hd inv_2) and 0.968 to 0.819 (hdll inv_2), and 0.95 to 1.09 with the older set, so the two runs agree in kind but not to the figure, and hdll buf_8 at 0.943 lies just outside the reviewers' range. Against the older set, the combined models give figures 7 to 10% larger with their tt section, at tt and at the temperature and supply of ss alike, and 3 to 12% smaller with their ss section, so the shift lies in the ss process section and not in the decks or the operating conditions. buf_8's own gap at tt closes with 8 fF from its internal node (``a_27_47#`` in hd, ``Ab`` in hdll) and from its output to VGND (1.018 for hd and 0.973 for hdll), and 4 fF on both nodes leaves it at 0.918 and 0.854. That capacitance moves ss/tt by at most 0.02, so it does not explain the corner's share.

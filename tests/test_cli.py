@@ -201,6 +201,16 @@ def children(pid):
     return running
 
 
+def started_children(run):
+    """The ngspice processes of run once the first appears, waited for by a count of polls."""
+    for _ in range(400):
+        running = children(run.pid)
+        if running:
+            return running
+        time.sleep(0.05)
+    return []
+
+
 @pytest.mark.parametrize("number, code, last", [(signal.SIGINT, 130, "brwire: interrupted"),
                                                 (signal.SIGTERM, 143, "brwire: stopped by signal 15")])
 def test_interrupt_stops_at_once_and_takes_ngspice_down(tmp_path, number, code, last):
@@ -213,13 +223,7 @@ def test_interrupt_stops_at_once_and_takes_ngspice_down(tmp_path, number, code, 
     run = subprocess.Popen(argv, cwd=ROOT, stderr=subprocess.PIPE, text=True,
                            preexec_fn=lambda: signal.signal(signal.SIGINT, signal.SIG_DFL))
 
-    # wait for the first ngspice processes, by count of polls
-    running = []
-    for _ in range(400):
-        running = children(run.pid)
-        if running:
-            break
-        time.sleep(0.05)
+    running = started_children(run)
     assert running, "no ngspice process was started"
 
     os.kill(run.pid, number)
@@ -443,12 +447,7 @@ def test_interrupt_keeps_the_finished_sweeps_and_removes_the_batch_folder(tmp_pa
         printed.append(line.rstrip("\n"))
         if line.startswith("brwire: max_capacitance: 1/2 sweeps"):
             break
-    running = []
-    for _ in range(400):
-        running = children(run.pid)
-        if running:
-            break
-        time.sleep(0.05)
+    running = started_children(run)
     assert running, "the second sweep was not started"
 
     os.killpg(run.pid, signal.SIGINT)
