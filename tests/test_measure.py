@@ -46,6 +46,7 @@ def test_pin_capacitance_agrees_with_a_constant_current(hd):
     assert 0.002 < rise < 0.008
     for edge, ramp_value in (("rise", rise), ("fall", fall)):
         second = characterize.current_capacitance(hd, "inv_2", edge, load, 30 * ramp_s(hd.header, slew, edge))
+        print(f"hd inv_2 tt {edge}: by charge over the swing {ramp_value:.6g} pF, by current {second:.6g} pF")
         assert second == pytest.approx(ramp_value, rel=0.02)
 
 
