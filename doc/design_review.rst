@@ -43,7 +43,7 @@ Figures in a failing case are the reviewers' own, from runs outside the project,
      - CI could not finish in 60 minutes on 2 cores with an empty cache.
      - high
      - Refinement runs only in ``make``. Its chosen index is committed beside each Liberty sample as ``lib/LIBRARY.index.json``, and CI characterises on that index without refinement. The held-out study runs only inside the sign-off benches.
-     - The empty-cache CI run on two cores in the README (section Measurements): 104 s at commit 204f4ee for inv_2 and buf_8 of both twins at the three corners. The other cells are not built yet (their rows in ``signoff/pending``), nor are the benches (pending row ``brwire:benches``).
+     - The empty-cache runs on two cores in the README (section Measurements): ``.ci/run`` took 5 min 6 s at commit 637180a and ``make JOBS=2`` 9 min 26 s at e9505f4, for inv_2 and buf_8 of both twins at the three corners. The other cells are not built yet (their rows in ``signoff/pending``), nor are the benches (pending row ``brwire:benches``).
    * - R7
      - The cache could not hit between ``make``, the sign-off benches and a fault's copy, because paths entered the key.
      - medium
@@ -288,7 +288,7 @@ A second implementation written apart from the project ran 96 inv_2 and buf_8 st
      - A clean clone of 899264b took 4 min 27 s for ``.ci/run`` on two cores against the README's 104 s.
      - medium
      - ``make`` from an empty cache and ``.ci/run`` are timed on two cores with an empty HOME and named by commit.
-     - The README (section Measurements).
+     - The README (section Measurements): ``.ci/run`` took 5 min 6 s at 637180a and ``make JOBS=2`` 9 min 26 s at e9505f4, both on 2026-12-20, on a machine whose ngspice CPU for the same sweeps was about twice that of the earlier runs.
    * - WR15
      - Sign-off's reference check put buf_8 at 27.5% (hd) and 36.5% (hdll) at ss, unexplained.
      - low

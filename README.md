@@ -112,13 +112,20 @@ The cost of characterising one cell from an empty cache was measured with `pytho
 
 At ss_n40C_1v44 the header's `default_max_transition` is 5 ns against 1.5 ns at the other two corners, so the slew index runs to 5 ns. Refinement held there, and every cell passed within the 4 rounds allowed. hd inv_2 at ss took 3 rounds, the most of any cell, and the reports under `reports/` give each round. A point at ss did not cost more than at tt in these runs. The hd buf_8 netlist draws each finger as its own transistor (22 devices), while the hdll CDL gives the same stages as four devices with `m`, which explains most of the difference in cost a point.
 
-### CI time
+### Build and CI time
 
-A whole CI run (`.ci/run` in a fresh clone of commit 204f4ee with an empty HOME and an empty cache, under `taskset -c 0,1`) took 104 s of wall time on 2026-12-20. Characterising both twins at the three corners on the committed index took 73 s of ngspice CPU of that, and the unit tests 27 s.
+Both were timed on 2026-12-20 in a fresh clone with an empty HOME and an empty cache, under `taskset -c 0,1` on an otherwise idle machine, and both include making the virtual environment.
+
+| Run | Commit | Wall time | CPU time (user and system) | ngspice CPU of its parts |
+| --- | --- | --- | --- | --- |
+| `make JOBS=2` | e9505f4 | 9 min 26 s | 16 min 48 s | characterisation with refinement 512 s, length limits 156 s, development set 236 s |
+| `.ci/run` | 637180a | 5 min 6 s | 6 min 56 s | characterisation on the committed index 160 s; the unit tests took 140 s of wall time |
+
+A second `make JOBS=2` on the committed result left `git status` clean. The ngspice CPU of these runs is about twice what the same sweeps recorded in earlier runs (258 s for the refined characterisation in the reports written at 2dc4730, 73 s for CI at 204f4ee, when `.ci/run` took 104 s), so the machine of the day is slower, and the costs a point in the table above come from the faster runs.
 
 ### Sign-off figures
 
-From the `signoff run` of both configurations in that CI run (commit 204f4ee, 2026-12-20). The kit median is the `reference` check's median error of our delays and slews against the kit's tables of the same corner, with a limit of 25% for a plain netlist. The worst arc item is the `arcs` item whose table value is furthest from sign-off's ngspice run, as a share of the bound (5% or 2 ps, whichever is larger), computed from the `table_ps` and `ngspice_ps` of `build/signoff/NAME/report.json`.
+From the `signoff run` of both configurations in the timed CI run (commit 637180a, 2026-12-20). The figures equal those of the run at 204f4ee, because the libraries have not changed since. The kit median is the `reference` check's median error of our delays and slews against the kit's tables of the same corner, with a limit of 25% for a plain netlist. The worst arc item is the `arcs` item whose table value is furthest from sign-off's ngspice run, as a share of the bound (5% or 2 ps, whichever is larger), computed from the `table_ps` and `ngspice_ps` of `build/signoff/NAME/report.json`.
 
 | Twin | Corner | kit median | worst arc item | table / ngspice (ps) | share of bound |
 | --- | --- | --- | --- | --- | --- |
@@ -129,17 +136,35 @@ From the `signoff run` of both configurations in that CI run (commit 204f4ee, 20
 | hdll | ss_n40C_1v44 | 12.96% | inv_2 slew A-Y fall, on a grid point (slew 694.7 ps, load 1.249 fF) | 80.96 / 81.50 | 0.13 |
 | hdll | ff_100C_1v95 | 9.21% | inv_2 delay A-Y fall, between points (slew 1396 ps, load 8.858 fF) | 37.15 / 37.52 | 0.19 |
 
-The cell furthest from the kit is buf_8 at ss on both twins: sign-off names it at 27.5% (hd) and 36.5% (hdll), against corner medians of 13.35% and 12.96%. This is not explained yet and was not studied here.
+The cell furthest from the kit is buf_8 at ss on both twins. Sign-off names it at 27.5% (hd) and 36.5% (hdll) against corner medians of 13.35% and 12.96%, and at 16.3% and 23.6% at tt. `scripts/review_ss_models.py --jobs 2`, run at commit 766203a on 2026-12-20, found two causes of about equal weight. It runs the characteriser's own decks with the kit's combined models and with its older `libs.tech/ngspice` set, and compares 16 entries a cell and corner with the kit's tables (the four delay and transition tables at the 2nd and 5th slew by the 2nd and 5th load of the kit's index). A figure below is the geometric mean of brwire over kit.
+
+| Cell | Combined, tt | Combined, ss | Combined, ss / tt | Older set, ss / tt |
+| --- | --- | --- | --- | --- |
+| hd inv_2 | 0.975 | 0.893 | 0.917 | 1.078 |
+| hdll inv_2 | 0.926 | 0.838 | 0.905 | 1.013 |
+| hd buf_8 | 0.806 | 0.678 | 0.842 | 1.044 |
+| hdll buf_8 | 0.728 | 0.592 | 0.814 | 0.943 |
+
+buf_8 is already low at tt, and 8 fF from its internal node and from its output to VGND raises it to 1.018 (hd) and 0.973 (hdll), as wiring capacitance that the netlists lack would. That capacitance moves ss/tt by at most 0.02. The rest belongs to the ss process section of the combined models: every cell falls against the kit by 8 to 19% from tt to ss with them, and moves by -6 to +8% with the older set. Against the older set, the combined tt section gives figures 7 to 10% larger at tt and at the temperature and supply of ss alike, and the ss section 3 to 12% smaller. The combined models are kept, and every characterisation report states this. The run is tabulated in full in `doc/design_review.rst`.
 
 ### Wires and direct runs
 
-From `make` at commit c74008c on 2026-12-20, repeated at 2dc4730 with the same figures, whose reports are `reports/wire.md` and `reports/stages.md`. The length limits took 134 sweeps and 75.0 s of ngspice CPU. The far-end transition sets the limit of inv_2 in 8 of its 12 twins, corners and layers, from 2348 um (hdll, tt, met1) to 3903 um (hdll, ss, met4), and the other 4 reach 4 mm. buf_8 reaches 4 mm everywhere. The development set's 288 stages took 144 sweeps and 110.5 s of ngspice CPU, about 0.4 s a stage with both edges and both terminations at 8 to 64 sections. Every line settled at 16 or 32 sections, and the worst move of any figure at twice the settled count was 0.238%. On the 202 capacitor-ended runs whose driver transition is at least ten times the line's RC, the far-end delay less the cell delay came within 0.987 to 1.026 of the Elmore delay R (C/2 + CL). OpenSTA read all 288 written stages without a warning.
+From `make JOBS=2` at commit e9505f4 on 2026-12-20 (the timed run above), whose reports are `reports/wire.md` and `reports/stages.md`. The length limits took 145 sweeps and 156.3 s of ngspice CPU. The far-end transition sets the limit of inv_2 in 11 of its 12 twins, corners and layers, from 2236.5 um (hdll, tt, met1) to 3794 um (hd, ff, met4), and hd inv_2 on met4 at ss reaches 4 mm with 4.687 ns against 4.762 ns. buf_8 reaches 4 mm everywhere. Ten bisections left the first length found outside 10.6 to 19.7 um past the last one inside. The development set's 288 stages took 144 sweeps and 235.6 s of ngspice CPU, about 0.8 s a stage with both edges and both terminations at 8 to 64 sections. Every line settled at 16 or 32 sections, and the worst move of any figure at twice the settled count was 0.238%. On the 203 capacitor-ended runs whose driver transition is at least ten times the line's RC, the far-end delay less the cell delay came within 0.987 to 1.026 of the Elmore delay R (C/2 + CL). No far end passed `default_max_transition`, and OpenSTA read all 288 written stages without a warning.
 
-Ending the line in the real receiver rather than its pin capacitance matters most for inv_2 on short lines. The largest difference is in the cell delay of hd inv_2 at ff_100C_1v95 on 28 um of met1 with a 759 ps rising input, 14.6 ps with the receiver against 18.4 ps with the capacitor (-20.7%). For buf_8 the cell delays differ by at most 1.5% and the driver transitions by at most 5.8%.
+Ending the line in the real receiver rather than its pin capacitance matters most for inv_2 on short lines. The largest difference is in the cell delay of hd inv_2 at ff_100C_1v95 on 28.1 um of met1 with a 759 ps rising input, 14.6 ps with the receiver against 18.4 ps with the capacitor (-20.8%). For buf_8 the cell delays differ by at most 1.45% and the driver transitions by at most 5.78%.
 
 ### Second simulations
 
-`tests/test_corners.py` runs each of these again in ngspice, and the figures below are from its run on 2026-12-20 at commit 204f4ee:
+Sign-off does not simulate `max_capacitance`, pin capacitance or a stage, so each is simulated again in the tests. A check that shares the characteriser's deck and measurement code tests only its search and interpolation, so each figure also has a check of its own deck. The figures are from `pytest -s tests/test_corners.py tests/test_measure.py tests/test_stage.py` on 2026-12-20, at commit 637180a and, for the tt constant current, at b5b41af, which adds only its print.
 
-- At ss_n40C_1v44, each cell loaded with its written `max_capacitance` and driven by a 5 ns input gave a slower output edge of 4.9996 ns (hd inv_2), 4.9993 ns (hd buf_8), 5.0000 ns (hdll inv_2) and 4.9998 ns (hdll buf_8). The test holds each within 1% of 5 ns.
-- At ff_100C_1v95, pin capacitance measured at the same slew and 20 times the load of the measuring point was within 0.02% of the written value for each edge of pin A of all four cells. The test holds each within 1%.
+| Figure | Check | Own deck | Result | Test holds |
+| --- | --- | --- | --- | --- |
+| `max_capacitance` at ss_n40C_1v44 | the characteriser's deck at the written load with a 5 ns input | no | slower edge 4.9993 to 5.0000 ns | 1% of 5 ns |
+| `max_capacitance` at ss_n40C_1v44 | a deck written in the test, with the ramp, thresholds and derate written out, on both edges | yes | slower edge 4.9964 to 4.9969 ns | 1% of 5 ns |
+| pin capacitance at ff_100C_1v95 | the characteriser's deck at 20 times the measuring load | no | within 0.02% | 1% |
+| pin capacitance at ff_100C_1v95 | a constant current into the pin (`decks/pincap_current.sp`) | yes | within 0.07% | 2% |
+| pin capacitance at tt_025C_1v80 | the same constant current against charge over the swing (`tests/test_measure.py`), hd inv_2 | yes | within 0.05% | 2% |
+| stage figures at tt_025C_1v80 | a ladder deck written in the test for hd and hdll inv_2 on 500 um of met1, both edges and both endings, with the derate and the receiver's figures written out | yes | all four figures within 0.06% | 1% |
+| stage figures at tt_025C_1v80 | a short line of hd and hdll inv_2 whose total load and slew lie on the driver's grid, against the table, both edges | the characteriser's deck made the table | cell delay, far-end delay and far-end transition within 0.17% | 1% |
+
+The decks of their own still share the kit's model header and netlists, the Liberty reader and the runner with the characteriser, and the constant-current deck takes VDD from the header, so a wrong header value would pass both of its checks.
