@@ -194,7 +194,9 @@ def children(pid):
     running = []
     for child in found:
         try:
-            if Path(f"/proc/{child}/cmdline").read_bytes().split(b"\0")[-2] == sim.DECK_NAME.encode():
+            # a child that has not yet run exec, or has exited, shows an empty command line
+            arguments = Path(f"/proc/{child}/cmdline").read_bytes().split(b"\0")
+            if sim.DECK_NAME.encode() in arguments:
                 running.append(child)
         except FileNotFoundError:
             pass
