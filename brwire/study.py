@@ -476,6 +476,13 @@ def stage_problems(name, stage, limit, bench):
     return problems
 
 
+def _stop_on(problems, what):
+    """One line naming the count and the first problem."""
+    if problems:
+        more = f" (and {len(problems) - 1} more)" if len(problems) > 1 else ""
+        raise StudyError(f"{len(problems)} {what}: {problems[0]}{more}")
+
+
 def check_sets(limits, stages, benches):
     """Every limit as its bench gives it, every stage inside its driver's tables and its limit, and no held-out
     stage on an index value."""
@@ -508,9 +515,7 @@ def check_sets(limits, stages, benches):
         for name in SETS:
             if not counts.get((key, name)):
                 problems.append(f"{' '.join(key)}: the {name} set is empty")
-    if problems:
-        raise StudyError(f"{len(problems)} study problems: {problems[0]}" +
-                         (f" (and {len(problems) - 1} more)" if len(problems) > 1 else ""))
+    _stop_on(problems, "study problems")
 
 
 def check_far_ends(results, benches):
@@ -527,9 +532,7 @@ def check_far_ends(results, benches):
             if not value <= ceiling:
                 problems.append(f"{stage.name}, {termination}: far-end transition {value:.7g} is past "
                                 f"default_max_transition {ceiling:g}")
-    if problems:
-        raise StudyError(f"{len(problems)} direct runs pass default_max_transition: {problems[0]}" +
-                         (f" (and {len(problems) - 1} more)" if len(problems) > 1 else ""))
+    _stop_on(problems, "direct runs pass default_max_transition")
 
 
 def limit_table(limits):
