@@ -36,9 +36,11 @@ libs: install
 study: libs
 	$(BRWIRE) wire --corners $(STUDY_CORNERS) --sets $(STUDY) --report reports/wire.md $(JOBS_FLAG)
 
-# direct runs of the development set, with each stage's SPEF, Verilog and SDC read by OpenSTA
+# direct runs of the development set on the full line, the pi and the chosen load, with each stage's SPEF,
+# Verilog and SDC read by OpenSTA
 stages: study
-	$(BRWIRE) stages --sets $(STUDY) --set dev --out build/stages --report reports/stages.md $(JOBS_FLAG)
+	$(BRWIRE) stages --sets $(STUDY) --set dev --out build/stages --report reports/stages.md \
+	    --load-report reports/load.md --plot build/load_pi_errors.png $(JOBS_FLAG)
 
 # ci build: the committed index of each twin and corner, no refinement
 ci-libs: install

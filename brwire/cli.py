@@ -5,7 +5,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import files, index, kit, pending, report, sim, spef, stage, study, testbench, wire
+from . import bench, files, index, kit, pending, reduce, report, sim, spef, stage, study, testbench, wire
 from .characterize import CharacterizeError, Setup, cell_model, characterize_cells, select_cells, short_name
 from .corners import CELLS, CORNERS, TWINS
 from .liberty import LibertyError, write_library
@@ -18,7 +18,7 @@ class UsageError(Exception):
 
 ERRORS = (kit.KitError, sim.SimError, CharacterizeError, index.IndexFileError, testbench.TestbenchError, TableError,
           LibertyError, pending.PendingError, wire.WireError, stage.StageError, study.StudyError,
-          spef.SpefError, files.FileError, UsageError)
+          spef.SpefError, files.FileError, reduce.ReduceError, bench.BenchError, UsageError)
 
 # capacitor-ended runs whose driver transition is this many times the line's RC are held to the Elmore delay
 ELMORE_SPAN = 10
@@ -133,7 +133,9 @@ def _wire(args):
     if args.sets:
         chosen = study.draw(limits, benches)
         study.check_sets(limits, chosen, benches)
-        files.write_if_changed(Path(args.sets), study.render_sets(generator, limits, chosen))
+        orders = study.choose_orders([(name, study.stage_id(pair, item), item) for name, pair, item in chosen],
+                                     benches)
+        files.write_if_changed(Path(args.sets), study.render_sets(generator, limits, chosen, orders))
         print(f"brwire: {len(chosen)} study stages in {args.sets}", file=sys.stderr)
     if args.report:
         report.write_wire(Path(args.report), wires, limits, generator, commit, runner.total)
@@ -141,8 +143,9 @@ def _wire(args):
 
 
 def _stages(args):
-    _check_outputs(args, [args.report], [args.out])
-    limits, chosen = study.read_sets(args.sets)
+    _check_outputs(args, [args.report, args.load_report, args.plot], [args.out])
+    committed = study.read_study(args.sets)
+    limits, chosen = committed.limits, committed.stages
     picked = [(name, identity, item) for name, identity, item in chosen if name == args.set]
     if not picked:
         raise study.StudyError(f"{args.sets} has no stage in set {args.set}")
@@ -153,6 +156,7 @@ def _stages(args):
     corners = list(dict.fromkeys(item.corner for _, _, item in picked))
     benches = _benches(args, twins, corners)
     study.check_sets(limits, chosen, benches)
+    study.stop_on_orders(picked, committed.orders, benches)
     commit = report.provenance([args.sets, args.lib_dir])
     generator = args.generator
 
@@ -161,32 +165,79 @@ def _stages(args):
     study.check_far_ends(results, benches)
     elmore = stage.elmore_check(benches, results, ELMORE_SPAN)
 
+    # the pi and the chosen load of every stage
+    load_runner = _runner(args)
+    rows = []
+    for _, identity, item in picked:
+        bench = benches[(item.twin, item.corner)]
+        order = committed.orders[identity]
+        rows.append(report.LoadRow(item, identity, order, study.load_of(bench, item, 1),
+                                   study.load_of(bench, item, order)))
+    requests = [(row.stage, {f"order {q}": load for q, load in ((1, row.pi), (row.order, row.load))})
+                for row in rows]
+    for row, result, found in zip(rows, results, stage.run_loads(benches, requests, load_runner)):
+        row.line = result.runs["capacitor"]
+        row.pi_figures = found["order 1"]
+        row.figures = found[f"order {row.order}"]
+
     if args.out:
         out = Path(args.out)
         date = runner.total.simulated
         nets = []
-        for (_, identity, item), result in zip(picked, results):
+        for (_, identity, item), result, row in zip(picked, results, rows):
             bench = benches[(item.twin, item.corner)]
-            nets.append((bench.library, out / identity, stage.stage_net(bench, item, result.runs["receiver"].sections)))
+            net = stage.stage_net(bench, item, result.runs["receiver"].sections)
+            chain = spef.reduced(row.load, bench.receiver_capacitance * bench.header.cap_unit_f / 1e-12)
+            nets.append((bench.library, out / identity, net, chain))
         _write_and_read(nets, date, args.jobs)
-        print(f"brwire: OpenSTA read the {len(nets)} stages written under {out}", file=sys.stderr)
+        print(f"brwire: OpenSTA read the {len(nets)} stages written under {out}, each with its ladder and its "
+              f"reduced load", file=sys.stderr)
     if args.report:
         report.write_stages(Path(args.report), results, benches, generator, commit, runner.total, elmore)
-    print(f"brwire: {len(results)} stages of set {args.set}, {runner.total.sweeps} sweeps, {runner.total.cached} "
-          f"from the cache, {runner.total.spent_s:.1f} s ngspice cpu in this run", file=sys.stderr)
+    if args.load_report:
+        ranges = report.pi_ranges(committed, benches)
+        report.write_load(Path(args.load_report), rows, benches, ranges, generator, commit, load_runner.total)
+    if args.plot:
+        report.plot_load(Path(args.plot), rows, benches)
+    print(f"brwire: {len(results)} stages of set {args.set}, {runner.total.sweeps + load_runner.total.sweeps} "
+          f"sweeps, {runner.total.cached + load_runner.total.cached} from the cache, "
+          f"{runner.total.spent_s + load_runner.total.spent_s:.1f} s ngspice cpu in this run", file=sys.stderr)
     return 0
 
 
 def _write_and_read(nets, date, jobs):
-    """Writes each stage's files and has OpenSTA read them, one sta process a stage."""
+    """Writes each stage's files and has OpenSTA read its ladder and its reduced load, one sta process each."""
     def one(item):
-        library, folder, net = item
+        library, folder, net, chain = item
         folder.mkdir(parents=True, exist_ok=True)
-        files = spef.write_stage(folder, net, date)
-        return spef.read_with_opensta(library, files, net)
+        paths = spef.write_stage(folder, net, date)
+        spef.read_with_opensta(library, paths, net)
+        reduced = dict(paths, spef=folder / f"{net.design}.load.spef")
+        spef.write_spef(reduced["spef"], net, date, chain)
+        return spef.read_with_opensta(library, reduced, net, chain)
 
     with ThreadPoolExecutor(max_workers=jobs or len(os.sched_getaffinity(0))) as pool:
         list(pool.map(one, nets))
+
+
+def _bench(args):
+    _check_outputs(args, [])
+    signoff = bench.signoff_environment()
+    built = bench.signoff_bench(args.twin, args.cell, signoff, Path(args.lib_dir))
+    benches = {(args.twin, signoff.corner): built}
+    runner = _runner(args)
+    entries, points = bench.run_load_gate(args.sets, benches, runner, args.twin, signoff.corner, args.cell)
+    orders = {}
+    for _, order in entries:
+        orders[order] = orders.get(order, 0) + 1
+    print(f"{args.twin} {args.cell} {signoff.corner}: {len(entries)} held-out stages on their committed loads "
+          f"({', '.join(f'order {order} {count}' for order, count in sorted(orders.items()))}) against the full "
+          f"line ended by {built.receiver_capacitance * built.header.cap_unit_f / 1e-15:.4g} fF")
+    for line in bench.load_lines(points):
+        print(line)
+    print(f"brwire: {runner.total.sweeps} sweeps, {runner.total.cached} from the cache, "
+          f"{runner.total.spent_s:.1f} s ngspice cpu in this run", file=sys.stderr)
+    return 0
 
 
 def _pending(args):
@@ -252,8 +303,23 @@ def _parsers():
     stages.add_argument("--lib-dir", default="lib", help="folder of the written libraries (default: lib)")
     stages.add_argument("--out", help="write each stage's SPEF, Verilog and SDC under this folder and read them in OpenSTA")
     stages.add_argument("--report", help="write the stage report here")
+    stages.add_argument("--load-report", help="write the report of the reduced loads here")
+    stages.add_argument("--plot", help="write a PNG of the pi's errors against length here")
     _run_options(stages)
     stages.set_defaults(run=_stages)
+
+    benching = commands.add_parser("bench", help="a sign-off command bench",
+                                   description="Run a sign-off bench at SIGNOFF_CORNER on SIGNOFF_HEADER and "
+                                               "SIGNOFF_NETLIST and print its figures as name = value.")
+    benching.add_argument("kind", choices=("load",), help="load: the held-out stages on their committed loads "
+                                                          "against the capacitor-ended line")
+    benching.add_argument("--twin", required=True, help=f"cell library twin ({', '.join(TWINS)})")
+    benching.add_argument("--cell", required=True, help=f"driver cell, by short name ({', '.join(CELLS)})")
+    benching.add_argument("--sets", default="tests/cases/study/sets.json", help="study file (default: "
+                                                                                  "tests/cases/study/sets.json)")
+    benching.add_argument("--lib-dir", default="lib", help="folder of the written libraries (default: lib)")
+    _run_options(benching)
+    benching.set_defaults(run=_bench)
 
     listing = commands.add_parser("pending", help="print the open rows of the pending list",
                                   description="Print the open rows of signoff/pending.")

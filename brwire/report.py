@@ -1,9 +1,12 @@
 import subprocess
+from dataclasses import dataclass
 from pathlib import Path
 
 from . import files
+from .bench import LOAD_FIGURES, share
 from .corners import CORNERS
 from .grid import BOUND_PCT, BOUND_PS, REFINE_MARGIN, REFINE_ROUNDS
+from .reduce import MAX_ORDER, ORDER_PCT
 from .stage import FIGURES, SETTLED_PCT, TERMINATIONS
 from .study import LENGTH_STEP_UM, LIMIT_BISECTIONS, MARGIN, limit_table
 from .wire import LENGTH_MAX_UM, LENGTH_MIN_UM, wire_report_lines
@@ -254,3 +257,210 @@ def write_stages(path, results, benches, generator, commit, total, elmore):
     record = (f"{STAGES_RECORD} in {total.sweeps} sweeps, the last of them on {total.simulated}, with "
               f"{total.cpu_s:.1f} s of ngspice CPU time in all.\n")
     return _written(path, body, record, STAGES_RECORD)
+
+
+# reduced loads
+
+LOAD_RECORD = "The loads were simulated"
+LENGTH_BANDS_UM = (20, 100, 300, 1000, 2000, 4000)
+
+
+@dataclass
+class LoadRow:
+    """A stage of a set on its pi and its chosen load, with the capacitor-ended line they stand for."""
+
+    stage: object
+    identity: str
+    order: int
+    pi: object
+    load: object
+    line: object = None
+    pi_figures: dict = None
+    figures: dict = None
+
+
+def _shares(row, figures, time_unit_s):
+    return {name: share(figures[figure], row.line.figures[figure], time_unit_s) for name, figure in LOAD_FIGURES.items()}
+
+
+def pi_ranges(committed, benches):
+    """For each driver, layer and corner, the longest stage of either set below the first that takes an order
+    above 1, from the committed orders."""
+    groups = {}
+    for _, identity, item in committed.stages:
+        groups.setdefault((item.twin, item.corner, item.cell, item.layer), []).append((item, committed.orders[identity]))
+    limits = {limit.key(): limit for limit in committed.limits}
+    ranges = []
+    for key, entries in groups.items():
+        entries.sort(key=lambda entry: (entry[0].length_um, entry[0].edge, entry[0].slew))
+        first = next((entry for entry in entries if entry[1] > 1), None)
+        below = [entry for entry in entries if first is None or entry[0].length_um < first[0].length_um]
+        ranges.append({"key": key, "limit_um": limits[key].length_um, "stages": len(entries),
+                       "higher": sum(1 for entry in entries if entry[1] > 1),
+                       "pi_up_to_um": below[-1][0].length_um if below else None, "first": first})
+    return ranges
+
+
+def _elements(load):
+    return ", ".join(f"{name} {value:.4g}" if name.startswith("C") else f"{name} {value * 1e3:.4g}"
+                     for name, value in load.elements())
+
+
+def write_load(path, rows, benches, ranges, generator, commit, total):
+    """The pi and the chosen load of every stage of a set against the capacitor-ended line."""
+    unit = {key: bench.header.time_unit_s for key, bench in benches.items()}
+    lines = [
+        "# Moment-matched loads of the development set",
+        "",
+        f"Written by `{generator}` from the sources of {commit}.",
+        "",
+        "Each stage's line, ended by the receiver's written pin capacitance, is reduced to an RC ladder C1, R1, C2, "
+        "... C(q+1) seen from the driver, which matches the first 2q+1 moments of the driving-point admittance. "
+        "The moments come in closed form from the line's ABCD matrix, and the ladder is the Cauer realisation at "
+        "infinity of the [q/q] Pade approximant of Y(s)/s, computed in exact rational arithmetic. Order 1 is the pi. "
+        f"The order starts at 1 and is the lowest at which the next order moves the driving-point delay and "
+        f"transition of the stage's linear driver by less than {ORDER_PCT:g}%. That driver is a ramp behind Rd, "
+        "where Rd is the table's slope of transition against load at the total capacitance times the derate over "
+        "ln((1 - first) / (1 - last)) of the slew thresholds, and the ramp's duration gives the table's transition "
+        f"on the lumped total capacitance. Above order {MAX_ORDER} the rule stops with an error. The orders were "
+        "chosen when the sets were drawn and are read from the study file.",
+        "",
+        "Each stage was then simulated in ngspice with the transistor-level driver on its pi, on its chosen load "
+        "and on the full line ended by a capacitor of the same value (the capacitor-ended run of the stage "
+        "report). An error is the load's cell delay or driver transition against the full line's, given in "
+        f"percent and as a share of the bound ({BOUND_PCT:g}% or {BOUND_PS:g} ps, whichever is larger). The same "
+        "comparison on the held-out set, at its committed orders, is sign-off's load_delay and load_slew rows.",
+        "",
+        "| Twin | Corner | Cell | Stages | Orders | Worst delay share | Worst transition share | "
+        "Worst pi delay share | Worst pi transition share |",
+        "| --- | --- | --- | --- | --- | --- | --- | --- | --- |",
+    ]
+    groups = {}
+    for row in rows:
+        groups.setdefault((row.stage.twin, row.stage.corner, row.stage.cell), []).append(row)
+    for key, group in groups.items():
+        time_unit = unit[key[:2]]
+        counts = {}
+        for row in group:
+            counts[row.order] = counts.get(row.order, 0) + 1
+        chosen = [_shares(row, row.figures, time_unit) for row in group]
+        alone = [_shares(row, row.pi_figures, time_unit) for row in group]
+        worst = [max(item[name] for item in items) for items in (chosen, alone) for name in LOAD_FIGURES]
+        orders = ", ".join(f"{order}: {count}" for order, count in sorted(counts.items()))
+        lines.append(f"| {' | '.join(key)} | {len(group)} | {orders} | " + " | ".join(f"{value:.3f}" for value in worst)
+                     + " |")
+
+    # where the pi alone is chosen
+    lines += [
+        "",
+        "## Where the pi alone is chosen",
+        "",
+        "From the committed orders of both sets, the longest stage below the first one of a higher order, for "
+        "each driver, layer and corner. This is a finding of the rule, not a limit. Every length up to the "
+        "driver's limit is studied and gated at its own order.",
+        "",
+        "| Twin | Corner | Cell | Layer | Limit (um) | Stages | Above order 1 | Pi alone up to (um) | "
+        "First of a higher order |",
+        "| --- | --- | --- | --- | --- | --- | --- | --- | --- |",
+    ]
+    for item in ranges:
+        first = item["first"]
+        up_to = "none" if item["pi_up_to_um"] is None else f"{item['pi_up_to_um']:g}"
+        where = "none" if first is None else (f"{first[0].length_um:g} um, {first[0].edge}, "
+                                              f"{first[0].slew * 1e3:.4g} ps, order {first[1]}")
+        lines.append(f"| {' | '.join(item['key'])} | {item['limit_um']:g} | {item['stages']} | {item['higher']} | "
+                     f"{up_to} | {where} |")
+
+    # the pi against length
+    bands = list(zip(LENGTH_BANDS_UM, LENGTH_BANDS_UM[1:]))
+    lines += [
+        "",
+        "## The pi alone against length",
+        "",
+        "The largest pi error of the development set in each band of length, over both edges and the three "
+        "corners, given as delay / transition in percent against the full line. A dash marks a band with no stage.",
+        "",
+        "| Twin | Cell | Layer | " + " | ".join(f"{low:g} to {high:g} um" for low, high in bands) + " |",
+        "| --- | --- | --- | " + " | ".join("---" for _ in bands) + " |",
+    ]
+    by_layer = {}
+    for row in rows:
+        by_layer.setdefault((row.stage.twin, row.stage.cell, row.stage.layer), []).append(row)
+    for key, group in sorted(by_layer.items()):
+        cells = []
+        for low, high in bands:
+            inside = [row for row in group if low <= row.stage.length_um < high or
+                      (high == LENGTH_BANDS_UM[-1] and row.stage.length_um == high)]
+            if not inside:
+                cells.append("-")
+                continue
+            errors = []
+            for name, figure in LOAD_FIGURES.items():
+                moves = [(row.pi_figures[figure] / row.line.figures[figure] - 1) * 100 for row in inside]
+                errors.append(max(moves, key=abs))
+            cells.append(f"{errors[0]:+.2f} / {errors[1]:+.2f}")
+        lines.append(f"| {' | '.join(key)} | " + " | ".join(cells) + " |")
+
+    # every stage
+    for twin, corner in benches:
+        found = [row for row in rows if (row.stage.twin, row.stage.corner) == (twin, corner)]
+        if not found:
+            continue
+        ps = benches[(twin, corner)].header.time_unit_s / 1e-12
+        lines += ["", f"## {twin} at {corner}", "",
+                  "Elements are in fF and ohm from the driver. Delay and transition are given as full line / "
+                  "chosen load in ps, then the chosen load's and the pi's errors in percent.", "",
+                  "| Cell | Arc | Edge | Side | Layer | Length (um) | Slew (ps) | N | Order | Elements | Cell delay | "
+                  "Driver transition | Load error (%) | Pi error (%) |",
+                  "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |"]
+        for row in found:
+            item = row.stage
+            side = " ".join(f"{pin}={level}" for pin, level in item.side) or "none"
+            figures = [f"{row.line.figures[figure] * ps:.2f} / {row.figures[figure] * ps:.2f}"
+                       for figure in LOAD_FIGURES.values()]
+            errors = [" / ".join(_pct(found_figures[figure], row.line.figures[figure])
+                                 for figure in LOAD_FIGURES.values()) for found_figures in (row.figures, row.pi_figures)]
+            lines.append(f"| {item.cell} | {item.related}-{item.pin} | {item.edge} | {side} | {item.layer} | "
+                         f"{item.length_um:g} | {item.slew * ps:.4g} | {row.line.sections} | {row.order} | "
+                         f"{_elements(row.load)} | {' | '.join(figures)} | {errors[0]} | {errors[1]} |")
+    lines.append("")
+
+    body = "\n".join(lines) + "\n"
+    record = (f"{LOAD_RECORD} in {total.sweeps} sweeps, the last of them on {total.simulated}, with "
+              f"{total.cpu_s:.1f} s of ngspice CPU time in all. The full lines are those of the stage report.\n")
+    return _written(path, body, record, LOAD_RECORD)
+
+
+def plot_load(path, rows, benches):
+    """The pi's delay and transition errors against length, a panel for each driver and layer."""
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    cells = sorted({row.stage.cell for row in rows})
+    layers = sorted({row.stage.layer for row in rows})
+    figure, axes = pyplot.subplots(len(cells), len(layers), figsize=(5 * len(layers), 3.6 * len(cells)),
+                                   squeeze=False, sharex=True)
+    for (i, cell), (j, layer) in ((pair_cell, pair_layer) for pair_cell in enumerate(cells)
+                                  for pair_layer in enumerate(layers)):
+        axis = axes[i][j]
+        for name, figure_name, marker in (("delay", "cell_delay", "o"), ("transition", "driver_transition", "x")):
+            for twin in sorted({row.stage.twin for row in rows}):
+                found = sorted((row for row in rows if (row.stage.cell, row.stage.layer, row.stage.twin) ==
+                                (cell, layer, twin)), key=lambda row: row.stage.length_um)
+                if not found:
+                    continue
+                axis.scatter([row.stage.length_um for row in found],
+                             [(row.pi_figures[figure_name] / row.line.figures[figure_name] - 1) * 100 for row in found],
+                             marker=marker, s=14, label=f"{twin} {name}")
+        axis.axhline(BOUND_PCT, color="grey", linewidth=0.8)
+        axis.axhline(-BOUND_PCT, color="grey", linewidth=0.8)
+        axis.set_xscale("log")
+        axis.set_title(f"{cell} on {layer}")
+        axis.set_xlabel("length (um)")
+        axis.set_ylabel("pi error against the full line (%)")
+        axis.legend(fontsize=7)
+    figure.tight_layout()
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(path, dpi=120)
+    pyplot.close(figure)

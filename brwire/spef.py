@@ -134,23 +134,60 @@ def _format(value):
     return format(value, DIGITS)
 
 
-# node names, ground caps in pF and the resistance of one section in kohm
+@dataclass(frozen=True)
+class Chain:
+    """Ground capacitors in pF from the driver pin to the receiver pin, and the resistors between, in kohm."""
+
+    capacitances: tuple
+    resistances: tuple
+
+
 def ladder(net):
+    """The detailed line of N equal pi sections."""
     count = net.sections
-    nodes = [f"{DRIVER}:{net.driver_output}"]
-    nodes += [f"{NET}:{index}" for index in range(1, count)]
-    nodes.append(f"{RECEIVER}:{RECEIVER_INPUT}")
     capacitance = net.capacitance_f * 1e12
-    caps = [capacitance / (2 * count)] + [capacitance / count] * (count - 1) + [capacitance / (2 * count)]
-    return nodes, caps, net.resistance_ohm * 1e-3 / count
+    caps = (capacitance / (2 * count),) + (capacitance / count,) * (count - 1) + (capacitance / (2 * count),)
+    return Chain(caps, (net.resistance_ohm * 1e-3 / count,) * count)
 
 
-def write_spef(path, net, date):
+def reduced(load, pin_capacitance_pf):
+    """A reduced load (fF, kohm) whose far capacitor holds the receiver pin, with the pin taken out, because
+    OpenSTA adds the pin's own capacitance to its node."""
+    caps = [value * 1e-3 for value in load.capacitances]
+    caps[-1] -= pin_capacitance_pf
+    if not caps[-1] > 0:
+        raise SpefError(f"the load's far capacitor {load.capacitances[-1]:g} fF does not exceed the receiver pin's "
+                        f"{pin_capacitance_pf * 1e3:g} fF")
+    if not load.resistances:
+        raise SpefError("a lumped load has no node for the receiver pin apart from the driver's")
+    return Chain(tuple(caps), tuple(load.resistances))
+
+
+def _nodes(net, chain):
+    count = len(chain.resistances)
+    return ([f"{DRIVER}:{net.driver_output}"] + [f"{NET}:{index}" for index in range(1, count)]
+            + [f"{RECEIVER}:{RECEIVER_INPUT}"])
+
+
+def _check_chain(net, chain):
+    caps, resistances = chain.capacitances, chain.resistances
+    if len(caps) != len(resistances) + 1 or not resistances:
+        raise SpefError(f"stage {net.design}: a chain of {len(caps)} capacitors and {len(resistances)} resistors "
+                        f"is not a ladder")
+    for value in (*caps, *resistances):
+        if not _number(value) or not math.isfinite(value) or value <= 0:
+            raise SpefError(f"stage {net.design}: chain element {value!r} is not a positive finite number")
+
+
+def write_spef(path, net, date, chain=None):
+    """The stage's net as a *D_NET, the detailed ladder unless a chain is given."""
     check_stage(net)
     date = str(date)
     if not date or '"' in date or not date.isprintable():
         raise SpefError(f"stage {net.design}: date {date!r} cannot be written as a SPEF string")
-    nodes, caps, resistance = ladder(net)
+    chain = ladder(net) if chain is None else chain
+    _check_chain(net, chain)
+    nodes = _nodes(net, chain)
 
     lines = [
         '*SPEF "IEEE 1481-1998"',
@@ -168,7 +205,7 @@ def write_spef(path, net, date):
         "*R_UNIT 1 KOHM",
         "*L_UNIT 1 HENRY",
         "",
-        f"*D_NET {NET} {_format(net.capacitance_f * 1e12)}",
+        f"*D_NET {NET} {_format(math.fsum(chain.capacitances))}",
         "",
         "*CONN",
         f"*I {DRIVER}:{net.driver_output} O *D {net.driver}",
@@ -176,9 +213,10 @@ def write_spef(path, net, date):
         "",
         "*CAP",
     ]
-    lines += [f"{index} {node} {_format(cap)}" for index, (node, cap) in enumerate(zip(nodes, caps), 1)]
+    lines += [f"{index} {node} {_format(cap)}" for index, (node, cap) in enumerate(zip(nodes, chain.capacitances), 1)]
     lines += ["", "*RES"]
-    lines += [f"{index} {nodes[index - 1]} {nodes[index]} {_format(resistance)}" for index in range(1, len(nodes))]
+    lines += [f"{index} {nodes[index - 1]} {nodes[index]} {_format(value)}"
+              for index, value in enumerate(chain.resistances, 1)]
     lines.append("*END")
     files.replace_text(path, "\n".join(lines) + "\n")
 
@@ -227,22 +265,28 @@ def write_stage(folder, net, date):
     return paths
 
 
-# near cap, resistance and far cap of the line loaded by the receiver pin, matched to
+# near cap, resistance and far cap of a chain loaded by the receiver pin, matched to
 # the first three admittance moments at the driver as OpenSTA reduces a detailed net
-def ladder_pi(net, pin_capacitance):
-    _, caps, resistance = ladder(net)
+def chain_pi(chain, pin_capacitance):
+    caps = chain.capacitances
     y1, y2, y3 = caps[-1] + pin_capacitance, 0.0, 0.0
-    for cap in reversed(caps[:-1]):
+    for cap, resistance in zip(reversed(caps[:-1]), reversed(chain.resistances)):
         y1, y2, y3 = (y1 + cap, y2 - resistance * y1 * y1,
                       y3 - 2 * resistance * y1 * y2 + resistance * resistance * y1 ** 3)
     far = y2 * y2 / y3
     return y1 - far, -y3 * y3 / y2 ** 3, far
 
 
+def ladder_pi(net, pin_capacitance):
+    return chain_pi(ladder(net), pin_capacitance)
+
+
 # running OpenSTA
 
-def read_with_opensta(liberty, paths, net):
+def read_with_opensta(liberty, paths, net, chain=None):
+    """OpenSTA's reading of a stage's SPEF, held to the chain it was written from (the ladder by default)."""
     check_stage(net)
+    chain = ladder(net) if chain is None else chain
     executable = shutil.which("sta")
     if executable is None:
         raise SpefError("sta: not found on PATH")
@@ -276,7 +320,7 @@ def read_with_opensta(liberty, paths, net):
     if complaints:
         raise SpefError(f"{spef}: sta printed '{complaints[0]}'")
 
-    return _figures(spef, net, _sections(spef, done.stdout))
+    return _figures(spef, net, chain, _sections(spef, done.stdout))
 
 
 def _sections(spef, output):
@@ -405,7 +449,7 @@ def _near(value, expected, tolerance):
     return abs(value - expected) <= tolerance * abs(expected) + 1e-8
 
 
-def _figures(spef, net, sections):
+def _figures(spef, net, chain, sections):
     _units(spef, sections["units"])
     lumped = _arcs(spef, sections["lumped"], "lumped", net)
     unannotated, partial = _annotation(spef, sections["annotation"])
@@ -424,14 +468,14 @@ def _figures(spef, net, sections):
         if not driver[edge]["pi"]:
             raise SpefError(f"{spef}: sta timed the {edge} arc of the driver without a pi model of net {NET}")
 
-    wire = net.capacitance_f * 1e12
+    wire = math.fsum(chain.capacitances)
     if not all(_near(value, wire, TOLERANCE) for value in capacitances["wire"]):
         low, high = capacitances["wire"]
         raise SpefError(f"{spef}: sta reads a wire capacitance of {low:g} to {high:g} pF on net {NET}, "
-                        f"the line has {wire:g} pF")
+                        f"the written net has {wire:g} pF")
 
     # the receiver takes its rise or fall capacitance, so the pi may lie anywhere between the two
-    bounds = [ladder_pi(net, cap) for cap in capacitances["pin"]]
+    bounds = [chain_pi(chain, cap) for cap in capacitances["pin"]]
     figures = {
         "unannotated": tuple(unannotated),
         "pin_capacitance": capacitances["pin"],
@@ -446,7 +490,7 @@ def _figures(spef, net, sections):
             high = max(bound[index] for bound in bounds)
             if not (_near(value, low, TOLERANCE) or _near(value, high, TOLERANCE) or low <= value <= high):
                 raise SpefError(f"{spef}: sta's pi of net {NET} on the {edge} edge has {name} {value:g}, "
-                                f"the written line gives {low:g} to {high:g}")
+                                f"the written net gives {low:g} to {high:g}")
         figures[edge] = {
             "lumped_delay": lumped[edge]["delay"][0][0],
             "lumped_slew": lumped[edge]["slew"][0][0],

@@ -274,6 +274,12 @@ def _instance(name, netlist, mapping, cell):
     return f"{name} {' '.join(nodes)} {cell}"
 
 
+def _driver(bench, stage, tag, output):
+    mapping = {stage.related.lower(): "in", bench.cell_defs[stage.cell].output.lower(): output}
+    mapping.update({pin.lower(): "vpwr" if level else "vgnd" for pin, level in stage.side})
+    return _instance(f"x{tag}_drv", bench.netlists[stage.cell], mapping, full_name(bench.twin, stage.cell))
+
+
 def copy_lines(bench, stage, termination, sections):
     """One copy of the stage: the driver, the ladder and its termination, on nodes of its own."""
     tag = f"{TAGS[termination]}{sections}"
@@ -284,10 +290,7 @@ def copy_lines(bench, stage, termination, sections):
     def node(k):
         return f"{tag}_{k}"
 
-    mapping = {stage.related.lower(): "in", bench.cell_defs[stage.cell].output.lower(): node(0)}
-    mapping.update({pin.lower(): "vpwr" if level else "vgnd" for pin, level in stage.side})
-    lines = [f"* {termination}, {sections} sections",
-             _instance(f"x{tag}_drv", bench.netlists[stage.cell], mapping, full_name(bench.twin, stage.cell))]
+    lines = [f"* {termination}, {sections} sections", _driver(bench, stage, tag, node(0))]
     for k in range(sections):
         lines.append(f"r{tag}_{k + 1} {node(k)} {node(k + 1)} {resistance:.6g}")
     for k in range(sections + 1):
@@ -308,27 +311,21 @@ def meas_name(edge, tag, figure):
     return f"{edge}_{tag}_{figure}"
 
 
-def pair_sweep(bench, stages, window):
-    """One deck of a stage at its edges, every termination and every section count of the window."""
+def pair_sweep(bench, stages, window, terminations=TERMINATIONS):
+    """One deck of a stage at its edges, each termination and every section count of the window."""
     header = bench.header
     first = stages[0]
     copies, probes = [], []
-    for termination in TERMINATIONS:
+    for termination in terminations:
         for sections in window:
             tag, near, far, lines = copy_lines(bench, first, termination, sections)
             copies += lines + [""]
             probes.append((tag, near, far))
 
-    elmore = elmore_ns(bench, first) * header.time_unit_s
     steps, expected = [], {}
     for stage in stages:
         out_edge = bench.out_edge(stage)
-        delay, transition = bench.lookup(stage)
-        ramp = testbench.ramp_s(header, stage.slew, stage.edge)
-        stop = testbench.START_S + ramp + settling_s(header, transition) + delay * header.time_unit_s \
-            + TAIL_ELMORES * elmore
-        steps += [testbench.ramp_pwl(header, "vin", stage.slew, stage.edge, 2 * stop),
-                  f"tran {ramp / testbench.STEPS_PER_RAMP:.6g} {stop:.6g} 0 {stop / 50:.6g}"]
+        steps += _transient(bench, stage)
         names = []
         for tag, near, far in probes:
             steps += [
@@ -349,15 +346,26 @@ def pair_sweep(bench, stages, window):
         "steps": "\n".join(steps),
     })
     cells = bench.netlists[first.cell] + "\n"
-    if first.cell != RECEIVER:
+    if first.cell != RECEIVER and "receiver" in terminations:
         cells += bench.netlists[RECEIVER] + "\n"
     return sim.Sweep(label, deck, {"header.spice": bench.models, "cells.spice": cells}, expected)
 
 
-def _figures(bench, values, edge, tag):
+def _transient(bench, stage):
+    """The input ramp and a transient long enough for the table's delay and transition and the line's tail."""
+    header = bench.header
+    delay, transition = bench.lookup(stage)
+    ramp = testbench.ramp_s(header, stage.slew, stage.edge)
+    stop = testbench.START_S + ramp + settling_s(header, transition) + delay * header.time_unit_s \
+        + TAIL_ELMORES * elmore_ns(bench, stage) * header.time_unit_s
+    return [testbench.ramp_pwl(header, "vin", stage.slew, stage.edge, 2 * stop),
+            f"tran {ramp / testbench.STEPS_PER_RAMP:.6g} {stop:.6g} 0 {stop / 50:.6g}"]
+
+
+def _figures(bench, values, edge, tag, names=FIGURES):
     unit, derate = bench.header.time_unit_s, bench.header.derate
     figures = {}
-    for figure in FIGURES:
+    for figure in names:
         value = values[meas_name(edge, tag, figure)] / unit
         figures[figure] = value / derate if figure.endswith("transition") else value
     return figures
@@ -370,11 +378,14 @@ def bench_of(benches, stage):
     return bench
 
 
-def run_stages(benches, stages, runner, phase="direct runs"):
+def run_stages(benches, stages, runner, phase="direct runs", terminations=TERMINATIONS):
     """Direct runs of stages, each termination on a ladder doubled from 8 sections until it settles.
 
     benches maps (twin, corner) to its Bench, and every sweep of a batch goes to the runner's one pool.
     """
+    unknown = [name for name in terminations if name not in TERMINATIONS]
+    if unknown or not terminations:
+        raise StageError(f"terminations {terminations!r} are not some of {', '.join(TERMINATIONS)}")
     for stage in stages:
         bench_of(benches, stage).check(stage)
     pairs = {}
@@ -385,21 +396,22 @@ def run_stages(benches, stages, runner, phase="direct runs"):
         group.append(stage)
 
     sequences = {(key, stage.edge, termination): [] for key, group in pairs.items() for stage in group
-                 for termination in TERMINATIONS}
+                 for termination in terminations}
     counts = {key: [] for key in pairs}
     windows = dict.fromkeys(pairs, 0)
     settled = {}
     active = list(pairs)
     while active:
         built = {key: WINDOWS[windows[key]] for key in active}
-        sweeps = [pair_sweep(bench_of(benches, pairs[key][0]), pairs[key], built[key]) for key in active]
+        sweeps = [pair_sweep(bench_of(benches, pairs[key][0]), pairs[key], built[key], terminations)
+                  for key in active]
         results = runner.run(sweeps, phase)
         following = []
         for key, result in zip(active, results):
             counts[key] += built[key]
             more = False
             for stage in pairs[key]:
-                for termination in TERMINATIONS:
+                for termination in terminations:
                     sequence = sequences[(key, stage.edge, termination)]
                     for sections in built[key]:
                         tag = f"{TAGS[termination]}{sections}"
@@ -422,12 +434,94 @@ def run_stages(benches, stages, runner, phase="direct runs"):
     for stage in stages:
         key = stage.pair()
         runs = {}
-        for termination in TERMINATIONS:
+        for termination in terminations:
             sequence = sequences[(key, stage.edge, termination)]
             index, moves = settled[(key, stage.edge, termination)]
             history = tuple(zip(counts[key], sequence))
             runs[termination] = Run(counts[key][index], sequence[index], moves, history)
         done.append(StageResult(stage, runs, bench_of(benches, stage).total_capacitance(stage)))
+    return done
+
+
+# reduced loads
+
+LOAD_FIGURES = ("cell_delay", "driver_transition")
+
+
+def load_lines(tag, near, load):
+    """A reduced load from near, its capacitors in fF and resistors in kohm, as SPICE lines."""
+    capacitances = load.capacitances
+    nodes = [near] + [f"{tag}_{k}" for k in range(1, len(capacitances))]
+    lines = [f"c{tag}_{k + 1} {node} 0 {value * 1e-15:.9g}" for k, (node, value) in enumerate(zip(nodes, capacitances))]
+    lines += [f"r{tag}_{k + 1} {nodes[k]} {nodes[k + 1]} {value * 1e3:.9g}" for k, value in enumerate(load.resistances)]
+    return lines
+
+
+def load_sweep(bench, stages, loads):
+    """One deck of a stage at its edges, with a copy of the driver on each named load."""
+    first = stages[0]
+    copies, tags = [], {}
+    for index, (name, load) in enumerate(loads.items()):
+        tag = f"q{index}"
+        tags[name] = tag
+        copies += [f"* {name}", _driver(bench, first, tag, f"{tag}_0"), *load_lines(tag, f"{tag}_0", load), ""]
+
+    steps, expected = [], {}
+    for stage in stages:
+        out_edge = bench.out_edge(stage)
+        steps += _transient(bench, stage)
+        names = []
+        for name, tag in tags.items():
+            near = f"{tag}_0"
+            steps += [
+                testbench.delay_meas(bench.header, meas_name(stage.edge, tag, "cell_delay"), "in", stage.edge, near,
+                                     out_edge),
+                testbench.transition_meas(bench.header, meas_name(stage.edge, tag, "driver_transition"), near,
+                                          out_edge),
+            ]
+            names += [meas_name(stage.edge, tag, figure) for figure in LOAD_FIGURES]
+        steps.append("destroy all")
+        expected[f"{stage.edge} loads"] = names
+
+    label = f"{first.name.replace(f' {first.edge} ', ' ')} loads {', '.join(loads)}"
+    deck = sim.render(testbench.DECKS / "stage.sp", {
+        "label": label,
+        **testbench.supplies(bench.header),
+        "copies": "\n".join(copies).rstrip(),
+        "steps": "\n".join(steps),
+    })
+    return sim.Sweep(label, deck, {"header.spice": bench.models, "cells.spice": bench.netlists[first.cell] + "\n"},
+                     expected), tags
+
+
+def run_loads(benches, requests, runner, phase="reduced loads"):
+    """Each stage's driver on each of its named reduced loads, one deck for both edges of a stage.
+
+    requests pairs each stage with a map of names to loads, and the result maps each name to the driving
+    point's cell delay and transition in library time units, a map a request.
+    """
+    pairs = {}
+    for stage, loads in requests:
+        bench_of(benches, stage).check(stage)
+        if not loads:
+            raise StageError(f"{stage.name}: no load to run")
+        group = pairs.setdefault(stage.pair(), ({}, []))
+        for name, load in loads.items():
+            if group[0].setdefault(name, load) != load:
+                raise StageError(f"{stage.name}: two loads are named {name}")
+        if any(other.edge == stage.edge for other in group[1]):
+            raise StageError(f"{stage.name}: listed twice")
+        group[1].append(stage)
+
+    built = {key: load_sweep(bench_of(benches, stages[0]), stages, loads) for key, (loads, stages) in pairs.items()}
+    results = runner.run([sweep for sweep, _ in built.values()], phase)
+    values = {key: result.values for key, result in zip(built, results)}
+    done = []
+    for stage, loads in requests:
+        tags = built[stage.pair()][1]
+        bench = bench_of(benches, stage)
+        done.append({name: _figures(bench, values[stage.pair()], stage.edge, tags[name], LOAD_FIGURES)
+                     for name in loads})
     return done
 
 

@@ -61,6 +61,17 @@ class Table:
         upper = (1 - weight_2) * self.values[high_1, low_2] + weight_2 * self.values[high_1, high_2]
         return float((1 - weight_1) * lower + weight_1 * upper)
 
+    def slope_2(self, x1, x2):
+        """Slope against index_2 of the bilinear surface, at x2 taken from the interval below a grid value."""
+        low_1, high_1, weight_1 = _bracket("index_1", self.index_1, x1)
+        low_2, high_2, _ = _bracket("index_2", self.index_2, x2)
+        if high_2 == low_2:
+            raise TableError("a table of one index_2 value has no slope against it")
+        span = self.index_2[high_2] - self.index_2[low_2]
+        lower = (self.values[low_1, high_2] - self.values[low_1, low_2]) / span
+        upper = (self.values[high_1, high_2] - self.values[high_1, low_2]) / span
+        return float((1 - weight_1) * lower + weight_1 * upper)
+
 
 def _bracket(name, axis, x):
     try:

@@ -524,14 +524,14 @@ def test_a_failed_opensta_read_drops_the_stages_not_started(tmp_path, monkeypatc
     # one worker, twenty stages, and the first read fails: at most the one read already taken may follow it
     read = []
 
-    def fail_first(library, paths, net):
+    def fail_first(library, paths, net, chain=None):
         read.append(net)
         if len(read) == 1:
             raise cli.spef.SpefError("first read fails")
 
     monkeypatch.setattr(cli.spef, "write_stage", lambda folder, net, date: {})
     monkeypatch.setattr(cli.spef, "read_with_opensta", fail_first)
-    nets = [("library.lib", tmp_path / f"stage{number}", f"net{number}") for number in range(20)]
+    nets = [("library.lib", tmp_path / f"stage{number}", f"net{number}", None) for number in range(20)]
     with pytest.raises(cli.spef.SpefError, match="first read fails"):
         cli._write_and_read(nets, "2026-12-20", 1)
     assert len(read) <= 2
