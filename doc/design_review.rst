@@ -18,7 +18,7 @@ Figures in a failing case are the reviewers' own, from runs outside the project,
      - The three-moment pi misses on long met1 with a strong driver (hd buf_8 at ff_100C_1v95, 50 ps falling input, met1 into hd inv_2). The reviewers gave a driving-point delay 7.5% high and a slew 13% low at 4 mm, and a slew about 7% low at 2 mm and 2% low at 1.5 mm. These are the reviewers' figures and were not reproduced as such. The project's run of the stage (``python3 scripts/review_pi_range.py`` on 2026-12-20) printed a delay 9.4% high and a slew 9.8% low at 4 mm, and a slew 9.9% low at 2 mm and 4.1% low at 1.5 mm. The reviewers' decks are not in the project, so the difference between the two is not explained.
      - high
      - First fixed by a range of lengths for the pi. S1 replaced that range by a load whose order is chosen for each stage, with the pi as order 1.
-     - Not built yet, pending rows ``brwire:pi`` and ``brwire:pi_higher_order``. Once built, the load_delay and load_slew gates cover it.
+     - ``brwire/reduce.py`` reduces every stage's line to a load of the order that S1's rule picks, the pi being order 1. The rows load_delay and load_slew of both sign-off configurations gate the held-out stages on their committed loads at all three corners, and ``reports/load.md`` gives the pi's own error against length on the development set. The run of ``scripts/review_load_orders.py`` below repeats this stage against the capacitor-ended line: the pi misses the transition by 13.3% at 4 mm, and the rule picks order 3, whose errors are -0.1% in delay and +0.4% in transition.
    * - R2
      - Weak drivers on long wires fall outside their own tables. hdll ebufn_2 at ss_n40C_1v44 has a maximum capacitance near 92 fF against 343 fF of load on 4 mm of met1 (reviewers' figures, not reproduced here).
      - high
@@ -88,12 +88,12 @@ A second review of the fixed design raised three cases by reading alone. S1 and 
      - A range of lengths for the pi leaves rows on the pending list for good, because the error belongs to the three-moment form. In the runs of ``scripts/review_pi_range.py`` below, the pi's slew error exceeds the bound from 2 mm on at both ff_100C_1v95 and tt_025C_1v80.
      - high
      - The line is reduced to a ladder of order q matched to 2q+1 moments, the Cauer realisation of the [q/q] Pade approximant of Y(s)/s. q is raised from 1 until the driving-point delay and transition of the stage's linear driver move by less than 0.5%, and the choice fails above order 6. Held-out points are gated over every length that the cells' design limits allow.
-     - Not built yet, pending row ``brwire:pi_higher_order``.
+     - ``brwire/reduce.py`` builds the ladder of every order from 1 to 7 in exact rational arithmetic and refuses a non-positive element, and ``study.choose_order`` applies the rule (``tests/test_reduce.py``, with cases just past 0.5% and past order 6). Of the 580 committed stages, 555 take order 1, 22 order 2 and 3 order 3. The rows load_delay and load_slew of both sign-off configurations hold every held-out stage, over every length to each driver's limit, to the bound at all three corners. ``reports/load.md`` gives, for each driver, layer and corner, the length up to which the pi alone was chosen.
    * - S2
      - The earlier design allowed a class of arcs a bound of up to twice 5% or 2 ps with a measured reason, so an arc missing by 8% could pass a widened 10% row and stay in the library.
      - high
      - No bound is widened. Every arc is held to 5% or 2 ps, whichever is larger, and an arc that misses is left out of the library and listed with its error.
-     - For what is built, the refinement bound is fixed (``tests/test_grid.py``) and ``tests/test_signoff_config.py`` fails on a ``wider`` key in either sign-off configuration. The load, Ceff and path gates are not built yet, pending row ``brwire:bound_not_widened``.
+     - For what is built, the refinement bound is fixed (``tests/test_grid.py``) and ``tests/test_signoff_config.py`` fails on a ``wider`` key in either sign-off configuration. The load gates hold every held-out stage to 5% or 2 ps with no class bound and drop no stage. The Ceff and path gates are not built yet, pending row ``brwire:bound_not_widened``.
    * - S3
      - The output-transition Ceff window ended at the upper slew threshold, which a falling output crosses first. In the run of ``scripts/review_fall_window.py`` below, the charge-matched Ceff at the 20% crossing is about four times the one at the 80% crossing, so a window that ends at the upper threshold reads the table far below the right load on a fall.
      - high
@@ -123,7 +123,7 @@ Reference runs after the first landing found two more faults (*Design review of 
      - The pi's misses on long met1 with buf_8 at every corner belong to the three-moment form, not to the driver. Against a line ended by the same capacitor, the two-section load (five moments) stayed within 1.5% on the stages where the pi missed by up to 13%.
      - medium
      - No fix of its own. The order rule of S1 covers it.
-     - Not built yet, pending rows ``brwire:pi`` and ``brwire:pi_higher_order``. Once built, the load_delay and load_slew gates.
+     - The load_delay and load_slew rows, as for S1. On the development set the pi alone misses buf_8's transition on met1 past 1 mm by up to 3.0 times the bound, and the chosen loads stay within 0.33 of it (``reports/load.md``).
 
 Review of the changed design
 ----------------------------
@@ -143,7 +143,7 @@ After the receiver model and the chosen-order load were added, one reviewer who 
      - The order rule hides the planted pi swap. hd buf_8 rising into 3 mm of met4 at tt takes order 1, within 0.03% of order 2, and the swap moves its delay by 11.5%. In the faulty copy the rule sees the swapped pi 11.5% away from order 2, raises the order, and the gate judges an unpatched ladder.
      - high
      - The order of every held-out stage is chosen once in the full build and committed with the study set, and the benches read it instead of choosing again. The held-out set always holds that stage of order 1.
-     - Not built yet, pending rows ``brwire:load_orders`` and ``brwire:fault_pi_swap``. Once built, the swap fault in sign-off and a test that the committed orders equal the rule's.
+     - ``brwire wire --sets`` chooses the order of every stage of both sets and writes it to ``tests/cases/study/sets.json``, and the sign-off benches read it and never choose. ``tests/test_bench.py`` holds the committed orders equal to the rule's. The fault ``pi_swap`` of ``signoff/brwire_hd.toml`` swaps C near and C far where a pi is written into a deck, and sign-off's faults check finds it caught by load_delay_buf_8. In the project's run of ``scripts/review_load_orders.py`` below, the fixed stage takes order 1 with its linear driver 0.014% from order 2, and the swap moves its cell delay by +11.9%.
    * - T2
      - The driver output transition cannot be read from the table at a second Ceff on resistive met1. For hd buf_8 on 2 mm of met1 at tt, ngspice gives 238.5 ps rising and 65.2 ps falling, and even the transistor's own charge up to the last threshold gives a Ceff where the table reads 24.6% and 23.8% short.
      - high
@@ -463,3 +463,51 @@ The scripts were run from the work tree on 2026-12-20 with ``PDK_ROOT`` set to t
      - 0.943
 
 With the combined models every cell falls against the kit by 8 to 19% from tt to ss, and with the older set the same decks move by -6 to +8%. The reviewers' run, whose entries are not known, gave 0.822 to 0.685 (hd buf_8), 0.769 to 0.584 (hdll buf_8), 0.988 to 0.908 (hd inv_2) and 0.968 to 0.819 (hdll inv_2), and 0.95 to 1.09 with the older set, so the two runs agree in kind but not to the figure, and hdll buf_8 at 0.943 lies just outside the reviewers' range. Against the older set, the combined models give figures 7 to 10% larger with their tt section, at tt and at the temperature and supply of ss alike, and 3 to 12% smaller with their ss section, so the shift lies in the ss process section and not in the decks or the operating conditions. buf_8's own gap at tt closes with 8 fF from its internal node (``a_27_47#`` in hd, ``Ab`` in hdll) and from its output to VGND (1.018 for hd and 0.973 for hdll), and 4 fF on both nodes leaves it at 0.918 and 0.854. That capacitance moves ss/tt by at most 0.02, so it does not explain the corner's share.
+
+``build/venv/bin/python scripts/review_load_orders.py --jobs 2``, run on 2026-12-20 from the sources of the commit that added it, runs four hd buf_8 stages on the full line ended by a capacitor at its settled section count (N), on the loads of order 1 to 4 and on the pi with its capacitors swapped. The first two are the stages of R1 and S1, the last two the fixed held-out stage of T1 at both edges. An error is the load's cell delay or driver transition against the full line's, and the linear driver's moves are those from each order to the next.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - Chosen order
+     - Linear driver moves (%)
+     - Order 1
+     - Order 2
+     - Order 3
+     - Order 4
+     - Pi swapped
+   * - ff_100C_1v95, met1, 3 mm, 50 ps fall (N 32)
+     - 3
+     - 17.4, 0.80, 0.04
+     - +3.2%, -14.8%
+     - -0.3%, +0.2%
+     - -0.1%, +0.1%
+     - -0.1%, 0.0%
+     - +67.6%, +99.1%
+   * - ff_100C_1v95, met1, 4 mm, 50 ps fall (N 32)
+     - 3
+     - 20.7, 0.92, 0.07
+     - +7.6%, -13.3%
+     - -0.6%, -2.4%
+     - -0.1%, +0.4%
+     - -0.1%, +0.1%
+     - +92.5%, +156.8%
+   * - tt_025C_1v80, met4, 3 mm, 50 ps rise (N 16)
+     - 1
+     - 0.014
+     - 0.0%, +0.1%
+     - 0.0%, 0.0%
+     - 0.0%, 0.0%
+     - 0.0%, 0.0%
+     - +11.9%, -6.2%
+   * - tt_025C_1v80, met4, 3 mm, 50 ps fall (N 16)
+     - 1
+     - 0.13
+     - -0.1%, +0.1%
+     - 0.0%, 0.0%
+     - 0.0%, 0.0%
+     - 0.0%, 0.0%
+     - +18.0%, -1.5%
+
+Orders 3 and 4 of the 4 mm stage agree with the figures of S1 (+0.4% and +0.1% on transition), while orders 1 and 2 read -13.3% and -2.4% here against -9.8% and -5.3% there. The line of S1 ended in a real inv_2 and this one in its written capacitance, and the receiver's share (R12) is largest where the reduction is poorest, so the two are not the same comparison. The swap moves the T1 stage's delay by +11.9% against the reviewer's +11.5%. The reviewer found the falling edge of the same line at order 2, and the project's rule gives order 1 there (a move of 0.13% to order 2), because its linear driver's ramp is fitted to the table's transition on the lumped total and not taken from the input slew. With the input's own 83 ps ramp the move is 0.47%, still order 1.

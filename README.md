@@ -1,6 +1,6 @@
 # brwire
 
-brwire characterises sky130 standard cells of the hd and hdll libraries from their transistor netlists in ngspice and writes NLDM Liberty that OpenSTA and Yosys read. It reads every threshold, unit, derate and operating condition from the kit's own Liberty header, simulates with the kit's combined device models, and refines each table's grid until its bilinear estimate holds between points. It reads the per-unit resistance and capacitance of met1 and met4 from the technology LEF, bounds each driver's wire lengths by its own tables, and runs each stage of a cell driving a long line in ngspice at transistor level, on a ladder refined until it settles. Those direct runs are the reference for the long-wire models still to come: the moment-matched load, effective capacitance by charge matching and the second-order driver model of the fractional-order interconnect thesis.
+brwire characterises sky130 standard cells of the hd and hdll libraries from their transistor netlists in ngspice and writes NLDM Liberty that OpenSTA and Yosys read. It reads every threshold, unit, derate and operating condition from the kit's own Liberty header, simulates with the kit's combined device models, and refines each table's grid until its bilinear estimate holds between points. It reads the per-unit resistance and capacitance of met1 and met4 from the technology LEF, bounds each driver's wire lengths by its own tables, and runs each stage of a cell driving a long line in ngspice at transistor level, on a ladder refined until it settles. Each stage's line is reduced to a moment-matched RC load whose order is chosen for the stage, the pi being the first, and sign-off holds the driver on that load to the full line at every corner. Those direct runs are also the reference for the long-wire models still to come: effective capacitance by charge matching and the second-order driver model of the fractional-order interconnect thesis.
 
 ## Setting up
 
@@ -11,7 +11,7 @@ make          # characterise with refinement, compute the wire limits, draw the 
 make test     # unit tests, characterisation on the committed index, and signoff run on both twins
 ```
 
-Both characterise inv_2 and buf_8 of both twins at the three corners tt_025C_1v80, ss_n40C_1v44 and ff_100C_1v95 (`make libs CORNERS=tt_025C_1v80` rebuilds one corner's libraries). `make JOBS=2` runs two ngspice processes at once, where the default is every core the process may use. The job count changes no result and is named in no written file. Both first make a virtual environment in `build/venv` and install brwire with numpy, liberty-parser and pytest into it, leaving the Python on your PATH unchanged. The tests need the sky130 kit at `$PDK_ROOT` and stop with one message when it is missing.
+Both characterise inv_2 and buf_8 of both twins at the three corners tt_025C_1v80, ss_n40C_1v44 and ff_100C_1v95 (`make libs CORNERS=tt_025C_1v80` rebuilds one corner's libraries). `make JOBS=2` runs two ngspice processes at once, where the default is every core the process may use. The job count changes no result and is named in no written file. Both first make a virtual environment in `build/venv` and install brwire with numpy, liberty-parser, matplotlib and pytest into it, leaving the Python on your PATH unchanged. The tests need the sky130 kit at `$PDK_ROOT` and stop with one message when it is missing.
 
 ## Tools
 
@@ -24,7 +24,7 @@ Both characterise inv_2 and buf_8 of both twins at the three corners tt_025C_1v8
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`, which `make` and CI print.
 
-spicelib 1.6.4 is not used. Its `SpiceEditor` refuses lower-case instance names such as `vvgnd`, which ngspice accepts, and its ngspice runner returns only the exit code, adds `-o` and `-r` switches that merge ngspice's error output into the log, and gives no CPU time of the ngspice process. brwire fills its deck templates as text and runs ngspice with its own runner in `brwire/sim.py`. scipy is not installed yet because no part built so far imports it.
+spicelib 1.6.4 is not used. Its `SpiceEditor` refuses lower-case instance names such as `vvgnd`, which ngspice accepts, and its ngspice runner returns only the exit code, adds `-o` and `-r` switches that merge ngspice's error output into the log, and gives no CPU time of the ngspice process. brwire fills its deck templates as text and runs ngspice with its own runner in `brwire/sim.py`. scipy is not installed yet because no part built so far imports it. matplotlib draws the one plot of the load study, `build/load_pi_errors.png`.
 
 ## Commands
 
@@ -35,6 +35,8 @@ spicelib 1.6.4 is not used. Its `SpiceEditor` refuses lower-case instance names 
 | `brwire characterize ... --index lib/LIBRARY.index.json --out build/lib` | characterises on a committed index without refinement, as CI does |
 | `brwire wire --sets tests/cases/study/sets.json --report reports/wire.md` | prints the per-unit wire values and every driver's length limits, draws the study sets and writes the wire report |
 | `brwire stages --sets tests/cases/study/sets.json --set dev --out build/stages --report reports/stages.md` | runs one study set in ngspice with both terminations, writes each stage's SPEF, Verilog and SDC, has OpenSTA read them, and writes the stage report |
+| `brwire stages ... --load-report reports/load.md --plot build/load_pi_errors.png` | runs the same stages on the pi and on their chosen loads, writes each chosen load's SPEF beside the ladder's, and writes the load report and its plot |
+| `brwire bench load --twin T --cell C` | the sign-off bench of the load gate, run by `signoff run` at each corner (it needs sign-off's environment) |
 | `brwire pending` | prints `signoff/pending` and fails if a row covers an accuracy gate |
 
 Every subcommand takes `--help`. Cells are given by short name (`inv_2`) or full kit name (`sky130_fd_sc_hd__inv_2`), each once. A bad input stops with a one-line error and writes nothing. Bad inputs include a missing `$PDK_ROOT`, a corner the kit has no Liberty for, a cell the kit's netlist or the corner's kit Liberty lacks, a cell brwire has no arcs for, and an index that fails the checks below, such as the index of another corner.
@@ -71,23 +73,44 @@ A driver's wire lengths run from 20 um to 4 mm. A length stops where the line an
 
 A study file is checked when it is read and again against the written libraries before any run. Each limit must carry a binding of load, slew or length that agrees with its figures. Its far-end transition must be within `default_max_transition` over 1.05, and its length within 4 mm and within the load limit that the libraries give now. Its input slew must be the driver's last index slew, and its `max_capacitance`, receiver capacitance and `default_max_transition` must be those of the libraries. Every stage's total load must stay within `max_capacitance` over 1.05. A direct run of a study stage whose far-end transition passes the header's own `default_max_transition` stops the run with an error naming the stage, before anything is written.
 
-The study sets are drawn once, with a fixed seed, into `tests/cases/study/sets.json`. Each twin, corner, cell and layer gets 12 lengths, one in each of 12 equal logarithmic strata from 20 um to its limit. Each pair of neighbouring strata gives one length to the development set and one to the held-out set, so both sets span every allowed length. Slews are drawn the same way over the driver's slew index, and every length and slew pair runs at both input edges. A stage whose slew or total load equals an index value of the driver's tables is drawn again. The held-out set also holds two fixed stages: hd buf_8 on 3 mm of met4 at tt with a 50 ps input, kept for the planted pi-swap fault, which is not built yet, and hd inv_2 on met1 at tt at its full limit length with a 1.45 ns input, between the last two slews of its index. `make` runs the development set. The held-out set is left for the sign-off benches.
+The study sets are drawn once, with a fixed seed, into `tests/cases/study/sets.json`. Each twin, corner, cell and layer gets 12 lengths, one in each of 12 equal logarithmic strata from 20 um to its limit. Each pair of neighbouring strata gives one length to the development set and one to the held-out set, so both sets span every allowed length. Slews are drawn the same way over the driver's slew index, and every length and slew pair runs at both input edges. A stage whose slew or total load equals an index value of the driver's tables is drawn again. The held-out set also holds two fixed stages: hd buf_8 on 3 mm of met4 at tt with a 50 ps input, kept for the planted pi-swap fault, and hd inv_2 on met1 at tt at its full limit length with a 1.45 ns input, between the last two slews of its index. The load order of every stage of both sets is chosen when the sets are drawn and written beside its edge (see below). `make` runs the development set. The held-out set is left for the sign-off benches.
 
 Each stage of a run is written as SPEF (`*D_NET` with every internal node, in the Liberty's units) with its Verilog and SDC under `build/stages/`. `sta/stage.tcl` reads them with the written Liberty, and brwire fails the run when OpenSTA prints a warning or an error, leaves the net unannotated, or reports a wire capacitance or a pi model on either edge that does not match the written line. `*R_NET` is never written, because OpenSTA 3.1.0 applies a reduced pi to the rising arc alone and times the falling arc against the receiver pin only.
+
+## Moment-matched loads
+
+Each stage's line, ended by the receiver's written pin capacitance, is reduced to an RC ladder C1, R1, C2, ... C(q+1) seen from the driver, which matches the first 2q+1 moments y1 to y(2q+1) of the driving-point admittance Y(s) = y1 s + y2 s^2 + ... The moments come in closed form from the series of the line's ABCD matrix, in ps, fF and kohm. The ladder of order q is the Cauer realisation at infinity of the [q/q] Pade approximant of Y(s)/s. Order 1 is the pi (C far = y2^2 / y3, R = -y3^2 / y2^3, C near = y1 - C far, which for an open line gives C/6, 12R/25 and 5C/6). The Pade and Cauer steps are taken in exact rational arithmetic on the line scaled to one ohm and one farad, because in floating point the Hankel system of order 6 already gives a negative resistor. The capacitors of every order add up to the total, a non-positive element is an error, and each ladder's own moments must give back those of the line to 1e-6. A line with no resistance is the lumped total capacitance, flagged as lumped. No study line is one.
+
+The order starts at 1 and is the lowest whose next order moves the driving-point delay and transition of the stage's linear driver by less than 0.5%. Above order 6 the rule stops with an error. The linear driver is a straight ramp behind Rd into the ladder, solved exactly through the ladder's modes. Rd is the slope of the driver's transition table against load at the stage's slew and total capacitance (the slope of the bilinear surface), times the derate, over ln((1 - a) / (1 - b)) where a and b are the shares of the swing moved at the first and last slew thresholds (ln 4 for 20 and 80%). The ramp's duration is fitted so that the ramp behind Rd gives the table's transition on the lumped total capacitance. The delay runs from the ramp's crossing of the delay threshold to the driving point's.
+
+`brwire wire --sets` chooses the order of every stage of both sets from the written libraries and writes it into the study file, and nothing chooses again. The sign-off benches read the committed order, because a rule that chose inside a bench would reject a wrong pi in a faulty copy and hide the fault. A test holds the committed orders equal to what the rule gives now, and `brwire stages` stops if they differ. Of the 580 committed stages, 555 take order 1, 22 order 2 and 3 order 3.
+
+`brwire stages` runs each stage's driver in ngspice on its pi and on its chosen load, one deck a stage for both edges, and compares the cell delay and driver transition with the capacitor-ended run of the full line. The reduction can stand only for a linear load, so its reference is the line ended by a capacitor of the receiver's value and not the receiver. Each chosen load is written as SPEF (`build/stages/ID/DESIGN.load.spef`) beside the ladder's, as a `*D_NET` with its internal nodes. Its far capacitor holds the receiver pin less the pin's own capacitance, which OpenSTA adds from Liberty. OpenSTA reads it with the stage's Verilog and SDC, and brwire fails the run on any warning or error, or when OpenSTA's wire capacitance or its own pi of the net differs from the chain written. `reports/load.md` lists every development stage with its elements and errors, the pi's own error against length, and, for each driver, layer and corner, the longest stage below the first that took a higher order. That length is a finding, not a limit.
+
+### The load gate in sign-off
+
+Each configuration has a `command` bench for each driver, `load_inv_2` and `load_buf_8`, because sign-off gives a bench the netlist of one cell. At each corner the bench runs every held-out stage of its twin, cell and corner on the committed load and on the full line, both from `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, whose subcircuit must have the kit's ports. It prints the worst error of each figure as a share of the bound (5% or 2 ps, whichever is larger), with the error in percent and ps and the stage where it falls.
+
+| Spec row | Figure | Max |
+| --- | --- | --- |
+| `load_delay_inv_2`, `load_delay_buf_8` | worst driving-point delay error, as a share of the bound | 1.0 |
+| `load_slew_inv_2`, `load_slew_buf_8` | worst driving-point transition error, as a share of the bound | 1.0 |
+
+The rows hold at all three corners. The fault `pi_swap` in `signoff/brwire_hd.toml` applies `tests/faults/pi_swap.patch`, which swaps C near and C far where a pi is written into a deck, and must fail `load_delay_buf_8`. The fixed held-out stage, hd buf_8 rising on 3 mm of met4 at tt, takes order 1, and the swap moves its cell delay by +11.9% (see `doc/design_review.rst`, T1).
 
 ## Files
 
 | Path | Contents |
 | --- | --- |
-| `brwire/` | kit reader (`kit`), runner, cache and run tallies (`sim`), deck filling, thresholds and settling time (`testbench`), starting grid and refinement (`grid`), committed index (`index`), characterisation, tables, Liberty writer and reader, wires (`wire`), direct runs (`stage`), length limits and study sets (`study`), SPEF, Verilog and SDC (`spef`), file writing and output checks (`files`), reports, command line |
+| `brwire/` | kit reader (`kit`), runner, cache and run tallies (`sim`), deck filling, thresholds and settling time (`testbench`), starting grid and refinement (`grid`), committed index (`index`), characterisation, tables, Liberty writer and reader, wires (`wire`), direct runs and reduced-load runs (`stage`), length limits, study sets and load orders (`study`), moments, reduced loads and the linear driver (`reduce`), sign-off benches (`bench`), SPEF, Verilog and SDC (`spef`), file writing and output checks (`files`), reports, command line |
 | `decks/` | ngspice deck templates, with `{{name}}` placeholders |
 | `lib/` | the written libraries of both twins at the three corners and their committed index files, generated by `make` |
-| `reports/` | the characterisation report of each library, the wire report and the development set's stage report, generated by `make` |
+| `reports/` | the characterisation report of each library, the wire report, and the development set's stage and load reports, generated by `make` |
 | `sta/` | Tcl for OpenSTA |
 | `signoff/` | sign-off configurations, the locked limits files copied unchanged, and `pending` |
 | `doc/design_review.rst` | the design review findings of every round, with what covers each and the runs of the review scripts |
 | `scripts/` | the characterisation benchmark and the review calculations |
-| `tests/` | pytest tests, with `cases/` written here and `fixtures/` taken from elsewhere. `cases/study/sets.json` is generated by `brwire wire --sets` |
+| `tests/` | pytest tests, with `cases/` written here and `fixtures/` taken from elsewhere. `cases/study/sets.json` is generated by `brwire wire --sets`. `faults/` holds the patches of sign-off's planted faults |
 
 ## Measurements
 
