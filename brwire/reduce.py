@@ -116,8 +116,11 @@ def reduce(resistance, capacitance, load, order):
     if isinstance(order, bool) or not isinstance(order, int) or not 1 <= order <= MAX_ORDER + 1:
         raise ReduceError(f"order {order!r} is not a whole number from 1 to {MAX_ORDER + 1}")
     total = capacitance + load
-    if resistance * capacitance == 0:
+    if resistance == 0:
         return Load((total,), (), lumped=True)
+    # a resistor into the far-end load alone would need a zero C1, and lumping it would drop the resistor
+    if capacitance == 0:
+        raise ReduceError(f"a line of {resistance:.6g} kohm with no capacitance has no ladder of positive elements")
 
     # exact arithmetic on the line scaled to one ohm and one farad, because the Hankel system of the higher
     # orders loses every digit in floating point
@@ -300,6 +303,9 @@ def driving_point(load, rd, dt, edge):
 def fit_ramp(total, rd, transition, edge):
     """The ramp duration that gives the table's transition on the lumped total capacitance."""
     _check_drive(rd, 0.0)
+    for name, value in (("total capacitance", total), ("table transition", transition)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise ReduceError(f"{name} {value!r} is not a positive number")
     network = _Network(Load((total,), ()), rd)
 
     def miss(dt):

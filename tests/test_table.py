@@ -117,3 +117,61 @@ def test_single_point_axes():
     assert table.lookup(0.05, 0.001) == 0.0
     with pytest.raises(TableError, match="index_1"):
         table.lookup(0.06, 0.001)
+
+
+# slope against index_2
+
+def test_slope_in_the_first_interval_of_both_axes(table):
+    # slew weight 0.5 over row slopes (2 - 1)/10 and (5 - 3)/10
+    assert table.slope_2(1.5, 15.0) == pytest.approx(0.15, rel=1e-12)
+
+
+def test_slope_in_the_last_interval_of_both_axes(table):
+    # slew weight 0.5 over row slopes (9 - 5)/30 and (17 - 10)/30
+    assert table.slope_2(3.0, 35.0) == pytest.approx(5.5 / 30, rel=1e-12)
+
+
+def test_slope_in_the_first_slew_interval_and_last_load_interval(table):
+    # slew weight 0.25 over row slopes 2/30 and 4/30
+    assert table.slope_2(1.25, 40.0) == pytest.approx(1 / 12, rel=1e-12)
+
+
+def test_slope_in_the_last_slew_interval_and_first_load_interval(table):
+    # slew weight 0.75 over row slopes 0.2 and 0.4
+    assert table.slope_2(3.5, 12.0) == pytest.approx(0.35, rel=1e-12)
+
+
+def test_slope_at_a_grid_load_comes_from_the_interval_below(table):
+    # at 20 the interval from 10 gives (5 - 3)/10, not (9 - 5)/30 from the one above
+    assert table.slope_2(2.0, 20.0) == pytest.approx(0.2, rel=1e-12)
+    # the ends take their one interval: (2 - 1)/10 at 10 and (17 - 10)/30 at 50
+    assert table.slope_2(1.0, 10.0) == pytest.approx(0.1, rel=1e-12)
+    assert table.slope_2(4.0, 50.0) == pytest.approx(7 / 30, rel=1e-12)
+
+
+@pytest.mark.parametrize(
+    "slew, load, axis",
+    [
+        (1.0 * (1 - 2e-9), 20.0, "index_1"),
+        (4.0 * (1 + 2e-9), 20.0, "index_1"),
+        (2.0, 10.0 * (1 - 2e-9), "index_2"),
+        (2.0, 50.0 * (1 + 2e-9), "index_2"),
+        (2.0, math.nan, "index_2"),
+        ("fast", 20.0, "index_1"),
+    ],
+)
+def test_slope_outside_the_table_fails(table, slew, load, axis):
+    with pytest.raises(TableError, match=axis):
+        table.slope_2(slew, load)
+
+
+def test_slope_of_a_one_column_table_fails():
+    table = Table(SLEWS, [10.0], [[1.0], [3.0], [6.0]])
+    with pytest.raises(TableError, match="one index_2 value has no slope"):
+        table.slope_2(2.0, 10.0)
+
+
+def test_slope_of_a_one_row_table():
+    # (3 - 1)/10 whatever the slew at the one index_1 value
+    table = Table([1.0], [10.0, 20.0], [[1.0, 3.0]])
+    assert table.slope_2(1.0, 12.0) == pytest.approx(0.2, rel=1e-12)
