@@ -228,6 +228,13 @@ class _Network:
     """A load behind rd, solved by its modes."""
 
     def __init__(self, load, rd):
+        for name, value in load.elements():
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or \
+                    value <= 0:
+                raise ReduceError(f"load element {name} = {value!r} is not a positive finite number")
+        if not load.capacitances or len(load.capacitances) != len(load.resistances) + 1:
+            raise ReduceError(f"a load of {len(load.capacitances)} capacitors and {len(load.resistances)} resistors "
+                              f"is not a ladder")
         caps = np.array(load.capacitances, dtype=float)
         count = len(caps)
         conductance = np.zeros((count, count))
@@ -359,7 +366,7 @@ class Choice:
 
 def choose_order(resistance, capacitance, load, rd, dt, edge):
     """The lowest order whose driving-point delay and transition move by less than ORDER_PCT at the next."""
-    if resistance * capacitance == 0:
+    if resistance == 0:
         lumped = reduce(resistance, capacitance, load, 1)
         return Choice(1, (lumped,), (driving_point(lumped, rd, dt, edge),))
     loads, figures = [], []

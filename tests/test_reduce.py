@@ -1,4 +1,5 @@
 import math
+import re
 from fractions import Fraction
 from pathlib import Path
 
@@ -454,3 +455,15 @@ def test_moves_report_the_larger_figure_of_each_step():
     assert Choice(1, (), figures).moves() == pytest.approx((1.0, 2.5), rel=1e-9)
     falling = (Figures(100.0, 200.0), Figures(99.0, 199.0))
     assert Choice(1, (), falling).moves() == pytest.approx((1.0,), rel=1e-9)
+
+
+@pytest.mark.parametrize("load, message", [
+    (reduce.Load((10.0, 20.0), (0.0,)), "R1 = 0.0 is not a positive"),
+    (reduce.Load((10.0, -1.0), (1.0,)), "C2 = -1.0 is not a positive"),
+    (reduce.Load((10.0, float("nan")), (1.0,)), "C2 = nan is not a positive"),
+    (reduce.Load((10.0,), (1.0,)), "a load of 1 capacitors and 1 resistors is not a ladder"),
+])
+def test_driving_point_refuses_a_load_that_is_not_a_ladder_of_positive_elements(load, message):
+    edge = reduce.Edge(0.5, 0.2, 0.8, 1.0)
+    with pytest.raises(reduce.ReduceError, match=re.escape(message)):
+        reduce.driving_point(load, 1.0, 10.0, edge)
