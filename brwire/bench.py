@@ -48,7 +48,7 @@ def signoff_bench(twin, cell, signoff, library_dir=stage.LIB):
     if cell not in CELLS:
         raise BenchError(f"unknown cell {cell!r} (known: {', '.join(CELLS)})")
     bench = stage.Bench.load(twin, signoff.corner, library_dir)
-    netlist = signoff.netlist.read_text()
+    netlist = _read("SIGNOFF_NETLIST", signoff.netlist)
     name = full_name(twin, cell)
     try:
         ports = kit.subckt_ports(netlist)
@@ -59,9 +59,16 @@ def signoff_bench(twin, cell, signoff, library_dir=stage.LIB):
     if [port.lower() for port in ports] != [port.lower() for port in kit.subckt_ports(bench.netlists[cell])]:
         raise BenchError(f"SIGNOFF_NETLIST {signoff.netlist}: {name} has ports {' '.join(ports)}, not those of "
                          f"the kit's netlist")
-    bench.models = signoff.header.read_text()
+    bench.models = _read("SIGNOFF_HEADER", signoff.header)
     bench.netlists = {**bench.netlists, cell: netlist}
     return bench
+
+
+def _read(name, path):
+    try:
+        return path.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise BenchError(f"{name} {path} can't be read: {error}") from None
 
 
 # errors as shares of the bound

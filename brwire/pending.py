@@ -3,7 +3,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 CONFIGURATIONS = ("brwire_hd", "brwire_hdll")
-ACCURACY_SPEC = re.compile(r"^(ceff_\w*|pi_\w*|paths\w*)$")
+ACCURACY_SPEC = re.compile(r"^(ceff_\w*|pi_\w*|load_\w*|paths\w*)$")
 ROW = re.compile(r"^(?P<key>\S+)\s+(?P<reason>\S.*)$")
 
 

@@ -272,6 +272,87 @@ def test_limit_listed_twice_is_refused(committed, benches):
         check_sets(limits + limits[:1], stages, benches)
 
 
+# committed load orders
+
+FIXED_RISE = "hd-buf_8-tt_025C_1v80-met4-fixed-rise"
+ORDER_TWO = "hd-inv_2-tt_025C_1v80-met1-held_out5-rise"
+
+
+@pytest.fixture(scope="module")
+def committed_study():
+    return study.read_study(SETS)
+
+
+def test_committed_orders_are_the_rule_now(committed_study, benches):
+    assert study.order_problems(committed_study.stages, committed_study.orders, benches) == []
+    assert sorted(committed_study.orders) == sorted(identity for _, identity, _ in committed_study.stages)
+
+
+def test_changed_order_is_reported_with_its_stage(committed_study, benches):
+    picked = [entry for entry in committed_study.stages if entry[1] in (FIXED_RISE, ORDER_TWO)]
+    assert [committed_study.orders[identity] for _, identity, _ in picked] == [2, 1]
+    assert study.order_problems(picked, committed_study.orders, benches) == []
+
+    changed = {**committed_study.orders, ORDER_TWO: 1}
+    assert study.order_problems(picked, changed, benches) == [f"{ORDER_TWO}: committed order 1, the rule gives 2 now"]
+    changed = {**committed_study.orders, FIXED_RISE: 2}
+    assert study.order_problems(picked, changed, benches) == [f"{FIXED_RISE}: committed order 2, the rule gives 1 now"]
+    with pytest.raises(StudyError, match=re.escape(f"1 committed load orders differ from the rule (draw the sets again "
+                                                   f"with brwire wire --sets): {FIXED_RISE}: committed order 2")):
+        study.stop_on_orders(picked, changed, benches)
+
+    # a stage with no committed order
+    missing = {identity: order for identity, order in committed_study.orders.items() if identity != ORDER_TWO}
+    assert study.order_problems(picked, missing, benches) == [f"{ORDER_TWO}: committed order None, the rule gives 2 now"]
+
+
+def test_fixed_stage_is_held_at_order_one(committed_study, benches):
+    # the planted pi swap needs a held-out stage whose pi alone is the committed load
+    (item,) = [item for _, identity, item in committed_study.stages if identity == FIXED_RISE]
+    assert committed_study.orders[FIXED_RISE] == 1
+    choice = study.choose_order(benches[("hd", TT)], item)
+    assert choice.order == 1
+    assert len(choice.moves()) == 1 and choice.moves()[0] < 0.03
+
+
+def orders_of(document, index, orders, edges=None):
+    document["pairs"][index]["orders"] = orders
+    if edges is not None:
+        document["pairs"][index]["edges"] = edges
+
+
+@pytest.mark.parametrize("change, given", [
+    (lambda document: document["pairs"][0].pop("orders"), "None"),
+    (lambda document: orders_of(document, 0, [1, 1]), "[1, 1]"),
+    (lambda document: orders_of(document, 0, {"rise": 0, "fall": 1}), "{'rise': 0, 'fall': 1}"),
+    (lambda document: orders_of(document, 0, {"rise": 1, "fall": 7}), "{'rise': 1, 'fall': 7}"),
+    (lambda document: orders_of(document, 0, {"rise": True, "fall": 1}), "{'rise': True, 'fall': 1}"),
+    (lambda document: orders_of(document, 0, {"rise": "1", "fall": 1}), "{'rise': '1', 'fall': 1}"),
+    (lambda document: orders_of(document, 0, {"rise": 1.0, "fall": 1}), "{'rise': 1.0, 'fall': 1}"),
+    (lambda document: orders_of(document, 0, {"rise": 1}), "{'rise': 1}"),
+    (lambda document: orders_of(document, 0, {"rise": 1, "fall": 1, "up": 1}), "{'rise': 1, 'fall': 1, 'up': 1}"),
+    (lambda document: orders_of(document, 0, {"rise": 1, "fall": 1}, ["rise"]), "{'rise': 1, 'fall': 1}"),
+])
+def test_garbled_orders_are_refused(tmp_path, change, given):
+    identity = json.loads(SETS.read_text())["pairs"][0]["id"]
+    path = rewritten(tmp_path, change)
+    with pytest.raises(StudyError, match=re.escape(f"{path} pair {identity}: orders {given} are not a load order "
+                                                   f"from 1 to 6 for each of its edges")):
+        study.read_study(path)
+
+
+def test_orders_at_both_ends_are_read(tmp_path):
+    identity = json.loads(SETS.read_text())["pairs"][0]["id"]
+    path = rewritten(tmp_path, lambda document: orders_of(document, 0, {"rise": 6, "fall": 1}))
+    orders = study.read_study(path).orders
+    assert (orders[f"{identity}-rise"], orders[f"{identity}-fall"]) == (6, 1)
+
+    # a pair run at one edge carries the order of that edge alone
+    path = rewritten(tmp_path, lambda document: orders_of(document, 0, {"fall": 3}, ["fall"]))
+    orders = study.read_study(path).orders
+    assert orders[f"{identity}-fall"] == 3 and f"{identity}-rise" not in orders
+
+
 # checks of a limit
 
 SLEW_BOUND = ("hd", TT, "inv_2", "met1")
