@@ -143,7 +143,7 @@ After the receiver model and the chosen-order load were added, one reviewer who 
      - The order rule hides the planted pi swap. hd buf_8 rising into 3 mm of met4 at tt takes order 1, within 0.03% of order 2, and the swap moves its delay by 11.5%. In the faulty copy the rule sees the swapped pi 11.5% away from order 2, raises the order, and the gate judges an unpatched ladder.
      - high
      - The order of every held-out stage is chosen once in the full build and committed with the study set, and the benches read it instead of choosing again. The held-out set always holds that stage of order 1.
-     - ``brwire wire --sets`` chooses the order of every stage of both sets and writes it to ``tests/cases/study/sets.json``, and the sign-off benches read it and never choose. ``tests/test_bench.py`` holds the committed orders equal to the rule's. The fault ``pi_swap`` of ``signoff/brwire_hd.toml`` swaps C near and C far where a pi is written into a deck, and sign-off's faults check finds it caught by load_delay_buf_8. In the project's run of ``scripts/review_load_orders.py`` below, the fixed stage takes order 1 with its linear driver 0.014% from order 2, and the swap moves its cell delay by +11.9%.
+     - ``brwire wire --sets`` chooses the order of every stage of both sets and writes it to ``tests/cases/study/sets.json``, and the sign-off benches read it and never choose. ``tests/test_study.py`` holds the committed orders equal to the rule's. The fault ``pi_swap`` of ``signoff/brwire_hd.toml`` swaps C near and C far where a pi is written into a deck, and sign-off's faults check finds it caught by load_delay_buf_8. In the project's run of ``scripts/review_load_orders.py`` below, the fixed stage takes order 1 with its linear driver 0.014% from order 2, and the swap moves its cell delay by +11.9%.
    * - T2
      - The driver output transition cannot be read from the table at a second Ceff on resistive met1. For hd buf_8 on 2 mm of met1 at tt, ngspice gives 238.5 ps rising and 65.2 ps falling, and even the transistor's own charge up to the last threshold gives a Ceff where the table reads 24.6% and 23.8% short.
      - high
