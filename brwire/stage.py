@@ -384,7 +384,7 @@ def run_stages(benches, stages, runner, phase="direct runs", terminations=TERMIN
     benches maps (twin, corner) to its Bench, and every sweep of a batch goes to the runner's one pool.
     """
     unknown = [name for name in terminations if name not in TERMINATIONS]
-    if unknown or not terminations:
+    if unknown or not terminations or len(set(terminations)) != len(terminations):
         raise StageError(f"terminations {terminations!r} are not some of {', '.join(TERMINATIONS)}")
     for stage in stages:
         bench_of(benches, stage).check(stage)

@@ -6,9 +6,10 @@ from types import SimpleNamespace
 
 import pytest
 
-from brwire import report, stage
+from brwire import report, stage, study
 from brwire.characterize import Characterized
 from brwire.grid import Refined, Round
+from brwire.reduce import Load
 from brwire.sim import Phase
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -102,3 +103,117 @@ def test_stage_report_spans_the_receiver_differences_in_either_order(tmp_path, o
     assert "worst move of any of the four figures there is 0.300%" in text
     assert "ranges over 16, 32" in text
     assert "No run of the set qualifies." in text
+
+
+# reduced loads
+
+TT = "tt_025C_1v80"
+
+
+def limit(cell, layer, length_um):
+    return study.Limit("hd", TT, cell, layer, 1.0, 0.004, 1.5, 1.5, length_um, length_um, "length", 0.5, None, None)
+
+
+def committed(order):
+    buf_8 = [(stage.stage_of("hd", TT, "buf_8", "met1", length, 0.05, edge), chosen) for length, edge, chosen in
+             ((100.0, "rise", 1), (500.0, "fall", 1), (1000.0, "fall", 1), (1000.0, "rise", 2), (2000.0, "rise", 1))]
+    buf_8 += [(stage.stage_of("hd", TT, "buf_8", "met4", length, 0.05, "rise"), 1) for length in (300.0, 3000.0)]
+    inv_2 = [(stage.stage_of("hd", TT, "inv_2", "met1", length, 0.05, "fall"), chosen)
+             for length, chosen in ((50.0, 2), (800.0, 1))]
+    entries = (buf_8 + inv_2)[::order]
+    stages = [("dev" if index % 2 else "held_out", f"stage{index}", item) for index, (item, _) in enumerate(entries)]
+    orders = {f"stage{index}": chosen for index, (_, chosen) in enumerate(entries)}
+    limits = [limit("buf_8", "met1", 4000.0), limit("buf_8", "met4", 4000.0), limit("inv_2", "met1", 1500.0)]
+    return study.Study(limits, stages, orders)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_pi_ranges_stop_below_the_first_higher_order(order):
+    ranges = {item["key"]: item for item in report.pi_ranges(committed(order), {})}
+    first = (stage.stage_of("hd", TT, "buf_8", "met1", 1000.0, 0.05, "rise"), 2)
+    # the order 1 at 2000 um past the order 2 at 1000 um, and the fall edge at 1000 um, are not below it
+    assert ranges[("hd", TT, "buf_8", "met1")] == {"key": ("hd", TT, "buf_8", "met1"), "limit_um": 4000.0,
+                                                   "stages": 5, "higher": 1, "pi_up_to_um": 500.0, "first": first}
+    assert ranges[("hd", TT, "buf_8", "met4")] == {"key": ("hd", TT, "buf_8", "met4"), "limit_um": 4000.0,
+                                                   "stages": 2, "higher": 0, "pi_up_to_um": 3000.0, "first": None}
+    inv_2 = ranges[("hd", TT, "inv_2", "met1")]
+    assert (inv_2["limit_um"], inv_2["stages"], inv_2["higher"], inv_2["pi_up_to_um"]) == (1500.0, 2, 1, None)
+    assert inv_2["first"][0].length_um == 50.0
+    assert len(ranges) == 3
+
+
+def load_row(length, edge, slew, order, load, line, pi_figures, figures, sections):
+    item = stage.stage_of("hd", TT, "buf_8", "met1", length, slew, edge)
+    pi = Load(load.capacitances[:1] + load.capacitances[-1:], load.resistances[:1])
+    return report.LoadRow(item, f"stage-{length:g}", order, pi, load, stage.Run(sections, line, {}, ()),
+                          pi_figures, figures)
+
+
+def load_figures(delay, transition):
+    return {"cell_delay": delay, "driver_transition": transition}
+
+
+def load_rows():
+    # delay and transition in ns: the full line, the pi and the chosen load
+    return [
+        load_row(100.0, "rise", 0.05, 1, Load((2.0, 8.0), (0.05,)), load_figures(0.030, 0.050),
+                 load_figures(0.0306, 0.049), load_figures(0.0306, 0.049), 16),
+        load_row(4000.0, "fall", 0.1, 3, Load((10.5, 40.25, 60.0, 90.1), (0.2, 0.4, 0.6)), load_figures(0.400, 0.300),
+                 load_figures(0.420, 0.291), load_figures(0.402, 0.2985), 256),
+        load_row(2000.0, "rise", 0.2, 2, Load((8.0, 60.0, 112.0), (0.3, 0.6)), load_figures(0.250, 0.200),
+                 load_figures(0.230, 0.202), load_figures(0.2505, 0.200), 64),
+    ]
+
+
+LOAD_BENCHES = {("hd", TT): SimpleNamespace(header=SimpleNamespace(time_unit_s=1e-9))}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_load_report_renders_every_stage_by_hand(tmp_path, order):
+    path = tmp_path / "load.md"
+    ranges = report.pi_ranges(committed(1), {})
+    assert report.write_load(path, load_rows()[::order], LOAD_BENCHES, ranges, "brwire stages", "commit 0000000",
+                             Phase(sweeps=2, cpu_s=1.5, simulated="2026-12-20"))
+    lines = path.read_text().splitlines()
+
+    # shares of 5% or 2 ps, whichever is larger: the 30 ps delay at 100 um is held to 2 ps, so 0.6 ps is 0.300,
+    # and the worst pi delay is 20 ps against 12.5 ps at 2000 um
+    assert "| hd | tt_025C_1v80 | buf_8 | 3 | 1: 1, 2: 1, 3: 1 | 0.300 | 0.400 | 1.600 | 0.600 |" in lines
+
+    assert "| hd | tt_025C_1v80 | buf_8 | met1 | 4000 | 5 | 1 | 500 | 1000 um, rise, 50 ps, order 2 |" in lines
+    assert "| hd | tt_025C_1v80 | buf_8 | met4 | 4000 | 2 | 0 | 3000 | none |" in lines
+    assert "| hd | tt_025C_1v80 | inv_2 | met1 | 1500 | 2 | 1 | none | 50 um, fall, 50 ps, order 2 |" in lines
+
+    # 100 um opens its band, 4000 um closes the last, and 2000 um takes the larger pi error of either stage
+    assert ("| Twin | Cell | Layer | 20 to 100 um | 100 to 300 um | 300 to 1000 um | 1000 to 2000 um | "
+            "2000 to 4000 um |") in lines
+    assert "| hd | buf_8 | met1 | - | +2.00 / -2.00 | - | - | -8.00 / -3.00 |" in lines
+
+    rows = [
+        "| buf_8 | A-X | rise | none | met1 | 100 | 50 | 16 | 1 | C1 2, R1 50, C2 8 | 30.00 / 30.60 | "
+        "50.00 / 49.00 | +2.00 / -2.00 | +2.00 / -2.00 |",
+        "| buf_8 | A-X | fall | none | met1 | 4000 | 100 | 256 | 3 | C1 10.5, R1 200, C2 40.25, R2 400, C3 60, "
+        "R3 600, C4 90.1 | 400.00 / 402.00 | 300.00 / 298.50 | +0.50 / -0.50 | +5.00 / -3.00 |",
+        "| buf_8 | A-X | rise | none | met1 | 2000 | 200 | 64 | 2 | C1 8, R1 300, C2 60, R2 600, C3 112 | "
+        "250.00 / 250.50 | 200.00 / 200.00 | +0.20 / +0.00 | -8.00 / +1.00 |",
+    ]
+    assert [line for line in lines if line.startswith("| buf_8 |")] == rows[::order]
+    assert "The loads were simulated in 2 sweeps, the last of them on 2026-12-20, with 1.5 s" in lines[-1]
+
+
+def test_load_report_on_unchanged_figures_is_left_as_it_is(tmp_path):
+    path = tmp_path / "load.md"
+    ranges = report.pi_ranges(committed(1), {})
+    assert report.write_load(path, load_rows(), LOAD_BENCHES, ranges, "brwire stages", "commit abc",
+                             Phase(sweeps=2, cpu_s=1.5, simulated="2026-12-19"))
+    first = path.read_text()
+
+    assert not report.write_load(path, load_rows(), LOAD_BENCHES, ranges, "brwire stages", "commit abc",
+                                 Phase(sweeps=4, cpu_s=2.5, simulated="2026-12-20"))
+    assert path.read_text() == first
+
+    changed = load_rows()
+    changed[0].figures = load_figures(0.0307, 0.049)
+    assert report.write_load(path, changed, LOAD_BENCHES, ranges, "brwire stages", "commit abc",
+                             Phase(sweeps=4, cpu_s=2.5, simulated="2026-12-20"))
+    assert "30.00 / 30.70" in path.read_text() and "2.5 s" in path.read_text()

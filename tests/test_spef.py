@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from brwire import corners, spef
+from brwire import corners, reduce, spef
 from brwire.spef import SpefError, StageNet, read_with_opensta, write_sdc, write_spef, write_stage, write_verilog
 
 LIB = Path(__file__).resolve().parent.parent / "lib"
@@ -278,3 +278,132 @@ def test_missing_report_line_fails(tmp_path, monkeypatch):
     files = write_stage(tmp_path, net, DATE)
     with pytest.raises(SpefError, match="report of net line lacks its pin, wire or total capacitance"):
         read_with_opensta(_library("hd", "tt_025C_1v80"), files, net)
+
+
+# reduced loads
+
+# 2 mm of met1 at the nom RC corner: RPERSQ 0.125 ohm over 0.14 um, and CPERSQDIST 25.7784e-6 pF/um2 x 0.14 um
+# plus EDGECAPACITANCE 2 x 40.567e-6 pF/um, ended by the A pin of hd inv_2 at tt as written in lib/
+LINE_KOHM = 0.125 / 0.14 * 2000 / 1e3
+LINE_PF = (25.7784e-6 * 0.14 + 2 * 40.567e-6) * 2000
+PIN_PF = 0.004112255556
+
+
+def _line_pi(resistance, capacitance, load):
+    # first three moments of a distributed RC line ended by a capacitor, and the pi that matches them
+    y1 = capacitance + load
+    y2 = -resistance * (capacitance ** 2 + 3 * capacitance * load + 3 * load ** 2) / 3
+    y3 = resistance ** 2 * (2 * capacitance ** 3 + 10 * capacitance ** 2 * load + 20 * capacitance * load ** 2
+                            + 15 * load ** 3) / 15
+    far = y2 ** 2 / y3
+    return y1 - far, -y3 ** 2 / y2 ** 3, far
+
+
+def _reduced_chain(order):
+    load = reduce.reduce(LINE_KOHM, LINE_PF * 1e3, PIN_PF * 1e3, order)
+    return load, spef.reduced(load, PIN_PF)
+
+
+@pytest.mark.parametrize("order", [1, 3])
+def test_reduced_load_is_written_and_read_as_its_own_net(tmp_path, order):
+    load, chain = _reduced_chain(order)
+    net = _stage(metal="met1", length_um=2000.0)
+    paths = write_stage(tmp_path, net, DATE)
+    paths["spef"] = tmp_path / "stage.load.spef"
+    write_spef(paths["spef"], net, DATE, chain)
+    _, _, total, conn, caps, resistors = _read_spef(paths["spef"])
+
+    # the total less the pin is the line's own 0.169486 pF
+    assert LINE_PF == pytest.approx(0.169486, rel=1e-6)
+    assert total == pytest.approx(LINE_PF, rel=1e-7)
+    assert sum(float(value) for _, _, value in caps) == pytest.approx(LINE_PF, rel=1e-7)
+    assert float(caps[-1][2]) == pytest.approx(load.capacitances[-1] / 1e3 - PIN_PF, rel=1e-7)
+    nodes = ["u_drv:X", *[f"line:{index}" for index in range(1, order)], "u_rcv:A"]
+    assert [node for _, node, _ in caps] == nodes
+    assert [(first, second) for _, first, second, _ in resistors] == list(zip(nodes, nodes[1:]))
+    assert [float(value) for *_, value in resistors] == pytest.approx(load.resistances, rel=1e-7)
+    assert conn == ["*I u_drv:X O *D sky130_fd_sc_hd__buf_8", "*I u_rcv:A I *D sky130_fd_sc_hd__inv_2"]
+
+    # any warning from sta fails the read
+    figures = read_with_opensta(_library("hd", "tt_025C_1v80"), paths, net, chain)
+    assert figures["wire_capacitance"] == pytest.approx((LINE_PF, LINE_PF), rel=spef.TOLERANCE)
+    by_hand = _line_pi(LINE_KOHM, LINE_PF, PIN_PF)
+    for edge in ("rise", "fall"):
+        found = tuple(figures[edge][name] for name in ("pi_near", "pi_resistance", "pi_far"))
+        assert found == pytest.approx(spef.chain_pi(chain, PIN_PF), rel=spef.TOLERANCE), edge
+        assert found == pytest.approx(by_hand, rel=spef.TOLERANCE), edge
+
+
+def test_reduced_load_held_to_a_swapped_chain_fails(tmp_path):
+    _, chain = _reduced_chain(1)
+    net = _stage(metal="met1", length_um=2000.0)
+    paths = write_stage(tmp_path, net, DATE)
+    write_spef(paths["spef"], net, DATE, chain)
+    swapped = spef.Chain(chain.capacitances[::-1], chain.resistances)
+    with pytest.raises(SpefError, match="pi of net line on the rise edge has near capacitance 0.028932"):
+        read_with_opensta(_library("hd", "tt_025C_1v80"), paths, net, swapped)
+
+
+def test_reduced_takes_the_pin_out_of_the_far_capacitor():
+    chain = spef.reduced(reduce.Load((28.9, 144.7), (0.878,)), 0.004112)
+    assert chain.capacitances == pytest.approx((0.0289, 0.140588), rel=1e-12)
+    assert chain.resistances == (0.878,)
+
+    # 4.001 fF against a pin of 4 fF leaves 1 aF
+    chain = spef.reduced(reduce.Load((10.0, 4.001), (0.5,)), 0.004)
+    assert chain.capacitances[-1] == pytest.approx(1e-6, rel=1e-9)
+
+
+@pytest.mark.parametrize("load, message", [
+    (reduce.Load((10.0, 4.0), (0.5,)), "the load's far capacitor 4 fF does not exceed the receiver pin's 4 fF"),
+    (reduce.Load((10.0, 3.0), (0.5,)), "the load's far capacitor 3 fF does not exceed the receiver pin's 4 fF"),
+    (reduce.Load((14.0,), (), lumped=True), "a lumped load has no node for the receiver pin apart from the driver's"),
+])
+def test_reduced_refuses_a_load_without_room_for_the_pin(load, message):
+    with pytest.raises(SpefError, match=re.escape(message)):
+        spef.reduced(load, 0.004)
+
+
+@pytest.mark.parametrize("chain, message", [
+    (spef.Chain((0.01, 0.02, 0.03), (0.5,)), "a chain of 3 capacitors and 1 resistors is not a ladder"),
+    (spef.Chain((0.01, 0.02), (0.5, 0.5)), "a chain of 2 capacitors and 2 resistors is not a ladder"),
+    (spef.Chain((0.01,), ()), "a chain of 1 capacitors and 0 resistors is not a ladder"),
+    (spef.Chain((0.01, 0.0), (0.5,)), "chain element 0.0 is not a positive finite number"),
+    (spef.Chain((0.01, 0.02), (-0.5,)), "chain element -0.5 is not a positive finite number"),
+    (spef.Chain((float("nan"), 0.02), (0.5,)), "chain element nan is not a positive finite number"),
+    (spef.Chain((0.01, 0.02), (float("inf"),)), "chain element inf is not a positive finite number"),
+    (spef.Chain((0.01, "0.02"), (0.5,)), "chain element '0.02' is not a positive finite number"),
+])
+def test_chain_that_is_no_ladder_is_refused(tmp_path, chain, message):
+    path = tmp_path / "x.spef"
+    with pytest.raises(SpefError, match=re.escape(f"stage stage: {message}")) as raised:
+        write_spef(path, _stage(), DATE, chain)
+    assert "\n" not in str(raised.value)
+    assert not path.exists()
+
+
+def test_pi_of_a_single_section_is_the_section():
+    assert spef.chain_pi(spef.Chain((0.03, 0.14), (0.9,)), 0.004) == pytest.approx((0.03, 0.9, 0.144), rel=1e-12)
+
+
+def test_pi_of_the_uniform_ladder():
+    net = _stage(metal="met1", length_um=2000.0, sections=16)
+    resistance, capacitance = net.resistance_ohm / 1e3, net.capacitance_f * 1e12
+    uniform = spef.Chain((capacitance / 32,) + (capacitance / 16,) * 15 + (capacitance / 32,), (resistance / 16,) * 16)
+    assert spef.chain_pi(uniform, PIN_PF) == pytest.approx(spef.ladder_pi(net, PIN_PF), rel=1e-12)
+
+
+def test_pi_of_an_open_line_tends_to_its_limit():
+    # a distributed open line has y1 = C, y2 = -RC^2/3, y3 = 2R^2C^3/15, so its pi is C/6, 12R/25, 5C/6
+    misses = []
+    for sections in (64, 4096):
+        net = _stage(metal="met1", length_um=2000.0, sections=sections)
+        resistance, capacitance = net.resistance_ohm / 1e3, net.capacitance_f * 1e12
+        limit = (capacitance / 6, 12 * resistance / 25, 5 * capacitance / 6)
+        found = spef.chain_pi(spef.ladder(net), 0.0)
+        misses.append(max(abs(value / expected - 1) for value, expected in zip(found, limit)))
+
+    # the ladder's error falls as the square of its sections
+    assert misses[0] < 1e-3
+    assert misses[1] < 1e-6
+    assert misses[1] < misses[0] / 1000

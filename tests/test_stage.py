@@ -4,8 +4,9 @@ from pathlib import Path
 
 import pytest
 
-from brwire import sim, stage, testbench
+from brwire import kit, sim, stage, study, testbench
 from brwire.corners import CELLS, Arc, Cell
+from brwire.reduce import Load
 from brwire.stage import (DOUBLINGS, FIGURES, SETTLED_PCT, Bench, Runner, StageError, check_at_double, run_stages,
                           settle, stage_of)
 
@@ -444,3 +445,118 @@ def test_delay_near_zero_is_judged_in_percent_and_can_stop_the_run():
     sequence = [figures(1e-5 + 1e-7 * (DOUBLINGS - k), far_delay=0.1) for k in range(DOUBLINGS + 1)]
     with pytest.raises(StageError, match="not settled after 9 doublings"):
         settle(sequence)
+
+
+# terminations
+
+@pytest.mark.parametrize("terminations", [("resistor",), ("capacitor", "resistor"), (), ("capacitor", "capacitor")])
+def test_unknown_termination_is_refused(benches, tmp_path, terminations):
+    recording = Recording(jobs=2, cache_dir=None, run_root=tmp_path / "run")
+    given = stage_of("hd", TT, "inv_2", "met1", 500.0, 0.05, "rise")
+    with pytest.raises(StageError, match=re.escape(f"terminations {terminations!r} are not some of receiver, "
+                                                   "capacitor")):
+        run_stages(benches, [given], recording, terminations=terminations)
+    assert recording.decks == []
+
+
+def test_capacitor_termination_alone_gives_the_capacitor_run(benches, tmp_path):
+    recording = Recording(jobs=2, cache_dir=None, run_root=tmp_path / "run")
+    given = stage_of("hd", TT, "inv_2", "met1", 500.0, 0.05, "rise")
+    (alone,) = run_stages(benches, [given], recording, terminations=("capacitor",))
+    assert list(alone.runs) == ["capacitor"]
+    assert all(name.startswith("c") for deck in recording.decks for name in ladders(deck))
+    assert not any("_rcv " in deck for deck in recording.decks)
+
+    # the copies of one deck share its time steps, which moves a figure by a few hundredths of a percent
+    (both,) = run_stages(benches, [given], recording)
+    assert alone.runs["capacitor"].sections == both.runs["capacitor"].sections
+    for name in FIGURES:
+        assert alone.runs["capacitor"].figures[name] == pytest.approx(both.runs["capacitor"].figures[name],
+                                                                      rel=1e-3), name
+
+
+# reduced loads
+
+def test_loads_refused_before_any_run(benches, tmp_path):
+    recording = Recording(jobs=2, cache_dir=None, run_root=tmp_path / "run")
+    rise, fall = (stage_of("hd", TT, "buf_8", "met1", 200.0, 0.05, edge) for edge in ("rise", "fall"))
+    pi = Load((2.9, 15.5), (0.09,))
+    other = Load((2.8, 15.6), (0.09,))
+    cases = [
+        ([(rise, {"pi": pi}), (rise, {"pi": pi})], "listed twice"),
+        ([(rise, {"pi": pi}), (fall, {"pi": other})], "two loads are named pi"),
+        ([(fall, {"pi": other}), (rise, {"pi": pi})], "two loads are named pi"),
+        ([(rise, {"pi": pi}), (fall, {})], "no load to run"),
+        ([(rise, {})], "no load to run"),
+    ]
+    for requests, message in cases:
+        with pytest.raises(StageError, match=re.escape(message)):
+            stage.run_loads(benches, requests, recording)
+    assert recording.decks == []
+
+
+# hd buf_8 at tt with a 50 ps input, a short met1 stage and the fixed met4 stage of the sets
+LOAD_STAGES = {"short met1": ("met1", 200.0), "long met4": ("met4", 3000.0)}
+LOAD_DECK = Path(__file__).parent / "cases" / "load" / "pi.sp"
+
+
+@pytest.fixture(scope="module")
+def pi_runs(benches, tmp_path_factory):
+    root = tmp_path_factory.mktemp("loads")
+    runner = Runner(jobs=2, cache_dir=root / "cache", run_root=root / "run")
+    bench = benches[("hd", TT)]
+    requests = []
+    for layer, length in LOAD_STAGES.values():
+        for edge in ("rise", "fall"):
+            given = stage_of("hd", TT, "buf_8", layer, length, 0.05, edge)
+            requests.append((given, {"pi": study.load_of(bench, given, 1)}))
+    found = stage.run_loads(benches, requests, runner)
+    # one deck a stage for both edges
+    assert runner.total.sweeps == 2
+    return {(given.layer, given.edge): (loads["pi"], figures["pi"]) for (given, loads), figures in zip(requests, found)}
+
+
+def pi_deck(header, edge, near_ff, resistance_kohm, far_ff):
+    # buf_8 does not invert, so the output edge is the input's
+    return sim.render(LOAD_DECK, {
+        "options": testbench.OPTIONS,
+        "near": f"{near_ff:.9g}f",
+        "resistance": f"{resistance_kohm:.9g}k",
+        "far": f"{far_ff:.9g}f",
+        "ramp": testbench.ramp_pwl(header, "vin", 0.05, edge, 6e-9),
+        "step": "1p",
+        "stop": "3n",
+        "delay": testbench.delay_meas(header, "cell_delay", "in", edge, "near", edge),
+        "transition": testbench.transition_meas(header, "driver_transition", "near", edge),
+    })
+
+
+def run_pi_deck(benches, folder, deck):
+    files = {"header.spice": benches[("hd", TT)].models, "cells.spice": kit.cell_netlist("hd", "buf_8")}
+    (hand,) = sim.run_sweeps([sim.Sweep("pi by hand", deck, files, {"p": list(stage.LOAD_FIGURES)})], jobs=1,
+                             cache_dir=None, run_root=folder)
+    # seconds to ns, and hd's derate is 1
+    return {name: value / 1e-9 for name, value in hand.values.items()}
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+@pytest.mark.parametrize("name", list(LOAD_STAGES))
+def test_pi_run_matches_a_deck_written_in_the_test(benches, pi_runs, tmp_path, name, edge):
+    layer, _ = LOAD_STAGES[name]
+    pi, figures = pi_runs[(layer, edge)]
+    (near, far), (resistance,) = pi.capacitances, pi.resistances
+    hand = run_pi_deck(benches, tmp_path, pi_deck(benches[("hd", TT)].header, edge, near, resistance, far))
+    for figure in stage.LOAD_FIGURES:
+        print(f"{name} {edge} {figure}: run_loads {figures[figure] * 1e3:.4f} ps, hand {hand[figure] * 1e3:.4f} ps")
+        assert figures[figure] == pytest.approx(hand[figure], rel=2e-3), figure
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_swapped_pi_on_the_long_stage_moves_the_delay_past_the_bound(benches, pi_runs, tmp_path, edge):
+    pi, figures = pi_runs[("met4", edge)]
+    (near, far), (resistance,) = pi.capacitances, pi.resistances
+    swapped = run_pi_deck(benches, tmp_path, pi_deck(benches[("hd", TT)].header, edge, far, resistance, near))
+    # the bound is 5% or 2 ps, whichever is larger
+    bound = max(0.05 * figures["cell_delay"], 0.002)
+    print(f"{edge}: cell delay {figures['cell_delay'] * 1e3:.2f} ps, swapped {swapped['cell_delay'] * 1e3:.2f} ps")
+    assert abs(swapped["cell_delay"] - figures["cell_delay"]) > bound
