@@ -323,7 +323,8 @@ def write_load(path, rows, benches, ranges, generator, commit, total):
         "where Rd is the table's slope of transition against load at the total capacitance times the derate over "
         "ln((1 - first) / (1 - last)) of the slew thresholds, and the ramp's duration gives the table's transition "
         f"on the lumped total capacitance. Above order {MAX_ORDER} the rule stops with an error. The orders were "
-        "chosen when the sets were drawn and are read from the study file.",
+        "chosen when the sets were drawn and are read from the study file. A line with no resistance would take "
+        f"the lumped total capacitance, and {sum(row.load.lumped for row in rows)} of these {len(rows)} stages did.",
         "",
         "Each stage was then simulated in ngspice with the transistor-level driver on its pi, on its chosen load "
         "and on the full line ended by a capacitor of the same value (the capacitor-ended run of the stage "
