@@ -311,6 +311,15 @@ def meas_name(edge, tag, figure):
     return f"{edge}_{tag}_{figure}"
 
 
+def _deck(bench, label, copies, steps):
+    return sim.render(testbench.DECKS / "stage.sp", {
+        "label": label,
+        **testbench.supplies(bench.header),
+        "copies": "\n".join(copies).rstrip(),
+        "steps": "\n".join(steps),
+    })
+
+
 def pair_sweep(bench, stages, window, terminations=TERMINATIONS):
     """One deck of a stage at its edges, each termination and every section count of the window."""
     header = bench.header
@@ -339,12 +348,7 @@ def pair_sweep(bench, stages, window, terminations=TERMINATIONS):
         expected[f"{stage.edge} sections {','.join(map(str, window))}"] = names
 
     label = f"{first.name.replace(f' {first.edge} ', ' ')} sections {window[0]}-{window[-1]}"
-    deck = sim.render(testbench.DECKS / "stage.sp", {
-        "label": label,
-        **testbench.supplies(header),
-        "copies": "\n".join(copies).rstrip(),
-        "steps": "\n".join(steps),
-    })
+    deck = _deck(bench, label, copies, steps)
     cells = bench.netlists[first.cell] + "\n"
     if first.cell != RECEIVER and "receiver" in terminations:
         cells += bench.netlists[RECEIVER] + "\n"
@@ -484,12 +488,7 @@ def load_sweep(bench, stages, loads):
         expected[f"{stage.edge} loads"] = names
 
     label = f"{first.name.replace(f' {first.edge} ', ' ')} loads {', '.join(loads)}"
-    deck = sim.render(testbench.DECKS / "stage.sp", {
-        "label": label,
-        **testbench.supplies(bench.header),
-        "copies": "\n".join(copies).rstrip(),
-        "steps": "\n".join(steps),
-    })
+    deck = _deck(bench, label, copies, steps)
     return sim.Sweep(label, deck, {"header.spice": bench.models, "cells.spice": bench.netlists[first.cell] + "\n"},
                      expected), tags
 
