@@ -1,6 +1,6 @@
 # Characterisation of sky130_fd_sc_hd__ff_100C_1v95
 
-Written by `brwire characterize --twin hd --corner ff_100C_1v95 --cells inv_2 buf_8 --refine --out lib --report reports/sky130_fd_sc_hd__ff_100C_1v95.md` from the sources of commit 9b9d1c2.
+Written by `brwire characterize --twin hd --corner ff_100C_1v95 --cells inv_2 buf_8 --refine --out lib --report reports/sky130_fd_sc_hd__ff_100C_1v95.md` from the sources of commit f2074a8.
 
 Each table is measured by the kit header's thresholds with a slew derate of 1. The grid starts at 8 by 8 points and is refined on the midpoint of every interval and the centre of every grid cell, where a miss of more than 0.6 of the bound (5% or 2 ps, whichever is larger) splits the interval, for at most 4 rounds. A run on a committed index tests no point.
 
@@ -34,4 +34,4 @@ Load index (1 pF): 0.0005, 0.001541, 0.00475, 0.01464, 0.02988, 0.04512, 0.1391,
 | 0 | 161 | 10 | 0.479, 1.082 | 0.02988 | 0.929 | 1.082, 0.02988, cell_rise |
 | 1 | 233 | 0 |  |  | 0.501 | 0.2121, 0.009695, cell_rise |
 
-The tables were simulated in 48 sweeps of 978 points, the last of them on 2026-12-20, with 119.2 s of ngspice CPU time in all. A later run that reproduces every table leaves this report as it is.
+The tables were simulated in 48 sweeps of 978 points, the last of them on 2026-12-20, with 122.3 s of ngspice CPU time in all. A later run that reproduces every table leaves this report as it is.

@@ -1,6 +1,6 @@
 # Characterisation of sky130_fd_sc_hd__ss_n40C_1v44
 
-Written by `brwire characterize --twin hd --corner ss_n40C_1v44 --cells inv_2 buf_8 --refine --out lib --report reports/sky130_fd_sc_hd__ss_n40C_1v44.md` from the sources of commit 9b9d1c2.
+Written by `brwire characterize --twin hd --corner ss_n40C_1v44 --cells inv_2 buf_8 --refine --out lib --report reports/sky130_fd_sc_hd__ss_n40C_1v44.md` from the sources of commit f2074a8.
 
 Each table is measured by the kit header's thresholds with a slew derate of 1. The grid starts at 8 by 8 points and is refined on the midpoint of every interval and the centre of every grid cell, where a miss of more than 0.6 of the bound (5% or 2 ps, whichever is larger) splits the interval, for at most 4 rounds. A run on a committed index tests no point.
 
@@ -36,4 +36,4 @@ Load index (1 pF): 0.0005, 0.00154, 0.004746, 0.01462, 0.04505, 0.1388, 0.4276, 
 | 1 | 183 | 7 | 0.987 |  | 0.943 | 0.987, 0.004746, fall_transition |
 | 2 | 205 | 0 |  |  | 0.522 | 3.432, 0.003143, cell_rise |
 
-The tables were simulated in 55 sweeps of 1156 points, the last of them on 2026-12-20, with 107.8 s of ngspice CPU time in all. A later run that reproduces every table leaves this report as it is.
+The tables were simulated in 55 sweeps of 1156 points, the last of them on 2026-12-20, with 120.3 s of ngspice CPU time in all. A later run that reproduces every table leaves this report as it is.

@@ -1,6 +1,6 @@
 # Characterisation of sky130_fd_sc_hd__tt_025C_1v80
 
-Written by `brwire characterize --twin hd --corner tt_025C_1v80 --cells inv_2 buf_8 --refine --out lib --report reports/sky130_fd_sc_hd__tt_025C_1v80.md` from the sources of commit 9b9d1c2.
+Written by `brwire characterize --twin hd --corner tt_025C_1v80 --cells inv_2 buf_8 --refine --out lib --report reports/sky130_fd_sc_hd__tt_025C_1v80.md` from the sources of commit f2074a8.
 
 Each table is measured by the kit header's thresholds with a slew derate of 1. The grid starts at 8 by 8 points and is refined on the midpoint of every interval and the centre of every grid cell, where a miss of more than 0.6 of the bound (5% or 2 ps, whichever is larger) splits the interval, for at most 4 rounds. A run on a committed index tests no point.
 
@@ -34,4 +34,4 @@ Load index (1 pF): 0.0005, 0.001508, 0.004551, 0.00914, 0.01373, 0.04142, 0.125,
 | 0 | 161 | 10 | 0.479, 1.082 | 0.00914 | 0.815 | 1.082, 0.00914, cell_rise |
 | 1 | 233 | 0 |  |  | 0.478 | 1.5, 0.08319, rise_transition |
 
-The tables were simulated in 57 sweeps of 1206 points, the last of them on 2026-12-20, with 135.2 s of ngspice CPU time in all. A later run that reproduces every table leaves this report as it is.
+The tables were simulated in 57 sweeps of 1206 points, the last of them on 2026-12-20, with 120.7 s of ngspice CPU time in all. A later run that reproduces every table leaves this report as it is.

@@ -1,6 +1,6 @@
 # Characterisation of sky130_fd_sc_hdll__ff_100C_1v95
 
-Written by `brwire characterize --twin hdll --corner ff_100C_1v95 --cells inv_2 buf_8 --refine --out lib --report reports/sky130_fd_sc_hdll__ff_100C_1v95.md` from the sources of commit 9b9d1c2.
+Written by `brwire characterize --twin hdll --corner ff_100C_1v95 --cells inv_2 buf_8 --refine --out lib --report reports/sky130_fd_sc_hdll__ff_100C_1v95.md` from the sources of commit f2074a8.
 
 Each table is measured by the kit header's thresholds with a slew derate of 0.75. The grid starts at 8 by 8 points and is refined on the midpoint of every interval and the centre of every grid cell, where a miss of more than 0.6 of the bound (5% or 2 ps, whichever is larger) splits the interval, for at most 4 rounds. A run on a committed index tests no point.
 
@@ -34,4 +34,4 @@ Load index (1 pF): 0.0005, 0.001508, 0.004547, 0.01371, 0.04135, 0.1247, 0.3761,
 | 0 | 161 | 6 | 1.082 |  | 0.772 | 1.082, 0.02753, cell_rise |
 | 1 | 183 | 0 |  |  | 0.556 | 0.479, 0.00913, cell_rise |
 
-The tables were simulated in 50 sweeps of 1030 points, the last of them on 2026-12-20, with 46.0 s of ngspice CPU time in all. A later run that reproduces every table leaves this report as it is.
+The tables were simulated in 50 sweeps of 1030 points, the last of them on 2026-12-20, with 54.6 s of ngspice CPU time in all. A later run that reproduces every table leaves this report as it is.

@@ -1,6 +1,6 @@
 # Characterisation of sky130_fd_sc_hdll__ss_n40C_1v44
 
-Written by `brwire characterize --twin hdll --corner ss_n40C_1v44 --cells inv_2 buf_8 --refine --out lib --report reports/sky130_fd_sc_hdll__ss_n40C_1v44.md` from the sources of commit 9b9d1c2.
+Written by `brwire characterize --twin hdll --corner ss_n40C_1v44 --cells inv_2 buf_8 --refine --out lib --report reports/sky130_fd_sc_hdll__ss_n40C_1v44.md` from the sources of commit f2074a8.
 
 Each table is measured by the kit header's thresholds with a slew derate of 0.75. The grid starts at 8 by 8 points and is refined on the midpoint of every interval and the centre of every grid cell, where a miss of more than 0.6 of the bound (5% or 2 ps, whichever is larger) splits the interval, for at most 4 rounds. A run on a committed index tests no point.
 
@@ -35,4 +35,4 @@ Load index (1 pF): 0.0005, 0.001522, 0.004633, 0.0141, 0.04293, 0.1307, 0.3979, 
 | 1 | 183 | 7 | 0.987 |  | 1.092 | 0.987, 0.0005, fall_transition |
 | 2 | 205 | 0 |  |  | 0.454 | 3.432, 0.02852, rise_transition |
 
-The tables were simulated in 51 sweeps of 1044 points, the last of them on 2026-12-20, with 49.0 s of ngspice CPU time in all. A later run that reproduces every table leaves this report as it is.
+The tables were simulated in 51 sweeps of 1044 points, the last of them on 2026-12-20, with 55.0 s of ngspice CPU time in all. A later run that reproduces every table leaves this report as it is.

@@ -1,6 +1,6 @@
 # Characterisation of sky130_fd_sc_hdll__tt_025C_1v80
 
-Written by `brwire characterize --twin hdll --corner tt_025C_1v80 --cells inv_2 buf_8 --refine --out lib --report reports/sky130_fd_sc_hdll__tt_025C_1v80.md` from the sources of commit 9b9d1c2.
+Written by `brwire characterize --twin hdll --corner tt_025C_1v80 --cells inv_2 buf_8 --refine --out lib --report reports/sky130_fd_sc_hdll__tt_025C_1v80.md` from the sources of commit f2074a8.
 
 Each table is measured by the kit header's thresholds with a slew derate of 0.75. The grid starts at 8 by 8 points and is refined on the midpoint of every interval and the centre of every grid cell, where a miss of more than 0.6 of the bound (5% or 2 ps, whichever is larger) splits the interval, for at most 4 rounds. A run on a committed index tests no point.
 
@@ -34,4 +34,4 @@ Load index (1 pF): 0.0005, 0.001463, 0.004283, 0.008409, 0.01253, 0.03669, 0.107
 | 0 | 161 | 2 | 1.082 | 0.008409 | 0.620 | 1.082, 0.02461, cell_rise |
 | 1 | 208 | 0 |  |  | 0.536 | 0.2121, 0.001463, fall_transition |
 
-The tables were simulated in 46 sweeps of 960 points, the last of them on 2026-12-20, with 54.9 s of ngspice CPU time in all. A later run that reproduces every table leaves this report as it is.
+The tables were simulated in 46 sweeps of 960 points, the last of them on 2026-12-20, with 50.9 s of ngspice CPU time in all. A later run that reproduces every table leaves this report as it is.

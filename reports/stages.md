@@ -1,6 +1,6 @@
 # Direct runs of the development set
 
-Written by `brwire stages --sets tests/cases/study/sets.json --set dev --out build/stages --report reports/stages.md` from the sources of commit 9b9d1c2.
+Written by `brwire stages --sets tests/cases/study/sets.json --set dev --out build/stages --report reports/stages.md --load-report reports/load.md --plot build/load_pi_errors.png` from the sources of commit f2074a8.
 
 Each stage is a driver's arc on a uniform line of N identical pi sections, R/N with C/(2N) at each end, ended either by the A pin of inv_2 of the same twin or by a capacitor equal to that pin's written capacitance. The receiver's output Y carries the load at which that capacitance was measured. The input is a straight ramp by the header's slew thresholds and derate. Delays run from the input threshold of the input to the output threshold at the driving point (cell delay) and at the far end. Transitions are the times between the header's slew thresholds divided by the derate. All figures are in ps. A run whose far-end transition passes the header's default_max_transition stops the command before any report is written, so none of these does.
 
@@ -369,4 +369,4 @@ The receiver's pin capacitance is 4.861 fF and its output load 7.487 fF. Each fi
 | buf_8 | A-X | rise | none | met4 | 3529.3 | 26.99 | 16 / 16 | 195.4 / 195.6 (-0.11) | 406.1 / 405.0 (+0.27) | 260.8 / 260.6 (+0.10) | 417.0 / 416.1 (+0.22) |
 | buf_8 | A-X | fall | none | met4 | 3529.3 | 26.99 | 16 / 16 | 144.0 / 144.1 (-0.10) | 193.2 / 193.7 (-0.26) | 207.0 / 207.4 (-0.20) | 227.4 / 226.7 (+0.30) |
 
-The stages were simulated in 144 sweeps, the last of them on 2026-12-20, with 235.6 s of ngspice CPU time in all.
+The stages were simulated in 144 sweeps, the last of them on 2026-12-20, with 225.7 s of ngspice CPU time in all.
