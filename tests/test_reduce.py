@@ -12,7 +12,7 @@ CASES = Path(__file__).parent / "cases" / "reduce"
 
 EDGE = Edge(0.5, 0.2, 0.8, 1.0)
 
-# a line of 2 kohm and 3 fF ended by 1 fF, with its first moments worked out by hand below
+# a line of 2 kohm and 3 fF ended by 1 fF, with its first moments written out below
 R, C, CL = 2.0, 3.0, 1.0
 
 

@@ -533,7 +533,7 @@ def pi_deck(header, edge, near_ff, resistance_kohm, far_ff):
 
 def run_pi_deck(benches, folder, deck):
     files = {"header.spice": benches[("hd", TT)].models, "cells.spice": kit.cell_netlist("hd", "buf_8")}
-    (hand,) = sim.run_sweeps([sim.Sweep("pi by hand", deck, files, {"p": list(stage.LOAD_FIGURES)})], jobs=1,
+    (hand,) = sim.run_sweeps([sim.Sweep("pi from its own deck", deck, files, {"p": list(stage.LOAD_FIGURES)})], jobs=1,
                              cache_dir=None, run_root=folder)
     # seconds to ns, and hd's derate is 1
     return {name: value / 1e-9 for name, value in hand.values.items()}
