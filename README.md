@@ -143,12 +143,13 @@ Both were timed on 2026-12-20 in a fresh clone with an empty HOME and an empty c
 | --- | --- | --- | --- | --- |
 | `make JOBS=2` | e9505f4 | 9 min 26 s | 16 min 48 s | characterisation with refinement 512 s, length limits 156 s, development set 236 s |
 | `.ci/run` | 637180a | 5 min 6 s | 6 min 56 s | characterisation on the committed index 160 s; the unit tests took 140 s of wall time |
+| `.ci/run` | 03e560a | 8 min 41 s | 12 min 39 s | characterisation on the committed index 149 s, the load benches 187 s and the pi-swap fault's copy 25 s; the unit tests took 217 s of wall time |
 
-A second `make JOBS=2` on the committed result left `git status` clean. The ngspice CPU of these runs is about twice what the same sweeps recorded in earlier runs (258 s for the refined characterisation in the reports written at 2dc4730, 73 s for CI at 204f4ee, when `.ci/run` took 104 s), so the machine of the day is slower, and the costs a point in the table above come from the faster runs.
+The second `.ci/run` adds the load benches of both configurations, the fault's run and the tests of the reduction, and sign-off's spec check took 66 s (hd) and 58 s (hdll) of it. `make` now also runs the development set on its pi and chosen loads, which took 144 sweeps and 65.8 s of ngspice CPU in the run that wrote `reports/load.md`, and was not timed again on two cores. A second `make JOBS=2` on the committed result left `git status` clean. The ngspice CPU of these runs is about twice what the same sweeps recorded in earlier runs (258 s for the refined characterisation in the reports written at 2dc4730, 73 s for CI at 204f4ee, when `.ci/run` took 104 s), so the machine of the day is slower, and the costs a point in the table above come from the faster runs.
 
 ### Sign-off figures
 
-From the `signoff run` of both configurations in the timed CI run (commit 637180a, 2026-12-20). The figures equal those of the run at 204f4ee, because the libraries have not changed since. The kit median is the `reference` check's median error of our delays and slews against the kit's tables of the same corner, with a limit of 25% for a plain netlist. The worst arc item is the `arcs` item whose table value is furthest from sign-off's ngspice run, as a share of the bound (5% or 2 ps, whichever is larger), computed from the `table_ps` and `ngspice_ps` of `build/signoff/NAME/report.json`.
+From the `signoff run` of both configurations in the timed CI run (commit 637180a, 2026-12-20). The figures equal those of the run at 204f4ee, because the libraries have not changed since, and the kit medians of the run at 03e560a are the same to the hundredth of a percent. The kit median is the `reference` check's median error of our delays and slews against the kit's tables of the same corner, with a limit of 25% for a plain netlist. The worst arc item is the `arcs` item whose table value is furthest from sign-off's ngspice run, as a share of the bound (5% or 2 ps, whichever is larger), computed from the `table_ps` and `ngspice_ps` of `build/signoff/NAME/report.json`.
 
 | Twin | Corner | kit median | worst arc item | table / ngspice (ps) | share of bound |
 | --- | --- | --- | --- | --- | --- |
@@ -170,6 +171,25 @@ The cell furthest from the kit is buf_8 at ss on both twins. Sign-off names it a
 
 buf_8 is already low at tt, and 8 fF from its internal node and from its output to VGND raises it to 1.018 (hd) and 0.973 (hdll), as wiring capacitance that the netlists lack would. That capacitance moves ss/tt by at most 0.02. The rest belongs to the ss process section of the combined models: every cell falls against the kit by 8 to 19% from tt to ss with them, and moves by -6 to +8% with the older set. Against the older set, the combined tt section gives figures 7 to 10% larger at tt and at the temperature and supply of ss alike, and the ss section 3 to 12% smaller. The combined models are kept, and every characterisation report states this. The run is tabulated in full in `doc/design_review.rst`.
 
+The load rows of both configurations, from the same `.ci/run` at 03e560a. A figure is the worst share of the bound over the held-out stages of its cell and corner, with its error, the stage it falls on and that stage's committed order. Every row holds at all three corners, and the fault `pi_swap` was caught by `load_delay_buf_8` at 3.6 to 10.3 times the bound.
+
+| Twin | Cell | Corner | Stages | load_delay | at | load_slew | at |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| hd | inv_2 | tt_025C_1v80 | 26 | 0.009 (-0.04%, -0.04 ps) | met1 held_out1 rise, order 1 | 0.051 (+0.25%, +0.54 ps) | met1 held_out4 rise, order 1 |
+| hd | inv_2 | ss_n40C_1v44 | 24 | 0.012 (+0.06%, +1.52 ps) | met4 held_out5 fall, order 1 | 0.037 (+0.19%, +0.71 ps) | met1 held_out4 rise, order 1 |
+| hd | inv_2 | ff_100C_1v95 | 24 | 0.008 (+0.04%, +0.13 ps) | met1 held_out4 fall, order 1 | 0.049 (+0.25%, +0.47 ps) | met1 held_out4 rise, order 1 |
+| hd | buf_8 | tt_025C_1v80 | 26 | 0.029 (-0.14%, -0.21 ps) | met1 held_out5 fall, order 3 | 0.061 (+0.30%, +0.20 ps) | met1 held_out5 fall, order 3 |
+| hd | buf_8 | ss_n40C_1v44 | 24 | 0.023 (+0.11%, +0.56 ps) | met1 held_out5 rise, order 1 | 0.099 (+0.50%, +3.65 ps) | met1 held_out5 rise, order 1 |
+| hd | buf_8 | ff_100C_1v95 | 24 | 0.318 (-1.59%, -2.49 ps) | met1 held_out5 rise, order 1 | 0.111 (-0.56%, -1.20 ps) | met1 held_out5 rise, order 1 |
+| hdll | inv_2 | tt_025C_1v80 | 24 | 0.005 (-0.02%, -0.13 ps) | met4 held_out5 fall, order 1 | 0.025 (+0.13%, +0.32 ps) | met1 held_out4 rise, order 1 |
+| hdll | inv_2 | ss_n40C_1v44 | 24 | 0.005 (+0.02%, +0.05 ps) | met1 held_out4 rise, order 1 | 0.012 (+0.06%, +0.24 ps) | met1 held_out0 fall, order 1 |
+| hdll | inv_2 | ff_100C_1v95 | 24 | 0.007 (+0.03%, +0.10 ps) | met1 held_out5 fall, order 1 | 0.112 (+0.56%, +1.97 ps) | met1 held_out5 rise, order 1 |
+| hdll | buf_8 | tt_025C_1v80 | 24 | 0.212 (-1.06%, -2.29 ps) | met1 held_out5 rise, order 1 | 0.082 (-0.41%, -1.20 ps) | met1 held_out5 rise, order 1 |
+| hdll | buf_8 | ss_n40C_1v44 | 24 | 0.008 (-0.04%, -0.11 ps) | met1 held_out4 fall, order 1 | 0.021 (+0.11%, +0.19 ps) | met1 held_out5 fall, order 2 |
+| hdll | buf_8 | ff_100C_1v95 | 24 | 0.543 (-2.72%, -2.54 ps) | met1 held_out5 rise, order 1 | 0.124 (-0.62%, -1.57 ps) | met1 held_out5 rise, order 1 |
+
+The largest errors fall on buf_8's rising edge on the longest met1 lines, where the rule keeps the pi because its linear driver moves by less than 0.5% at order 2, while the transistor's delay on the pi is up to 2.7% short of the full line's. The development set shows the same at 0.32 of the bound at most (`reports/load.md`).
+
 ### Wires and direct runs
 
 From `make JOBS=2` at commit e9505f4 on 2026-12-20 (the timed run above), whose reports are `reports/wire.md` and `reports/stages.md`. The length limits took 145 sweeps and 156.3 s of ngspice CPU. The far-end transition sets the limit of inv_2 in 11 of its 12 twins, corners and layers, from 2236.5 um (hdll, tt, met1) to 3794 um (hd, ff, met4), and hd inv_2 on met4 at ss reaches 4 mm with 4.687 ns against 4.762 ns. buf_8 reaches 4 mm everywhere. Ten bisections left the first length found outside 10.6 to 19.7 um past the last one inside. The development set's 288 stages took 144 sweeps and 235.6 s of ngspice CPU, about 0.8 s a stage with both edges and both terminations at 8 to 64 sections. Every line settled at 16 or 32 sections, and the worst move of any figure at twice the settled count was 0.238%. On the 203 capacitor-ended runs whose driver transition is at least ten times the line's RC, the far-end delay less the cell delay came within 0.987 to 1.026 of the Elmore delay R (C/2 + CL). No far end passed `default_max_transition`, and OpenSTA read all 288 written stages without a warning.
@@ -178,7 +198,7 @@ Ending the line in the real receiver rather than its pin capacitance matters mos
 
 ### Second simulations
 
-Sign-off does not simulate `max_capacitance`, pin capacitance or a stage, so each is simulated again in the tests. A check that shares the characteriser's deck and measurement code tests only its search and interpolation, so each figure also has a check of its own deck. The figures are from `pytest -s tests/test_corners.py tests/test_measure.py tests/test_stage.py` on 2026-12-20, at commit 637180a and, for the tt constant current, at b5b41af, which adds only its print.
+Sign-off does not simulate `max_capacitance`, pin capacitance or a stage, so each is simulated again in the tests. A check that shares the characteriser's deck and measurement code tests only its search and interpolation, so each figure also has a check of its own deck. The figures are from `pytest -s tests/test_corners.py tests/test_measure.py tests/test_stage.py` on 2026-12-20, at commit 637180a and, for the tt constant current, at b5b41af, which adds only its print. Those of the reduction and the loads are from `tests/test_reduce.py`, `tests/test_spef.py` and `tests/test_stage.py` at 03e560a on the same day.
 
 | Figure | Check | Own deck | Result | Test holds |
 | --- | --- | --- | --- | --- |
@@ -189,5 +209,10 @@ Sign-off does not simulate `max_capacitance`, pin capacitance or a stage, so eac
 | pin capacitance at tt_025C_1v80 | the same constant current against charge over the swing (`tests/test_measure.py`), hd inv_2 | yes | within 0.05% | 2% |
 | stage figures at tt_025C_1v80 | a ladder deck written in the test for hd and hdll inv_2 on 500 um of met1, both edges and both endings, with the derate and the receiver's figures written out | yes | all four figures within 0.06% | 1% |
 | stage figures at tt_025C_1v80 | a short line of hd and hdll inv_2 whose total load and slew lie on the driver's grid, against the table, both edges | the characteriser's deck made the table | cell delay, far-end delay and far-end transition within 0.17% | 1% |
+| moments of a loaded line | the closed form against the moment recursion of a 1024-section ladder, y1 to y9, and against the series written out in the test to y3 | the recursion is separate code | within 1e-5 | 1e-5 |
+| the pi of an open line | C/6, 12R/25 and 5C/6 | a formula | exact to rounding | 1e-12 |
+| linear driver of the order rule | an order-2 ladder behind 1 kohm and a 100 ps ramp in a deck of its own (`tests/cases/reduce/ladder_ramp.sp`) | yes | delay and transition within 0.0001% | 0.2% |
+| reduced-load runs at tt_025C_1v80 | hd buf_8 with a 50 ps input on the pi of 200 um of met1 and of 3 mm of met4, both edges, against a deck of its own (`tests/cases/load/pi.sp`) | yes | cell delay and driver transition within 0.063% | 0.2% |
+| OpenSTA's pi of each reduced load | the pi of the chain written, by the three-moment formulas | a formula | within 2e-5 | 2e-5 |
 
 The decks of their own still share the kit's model header and netlists, the Liberty reader and the runner with the characteriser, and the constant-current deck takes VDD from the header, so a wrong header value would pass both of its checks.
