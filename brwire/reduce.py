@@ -349,6 +349,8 @@ def fit_ramp(total, rd, transition, edge):
 # the order rule
 
 def move_pct(before, after):
+    if before == 0:
+        return math.inf
     return abs(after / before - 1) * 100
 
 

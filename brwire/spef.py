@@ -7,7 +7,7 @@ import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import __version__, corners, files
+from . import __version__, corners, files, reduce
 
 STA_SCRIPT = Path(__file__).resolve().parent.parent / "sta" / "stage.tcl"
 
@@ -268,11 +268,8 @@ def write_stage(folder, net, date):
 # near cap, resistance and far cap of a chain loaded by the receiver pin, matched to
 # the first three admittance moments at the driver as OpenSTA reduces a detailed net
 def chain_pi(chain, pin_capacitance):
-    caps = chain.capacitances
-    y1, y2, y3 = caps[-1] + pin_capacitance, 0.0, 0.0
-    for cap, resistance in zip(reversed(caps[:-1]), reversed(chain.resistances)):
-        y1, y2, y3 = (y1 + cap, y2 - resistance * y1 * y1,
-                      y3 - 2 * resistance * y1 * y2 + resistance * resistance * y1 ** 3)
+    caps = (*chain.capacitances[:-1], chain.capacitances[-1] + pin_capacitance)
+    y1, y2, y3 = reduce.ladder_moments(caps, chain.resistances, 3)
     far = y2 * y2 / y3
     return y1 - far, -y3 * y3 / y2 ** 3, far
 

@@ -6,6 +6,7 @@ from . import kit, sim, spef, testbench, wire
 from .corners import CELLS, TWINS, full_name
 from .grid import capacitance_point
 from .liberty import LibertyError, read_library
+from .reduce import move_pct
 from .sim import Phase
 from .table import TableError
 from .testbench import settling_s
@@ -95,12 +96,6 @@ def check_side(cell, related, side):
     for name, level in side:
         if level not in (0, 1) or isinstance(level, bool):
             raise StageError(f"cell {cell.name} arc {related}: side input {name} is {level!r}, not 0 or 1")
-
-
-def move_pct(before, after):
-    if before == 0:
-        return math.inf
-    return abs(after / before - 1) * 100
 
 
 def settle(sequence, label="line"):
