@@ -9,9 +9,11 @@ import numpy as np
 from liberty.parser import ExceptionWithLineNum, parse_liberty
 from liberty.types import Attribute, EscapedString, Group
 
-from .table import Table, TableError
+from .table import Curve, Table, TableError
 
 TABLE_NAMES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+RECEIVER_NAMES = ("receiver_capacitance1_rise", "receiver_capacitance1_fall",
+                  "receiver_capacitance2_rise", "receiver_capacitance2_fall")
 TIMING_SENSES = ("positive_unate", "negative_unate", "non_unate")
 DIRECTIONS = ("input", "output")
 
@@ -65,6 +67,8 @@ class Pin:
     function: str | None = None
     max_capacitance: float | None = None
     three_state: str | None = None
+    # receiver_capacitance1_rise and the like, each a Curve over input transition
+    receiver_capacitance: dict | None = None
 
 
 @dataclass
@@ -172,6 +176,9 @@ def _check_cell(cell, voltages):
             for name in ("capacitance", "rise_capacitance", "fall_capacitance"):
                 if getattr(pin, name) is None:
                     raise LibertyError(f"{where} pin {pin.name}: input has no {name}")
+            _check_receiver(pin, f"{where} pin {pin.name}")
+        elif pin.receiver_capacitance is not None:
+            raise LibertyError(f"{where} pin {pin.name}: an output carries no receiver_capacitance")
         pins[pin.name] = pin
 
     for output, timings in cell.timings.items():
@@ -202,6 +209,39 @@ def _check_cell(cell, voltages):
     for name, _, voltage_name in cell.pg_pins:
         if voltage_name not in voltages:
             raise LibertyError(f"{where} pg_pin {name}: voltage_name {voltage_name} has no voltage_map in the kit header")
+
+
+def _check_receiver(pin, where):
+    curves = pin.receiver_capacitance
+    if not isinstance(curves, dict):
+        raise LibertyError(f"{where}: input has no receiver_capacitance")
+    missing = [name for name in RECEIVER_NAMES if name not in curves]
+    if missing:
+        raise LibertyError(f"{where}: receiver_capacitance lacks {', '.join(missing)}")
+    extra = [name for name in curves if name not in RECEIVER_NAMES]
+    if extra:
+        raise LibertyError(f"{where}: receiver_capacitance table {extra[0]} is not one of {', '.join(RECEIVER_NAMES)}")
+    for name in RECEIVER_NAMES:
+        curve = curves[name]
+        if not isinstance(curve, Curve):
+            raise LibertyError(f"{where} {name}: not a Curve")
+        if np.any(curve.values <= 0):
+            raise LibertyError(f"{where} {name}: a capacitance is not positive: {curve.values.tolist()}")
+
+
+def _curve_template(curve):
+    return f"receiver_cap_{curve.index_1.size}"
+
+
+def _curve_group(name, curve, where):
+    return Group(
+        name,
+        [EscapedString(_curve_template(curve))],
+        attributes=[
+            Attribute("index_1", _index(curve.index_1, f"{where} {name} index_1")),
+            Attribute("values", [EscapedString(_row(curve.values, f"{where} {name} values"))]),
+        ],
+    )
 
 
 def _table_group(name, table, where):
@@ -249,6 +289,11 @@ def _cell_group(cell):
         attributes.append(_quoted("related_power_pin", power))
         attributes.append(_quoted("related_ground_pin", ground))
 
+        receiver_groups = []
+        if pin.receiver_capacitance is not None:
+            curves = [_curve_group(name, pin.receiver_capacitance[name], pin_where) for name in RECEIVER_NAMES]
+            receiver_groups.append(Group("receiver_capacitance", [], groups=curves))
+
         timing_groups = []
         for timing in cell.timings.get(pin.name, []):
             arc = f"{where} arc {timing.related_pin}->{pin.name}"
@@ -265,7 +310,8 @@ def _cell_group(cell):
                 if name in timing.tables
             ]
             timing_groups.append(Group("timing", [], attributes=timing_attributes, groups=tables))
-        groups.append(Group("pin", [EscapedString(pin.name)], attributes=attributes, groups=timing_groups))
+        groups.append(Group("pin", [EscapedString(pin.name)], attributes=attributes,
+                            groups=receiver_groups + timing_groups))
 
     area = Attribute("area", _number(cell.area, f"{where} area"))
     return Group("cell", [EscapedString(cell.name)], attributes=[area], groups=groups)
@@ -287,6 +333,19 @@ def _templates(cells):
                 _quoted("variable_2", "total_output_net_capacitance"),
                 Attribute("index_1", [EscapedString(", ".join(str(i + 1) for i in range(rows)))]),
                 Attribute("index_2", [EscapedString(", ".join(str(i + 1) for i in range(columns)))]),
+            ])
+        )
+    points = sorted({
+        curve.index_1.size
+        for cell in cells
+        for pin in cell.pins if pin.receiver_capacitance
+        for curve in pin.receiver_capacitance.values()
+    })
+    for count in points:
+        templates.append(
+            Group("lu_table_template", [EscapedString(f"receiver_cap_{count}")], attributes=[
+                _quoted("variable_1", "input_net_transition"),
+                Attribute("index_1", [EscapedString(", ".join(str(i + 1) for i in range(count)))]),
             ])
         )
     return templates
@@ -401,6 +460,34 @@ def _read_table(group, where):
         raise LibertyError(f"{where}: {error}") from None
 
 
+def _read_receiver(pin_group, where):
+    groups = pin_group.get_groups("receiver_capacitance")
+    if not groups:
+        return None
+    if len(groups) > 1:
+        raise LibertyError(f"{where}: receiver_capacitance appears {len(groups)} times")
+    curves = {}
+    for curve_group in groups[0].groups:
+        name = curve_group.group_name
+        curve_where = f"{where} {name}"
+        if name not in RECEIVER_NAMES:
+            raise LibertyError(f"{where}: receiver_capacitance table {name} is not one of {', '.join(RECEIVER_NAMES)}")
+        if name in curves:
+            raise LibertyError(f"{curve_where}: appears twice")
+        index_1 = _array(curve_group, "index_1", curve_where)
+        values = _array(curve_group, "values", curve_where)
+        if index_1.shape[0] != 1 or values.shape[0] != 1:
+            raise LibertyError(f"{curve_where}: index_1 and values must be single rows")
+        try:
+            curves[name] = Curve(index_1[0], values[0])
+        except TableError as error:
+            raise LibertyError(f"{curve_where}: {error}") from None
+    missing = [name for name in RECEIVER_NAMES if name not in curves]
+    if missing:
+        raise LibertyError(f"{where}: receiver_capacitance lacks {', '.join(missing)}")
+    return curves
+
+
 def _read_cell(group, source):
     name = _text(group.args[0]) if group.args else ""
     where = f"{source} cell {name}"
@@ -442,6 +529,7 @@ def _read_cell(group, source):
             direction,
             function=_string(pin_group, "function", pin_where, required=False),
             three_state=_string(pin_group, "three_state", pin_where, required=False),
+            receiver_capacitance=_read_receiver(pin_group, pin_where),
             **capacitances,
         ))
 

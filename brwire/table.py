@@ -6,6 +6,7 @@ import numpy as np
 END_TOLERANCE = 1e-9
 
 AXIS_NAMES = {"index_1": "input transition", "index_2": "output capacitance"}
+CURVE_AXIS = "index_1"
 
 
 class TableError(Exception):
@@ -71,6 +72,33 @@ class Table:
         lower = (self.values[low_1, high_2] - self.values[low_1, low_2]) / span
         upper = (self.values[high_1, high_2] - self.values[high_1, low_2]) / span
         return float((1 - weight_1) * lower + weight_1 * upper)
+
+
+@dataclass(eq=False)
+class Curve:
+    """Values over input transition alone (index_1), as a pin's receiver capacitance."""
+
+    index_1: np.ndarray
+    values: np.ndarray
+
+    def __post_init__(self):
+        self.index_1 = _axis(CURVE_AXIS, self.index_1)
+        try:
+            values = np.array(self.values, dtype=float)
+        except (TypeError, ValueError) as error:
+            raise TableError(f"curve values are not numeric: {error}") from None
+        if values.shape != self.index_1.shape:
+            raise TableError(f"curve values have shape {values.shape}, expected {self.index_1.shape} from index_1")
+        if not np.all(np.isfinite(values)):
+            (point,) = np.argwhere(~np.isfinite(values))[0]
+            raise TableError(f"curve value at index_1[{point}] is not finite: {values[point]}")
+        values.flags.writeable = False
+        self.values = values
+
+    def lookup(self, x):
+        """Linear interpolation between the two surrounding points; no extrapolation."""
+        low, high, weight = _bracket(CURVE_AXIS, self.index_1, x)
+        return float((1 - weight) * self.values[low] + weight * self.values[high])
 
 
 def _bracket(name, axis, x):

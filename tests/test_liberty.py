@@ -12,8 +12,8 @@ from liberty.parser import parse_liberty
 from liberty.types import EscapedString
 
 from brwire import kit
-from brwire.liberty import CellModel, LibertyError, Pin, Timing, read_library, write_library
-from brwire.table import Table
+from brwire.liberty import RECEIVER_NAMES, CellModel, LibertyError, Pin, Timing, read_library, write_library
+from brwire.table import Curve, Table
 
 CASES = Path(__file__).parent / "cases" / "liberty"
 CORNER = "tt_025C_1v80"
@@ -57,6 +57,12 @@ def _tables(rows, columns, seed, offset=0.0):
     return tables
 
 
+def _curves(points, seed):
+    generator = np.random.default_rng(seed)
+    slews = np.cumsum(generator.uniform(0.01, 0.4, points))
+    return {name: Curve(slews, generator.uniform(0.001, 0.006, points)) for name in RECEIVER_NAMES}
+
+
 def _cells(twin="hd"):
     prefix = f"sky130_fd_sc_{twin}__"
     inverter_tables = _tables(3, 4, seed=1)
@@ -71,7 +77,8 @@ def _cells(twin="hd"):
         name=prefix + "inv_2",
         area=4.6368,
         pins=[
-            Pin("A", "input", capacitance=0.00452, rise_capacitance=0.00468, fall_capacitance=0.00436),
+            Pin("A", "input", capacitance=0.00452, rise_capacitance=0.00468, fall_capacitance=0.00436,
+                receiver_capacitance=_curves(3, seed=5)),
             Pin("Y", "output", function="!A", max_capacitance=0.1254372),
         ],
         timings={"Y": [Timing("A", "negative_unate", tables=inverter_tables)]},
@@ -85,8 +92,10 @@ def _cells(twin="hd"):
         name=prefix + "ebufn_2",
         area=11.2608,
         pins=[
-            Pin("A", "input", capacitance=0.001818, rise_capacitance=0.001893, fall_capacitance=0.001744),
-            Pin("TE_B", "input", capacitance=0.004083, rise_capacitance=0.00441, fall_capacitance=0.003755),
+            Pin("A", "input", capacitance=0.001818, rise_capacitance=0.001893, fall_capacitance=0.001744,
+                receiver_capacitance=_curves(2, seed=6)),
+            Pin("TE_B", "input", capacitance=0.004083, rise_capacitance=0.00441, fall_capacitance=0.003755,
+                receiver_capacitance=_curves(2, seed=7)),
             Pin("Z", "output", function="(A)", max_capacitance=0.125437, three_state="(TE_B)"),
         ],
         timings={
@@ -107,7 +116,17 @@ def _assert_same_cell(read, written):
 
     assert [pin.name for pin in read.pins] == [pin.name for pin in written.pins]
     for read_pin, written_pin in zip(read.pins, written.pins):
-        for name, value in dataclasses.asdict(written_pin).items():
+        curves = written_pin.receiver_capacitance
+        assert (read_pin.receiver_capacitance is None) == (curves is None), (written.name, written_pin.name)
+        for name, curve in (curves or {}).items():
+            read_curve = read_pin.receiver_capacitance[name]
+            for axis in ("index_1", "values"):
+                np.testing.assert_allclose(getattr(read_curve, axis), getattr(curve, axis), rtol=1e-6, atol=0,
+                                           err_msg=f"{written.name} {written_pin.name} {name} {axis}")
+        for field in dataclasses.fields(written_pin):
+            name, value = field.name, getattr(written_pin, field.name)
+            if name == "receiver_capacitance":
+                continue
             if isinstance(value, float):
                 assert getattr(read_pin, name) == pytest.approx(value, rel=1e-6), (written.name, written_pin.name, name)
             else:
@@ -242,10 +261,14 @@ def test_one_template_per_table_size(written):
     _, path, _ = written
     library = parse_liberty(path.read_text())
     templates = library.get_groups("lu_table_template")
-    assert sorted(template.args[0].value for template in templates) == ["nldm_1x1", "nldm_2x3", "nldm_3x4"]
+    names = sorted(template.args[0].value for template in templates)
+    assert names == ["nldm_1x1", "nldm_2x3", "nldm_3x4", "receiver_cap_2", "receiver_cap_3"]
     for template in templates:
         assert template.get_attribute("variable_1").value == "input_net_transition"
-        assert template.get_attribute("variable_2").value == "total_output_net_capacitance"
+        if template.args[0].value.startswith("nldm_"):
+            assert template.get_attribute("variable_2").value == "total_output_net_capacitance"
+        else:
+            assert "variable_2" not in template
 
     for cell in library.get_groups("cell"):
         for pin in cell.get_groups("pin"):
@@ -255,6 +278,12 @@ def test_one_template_per_table_size(written):
                     columns = len(table.get_attribute("index_2")[0].value.split(","))
                     assert table.args[0].value == f"nldm_{rows}x{columns}"
                     assert "index_1" in table and "index_2" in table
+            for receiver in pin.get_groups("receiver_capacitance"):
+                assert [curve.group_name for curve in receiver.groups] == list(RECEIVER_NAMES)
+                for curve in receiver.groups:
+                    points = len(curve.get_attribute("index_1")[0].value.split(","))
+                    assert curve.args[0].value == f"receiver_cap_{points}"
+                    assert len(curve.get_attribute("values")[0].value.split(",")) == points
 
 
 def test_first_line_names_the_generator(written):
@@ -350,6 +379,37 @@ def _twin_pin(cells):
     cells[0].pins.append(Pin("A", "input", 0.001, 0.001, 0.001))
 
 
+def _no_receiver(cells):
+    cells[0].pins[0].receiver_capacitance = None
+
+
+def _receiver_without_an_edge(cells):
+    del cells[1].pins[1].receiver_capacitance["receiver_capacitance2_fall"]
+
+
+def _receiver_of_another_name(cells):
+    curves = cells[0].pins[0].receiver_capacitance
+    curves["receiver_capacitance3_rise"] = curves["receiver_capacitance1_rise"]
+
+
+def _receiver_on_output(cells):
+    cells[0].pins[1].receiver_capacitance = dict(cells[0].pins[0].receiver_capacitance)
+
+
+def _receiver_not_positive(cells):
+    curve = cells[0].pins[0].receiver_capacitance["receiver_capacitance1_fall"]
+    values = np.array(curve.values)
+    values[-1] = 0.0
+    cells[0].pins[0].receiver_capacitance["receiver_capacitance1_fall"] = Curve(curve.index_1, values)
+
+
+def _receiver_crowded_index(cells):
+    curves = cells[0].pins[0].receiver_capacitance
+    slews = np.array(curves["receiver_capacitance2_rise"].index_1)
+    slews[1] = slews[0] * (1 + 1e-12)
+    curves["receiver_capacitance2_rise"] = Curve(slews, curves["receiver_capacitance2_rise"].values)
+
+
 def _timing_on_input(cells):
     cells[0].timings["A"] = cells[0].timings.pop("Y")
 
@@ -426,6 +486,12 @@ def _crowded_index(cells):
         (_no_cells, "no cells"),
         (_reassigned_values, "ebufn_2 arc A->Z cell_fall values is not a finite number"),
         (_crowded_index, "ebufn_2 arc A->Z cell_rise index_2 is no longer strictly increasing once written"),
+        (_no_receiver, "inv_2 pin A: input has no receiver_capacitance"),
+        (_receiver_without_an_edge, "ebufn_2 pin TE_B: receiver_capacitance lacks receiver_capacitance2_fall"),
+        (_receiver_of_another_name, "inv_2 pin A: receiver_capacitance table receiver_capacitance3_rise"),
+        (_receiver_on_output, "inv_2 pin Y: an output carries no receiver_capacitance"),
+        (_receiver_not_positive, "inv_2 pin A receiver_capacitance1_fall: a capacitance is not positive"),
+        (_receiver_crowded_index, "inv_2 pin A receiver_capacitance2_rise index_1 is no longer strictly increasing"),
     ],
 )
 def test_bad_model_fails(tmp_path, damage, message):
@@ -492,6 +558,9 @@ def test_case_library_reads_its_values():
         ("unsorted_index.lib", "arc A->Y cell_rise: table index_1 (input transition) is not strictly increasing"),
         ("short_row.lib", "arc A->Y cell_fall: values rows differ in length"),
         ("wrong_power_pin.lib", "pin A: related_power_pin VPB"),
+        ("receiver_missing_edge.lib", "pin A: receiver_capacitance lacks receiver_capacitance2_fall"),
+        ("receiver_unsorted_index.lib",
+         "pin A receiver_capacitance1_fall: table index_1 (input transition) is not strictly increasing"),
     ],
 )
 def test_bad_library_fails(name, message):
@@ -500,6 +569,18 @@ def test_bad_library_fails(name, message):
         read_library(path)
     assert str(path) in str(raised.value)
     assert "\n" not in str(raised.value)
+
+
+def test_case_receiver_reads_its_curves():
+    _, (cell,) = read_library(CASES / "receiver.lib")
+    curves = cell.pins[0].receiver_capacitance
+    assert list(curves) == list(RECEIVER_NAMES)
+    assert curves["receiver_capacitance1_fall"].index_1.tolist() == [0.01, 0.2, 1.5]
+    assert curves["receiver_capacitance1_fall"].values.tolist() == [0.0035, 0.0036, 0.0039]
+    assert curves["receiver_capacitance2_rise"].values.tolist() == [0.0045, 0.0046, 0.0044]
+    # weight 0.5 in the last interval of receiver_capacitance2_fall: 0.0040 to 0.0042
+    assert curves["receiver_capacitance2_fall"].lookup(0.85) == pytest.approx(0.0041, rel=1e-12)
+    assert cell.pins[1].receiver_capacitance is None
 
 
 # other readers

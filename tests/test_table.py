@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from brwire.table import Table, TableError
+from brwire.table import Curve, Table, TableError
 
 SLEWS = [1.0, 2.0, 4.0]
 LOADS = [10.0, 20.0, 50.0]
@@ -175,3 +175,51 @@ def test_slope_of_a_one_row_table():
     # (3 - 1)/10 whatever the slew at the one index_1 value
     table = Table([1.0], [10.0, 20.0], [[1.0, 3.0]])
     assert table.slope_2(1.0, 12.0) == pytest.approx(0.2, rel=1e-12)
+
+
+# curves
+
+CURVE_SLEWS = [1.0, 2.0, 4.0]
+# every point differs and neither interval is an extension of the other
+CURVE_VALUES = [3.0, 7.0, 8.0]
+
+
+@pytest.fixture
+def curve():
+    return Curve(CURVE_SLEWS, CURVE_VALUES)
+
+
+def test_curve_grid_points_return_entries(curve):
+    for slew, value in zip(CURVE_SLEWS, CURVE_VALUES):
+        assert curve.lookup(slew) == value
+
+
+def test_curve_first_interval(curve):
+    # weight 0.25 from 3 to 7
+    assert curve.lookup(1.25) == pytest.approx(4.0, rel=1e-12)
+
+
+def test_curve_last_interval(curve):
+    # weight 0.75 from 7 to 8
+    assert curve.lookup(3.5) == pytest.approx(7.75, rel=1e-12)
+
+
+@pytest.mark.parametrize("slew", [1.0 * (1 - 2e-9), 4.0 * (1 + 2e-9), math.nan, "fast"])
+def test_curve_outside_or_garbled_slew_fails(curve, slew):
+    with pytest.raises(TableError, match="index_1"):
+        curve.lookup(slew)
+
+
+@pytest.mark.parametrize(
+    "index, values, message",
+    [
+        ([1.0, 2.0, 2.0], [1.0, 2.0, 3.0], "not strictly increasing"),
+        ([1.0, 3.0, 2.0], [1.0, 2.0, 3.0], "not strictly increasing"),
+        ([1.0, 2.0, 3.0], [1.0, 2.0], "shape"),
+        ([1.0, 2.0, 3.0], [1.0, math.inf, 3.0], "index_1\\[1\\] is not finite"),
+        ([1.0, 2.0, 3.0], [1.0, "x", 3.0], "not numeric"),
+    ],
+)
+def test_curve_garbled_fails(index, values, message):
+    with pytest.raises(TableError, match=message):
+        Curve(index, values)
