@@ -3,9 +3,9 @@ from pathlib import Path
 
 import numpy as np
 
-from . import grid, kit, sim, testbench
+from . import grid, kit, receiver, sim, testbench
 from .corners import CELLS, TWINS, full_name
-from .grid import capacitance_point, start_axes
+from .grid import FIRST_LOAD_PF, capacitance_point, start_axes
 from .liberty import CellModel, Pin, Timing
 from .sim import Phase
 from .testbench import settling_s
@@ -18,6 +18,9 @@ SEARCH_TAIL_S = 200e-9
 SEARCH_FINE_POINTS = 8
 
 QUANTITIES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+# the receiver's windows and the rest of its transient against the charge over the full swing
+CHARGE_CHECK_PCT = 1.0
 
 
 class CharacterizeError(Exception):
@@ -209,13 +212,57 @@ def charge_capacitance(setup, result):
 
 @dataclass
 class Characterized:
+    """A cell's results; receiver maps each input pin to its receiver.measured() at the load of its pin
+    capacitance, and receiver_loads, for the report, to the same at the least and greatest load by load."""
+
     cell: str
     max_capacitance: float
     capacitance: tuple
     refined: grid.Refined
+    receiver: dict = field(default_factory=dict)
+    receiver_loads: dict = field(default_factory=dict)
+    charge_checks: dict = field(default_factory=dict)
 
 
-def characterize_cells(setup, cells, index=None, refine_grid=True):
+def receiver_loads(setup, cmax):
+    """Output loads of the receiver measurement: that of the pin capacitance, and the least and greatest."""
+    _, load = capacitance_point(setup.header, cmax)
+    least = float(f"{FIRST_LOAD_PF * 1e-12 / setup.header.cap_unit_f:.6g}")
+    return load, (least, cmax)
+
+
+def receiver_sweep(setup, cell, pin, slews, load):
+    label = f"{setup.twin} {cell} {setup.corner} {pin} receiver capacitance, load {load:.6g}"
+    return receiver.pin_sweep(setup.header, setup.twin, cell, setup.netlists[cell], setup.models, pin, slews, load,
+                              grid_tail(setup), label)
+
+
+def charge_check(setup, cell, cmax, found, capacitance):
+    """Charge of C1 and C2 over their windows plus the charge outside them, against the charge over the full
+    swing at the slew and load of the pin capacitance, in percent of the latter for each edge.
+
+    C1 and C2 are turned back into charge through their own windows' swings, so a wrong swing or unit shows.
+    """
+    header = setup.header
+    unit = header.cap_unit_f
+    slew, _ = capacitance_point(header, cmax)
+    moves = {}
+    for edge, swing_capacitance in zip(receiver.EDGES, capacitance):
+        points = [point for point in found[edge] if point.slew == slew]
+        if len(points) != 1:
+            raise CharacterizeError(f"{setup.twin} {cell} {setup.corner} receiver: the {edge} edge has no point at "
+                                    f"the pin capacitance's slew {slew:g}")
+        (point,) = points
+        levels = receiver.levels(header, edge)
+        windows = (point.c1 * abs(levels.delay - levels.first) + point.c2 * abs(levels.last - levels.delay)) \
+            * header.vdd * unit
+        outside = point.charges["before"] + point.charges["ramp"] + point.charges["settle"]
+        swing = swing_capacitance * header.vdd * unit
+        moves[edge] = (windows + outside - swing) / swing * 100
+    return moves
+
+
+def characterize_cells(setup, cells, index=None, refine_grid=True, receiver_study=False):
     cells = select_cells(setup.twin, cells)
     if index is not None:
         index.check_cells(cells)
@@ -244,14 +291,61 @@ def characterize_cells(setup, cells, index=None, refine_grid=True):
     for cell in cells:
         sweeps.append(capacitance_sweep(setup, cell, *capacitance_point(setup.header, cmax[cell])))
     capacitances = [charge_capacitance(setup, result) for result in setup.run(sweeps, "capacitance")]
-    return [Characterized(cell, cmax[cell], capacitance, refined[cell]) for cell, capacitance in zip(cells, capacitances)]
+    done = [Characterized(cell, cmax[cell], capacitance, refined[cell]) for cell, capacitance in zip(cells, capacitances)]
+    measure_receivers(setup, done, all_loads=receiver_study)
+    return done
+
+
+def measure_receivers(setup, done, all_loads=False):
+    """C1 and C2 of every input pin of each cell on its own slew index, checked against its pin capacitance.
+
+    The sweep adds the slew of the pin capacitance where the index lacks it, for the check alone.
+    """
+    requests = []
+    for item in done:
+        load, others = receiver_loads(setup, item.max_capacitance)
+        slew, _ = capacitance_point(setup.header, item.max_capacitance)
+        slews = sorted({*item.refined.slews, slew})
+        for pin in CELLS[item.cell].inputs:
+            for each in (load, *others) if all_loads else (load,):
+                requests.append((item, pin, each, slews))
+    sweeps = [receiver_sweep(setup, item.cell, pin, slews, load) for item, pin, load, slews in requests]
+    results = setup.run(sweeps, "receiver capacitance")
+
+    checked = {}
+    for (item, pin, load, slews), result in zip(requests, results):
+        try:
+            found = receiver.measured(setup.header, pin, slews, result.values)
+        except receiver.ReceiverError as error:
+            raise CharacterizeError(f"{setup.twin} {item.cell} {setup.corner} {error}") from None
+        indexed = {edge: [point for point in points if point.slew in item.refined.slews]
+                   for edge, points in found.items()}
+        if load == receiver_loads(setup, item.max_capacitance)[0]:
+            item.receiver[pin] = indexed
+            checked[(item.cell, pin)] = found
+        if all_loads:
+            item.receiver_loads.setdefault(pin, {})[load] = indexed
+
+    for item in done:
+        for pin in item.receiver:
+            moves = charge_check(setup, item.cell, item.max_capacitance, checked[(item.cell, pin)], item.capacitance)
+            item.charge_checks[pin] = moves
+            worst = max(moves, key=lambda edge: abs(moves[edge]))
+            if abs(moves[worst]) > CHARGE_CHECK_PCT:
+                raise CharacterizeError(
+                    f"{setup.twin} {item.cell} {setup.corner} pin {pin} {worst}: the receiver's charges add up to "
+                    f"{moves[worst]:+.3f}% off the charge over the full swing, more than {CHARGE_CHECK_PCT:g}%")
 
 
 def cell_model(setup, done):
     cell = CELLS[done.cell]
     rise, fall = done.capacitance
-    pins = [Pin(name=pin, direction="input", capacitance=(rise + fall) / 2, rise_capacitance=rise, fall_capacitance=fall)
-            for pin in cell.inputs]
+    pins = []
+    for pin in cell.inputs:
+        if pin not in done.receiver:
+            raise CharacterizeError(f"{setup.twin} {done.cell} {setup.corner} pin {pin}: no receiver measurement")
+        pins.append(Pin(name=pin, direction="input", capacitance=(rise + fall) / 2, rise_capacitance=rise,
+                        fall_capacitance=fall, receiver_capacitance=receiver.curves(done.receiver[pin])))
     pins.append(Pin(name=cell.output, direction="output", function=cell.function, max_capacitance=done.max_capacitance))
     refined = done.refined
     timings = [Timing(related_pin=arc.related, timing_sense=arc.sense, timing_type=arc.timing_type, when=arc.when or None,

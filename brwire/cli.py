@@ -5,7 +5,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import bench, files, index, kit, pending, reduce, report, sim, spef, stage, study, testbench, wire
+from . import bench, files, index, kit, pending, receiver, reduce, report, sim, spef, stage, study, testbench, wire
 from .characterize import CharacterizeError, Setup, cell_model, characterize_cells, select_cells, short_name
 from .corners import CELLS, CORNERS, TWINS
 from .liberty import LibertyError, write_library
@@ -18,7 +18,7 @@ class UsageError(Exception):
 
 ERRORS = (kit.KitError, sim.SimError, CharacterizeError, index.IndexFileError, testbench.TestbenchError, TableError,
           LibertyError, pending.PendingError, wire.WireError, stage.StageError, study.StudyError,
-          spef.SpefError, files.FileError, reduce.ReduceError, bench.BenchError, UsageError)
+          spef.SpefError, files.FileError, reduce.ReduceError, bench.BenchError, receiver.ReceiverError, UsageError)
 
 # capacitor-ended runs whose driver transition is this many times the line's RC are held to the Elmore delay
 ELMORE_SPAN = 10
@@ -65,7 +65,7 @@ def _characterize(args):
     commit = report.provenance([args.index] if args.index else [])
     generator = args.generator
 
-    done = characterize_cells(setup, cells, index=committed, refine_grid=args.refine)
+    done = characterize_cells(setup, cells, index=committed, refine_grid=args.refine, receiver_study=bool(args.report))
     passed = [item for item in done if item.refined.passed]
     missed = [item for item in done if not item.refined.passed]
     for item in missed:

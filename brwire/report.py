@@ -2,9 +2,10 @@ import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import files
+from . import files, receiver
 from .bench import LOAD_FIGURES, share
-from .corners import CORNERS
+from .characterize import CHARGE_CHECK_PCT, receiver_loads
+from .corners import CELLS, CORNERS
 from .grid import BOUND_PCT, BOUND_PS, REFINE_MARGIN, REFINE_ROUNDS
 from .reduce import MAX_ORDER, ORDER_PCT
 from .stage import FIGURES, SETTLED_PCT, TERMINATIONS
@@ -103,6 +104,9 @@ def write_characterisation(path, setup, done, generator, commit):
             lines.append(f"| {number} | {entry.tested} | {len(entry.missed)} | {_values(entry.added_slews)} | "
                          f"{_values(entry.added_loads)} | {entry.worst_share:.3f} | {at} |")
 
+    for item in done:
+        lines += receiver_lines(setup, item)
+
     # the cost is that of the runs that simulated each result, cached or not
     total = setup.total
     body = "\n".join(lines) + "\n\n"
@@ -110,6 +114,54 @@ def write_characterisation(path, setup, done, generator, commit):
               f"with {total.cpu_s:.1f} s of ngspice CPU time in all. A later run that reproduces every table "
               f"leaves this report as it is.\n")
     return _written(path, body, record, RECORD)
+
+
+def receiver_lines(setup, item):
+    """The receiver section of a cell: C1 and C2 of each input pin, their move with the cell's own load, and
+    the charge check."""
+    header = setup.header
+    femto = header.cap_unit_f / 1e-15
+    lines = []
+    for pin, found in item.receiver.items():
+        load, (least, greatest) = receiver_loads(setup, item.max_capacitance)
+        rise, fall = receiver.levels(header, "rise"), receiver.levels(header, "fall")
+        lines += [
+            "", f"## {item.cell} pin {pin} as a receiver", "",
+            f"C1 is the charge drawn while the pin moves from the first slew threshold to the delay threshold over "
+            f"that voltage, C2 the same from the delay threshold to the other slew threshold ({rise.first:g}, "
+            f"{rise.delay:g} and {rise.last:g} of vdd rising, {fall.first:g}, {fall.delay:g} and {fall.last:g} "
+            f"falling), on a straight ramp of each slew of the index with the output {item.cell} {CELLS[item.cell].output} "
+            f"at {load * femto:.4g} fF, the load of its pin capacitance. They are written as the pin's "
+            f"receiver_capacitance group.",
+            "",
+            "| Slew (ns) | C1 rise (fF) | C2 rise (fF) | C1 fall (fF) | C2 fall (fF) |",
+            "| --- | --- | --- | --- | --- |",
+        ]
+        for up, down in zip(found["rise"], found["fall"]):
+            lines.append(f"| {up.slew * header.time_unit_s / 1e-9:.4g} | {up.c1 * femto:.4g} | {up.c2 * femto:.4g} | "
+                         f"{down.c1 * femto:.4g} | {down.c2 * femto:.4g} |")
+        checks = item.charge_checks.get(pin, {})
+        lines += ["", "At the slew of the pin capacitance the charges of the two windows plus those before, after "
+                  "and past the ramp differ from the charge over the full swing by "
+                  + " and ".join(f"{checks[edge]:+.3f}% {edge}" for edge in receiver.EDGES if edge in checks)
+                  + f". The build stops past {CHARGE_CHECK_PCT:g}%."]
+        by_load = item.receiver_loads.get(pin)
+        if by_load:
+            lines += ["", f"With the output at {least * femto:.4g} fF and at max_capacitance "
+                      f"({greatest * femto:.4g} fF) instead, the figures move as follows, the larger move of the "
+                      f"two loads against the written figure over the slew index.", "",
+                      "| Figure | largest move | at slew (ns) | load |", "| --- | --- | --- | --- |"]
+            for edge in receiver.EDGES:
+                for figure in ("c1", "c2"):
+                    moves = []
+                    for other in (least, greatest):
+                        for base, moved in zip(found[edge], by_load[other][edge]):
+                            value = getattr(base, figure)
+                            moves.append(((getattr(moved, figure) - value) / value * 100, base.slew, other))
+                    move, slew, other = max(moves, key=lambda entry: abs(entry[0]))
+                    lines.append(f"| {figure.upper()} {edge} | {move:+.2f}% | {slew * header.time_unit_s / 1e-9:.4g} | "
+                                 f"{other * femto:.4g} fF |")
+    return lines
 
 
 def _written(path, body, record, marker):

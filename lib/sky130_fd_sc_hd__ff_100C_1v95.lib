@@ -82,6 +82,18 @@ library ("sky130_fd_sc_hd__ff_100C_1v95") {
       "1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13, 14, 15" \
     );
   }
+  lu_table_template ("receiver_cap_10") {
+    variable_1 : "input_net_transition";
+    index_1 ( \
+      "1, 2, 3, 4, 5, 6, 7, 8, 9, 10" \
+    );
+  }
+  lu_table_template ("receiver_cap_11") {
+    variable_1 : "input_net_transition";
+    index_1 ( \
+      "1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11" \
+    );
+  }
   cell ("sky130_fd_sc_hd__inv_2") {
     area : 3.7536;
     pg_pin ("VGND") {
@@ -107,6 +119,40 @@ library ("sky130_fd_sc_hd__ff_100C_1v95") {
       fall_capacitance : 0.004426605128;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
+      receiver_capacitance () {
+        receiver_capacitance1_rise ("receiver_cap_11") {
+          index_1 ( \
+            "0.005, 0.0112939, 0.0255105, 0.0576227, 0.130157, 0.212077, 0.293997, 0.479036, 0.664074, 1.08204, 1.5" \
+          );
+          values ( \
+            "0.003870991453, 0.003933709402, 0.00405808547, 0.004251299145, 0.004507247863, 0.004644820513, 0.004721247863, 0.004848017094, 0.004949504274, 0.005125333333, 0.005253760684" \
+          );
+        }
+        receiver_capacitance1_fall ("receiver_cap_11") {
+          index_1 ( \
+            "0.005, 0.0112939, 0.0255105, 0.0576227, 0.130157, 0.212077, 0.293997, 0.479036, 0.664074, 1.08204, 1.5" \
+          );
+          values ( \
+            "0.003726358974, 0.003797247863, 0.003863487179, 0.003920410256, 0.003982222222, 0.004016786325, 0.004038, 0.004066273504, 0.004082735043, 0.004103709402, 0.004115384615" \
+          );
+        }
+        receiver_capacitance2_rise ("receiver_cap_11") {
+          index_1 ( \
+            "0.005, 0.0112939, 0.0255105, 0.0576227, 0.130157, 0.212077, 0.293997, 0.479036, 0.664074, 1.08204, 1.5" \
+          );
+          values ( \
+            "0.003970991453, 0.004176632479, 0.004320017094, 0.004575333333, 0.005228957265, 0.005342495726, 0.005266991453, 0.005130324786, 0.005023931624, 0.004842957265, 0.004712461538" \
+          );
+        }
+        receiver_capacitance2_fall ("receiver_cap_11") {
+          index_1 ( \
+            "0.005, 0.0112939, 0.0255105, 0.0576227, 0.130157, 0.212077, 0.293997, 0.479036, 0.664074, 1.08204, 1.5" \
+          );
+          values ( \
+            "0.00383434188, 0.00389808547, 0.003982222222, 0.004117555556, 0.004421042735, 0.004740905983, 0.005129777778, 0.005753282051, 0.005845931624, 0.005845247863, 0.005836666667" \
+          );
+        }
+      }
     }
     pin ("Y") {
       direction : "output";
@@ -230,6 +276,40 @@ library ("sky130_fd_sc_hd__ff_100C_1v95") {
       fall_capacitance : 0.006640820513;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
+      receiver_capacitance () {
+        receiver_capacitance1_rise ("receiver_cap_10") {
+          index_1 ( \
+            "0.005, 0.0112939, 0.0255105, 0.0576227, 0.130157, 0.293997, 0.479036, 0.664074, 1.08204, 1.5" \
+          );
+          values ( \
+            "0.005816957265, 0.005916, 0.006095247863, 0.006369418803, 0.006742222222, 0.007055641026, 0.007224547009, 0.007353675214, 0.007572632479, 0.007731606838" \
+          );
+        }
+        receiver_capacitance1_fall ("receiver_cap_10") {
+          index_1 ( \
+            "0.005, 0.0112939, 0.0255105, 0.0576227, 0.130157, 0.293997, 0.479036, 0.664074, 1.08204, 1.5" \
+          );
+          values ( \
+            "0.005610837607, 0.005708854701, 0.005797162393, 0.005874786325, 0.005960957265, 0.006042615385, 0.00608565812, 0.006111282051, 0.006144239316, 0.006163094017" \
+          );
+        }
+        receiver_capacitance2_rise ("receiver_cap_10") {
+          index_1 ( \
+            "0.005, 0.0112939, 0.0255105, 0.0576227, 0.130157, 0.293997, 0.479036, 0.664074, 1.08204, 1.5" \
+          );
+          values ( \
+            "0.005975025641, 0.006260547009, 0.006453452991, 0.00673234188, 0.007352495726, 0.007874991453, 0.007742273504, 0.007606324786, 0.00737991453, 0.007217435897" \
+          );
+        }
+        receiver_capacitance2_fall ("receiver_cap_10") {
+          index_1 ( \
+            "0.005, 0.0112939, 0.0255105, 0.0576227, 0.130157, 0.293997, 0.479036, 0.664074, 1.08204, 1.5" \
+          );
+          values ( \
+            "0.005769196581, 0.005846974359, 0.005953452991, 0.006118547009, 0.00647157265, 0.007023299145, 0.007958803419, 0.008664888889, 0.008778615385, 0.00876557265" \
+          );
+        }
+      }
     }
     pin ("X") {
       direction : "output";

@@ -78,6 +78,18 @@ library ("sky130_fd_sc_hd__ss_n40C_1v44") {
       "1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13" \
     );
   }
+  lu_table_template ("receiver_cap_10") {
+    variable_1 : "input_net_transition";
+    index_1 ( \
+      "1, 2, 3, 4, 5, 6, 7, 8, 9, 10" \
+    );
+  }
+  lu_table_template ("receiver_cap_17") {
+    variable_1 : "input_net_transition";
+    index_1 ( \
+      "1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13, 14, 15, 16, 17" \
+    );
+  }
   cell ("sky130_fd_sc_hd__inv_2") {
     area : 3.7536;
     pg_pin ("VGND") {
@@ -103,6 +115,40 @@ library ("sky130_fd_sc_hd__ss_n40C_1v44") {
       fall_capacitance : 0.003607319444;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
+      receiver_capacitance () {
+        receiver_capacitance1_rise ("receiver_cap_17") {
+          index_1 ( \
+            "0.005, 0.0134135, 0.0359843, 0.0662596, 0.0965349, 0.177754, 0.258974, 0.367918, 0.476861, 0.694748, 1.27927, 1.8638, 2.25582, 2.64785, 3.4319, 4.21595, 5" \
+          );
+          values ( \
+            "0.003040902778, 0.002985625, 0.002966064815, 0.002960717593, 0.002958240741, 0.002954537037, 0.002952384259, 0.002950115741, 0.002949074074, 0.002948333333, 0.002951921296, 0.0029575, 0.002961481481, 0.002965486111, 0.002973356481, 0.002980231481, 0.002986134259" \
+          );
+        }
+        receiver_capacitance1_fall ("receiver_cap_17") {
+          index_1 ( \
+            "0.005, 0.0134135, 0.0359843, 0.0662596, 0.0965349, 0.177754, 0.258974, 0.367918, 0.476861, 0.694748, 1.27927, 1.8638, 2.25582, 2.64785, 3.4319, 4.21595, 5" \
+          );
+          values ( \
+            "0.002858842593, 0.002862453704, 0.002876759259, 0.002885347222, 0.002889305556, 0.002894305556, 0.00289712963, 0.002899884259, 0.002901828704, 0.002904652778, 0.002908958333, 0.002911412037, 0.002912546296, 0.00291349537, 0.002914930556, 0.002916087963, 0.002916759259" \
+          );
+        }
+        receiver_capacitance2_rise ("receiver_cap_17") {
+          index_1 ( \
+            "0.005, 0.0134135, 0.0359843, 0.0662596, 0.0965349, 0.177754, 0.258974, 0.367918, 0.476861, 0.694748, 1.27927, 1.8638, 2.25582, 2.64785, 3.4319, 4.21595, 5" \
+          );
+          values ( \
+            "0.002776921296, 0.002801782407, 0.002865949074, 0.002947824074, 0.00302724537, 0.00323337963, 0.003428402778, 0.003672638889, 0.003897615741, 0.004343981481, 0.004539375, 0.004527384259, 0.004520578704, 0.004514513889, 0.004503935185, 0.004495046296, 0.004487685185" \
+          );
+        }
+        receiver_capacitance2_fall ("receiver_cap_17") {
+          index_1 ( \
+            "0.005, 0.0134135, 0.0359843, 0.0662596, 0.0965349, 0.177754, 0.258974, 0.367918, 0.476861, 0.694748, 1.27927, 1.8638, 2.25582, 2.64785, 3.4319, 4.21595, 5" \
+          );
+          values ( \
+            "0.002784837963, 0.002806643519, 0.002805185185, 0.002801087963, 0.002799722222, 0.002801828704, 0.002806759259, 0.002814606481, 0.002823078704, 0.002840555556, 0.002888680556, 0.00293625, 0.002967939815, 0.002999282407, 0.003061018519, 0.003121412037, 0.003180439815" \
+          );
+        }
+      }
     }
     pin ("Y") {
       direction : "output";
@@ -250,6 +296,40 @@ library ("sky130_fd_sc_hd__ss_n40C_1v44") {
       fall_capacitance : 0.005411375;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
+      receiver_capacitance () {
+        receiver_capacitance1_rise ("receiver_cap_10") {
+          index_1 ( \
+            "0.005, 0.0134135, 0.0359843, 0.0965349, 0.258974, 0.694748, 0.987009, 1.27927, 1.8638, 5" \
+          );
+          values ( \
+            "0.00457162037, 0.004489699074, 0.004458587963, 0.004444143519, 0.004434259259, 0.004427662037, 0.004428680556, 0.00443150463, 0.004438912037, 0.004477800926" \
+          );
+        }
+        receiver_capacitance1_fall ("receiver_cap_10") {
+          index_1 ( \
+            "0.005, 0.0134135, 0.0359843, 0.0965349, 0.258974, 0.694748, 0.987009, 1.27927, 1.8638, 5" \
+          );
+          values ( \
+            "0.004303078704, 0.004306736111, 0.004325532407, 0.004341643519, 0.004351597222, 0.00436125, 0.004364537037, 0.004366527778, 0.004369907407, 0.004377337963" \
+          );
+        }
+        receiver_capacitance2_rise ("receiver_cap_10") {
+          index_1 ( \
+            "0.005, 0.0134135, 0.0359843, 0.0965349, 0.258974, 0.694748, 0.987009, 1.27927, 1.8638, 5" \
+          );
+          values ( \
+            "0.004166180556, 0.004199166667, 0.004287476852, 0.004518148148, 0.005127430556, 0.006506736111, 0.006720162037, 0.006726041667, 0.006785, 0.006732569444" \
+          );
+        }
+        receiver_capacitance2_fall ("receiver_cap_10") {
+          index_1 ( \
+            "0.005, 0.0134135, 0.0359843, 0.0965349, 0.258974, 0.694748, 0.987009, 1.27927, 1.8638, 5" \
+          );
+          values ( \
+            "0.004175925926, 0.004210416667, 0.00421224537, 0.004206412037, 0.004215277778, 0.004256759259, 0.004286689815, 0.004316481481, 0.004376296296, 0.004695162037" \
+          );
+        }
+      }
     }
     pin ("X") {
       direction : "output";

@@ -82,6 +82,18 @@ library ("sky130_fd_sc_hd__tt_025C_1v80") {
       "1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13, 14, 15, 16" \
     );
   }
+  lu_table_template ("receiver_cap_10") {
+    variable_1 : "input_net_transition";
+    index_1 ( \
+      "1, 2, 3, 4, 5, 6, 7, 8, 9, 10" \
+    );
+  }
+  lu_table_template ("receiver_cap_14") {
+    variable_1 : "input_net_transition";
+    index_1 ( \
+      "1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13, 14" \
+    );
+  }
   cell ("sky130_fd_sc_hd__inv_2") {
     area : 3.7536;
     pg_pin ("VGND") {
@@ -107,6 +119,40 @@ library ("sky130_fd_sc_hd__tt_025C_1v80") {
       fall_capacitance : 0.004111877778;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
+      receiver_capacitance () {
+        receiver_capacitance1_rise ("receiver_cap_14") {
+          index_1 ( \
+            "0.005, 0.0112939, 0.0255105, 0.0576227, 0.0938898, 0.130157, 0.212077, 0.293997, 0.479036, 0.664074, 0.873057, 1.08204, 1.29102, 1.5" \
+          );
+          values ( \
+            "0.003679148148, 0.003694388889, 0.003750666667, 0.003851296296, 0.003926425926, 0.003977444444, 0.004074333333, 0.00413737037, 0.004222907407, 0.004292111111, 0.004364518519, 0.004432481481, 0.004496814815, 0.00455762963" \
+          );
+        }
+        receiver_capacitance1_fall ("receiver_cap_14") {
+          index_1 ( \
+            "0.005, 0.0112939, 0.0255105, 0.0576227, 0.0938898, 0.130157, 0.212077, 0.293997, 0.479036, 0.664074, 0.873057, 1.08204, 1.29102, 1.5" \
+          );
+          values ( \
+            "0.003238722222, 0.003287685185, 0.003330907407, 0.003361592593, 0.003374222222, 0.003381481481, 0.003391703704, 0.003398166667, 0.003407851852, 0.003414537037, 0.003419648148, 0.003423407407, 0.003426259259, 0.003428425926" \
+          );
+        }
+        receiver_capacitance2_rise ("receiver_cap_14") {
+          index_1 ( \
+            "0.005, 0.0112939, 0.0255105, 0.0576227, 0.0938898, 0.130157, 0.212077, 0.293997, 0.479036, 0.664074, 0.873057, 1.08204, 1.29102, 1.5" \
+          );
+          values ( \
+            "0.003521611111, 0.003575055556, 0.003677222222, 0.003896814815, 0.004158166667, 0.004418, 0.004957314815, 0.004981925926, 0.004889351852, 0.004813962963, 0.004737462963, 0.004666814815, 0.004600777778, 0.004538648148" \
+          );
+        }
+        receiver_capacitance2_fall ("receiver_cap_14") {
+          index_1 ( \
+            "0.005, 0.0112939, 0.0255105, 0.0576227, 0.0938898, 0.130157, 0.212077, 0.293997, 0.479036, 0.664074, 0.873057, 1.08204, 1.29102, 1.5" \
+          );
+          values ( \
+            "0.003599018519, 0.003631518519, 0.003677259259, 0.003759703704, 0.003852203704, 0.003946203704, 0.004153981481, 0.004350481481, 0.004746166667, 0.005166407407, 0.005515296296, 0.005620111111, 0.005643740741, 0.005648166667" \
+          );
+        }
+      }
     }
     pin ("Y") {
       direction : "output";
@@ -242,6 +288,40 @@ library ("sky130_fd_sc_hd__tt_025C_1v80") {
       fall_capacitance : 0.006168666667;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
+      receiver_capacitance () {
+        receiver_capacitance1_rise ("receiver_cap_10") {
+          index_1 ( \
+            "0.005, 0.0112939, 0.0255105, 0.0576227, 0.130157, 0.293997, 0.479036, 0.664074, 1.08204, 1.5" \
+          );
+          values ( \
+            "0.005552537037, 0.005577703704, 0.005650703704, 0.005781166667, 0.005954648148, 0.006186851852, 0.006313092593, 0.006411296296, 0.006610425926, 0.00678537037" \
+          );
+        }
+        receiver_capacitance1_fall ("receiver_cap_10") {
+          index_1 ( \
+            "0.005, 0.0112939, 0.0255105, 0.0576227, 0.130157, 0.293997, 0.479036, 0.664074, 1.08204, 1.5" \
+          );
+          values ( \
+            "0.004882592593, 0.00494962963, 0.005006074074, 0.005046944444, 0.005074185185, 0.005096222222, 0.005109185185, 0.005118611111, 0.005131481481, 0.005139203704" \
+          );
+        }
+        receiver_capacitance2_rise ("receiver_cap_10") {
+          index_1 ( \
+            "0.005, 0.0112939, 0.0255105, 0.0576227, 0.130157, 0.293997, 0.479036, 0.664074, 1.08204, 1.5" \
+          );
+          values ( \
+            "0.005281944444, 0.005334851852, 0.005468296296, 0.005783166667, 0.006414425926, 0.007280037037, 0.007347240741, 0.007246981481, 0.007037888889, 0.006858388889" \
+          );
+        }
+        receiver_capacitance2_fall ("receiver_cap_10") {
+          index_1 ( \
+            "0.005, 0.0112939, 0.0255105, 0.0576227, 0.130157, 0.293997, 0.479036, 0.664074, 1.08204, 1.5" \
+          );
+          values ( \
+            "0.005416388889, 0.005456333333, 0.005511666667, 0.005611, 0.005831462963, 0.006315277778, 0.006726259259, 0.007022351852, 0.008155222222, 0.008455425926" \
+          );
+        }
+      }
     }
     pin ("X") {
       direction : "output";

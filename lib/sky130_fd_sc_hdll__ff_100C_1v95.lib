@@ -66,6 +66,18 @@ library ("sky130_fd_sc_hdll__ff_100C_1v95") {
       "1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13, 14" \
     );
   }
+  lu_table_template ("receiver_cap_9") {
+    variable_1 : "input_net_transition";
+    index_1 ( \
+      "1, 2, 3, 4, 5, 6, 7, 8, 9" \
+    );
+  }
+  lu_table_template ("receiver_cap_14") {
+    variable_1 : "input_net_transition";
+    index_1 ( \
+      "1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13, 14" \
+    );
+  }
   cell ("sky130_fd_sc_hdll__inv_2") {
     area : 5.0048;
     pg_pin ("VGND") {
@@ -91,6 +103,40 @@ library ("sky130_fd_sc_hdll__ff_100C_1v95") {
       fall_capacitance : 0.004860369231;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
+      receiver_capacitance () {
+        receiver_capacitance1_rise ("receiver_cap_14") {
+          index_1 ( \
+            "0.005, 0.0112939, 0.0255105, 0.0415666, 0.0576227, 0.0938898, 0.130157, 0.212077, 0.293997, 0.479036, 0.664074, 1.08204, 1.29102, 1.5" \
+          );
+          values ( \
+            "0.004232273504, 0.00428157265, 0.004384991453, 0.004482991453, 0.00456382906, 0.004702683761, 0.004818273504, 0.005012478632, 0.005139196581, 0.005290547009, 0.005381367521, 0.005540068376, 0.005607042735, 0.005667726496" \
+          );
+        }
+        receiver_capacitance1_fall ("receiver_cap_14") {
+          index_1 ( \
+            "0.005, 0.0112939, 0.0255105, 0.0415666, 0.0576227, 0.0938898, 0.130157, 0.212077, 0.293997, 0.479036, 0.664074, 1.08204, 1.29102, 1.5" \
+          );
+          values ( \
+            "0.003927179487, 0.004018119658, 0.004093247863, 0.004132547009, 0.004155521368, 0.004185230769, 0.004203811966, 0.00423582906, 0.004256307692, 0.004284564103, 0.004301470085, 0.004323487179, 0.004330478632, 0.004336" \
+          );
+        }
+        receiver_capacitance2_rise ("receiver_cap_14") {
+          index_1 ( \
+            "0.005, 0.0112939, 0.0255105, 0.0415666, 0.0576227, 0.0938898, 0.130157, 0.212077, 0.293997, 0.479036, 0.664074, 1.08204, 1.29102, 1.5" \
+          );
+          values ( \
+            "0.004334786325, 0.004539008547, 0.004830461538, 0.004918205128, 0.005008051282, 0.00522408547, 0.005428547009, 0.005880017094, 0.00585791453, 0.005698974359, 0.005599162393, 0.005430769231, 0.005361521368, 0.005298923077" \
+          );
+        }
+        receiver_capacitance2_fall ("receiver_cap_14") {
+          index_1 ( \
+            "0.005, 0.0112939, 0.0255105, 0.0415666, 0.0576227, 0.0938898, 0.130157, 0.212077, 0.293997, 0.479036, 0.664074, 1.08204, 1.29102, 1.5" \
+          );
+          values ( \
+            "0.00410234188, 0.004158461538, 0.004246632479, 0.004312940171, 0.004370923077, 0.004508923077, 0.004648598291, 0.004950495726, 0.005244888889, 0.006079196581, 0.006476769231, 0.006602820513, 0.006603641026, 0.006601487179" \
+          );
+        }
+      }
     }
     pin ("Y") {
       direction : "output";
@@ -226,6 +272,40 @@ library ("sky130_fd_sc_hdll__ff_100C_1v95") {
       fall_capacitance : 0.007291538462;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
+      receiver_capacitance () {
+        receiver_capacitance1_rise ("receiver_cap_9") {
+          index_1 ( \
+            "0.005, 0.0112939, 0.0255105, 0.0576227, 0.130157, 0.293997, 0.664074, 1.08204, 1.5" \
+          );
+          values ( \
+            "0.006408598291, 0.006481213675, 0.006612273504, 0.006835487179, 0.007173145299, 0.007634495726, 0.007993794872, 0.008191589744, 0.008343316239" \
+          );
+        }
+        receiver_capacitance1_fall ("receiver_cap_9") {
+          index_1 ( \
+            "0.005, 0.0112939, 0.0255105, 0.0576227, 0.130157, 0.293997, 0.664074, 1.08204, 1.5" \
+          );
+          values ( \
+            "0.00593825641, 0.006062991453, 0.006156478632, 0.006233299145, 0.006295076923, 0.006366239316, 0.006432119658, 0.006466683761, 0.006487042735" \
+          );
+        }
+        receiver_capacitance2_rise ("receiver_cap_9") {
+          index_1 ( \
+            "0.005, 0.0112939, 0.0255105, 0.0576227, 0.130157, 0.293997, 0.664074, 1.08204, 1.5" \
+          );
+          values ( \
+            "0.006566307692, 0.006806376068, 0.007161299145, 0.007379094017, 0.007760735043, 0.008445777778, 0.008475418803, 0.008264222222, 0.008105760684" \
+          );
+        }
+        receiver_capacitance2_fall ("receiver_cap_9") {
+          index_1 ( \
+            "0.005, 0.0112939, 0.0255105, 0.0576227, 0.130157, 0.293997, 0.664074, 1.08204, 1.5" \
+          );
+          values ( \
+            "0.006197470085, 0.006254444444, 0.006347230769, 0.006484068376, 0.00677391453, 0.00732574359, 0.008527470085, 0.009814034188, 0.009913606838" \
+          );
+        }
+      }
     }
     pin ("X") {
       direction : "output";

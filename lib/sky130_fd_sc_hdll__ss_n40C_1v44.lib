@@ -66,6 +66,18 @@ library ("sky130_fd_sc_hdll__ss_n40C_1v44") {
       "1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12" \
     );
   }
+  lu_table_template ("receiver_cap_10") {
+    variable_1 : "input_net_transition";
+    index_1 ( \
+      "1, 2, 3, 4, 5, 6, 7, 8, 9, 10" \
+    );
+  }
+  lu_table_template ("receiver_cap_16") {
+    variable_1 : "input_net_transition";
+    index_1 ( \
+      "1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13, 14, 15, 16" \
+    );
+  }
   cell ("sky130_fd_sc_hdll__inv_2") {
     area : 5.0048;
     pg_pin ("VGND") {
@@ -91,6 +103,40 @@ library ("sky130_fd_sc_hdll__ss_n40C_1v44") {
       fall_capacitance : 0.0039260625;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
+      receiver_capacitance () {
+        receiver_capacitance1_rise ("receiver_cap_16") {
+          index_1 ( \
+            "0.005, 0.0134135, 0.0359843, 0.0662596, 0.0965349, 0.177754, 0.258974, 0.476861, 0.694748, 0.987009, 1.27927, 1.8638, 2.64785, 3.4319, 4.21595, 5" \
+          );
+          values ( \
+            "0.003553055556, 0.003464143519, 0.003435671296, 0.003432569444, 0.003434328704, 0.003439189815, 0.003442268519, 0.003445092593, 0.003446273148, 0.003448148148, 0.00345, 0.003454212963, 0.003460115741, 0.003465324074, 0.003470138889, 0.003474814815" \
+          );
+        }
+        receiver_capacitance1_fall ("receiver_cap_16") {
+          index_1 ( \
+            "0.005, 0.0134135, 0.0359843, 0.0662596, 0.0965349, 0.177754, 0.258974, 0.476861, 0.694748, 0.987009, 1.27927, 1.8638, 2.64785, 3.4319, 4.21595, 5" \
+          );
+          values ( \
+            "0.002980810185, 0.00297962963, 0.002990416667, 0.002998865741, 0.003003217593, 0.003008541667, 0.003011342593, 0.00301587963, 0.003018773148, 0.003021435185, 0.00302337963, 0.003026134259, 0.003028587963, 0.003030324074, 0.003031666667, 0.003032662037" \
+          );
+        }
+        receiver_capacitance2_rise ("receiver_cap_16") {
+          index_1 ( \
+            "0.005, 0.0134135, 0.0359843, 0.0662596, 0.0965349, 0.177754, 0.258974, 0.476861, 0.694748, 0.987009, 1.27927, 1.8638, 2.64785, 3.4319, 4.21595, 5" \
+          );
+          values ( \
+            "0.003048680556, 0.003039490741, 0.003066388889, 0.003108240741, 0.003150208333, 0.00326162037, 0.003374398148, 0.003668703704, 0.003940601852, 0.004270949074, 0.004590439815, 0.004691921296, 0.004680972222, 0.004671643519, 0.004663981481, 0.004657685185" \
+          );
+        }
+        receiver_capacitance2_fall ("receiver_cap_16") {
+          index_1 ( \
+            "0.005, 0.0134135, 0.0359843, 0.0662596, 0.0965349, 0.177754, 0.258974, 0.476861, 0.694748, 0.987009, 1.27927, 1.8638, 2.64785, 3.4319, 4.21595, 5" \
+          );
+          values ( \
+            "0.003096180556, 0.003156851852, 0.003174722222, 0.003177546296, 0.003179375, 0.003187453704, 0.00319775463, 0.003228217593, 0.003259861111, 0.003302222222, 0.003344490741, 0.003428310185, 0.003538564815, 0.00364587963, 0.003750023148, 0.00385099537" \
+          );
+        }
+      }
     }
     pin ("Y") {
       direction : "output";
@@ -234,6 +280,40 @@ library ("sky130_fd_sc_hdll__ss_n40C_1v44") {
       fall_capacitance : 0.005889451389;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
+      receiver_capacitance () {
+        receiver_capacitance1_rise ("receiver_cap_10") {
+          index_1 ( \
+            "0.005, 0.0134135, 0.0359843, 0.0965349, 0.258974, 0.694748, 0.987009, 1.27927, 1.8638, 5" \
+          );
+          values ( \
+            "0.005369166667, 0.005235671296, 0.005188981481, 0.005178263889, 0.005182592593, 0.005185185185, 0.005186481481, 0.005188287037, 0.005192592593, 0.005217106481" \
+          );
+        }
+        receiver_capacitance1_fall ("receiver_cap_10") {
+          index_1 ( \
+            "0.005, 0.0134135, 0.0359843, 0.0965349, 0.258974, 0.694748, 0.987009, 1.27927, 1.8638, 5" \
+          );
+          values ( \
+            "0.0045025, 0.004496944444, 0.004507777778, 0.00452150463, 0.004530231481, 0.00453775463, 0.004540717593, 0.004542523148, 0.004545671296, 0.004552708333" \
+          );
+        }
+        receiver_capacitance2_rise ("receiver_cap_10") {
+          index_1 ( \
+            "0.005, 0.0134135, 0.0359843, 0.0965349, 0.258974, 0.694748, 0.987009, 1.27927, 1.8638, 5" \
+          );
+          values ( \
+            "0.004552662037, 0.004531203704, 0.004561643519, 0.004673263889, 0.004986203704, 0.005850069444, 0.006299212963, 0.006674305556, 0.006905601852, 0.006981319444" \
+          );
+        }
+        receiver_capacitance2_fall ("receiver_cap_10") {
+          index_1 ( \
+            "0.005, 0.0134135, 0.0359843, 0.0965349, 0.258974, 0.694748, 0.987009, 1.27927, 1.8638, 5" \
+          );
+          values ( \
+            "0.004639467593, 0.004734606481, 0.004767800926, 0.00477724537, 0.00479900463, 0.004866550926, 0.004913078704, 0.004960439815, 0.005052824074, 0.00556" \
+          );
+        }
+      }
     }
     pin ("X") {
       direction : "output";

@@ -66,6 +66,18 @@ library ("sky130_fd_sc_hdll__tt_025C_1v80") {
       "1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13" \
     );
   }
+  lu_table_template ("receiver_cap_9") {
+    variable_1 : "input_net_transition";
+    index_1 ( \
+      "1, 2, 3, 4, 5, 6, 7, 8, 9" \
+    );
+  }
+  lu_table_template ("receiver_cap_13") {
+    variable_1 : "input_net_transition";
+    index_1 ( \
+      "1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13" \
+    );
+  }
   cell ("sky130_fd_sc_hdll__inv_2") {
     area : 5.0048;
     pg_pin ("VGND") {
@@ -91,6 +103,40 @@ library ("sky130_fd_sc_hdll__tt_025C_1v80") {
       fall_capacitance : 0.004511316667;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
+      receiver_capacitance () {
+        receiver_capacitance1_rise ("receiver_cap_13") {
+          index_1 ( \
+            "0.005, 0.0112939, 0.0255105, 0.0576227, 0.130157, 0.212077, 0.293997, 0.386517, 0.479036, 0.664074, 0.873057, 1.08204, 1.5" \
+          );
+          values ( \
+            "0.004035333333, 0.004047462963, 0.004100277778, 0.004203814815, 0.004339203704, 0.004423055556, 0.004485833333, 0.004549296296, 0.004600740741, 0.004676537037, 0.004733425926, 0.00477612963, 0.004847722222" \
+          );
+        }
+        receiver_capacitance1_fall ("receiver_cap_13") {
+          index_1 ( \
+            "0.005, 0.0112939, 0.0255105, 0.0576227, 0.130157, 0.212077, 0.293997, 0.386517, 0.479036, 0.664074, 0.873057, 1.08204, 1.5" \
+          );
+          values ( \
+            "0.003485, 0.003553611111, 0.003611425926, 0.003655444444, 0.003684240741, 0.003698148148, 0.00370687037, 0.003713759259, 0.003719351852, 0.0037285, 0.003736518519, 0.003742092593, 0.003751037037" \
+          );
+        }
+        receiver_capacitance2_rise ("receiver_cap_13") {
+          index_1 ( \
+            "0.005, 0.0112939, 0.0255105, 0.0576227, 0.130157, 0.212077, 0.293997, 0.386517, 0.479036, 0.664074, 0.873057, 1.08204, 1.5" \
+          );
+          values ( \
+            "0.003961555556, 0.004028185185, 0.004165407407, 0.004301703704, 0.00464512963, 0.005052740741, 0.005431666667, 0.005466962963, 0.005417888889, 0.005332574074, 0.005268814815, 0.005221518519, 0.005144555556" \
+          );
+        }
+        receiver_capacitance2_fall ("receiver_cap_13") {
+          index_1 ( \
+            "0.005, 0.0112939, 0.0255105, 0.0576227, 0.130157, 0.212077, 0.293997, 0.386517, 0.479036, 0.664074, 0.873057, 1.08204, 1.5" \
+          );
+          values ( \
+            "0.003891092593, 0.003931518519, 0.003973555556, 0.00404562963, 0.004202074074, 0.004384240741, 0.004563314815, 0.004758611111, 0.004945814815, 0.005347944444, 0.005862074074, 0.006101425926, 0.006199777778" \
+          );
+        }
+      }
     }
     pin ("Y") {
       direction : "output";
@@ -222,6 +268,40 @@ library ("sky130_fd_sc_hdll__tt_025C_1v80") {
       fall_capacitance : 0.006767333333;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
+      receiver_capacitance () {
+        receiver_capacitance1_rise ("receiver_cap_9") {
+          index_1 ( \
+            "0.005, 0.0112939, 0.0255105, 0.0576227, 0.130157, 0.293997, 0.664074, 1.08204, 1.5" \
+          );
+          values ( \
+            "0.006151722222, 0.006171518519, 0.006228277778, 0.006338648148, 0.006500333333, 0.006690277778, 0.006959740741, 0.007109, 0.007206055556" \
+          );
+        }
+        receiver_capacitance1_fall ("receiver_cap_9") {
+          index_1 ( \
+            "0.005, 0.0112939, 0.0255105, 0.0576227, 0.130157, 0.293997, 0.664074, 1.08204, 1.5" \
+          );
+          values ( \
+            "0.005280981481, 0.005373907407, 0.005444092593, 0.005495907407, 0.005531481481, 0.005559518519, 0.005586296296, 0.005604907407, 0.005616462963" \
+          );
+        }
+        receiver_capacitance2_rise ("receiver_cap_9") {
+          index_1 ( \
+            "0.005, 0.0112939, 0.0255105, 0.0576227, 0.130157, 0.293997, 0.664074, 1.08204, 1.5" \
+          );
+          values ( \
+            "0.005991703704, 0.006008777778, 0.006134111111, 0.00630812963, 0.006723944444, 0.007510555556, 0.008022148148, 0.007886814815, 0.007781574074" \
+          );
+        }
+        receiver_capacitance2_fall ("receiver_cap_9") {
+          index_1 ( \
+            "0.005, 0.0112939, 0.0255105, 0.0576227, 0.130157, 0.293997, 0.664074, 1.08204, 1.5" \
+          );
+          values ( \
+            "0.005872574074, 0.005918037037, 0.005960481481, 0.006031740741, 0.006187722222, 0.006548444444, 0.007227981481, 0.007885388889, 0.009011740741" \
+          );
+        }
+      }
     }
     pin ("X") {
       direction : "output";

@@ -177,7 +177,8 @@ def test_rerun_on_unchanged_sources_rewrites_nothing(tmp_path):
     argv = command(out, tmp_path, "inv_2") + ["--report", str(report)]
     subprocess.run(argv, cwd=ROOT, check=True, capture_output=True)
     written = {path: (path.read_bytes(), path.stat().st_mtime_ns) for path in (out / f"{HDLL}.lib", report)}
-    assert "The tables were simulated in 4 sweeps" in report.read_text()
+    # max_capacitance coarse and fine, one grid, the pin capacitance, and the receiver at three loads
+    assert "The tables were simulated in 7 sweeps" in report.read_text()
 
     # a cached replay, then a fresh simulation whose cpu time differs
     subprocess.run(argv, cwd=ROOT, check=True, capture_output=True)

@@ -1,0 +1,173 @@
+import math
+from dataclasses import dataclass
+
+from . import sim, testbench
+from .corners import CELLS, full_name
+from .liberty import RECEIVER_NAMES
+from .table import Curve, TableError
+
+EDGES = ("rise", "fall")
+WINDOW_NAMES = ("before", "first", "second", "ramp", "settle")
+
+
+class ReceiverError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Levels:
+    """Voltages, as shares of vdd, that an input edge crosses in order: the slew threshold it meets first,
+    the delay threshold, the other slew threshold."""
+
+    first: float
+    delay: float
+    last: float
+
+
+def levels(header, edge):
+    first, last = testbench.slew_thresholds(header, edge)
+    delay = testbench.input_threshold(header, edge)
+    sense = 1 if edge == "rise" else -1
+    inside = all(0 < share < 1 for share in (first, delay, last))
+    if not inside or sense * (delay - first) <= 0 or sense * (last - delay) <= 0:
+        raise ReceiverError(f"{edge} thresholds {first:g}, {delay:g}, {last:g} of the header are not three levels "
+                            f"inside the swing in the edge's order")
+    return Levels(first, delay, last)
+
+
+@dataclass(frozen=True)
+class Measured:
+    """C1 and C2 of one edge at one input transition, in library capacitance units, with the charge of each
+    window of the transient in coulombs.
+
+    The windows run from the start of the ramp to the first slew threshold (before), to the delay threshold
+    (first), to the last slew threshold (second), to the end of the ramp (ramp), and to the end of the
+    transient (settle). c1_ramp and c2_ramp are the same over the whole ramp, its start to the delay
+    threshold and the delay threshold to its end, which the library does not carry.
+    """
+
+    slew: float
+    c1: float
+    c2: float
+    c1_ramp: float
+    c2_ramp: float
+    charges: dict
+
+    @property
+    def total(self):
+        return math.fsum(self.charges.values())
+
+
+def _meas_name(point, edge, what):
+    return f"{point}_{edge}_{what}"
+
+
+def edge_steps(header, pin, point, slew, edge, tail_s):
+    """Control lines of one transient: the ramp, its crossings and the charge drawn in each window."""
+    ramp = testbench.ramp_s(header, slew, edge)
+    end = testbench.START_S + ramp
+    stop = end + tail_s
+    shares = levels(header, edge)
+    node = pin.lower()
+
+    def name(what):
+        return _meas_name(point, edge, what)
+
+    lines = [
+        testbench.ramp_pwl(header, "vin", slew, edge, 2 * stop),
+        f"tran {ramp / testbench.STEPS_PER_RAMP:.6g} {stop:.6g} 0 {stop / 50:.6g}",
+    ]
+    for what in ("first", "delay", "last"):
+        level = testbench.level(header, getattr(shares, what))
+        lines.append(f"meas tran {name('t_' + what)} when v({node})={level} {edge}=1")
+    bounds = {
+        "before": (f"{testbench.START_S:.6g}", f"$&{name('t_first')}"),
+        "first": (f"$&{name('t_first')}", f"$&{name('t_delay')}"),
+        "second": (f"$&{name('t_delay')}", f"$&{name('t_last')}"),
+        "ramp": (f"$&{name('t_last')}", f"{end:.6g}"),
+        "settle": (f"{end:.6g}", f"{stop:.6g}"),
+    }
+    for window in WINDOW_NAMES:
+        start, finish = bounds[window]
+        lines.append(f"meas tran {name('q_' + window)} integ i(vin) from={start} to={finish}")
+    lines.append("destroy all")
+    names = [name("t_" + what) for what in ("first", "delay", "last")] + [name("q_" + window) for window in WINDOW_NAMES]
+    return lines, names
+
+
+def pin_sweep(header, twin, cell, netlist, models, pin, slews, load, tail_s, label):
+    """One deck of both edges at every input transition of slews, the output at load (library units)."""
+    definition = CELLS[cell]
+    if pin not in definition.inputs:
+        raise ReceiverError(f"{full_name(twin, cell)} has no input pin {pin}")
+    sides = [name for name in definition.inputs if name != pin]
+    if sides:
+        raise ReceiverError(f"{full_name(twin, cell)} pin {pin}: the side inputs {', '.join(sides)} need a state, "
+                            f"which the receiver measurement does not set yet")
+    if not slews:
+        raise ReceiverError(f"{full_name(twin, cell)} pin {pin}: no input transitions to measure")
+
+    steps, expected = [], {}
+    for index, slew in enumerate(slews):
+        for edge in EDGES:
+            lines, names = edge_steps(header, pin, f"p{index}", slew, edge, tail_s)
+            steps += lines
+            expected[f"pin {pin} {edge} slew {slew:.6g}"] = names
+    deck = sim.render(testbench.DECKS / "receiver.sp", {
+        "label": label,
+        **testbench.supplies(header),
+        "input": pin.lower(),
+        "sides": "",
+        "connections": testbench.connections(netlist),
+        "cell": full_name(twin, cell),
+        "output": definition.output.lower(),
+        "load": f"{load * header.cap_unit_f:.6g}",
+        "steps": "\n".join(steps),
+    })
+    return sim.Sweep(label, deck, testbench.files(models, netlist), expected)
+
+
+def measured(header, pin, slews, values):
+    """C1 and C2 of each edge at each slew from a pin sweep's values: {edge: [Measured, ...]}."""
+    unit = header.cap_unit_f
+    found = {}
+    for edge in EDGES:
+        shares = levels(header, edge)
+        first_swing = abs(shares.delay - shares.first) * header.vdd
+        second_swing = abs(shares.last - shares.delay) * header.vdd
+        sense = 1 if edge == "rise" else -1
+        start = 0.0 if edge == "rise" else 1.0
+        ramp_first = abs(shares.delay - start) * header.vdd
+        ramp_second = header.vdd - ramp_first
+        points = []
+        for index, slew in enumerate(slews):
+            # i(vin) flows into the source's positive node, so the charge that moves the pin is its negative on a
+            # rising edge and itself on a falling one
+            charges = {window: -sense * values[_meas_name(f"p{index}", edge, "q_" + window)]
+                       for window in WINDOW_NAMES}
+            c1 = charges["first"] / first_swing / unit
+            c2 = charges["second"] / second_swing / unit
+            for name, value in (("C1", c1), ("C2", c2)):
+                if not value > 0:
+                    raise ReceiverError(f"pin {pin} {edge} slew {slew:g}: {name} {value!r} is not positive")
+            c1_ramp = (charges["before"] + charges["first"]) / ramp_first / unit
+            c2_ramp = (charges["second"] + charges["ramp"]) / ramp_second / unit
+            points.append(Measured(slew, c1, c2, c1_ramp, c2_ramp, charges))
+        found[edge] = points
+    return found
+
+
+def curves(found):
+    """The pin's receiver_capacitance curves from measured(): C1 and C2 of each edge over input transition."""
+    missing = [edge for edge in EDGES if not found.get(edge)]
+    if missing:
+        raise ReceiverError(f"no receiver measurement of the {' and '.join(missing)} edge")
+    result = {}
+    for edge in EDGES:
+        slews = [point.slew for point in found[edge]]
+        try:
+            result[f"receiver_capacitance1_{edge}"] = Curve(slews, [point.c1 for point in found[edge]])
+            result[f"receiver_capacitance2_{edge}"] = Curve(slews, [point.c2 for point in found[edge]])
+        except TableError as error:
+            raise ReceiverError(f"{edge} receiver curve: {error}") from None
+    return {name: result[name] for name in RECEIVER_NAMES}
