@@ -232,9 +232,8 @@ def receiver_loads(setup, cmax):
 
 
 def receiver_sweep(setup, cell, pin, slews, load):
-    label = f"{setup.twin} {cell} {setup.corner} {pin} receiver capacitance, load {load:.6g}"
-    return receiver.pin_sweep(setup.header, setup.twin, cell, setup.netlists[cell], setup.models, pin, slews, load,
-                              grid_tail(setup), label)
+    return receiver.pin_sweep(setup.header, setup.twin, setup.corner, cell, setup.netlists[cell], setup.models, pin,
+                              slews, load)
 
 
 def charge_check(setup, cell, cmax, found, capacitance):

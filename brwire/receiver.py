@@ -95,8 +95,14 @@ def edge_steps(header, pin, point, slew, edge, tail_s):
     return lines, names
 
 
-def pin_sweep(header, twin, cell, netlist, models, pin, slews, load, tail_s, label):
-    """One deck of both edges at every input transition of slews, the output at load (library units)."""
+def pin_sweep(header, twin, corner, cell, netlist, models, pin, slews, load):
+    """One deck of both edges at every input transition of slews, the output at load (library units).
+
+    The transient runs past the ramp for the settling time of default_max_transition, as the pin
+    capacitance's deck does.
+    """
+    label = f"{twin} {cell} {corner} {pin} receiver capacitance, load {load:.6g}"
+    tail_s = testbench.settling_s(header, header.default_max_transition)
     definition = CELLS[cell]
     if pin not in definition.inputs:
         raise ReceiverError(f"{full_name(twin, cell)} has no input pin {pin}")
@@ -171,3 +177,50 @@ def curves(found):
         except TableError as error:
             raise ReceiverError(f"{edge} receiver curve: {error}") from None
     return {name: result[name] for name in RECEIVER_NAMES}
+
+
+# the receiver report's measurement section
+
+@dataclass(frozen=True)
+class Summary:
+    """The receiver pin of one twin and corner: its measurement at every slew of the sweep, the slews to show,
+    and the written charge-over-swing capacitance of each edge, in library units."""
+
+    twin: str
+    corner: str
+    header: object
+    found: dict
+    shown: tuple
+    written: dict
+
+
+def summary_lines(cell, pin, summaries):
+    femto = {id(item): item.header.cap_unit_f / 1e-15 for item in summaries}
+    first = summaries[0].header
+    rise, fall = levels(first, "rise"), levels(first, "fall")
+    lines = [
+        "## The receiver's capacitances",
+        "",
+        f"The receiver of every stage is pin {pin} of {cell} of the same twin, with its output at the load of its "
+        f"pin capacitance. C1 is the charge drawn while the pin moves from the first slew threshold to the delay "
+        f"threshold, over that voltage, and C2 the same from the delay threshold to the other slew threshold "
+        f"({rise.first:g}, {rise.delay:g} and {rise.last:g} of vdd on a rising input and {fall.first:g}, "
+        f"{fall.delay:g} and {fall.last:g} on a falling one). These are the windows written in the libraries. The "
+        f"table gives both at three slews of the receiver's index, beside the same charge over the whole ramp "
+        f"(its start to the delay threshold and the delay threshold to its end), which is not written, and the "
+        f"written charge-over-swing capacitance of the edge. Capacitances are in fF.",
+        "",
+        "| Twin | Corner | Edge | Slew (ns) | C1 | C2 | C1 whole ramp | C2 whole ramp | Written |",
+        "| --- | --- | --- | --- | --- | --- | --- | --- | --- |",
+    ]
+    for item in summaries:
+        scale = femto[id(item)]
+        for edge in EDGES:
+            for point in item.found[edge]:
+                if point.slew not in item.shown:
+                    continue
+                lines.append(
+                    f"| {item.twin} | {item.corner} | {edge} | {point.slew * item.header.time_unit_s / 1e-9:.4g} | "
+                    f"{point.c1 * scale:.4g} | {point.c2 * scale:.4g} | {point.c1_ramp * scale:.4g} | "
+                    f"{point.c2_ramp * scale:.4g} | {item.written[edge] * scale:.4g} |")
+    return lines

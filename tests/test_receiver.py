@@ -197,3 +197,18 @@ def test_a_window_never_crossed_names_pin_and_edge(hd):
     assert deck != sweep.deck
     with pytest.raises(sim.SimError, match=r"point pin A rise slew 0\.1: meas p0_rise_t_last failed"):
         hd.run([dataclasses.replace(sweep, deck=deck)], "receiver")
+
+
+# report sections
+
+def test_summary_shows_the_chosen_slews_in_femtofarads(header):
+    slews = [0.05, 0.1, 0.2]
+    found = receiver.measured(header, "A", slews, _values(slews, HAND_CHARGES))
+    item = receiver.Summary("hd", "tt_025C_1v80", header, found, (0.05, 0.2), {"rise": 0.0042, "fall": 0.0041})
+    lines = receiver.summary_lines("inv_2", "A", [item])
+    rows = [line for line in lines if line.startswith("| hd ")]
+    # two slews of each edge; C1 rise 4 fF and C2 rise 5 fF, the whole-ramp C1 3.16 fC over 0.9 V
+    assert [row.split(" | ")[2:4] for row in rows] == [["rise", "0.05"], ["rise", "0.2"], ["fall", "0.05"],
+                                                       ["fall", "0.2"]]
+    assert rows[0] == "| hd | tt_025C_1v80 | rise | 0.05 | 4 | 5 | 3.511 | 4.667 | 4.2 |"
+    assert rows[2].endswith("| 3.5 | 4.5 | 3.1 | 4.256 | 4.1 |")

@@ -63,6 +63,12 @@ A committed index is checked when it is read, before any simulation. Each cell a
 
 Each report names the last commit that changed its sources (`brwire/`, `decks/`, `pyproject.toml` and, on a committed index, the index file), and says whether they had uncommitted changes. That state is taken once, before anything is written, and the generated files are not part of it. The report's last paragraph gives the sweeps, the date and the ngspice CPU time of the runs that simulated its results, taken from the cache entries when they are replayed. Each file is put in place through a temporary file of its own in the same folder, so runs that share a clone never write over each other's. A file whose text would not change is not rewritten, and a report whose tables and figures are unchanged keeps the record of the run that first made them, so a rerun on unchanged sources leaves `git status` clean.
 
+## Receiver model
+
+Every input pin carries Liberty's two-piece receiver model as a `receiver_capacitance` group beside its `capacitance`, `rise_capacitance` and `fall_capacitance`. `receiver_capacitance1_rise` and `receiver_capacitance2_rise` are C1 and C2 of a rising input, and the `_fall` pair those of a falling one, each a table of input transition on the cell's own slew index (template `receiver_cap_N`, variable `input_net_transition`). C1 is the charge drawn from the input source while the pin moves from the first slew threshold of its edge to the delay threshold, divided by that voltage, and C2 the same from the delay threshold to the other slew threshold (20 to 50% and 50 to 80% of the swing in both twins). The input is a straight ramp of the table's slew and the output carries the load of the pin capacitance (the fourth point of the starting load axis), as for the charge-over-swing capacitance. The same transient also gives the charge before, after and past the ramp, and at the slew of the pin capacitance all five charges must add up to the charge over the full swing of the pin capacitance's own deck within 1%, or the characterisation stops. The characterisation report gives every C1 and C2, that check, and how far each figure moves with the output at 0.5 fF and at `max_capacitance` instead. The receiver inv_2 moves by up to 36% between those loads, buf_8 by a few percent.
+
+A prediction ends the line in C1 until the far end crosses the delay threshold and in C2 after it. `brwire/waveform.py` solves an RC chain ended that way, driven at its near end by any source that gives a current from the near voltage and the time (a saturated ramp behind a resistance now), by second-order Gear steps with Newton on the charge balance. Its tests hold it to a constant-current case written out and to ngspice running the same chain, with the receiver as C1 to ground plus C2 - C1 to a node held by a B-source at the far end's voltage clipped at the threshold.
+
 ## Wires and direct runs
 
 A wire is a uniform line on met1 (0.14 um) or met4 (0.30 um). Its resistance per micron is RPERSQ over the width, and its capacitance per micron is CPERSQDIST times the width plus twice EDGECAPACITANCE. Both are read from the technology LEF of the corner's RC corner (nom at tt, max at ss, min at ff). The three LEF files differ only in resistance. `reports/wire.md` gives each value with its file and line.
