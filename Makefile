@@ -13,9 +13,9 @@ TWINS := hd hdll
 STUDY := tests/cases/study/sets.json
 STUDY_CORNERS := tt_025C_1v80 ss_n40C_1v44 ff_100C_1v95
 
-.PHONY: all install libs study stages ci-libs test unit signoff pending bench clean
+.PHONY: all install libs study stages receiver ci-libs test unit signoff pending bench clean
 
-all: libs study stages pending
+all: libs study stages receiver pending
 
 install: build/installed.stamp
 
@@ -41,6 +41,10 @@ study: libs
 stages: study
 	$(BRWIRE) stages --sets $(STUDY) --set dev --out build/stages --report reports/stages.md \
 	    --load-report reports/load.md --plot build/load_pi_errors.png $(JOBS_FLAG)
+
+# the development stages up to 300 um on the real receiver, its pin capacitance and the two-piece receiver
+receiver: study
+	$(BRWIRE) receiver --sets $(STUDY) --set dev --longest 300 --report reports/receiver.md $(JOBS_FLAG)
 
 # ci build: the committed index of each twin and corner, no refinement
 ci-libs: install

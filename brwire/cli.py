@@ -205,6 +205,42 @@ def _stages(args):
     return 0
 
 
+def _receiver(args):
+    _check_outputs(args, [args.report])
+    if not args.longest > 0:
+        raise UsageError(f"--longest must be a positive length in um, got {args.longest:g}")
+    committed = study.read_study(args.sets)
+    picked = [item for name, _, item in committed.stages if name == args.set and item.length_um <= args.longest]
+    if not picked:
+        raise study.StudyError(f"{args.sets} has no stage in set {args.set} of {args.longest:g} um or less")
+    twins = list(dict.fromkeys(limit.twin for limit in committed.limits))
+    corners = list(dict.fromkeys(limit.corner for limit in committed.limits))
+    benches = _benches(args, twins, corners)
+    for key in dict.fromkeys((item.twin, item.corner) for item in picked):
+        benches[key].check_curves()
+    study.check_sets(committed.limits, committed.stages, benches)
+    commit = report.provenance([args.sets, args.lib_dir])
+    generator = args.generator
+
+    runner = _runner(args)
+    results = stage.run_stages(benches, picked, runner)
+    study.check_far_ends(results, benches)
+    done = stage.run_two_piece(benches, results, runner)
+    study.check_far_ends(done, benches)
+
+    summary, _ = report.receiver_summary(done, benches)
+    for ending, entry in summary.items():
+        worst, result, name = entry["worst"]
+        print(f"{report.ENDING_NAMES[ending]}: {entry['outside']} of {entry['count']} figures outside the bound, "
+              f"worst {worst:.3f} of it ({result.stage.name}, {report.FIGURE_NAMES[name]})")
+    if args.report:
+        report.write_receiver(Path(args.report), done, benches, args.set, args.longest, generator, commit, runner.total)
+    print(f"brwire: {len(done)} stages of set {args.set} up to {args.longest:g} um, {runner.total.sweeps} sweeps, "
+          f"{runner.total.cached} from the cache, {runner.total.spent_s:.1f} s ngspice cpu in this run",
+          file=sys.stderr)
+    return 0
+
+
 def _write_and_read(nets, date, jobs):
     """Writes each stage's files and has OpenSTA read its ladder and its reduced load, one sta process each."""
     def one(item):
@@ -307,6 +343,20 @@ def _parsers():
     stages.add_argument("--plot", help="write a PNG of the pi's errors against length here")
     _run_options(stages)
     stages.set_defaults(run=_stages)
+
+    receiving = commands.add_parser("receiver", help="run the short stages of a set on the two-piece receiver",
+                                    description="Run the stages of one study set up to a length with the real "
+                                                "receiver, its pin capacitance and Liberty's two-piece receiver "
+                                                "model, and write the errors of the last two against the first.")
+    receiving.add_argument("--sets", required=True, help="study file written by brwire wire --sets")
+    receiving.add_argument("--set", default="dev", choices=study.SETS, help="which set to run (default: dev)")
+    receiving.add_argument("--longest", type=float, default=300.0,
+                           help="run the stages of at most this length, in um (default: 300)")
+    receiving.add_argument("--lib-dir", default="lib", help="folder of the written libraries, which must carry "
+                                                            "the receiver's curves (default: lib)")
+    receiving.add_argument("--report", help="write the receiver report here")
+    _run_options(receiving)
+    receiving.set_defaults(run=_receiver)
 
     benching = commands.add_parser("bench", help="a sign-off command bench",
                                    description="Run a sign-off bench at SIGNOFF_CORNER on SIGNOFF_HEADER and "

@@ -7,7 +7,7 @@ from .bench import LOAD_FIGURES, share
 from .corners import CORNERS
 from .grid import BOUND_PCT, BOUND_PS, REFINE_MARGIN, REFINE_ROUNDS
 from .reduce import MAX_ORDER, ORDER_PCT
-from .stage import FIGURES, SETTLED_PCT, TERMINATIONS
+from .stage import FIGURES, LOOKUP_PCT, LOOKUP_ROUNDS, SETTLED_PCT, TERMINATIONS, TWO_PIECE
 from .study import LENGTH_STEP_UM, LIMIT_BISECTIONS, MARGIN, limit_table
 from .wire import LENGTH_MAX_UM, LENGTH_MIN_UM, wire_report_lines
 
@@ -465,3 +465,154 @@ def plot_load(path, rows, benches):
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(path, dpi=120)
     pyplot.close(figure)
+
+
+# the two-piece receiver
+
+RECEIVER_RECORD = "The stages were simulated"
+ENDINGS = ("capacitor", TWO_PIECE)
+ENDING_NAMES = {"capacitor": "capacitor", TWO_PIECE: "two-piece receiver"}
+FIGURE_NAMES = {"cell_delay": "cell delay", "driver_transition": "driver transition", "far_delay": "far-end delay",
+                "far_transition": "far-end transition"}
+
+
+def receiver_errors(result, time_unit_s):
+    """Percent and share of the bound of the capacitor's and the two-piece's figures against the receiver's."""
+    reference = result.runs["receiver"].figures
+    errors = {}
+    for ending in ENDINGS:
+        figures = result.runs[ending].figures
+        errors[ending] = {name: ((figures[name] / reference[name] - 1) * 100,
+                                 share(figures[name], reference[name], time_unit_s)) for name in FIGURES}
+    return errors
+
+
+def receiver_summary(results, benches):
+    """For each ending, the figures outside the bound, the figures judged and the worst share with its stage and
+    figure."""
+    summary = {ending: {"outside": 0, "count": 0, "worst": None} for ending in ENDINGS}
+    by_figure = {(ending, name): 0 for ending in ENDINGS for name in FIGURES}
+    for result in results:
+        time_unit = benches[(result.stage.twin, result.stage.corner)].header.time_unit_s
+        for ending, errors in receiver_errors(result, time_unit).items():
+            entry = summary[ending]
+            for name, (_, found) in errors.items():
+                entry["count"] += 1
+                if found > 1:
+                    entry["outside"] += 1
+                    by_figure[(ending, name)] += 1
+                if entry["worst"] is None or found > entry["worst"][0]:
+                    entry["worst"] = (found, result, name)
+    return summary, by_figure
+
+
+def _thresholds(header):
+    rise, fall = header.input_rise * 100, header.input_fall * 100
+    if rise == fall:
+        return f"{rise:g}% of vdd"
+    return f"{rise:g}% of vdd rising and {fall:g}% falling"
+
+
+SET_NAMES = {"dev": "development", "held_out": "held-out"}
+
+
+def write_receiver(path, results, benches, set_name, longest_um, generator, commit, total, measurement=()):
+    """The stages of a set up to a length on the real receiver, its pin capacitance and the two-piece receiver.
+
+    measurement holds markdown lines on the receiver's own curves, which go between the design and the study.
+    """
+    thresholds = sorted({_thresholds(bench.header) for bench in benches.values()})
+    lines = [
+        f"# The two-piece receiver on the short {SET_NAMES[set_name]} stages",
+        "",
+        f"Written by `{generator}` from the sources of {commit}.",
+        "",
+        "Liberty's receiver model gives an input pin two capacitances for each edge of its input, C1 while the "
+        "input moves from its start to the delay threshold and C2 after it, each a curve over the input "
+        "transition. The receiver of every stage is pin A of inv_2 of the same twin, and its input edge is the "
+        "edge of the driver's output. In ngspice the two-piece receiver is C1 from the far end to ground and "
+        "C2 - C1 from the far end to a hold node. A behavioural source holds that node at min(v(far), vth) for a "
+        "rising far end and at max(v(far), vth) for a falling one, where vth is the library's input threshold of "
+        f"that edge ({' or '.join(thresholds)}). Below the threshold the hold node follows the far end, so "
+        "C2 - C1 carries no current, and past it the node stands still and the far end sees C2. A capacitor valued "
+        "by an expression of its own voltage would hang ngspice at the simulator's tolerances and is not used. "
+        "One deck runs both edges of a stage, so both capacitors and the source that selects min or max are altered "
+        "before each edge's transient. The decks of the other two endings are those of the stage report.",
+        "",
+        f"C1 and C2 are looked up at the far-end transition. The first lookup takes the far-end transition of the "
+        f"capacitor-ended run and each later one that of the two-piece run before it, until a run's far-end "
+        f"transition lies within {LOOKUP_PCT:g}% of the transition its values were looked up at, for at most "
+        f"{LOOKUP_ROUNDS} rounds. The last lookup is the one given. The ladder's section count follows the doubling "
+        f"and settling rule of the stage report.",
+        "",
+        f"Every stage of the {SET_NAMES[set_name]} set of at most {longest_um:g} um is run with three endings: "
+        "the real receiver (inv_2 with its output loaded by the capacitance at which its pin capacitance is "
+        "measured), a capacitor equal to that pin capacitance, and the two-piece receiver. The errors of the "
+        "capacitor and of the two-piece receiver are taken against the real receiver, in percent and as a share of "
+        f"the bound ({BOUND_PCT:g}% of the real receiver's figure or {BOUND_PS:g} ps, whichever is larger). A share "
+        "above 1 lies outside the bound.",
+        "",
+    ]
+    lines += list(measurement)
+    if measurement and lines[-1] != "":
+        lines.append("")
+
+    # summary
+    summary, by_figure = receiver_summary(results, benches)
+    rounds = {}
+    for result in results:
+        rounds[result.rounds] = rounds.get(result.rounds, 0) + 1
+    lines += ["## Summary", "",
+              f"The study holds {len(results)} stage edges. The lookup settled "
+              + ", ".join(f"in {number} round{'s' if number > 1 else ''} for {count}"
+                          for number, count in sorted(rounds.items())) + ".",
+              "",
+              "| Ending | Figures outside the bound | Worst share of the bound | Stage | Figure |",
+              "| --- | --- | --- | --- | --- |"]
+    for ending in ENDINGS:
+        entry = summary[ending]
+        worst, result, name = entry["worst"]
+        lines.append(f"| {ENDING_NAMES[ending]} | {entry['outside']} of {entry['count']} | {worst:.3f} | "
+                     f"{result.stage.name} | {FIGURE_NAMES[name]} |")
+    lines += ["", "| Figure | " + " | ".join(f"Outside, {ENDING_NAMES[ending]}" for ending in ENDINGS) + " |",
+              "| --- | " + " | ".join("---" for _ in ENDINGS) + " |"]
+    for name in FIGURES:
+        lines.append(f"| {FIGURE_NAMES[name]} | "
+                     + " | ".join(str(by_figure[(ending, name)]) for ending in ENDINGS) + " |")
+    lines.append("")
+
+    # every stage edge
+    for twin, corner in benches:
+        rows = [result for result in results if (result.stage.twin, result.stage.corner) == (twin, corner)]
+        if not rows:
+            continue
+        bench = benches[(twin, corner)]
+        ps = bench.header.time_unit_s / 1e-12
+        femto = bench.header.cap_unit_f / 1e-15
+        lines += [f"## {twin} at {corner}", "",
+                  f"The receiver's pin capacitance is {bench.receiver_capacitance * femto:.4g} fF. The lookup "
+                  "transition is in ps and C1 and C2 in fF. Each figure is given as the real receiver's value in ps, "
+                  "then the capacitor's and the two-piece receiver's errors, each in percent with its share of the "
+                  "bound in parentheses.", "",
+                  "| Cell | Arc | Edge | Layer | Length (um) | Slew (ps) | Lookup (ps) | C1 | C2 | Rounds | "
+                  "Cell delay | Driver transition | Far-end delay | Far-end transition |",
+                  "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |"]
+        for result in rows:
+            item = result.stage
+            errors = receiver_errors(result, bench.header.time_unit_s)
+            cells = []
+            for name in FIGURES:
+                parts = [f"{result.runs['receiver'].figures[name] * ps:.1f}"]
+                parts += [f"{errors[ending][name][0]:+.2f} ({errors[ending][name][1]:.3f})" for ending in ENDINGS]
+                cells.append(" / ".join(parts))
+            values = result.two_piece
+            lines.append(f"| {item.cell} | {item.related}-{item.pin} | {item.edge} | {item.layer} | "
+                         f"{item.length_um:g} | {item.slew * ps:.4g} | {values.transition * ps:.4g} | "
+                         f"{values.c1 * femto:.4g} | {values.c2 * femto:.4g} | {result.rounds} | "
+                         + " | ".join(cells) + " |")
+        lines.append("")
+
+    body = "\n".join(lines) + "\n"
+    record = (f"{RECEIVER_RECORD} in {total.sweeps} sweeps, the last of them on {total.simulated}, with "
+              f"{total.cpu_s:.1f} s of ngspice CPU time in all.\n")
+    return _written(path, body, record, RECEIVER_RECORD)

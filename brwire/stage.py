@@ -16,6 +16,9 @@ LIB = Path(__file__).resolve().parent.parent / "lib"
 RECEIVER = "inv_2"
 RECEIVER_PIN = "A"
 TERMINATIONS = ("receiver", "capacitor")
+# the two-piece receiver runs in decks of its own, which leaves the text of the others, their cache key, as it was
+TWO_PIECE = "two_piece"
+KNOWN_TERMINATIONS = (*TERMINATIONS, TWO_PIECE)
 FIGURES = ("cell_delay", "driver_transition", "far_delay", "far_transition")
 SETTLING_FIGURES = ("cell_delay", "far_delay", "far_transition")
 
@@ -29,7 +32,11 @@ WINDOWS = ((8, 16, 32, 64), (128, 256), (512, 1024), (2048, 4096), (8192,))
 TAIL_ELMORES = 10
 
 POWER_PORTS = ("vgnd", "vnb", "vpb", "vpwr")
-TAGS = {"receiver": "r", "capacitor": "c"}
+TAGS = {"receiver": "r", "capacitor": "c", TWO_PIECE: "t"}
+
+# rounds of the two-piece receiver's lookup at its own far-end transition
+LOOKUP_ROUNDS = 4
+LOOKUP_PCT = 1.0
 
 
 class StageError(Exception):
@@ -78,6 +85,34 @@ class StageResult:
     stage: Stage
     runs: dict
     total_capacitance: float
+
+
+@dataclass(frozen=True)
+class TwoPiece:
+    """The receiver's capacitances for one far-end edge, C1 up to the delay threshold and C2 past it, looked up
+    at a far-end transition. All are in library units."""
+
+    edge: str
+    transition: float
+    c1: float
+    c2: float
+
+
+@dataclass
+class ReceiverResult:
+    """A stage ended by the receiver, the capacitor and the two-piece receiver, with the two-piece's lookup.
+
+    lookups holds the transition of every round, the last of them the one the kept run was looked up at.
+    """
+
+    stage: Stage
+    runs: dict
+    two_piece: TwoPiece
+    lookups: tuple
+
+    @property
+    def rounds(self):
+        return len(self.lookups)
 
 
 def check_side(cell, related, side):
@@ -141,6 +176,8 @@ class Bench:
     receiver_capacitance: float
     receiver_load: float
     cell_defs: dict = field(default_factory=lambda: dict(CELLS))
+    # receiver_capacitance1_rise and the like of the receiver's pin, or None where the library has none
+    receiver_curves: dict | None = None
 
     @classmethod
     def load(cls, twin, corner, library_dir=LIB):
@@ -168,7 +205,8 @@ class Bench:
         for short in {RECEIVER, *(model.name.split("__", 1)[1] for model in models)}:
             netlists[short] = kit.cell_netlist(twin, short)
         return cls(twin, corner, header, kit.model_header(section.models), path, cells,
-                   wire.read_wires(section.rc), netlists, capacitance, load)
+                   wire.read_wires(section.rc), netlists, capacitance, load,
+                   receiver_curves=pins[RECEIVER_PIN].receiver_capacitance)
 
     # lookups
 
@@ -234,6 +272,23 @@ class Bench:
                    if arc.related == stage.related and arc.pin == stage.pin)
         return dict(testbench.edges(arc))[stage.edge]
 
+    def check_curves(self):
+        if self.receiver_curves is None:
+            raise StageError(f"{self.library} carries no receiver_capacitance on {full_name(self.twin, RECEIVER)} "
+                             f"pin {RECEIVER_PIN}, so the two-piece receiver cannot be run")
+
+    def two_piece(self, stage, transition):
+        """C1 and C2 of the far end's edge, which is the driver's output edge, at a far-end transition."""
+        self.check_curves()
+        edge = self.out_edge(stage)
+        values = []
+        for number in (1, 2):
+            try:
+                values.append(self.receiver_curves[f"receiver_capacitance{number}_{edge}"].lookup(transition))
+            except TableError as error:
+                raise StageError(f"{stage.name}: outside the receiver's receiver_capacitance{number}_{edge}, "
+                                 f"{error}") from None
+        return TwoPiece(edge, transition, *values)
 
 
 @dataclass
@@ -275,8 +330,11 @@ def _driver(bench, stage, tag, output):
     return _instance(f"x{tag}_drv", bench.netlists[stage.cell], mapping, full_name(bench.twin, stage.cell))
 
 
-def copy_lines(bench, stage, termination, sections):
-    """One copy of the stage: the driver, the ladder and its termination, on nodes of its own."""
+def copy_lines(bench, stage, termination, sections, two_piece=None):
+    """One copy of the stage: the driver, the ladder and its termination, on nodes of its own.
+
+    two_piece holds the values the two-piece receiver starts from, which its edge's steps alter in any case.
+    """
     tag = f"{TAGS[termination]}{sections}"
     line = bench.wire_of(stage)
     resistance = line.resistance_ohm(stage.length_um) / sections
@@ -297,9 +355,37 @@ def copy_lines(bench, stage, termination, sections):
         receiver = {RECEIVER_PIN.lower(): node(sections), CELLS[RECEIVER].output.lower(): f"{tag}_y"}
         lines.append(_instance(f"x{tag}_rcv", bench.netlists[RECEIVER], receiver, full_name(bench.twin, RECEIVER)))
         lines.append(f"c{tag}_y {tag}_y 0 {bench.receiver_load * unit:.6g}")
+    elif termination == TWO_PIECE:
+        if two_piece is None:
+            raise StageError(f"{stage.name}: the two-piece receiver is given no C1 and C2")
+        lines += _two_piece_lines(bench, tag, node(sections), two_piece)
     else:
         lines.append(f"c{tag}_end {node(sections)} 0 {bench.receiver_capacitance * unit:.6g}")
     return tag, node(0), node(sections), lines
+
+
+# the hold node follows the far end up to the threshold and stays there after it, so the step capacitor C2 - C1
+# carries current only past the threshold; a capacitor valued by its own voltage would hang ngspice instead
+SENSE = {"rise": 1, "fall": 0}
+
+
+def _two_piece_lines(bench, tag, far, values):
+    header = bench.header
+    rise, fall = (testbench.level(header, testbench.input_threshold(header, edge)) for edge in ("rise", "fall"))
+    sense, hold = f"{tag}_sense", f"{tag}_hold"
+    unit = header.cap_unit_f
+    return [f"c{tag}_end {far} 0 {values.c1 * unit:.6g}",
+            f"c{tag}_step {far} {hold} {(values.c2 - values.c1) * unit:.6g}",
+            f"v{tag}_sense {sense} 0 {SENSE[values.edge]}",
+            f"b{tag}_hold {hold} 0 v = v({sense}) * min(v({far}), {rise}) + (1 - v({sense})) * max(v({far}), {fall})"]
+
+
+def two_piece_alters(bench, tag, values):
+    """Control lines that set a two-piece copy to one edge's values before its transient."""
+    unit = bench.header.cap_unit_f
+    return [f"alter c{tag}_end = {values.c1 * unit:.6g}",
+            f"alter c{tag}_step = {(values.c2 - values.c1) * unit:.6g}",
+            f"alter @v{tag}_sense[dc] = {SENSE[values.edge]}"]
 
 
 def meas_name(edge, tag, figure):
@@ -315,23 +401,38 @@ def _deck(bench, label, copies, steps):
     })
 
 
-def pair_sweep(bench, stages, window, terminations=TERMINATIONS):
-    """One deck of a stage at its edges, each termination and every section count of the window."""
+def pair_sweep(bench, stages, window, terminations=TERMINATIONS, two_piece=None):
+    """One deck of a stage at its edges, each termination and every section count of the window.
+
+    two_piece maps each input edge to its TwoPiece where the two-piece receiver is among the terminations.
+    """
     header = bench.header
     first = stages[0]
+    if TWO_PIECE in terminations:
+        for stage in stages:
+            values = (two_piece or {}).get(stage.edge)
+            if values is None:
+                raise StageError(f"{stage.name}: the two-piece receiver is given no C1 and C2")
+            if values.edge != bench.out_edge(stage):
+                raise StageError(f"{stage.name}: the two-piece receiver is given the values of a {values.edge} far "
+                                 f"end, and the far end {bench.out_edge(stage)}s")
     copies, probes = [], []
     for termination in terminations:
         for sections in window:
-            tag, near, far, lines = copy_lines(bench, first, termination, sections)
+            start = two_piece[first.edge] if termination == TWO_PIECE else None
+            tag, near, far, lines = copy_lines(bench, first, termination, sections, start)
             copies += lines + [""]
-            probes.append((tag, near, far))
+            probes.append((termination, tag, near, far))
 
     steps, expected = [], {}
     for stage in stages:
         out_edge = bench.out_edge(stage)
+        for termination, tag, _, _ in probes:
+            if termination == TWO_PIECE:
+                steps += two_piece_alters(bench, tag, two_piece[stage.edge])
         steps += _transient(bench, stage)
         names = []
-        for tag, near, far in probes:
+        for _, tag, near, far in probes:
             steps += [
                 testbench.delay_meas(header, meas_name(stage.edge, tag, "cell_delay"), "in", stage.edge, near, out_edge),
                 testbench.transition_meas(header, meas_name(stage.edge, tag, "driver_transition"), near, out_edge),
@@ -377,22 +478,28 @@ def bench_of(benches, stage):
     return bench
 
 
-def run_stages(benches, stages, runner, phase="direct runs", terminations=TERMINATIONS):
+def run_stages(benches, stages, runner, phase="direct runs", terminations=TERMINATIONS, two_piece=None):
     """Direct runs of stages, each termination on a ladder doubled from 8 sections until it settles.
 
     benches maps (twin, corner) to its Bench, and every sweep of a batch goes to the runner's one pool.
+    two_piece maps each stage to its TwoPiece where the two-piece receiver is among the terminations.
     """
-    unknown = [name for name in terminations if name not in TERMINATIONS]
+    unknown = [name for name in terminations if name not in KNOWN_TERMINATIONS]
     if unknown or not terminations or len(set(terminations)) != len(terminations):
-        raise StageError(f"terminations {terminations!r} are not some of {', '.join(TERMINATIONS)}")
+        raise StageError(f"terminations {terminations!r} are not some of {', '.join(KNOWN_TERMINATIONS)}")
     for stage in stages:
         bench_of(benches, stage).check(stage)
     pairs = {}
+    values = {}
     for stage in stages:
         group = pairs.setdefault(stage.pair(), [])
         if any(other.edge == stage.edge for other in group):
             raise StageError(f"{stage.name}: listed twice")
         group.append(stage)
+        if TWO_PIECE in terminations:
+            if stage not in (two_piece or {}):
+                raise StageError(f"{stage.name}: the two-piece receiver is given no C1 and C2")
+            values.setdefault(stage.pair(), {})[stage.edge] = two_piece[stage]
 
     sequences = {(key, stage.edge, termination): [] for key, group in pairs.items() for stage in group
                  for termination in terminations}
@@ -402,8 +509,8 @@ def run_stages(benches, stages, runner, phase="direct runs", terminations=TERMIN
     active = list(pairs)
     while active:
         built = {key: WINDOWS[windows[key]] for key in active}
-        sweeps = [pair_sweep(bench_of(benches, pairs[key][0]), pairs[key], built[key], terminations)
-                  for key in active]
+        sweeps = [pair_sweep(bench_of(benches, pairs[key][0]), pairs[key], built[key], terminations,
+                             values.get(key)) for key in active]
         results = runner.run(sweeps, phase)
         following = []
         for key, result in zip(active, results):
@@ -439,6 +546,56 @@ def run_stages(benches, stages, runner, phase="direct runs", terminations=TERMIN
             history = tuple(zip(counts[key], sequence))
             runs[termination] = Run(counts[key][index], sequence[index], moves, history)
         done.append(StageResult(stage, runs, bench_of(benches, stage).total_capacitance(stage)))
+    return done
+
+
+# the two-piece receiver
+
+def run_two_piece(benches, results, runner, phase="two-piece receiver", rounds=LOOKUP_ROUNDS):
+    """The stages of results, each with its receiver and capacitor runs, on the two-piece receiver."""
+    def simulate(stages, values):
+        return run_stages(benches, stages, runner, phase, (TWO_PIECE,), values)
+    return two_piece_rounds(benches, results, simulate, rounds)
+
+
+def two_piece_rounds(benches, results, simulate, rounds=LOOKUP_ROUNDS):
+    """The two-piece receiver looked up at the far-end transition it gives itself.
+
+    The first round looks C1 and C2 up at the capacitor-ended run's far-end transition, and each later one at the
+    transition of the round before, until a run's own far-end transition lies within LOOKUP_PCT of the one its
+    values were looked up at. simulate(stages, values) runs the stages with the TwoPiece of each, all in one batch.
+    """
+    for result in results:
+        bench_of(benches, result.stage).check_curves()
+    lookups = {result.stage: [result.runs["capacitor"].figures["far_transition"]] for result in results}
+    kept = {}
+    active = [result.stage for result in results]
+    for _ in range(rounds):
+        values = {item: bench_of(benches, item).two_piece(item, lookups[item][-1]) for item in active}
+        following = []
+        for item, found in zip(active, simulate(active, values)):
+            run = found.runs[TWO_PIECE]
+            if move_pct(lookups[item][-1], run.figures["far_transition"]) < LOOKUP_PCT:
+                kept[item] = (run, values[item])
+            else:
+                following.append(item)
+                lookups[item].append(run.figures["far_transition"])
+        active = following
+        if not active:
+            break
+
+    if active:
+        item = active[0]
+        steps = ", ".join(f"{value:.6g}" for value in lookups[item])
+        more = f" (and {len(active) - 1} more stages)" if len(active) > 1 else ""
+        raise StageError(f"{item.name}: the two-piece receiver's far-end transition still moves "
+                         f"{move_pct(lookups[item][-2], lookups[item][-1]):.3f}% after {rounds} lookup rounds, more "
+                         f"than {LOOKUP_PCT:g}% (lookups {steps}){more}")
+    done = []
+    for result in results:
+        run, values = kept[result.stage]
+        done.append(ReceiverResult(result.stage, {**result.runs, TWO_PIECE: run}, values,
+                                   tuple(lookups[result.stage])))
     return done
 
 

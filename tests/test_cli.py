@@ -9,8 +9,10 @@ from pathlib import Path
 
 import pytest
 
-from brwire import cli, corners, sim
+from brwire import cli, corners, kit, sim, stage
 from brwire.characterize import CELLS, SEARCH_LOADS_PF, SEARCH_TAIL_S, Job, Setup, arc_sweeps
+from brwire.liberty import RECEIVER_NAMES, read_library, write_library
+from brwire.table import Curve
 
 ROOT = Path(__file__).resolve().parent.parent
 SMALL = ROOT / "tests" / "cases" / "index" / "hdll_tt_small.index.json"
@@ -535,3 +537,94 @@ def test_a_failed_opensta_read_drops_the_stages_not_started(tmp_path, monkeypatc
     with pytest.raises(cli.spef.SpefError, match="first read fails"):
         cli._write_and_read(nets, "2026-12-20", 1)
     assert len(read) <= 2
+
+
+# the two-piece receiver
+
+def curved_lib(folder):
+    """The committed library of hd at tt with made-up receiver curves, from 10 to 1000 ps, on every input pin."""
+    header = kit.read_header("hd", "tt_025C_1v80")
+    _, models = read_library(ROOT / "lib" / f"{header.library}.lib")
+    for model in models:
+        for pin in model.pins:
+            if pin.direction == "input":
+                pin.receiver_capacitance = {name: Curve((0.01, 0.1, 1.0), (0.0036, 0.0038, 0.0040))
+                                            for name in RECEIVER_NAMES}
+    folder.mkdir()
+    write_library(folder / f"{header.library}.lib", header, models, "test")
+    return folder
+
+
+def receiver_sets(tmp_path, lengths):
+    """The small study file with its development pair moved to each of the lengths."""
+    path, _ = small_sets(tmp_path)
+    document = json.loads(path.read_text())
+    dev, held_out = document["pairs"]
+    document["pairs"] = [dict(dev, id=f"{dev['id']}-{number}", length_um=length)
+                         for number, length in enumerate(lengths)] + [held_out]
+    path.write_text(json.dumps(document))
+    return path
+
+
+def test_receiver_needs_the_receiver_curves_before_anything_runs(tmp_path, capsys):
+    path, _ = small_sets(tmp_path)
+    before = tree(tmp_path)
+    assert cli.main(["receiver", "--sets", str(path), "--lib-dir", str(ROOT / "lib"), "--cache",
+                     str(tmp_path / "cache"), "--runs", str(tmp_path / "run"), "--report",
+                     str(tmp_path / "receiver.md")]) == 1
+    one_line_error(capsys, "sky130_fd_sc_hd__tt_025C_1v80.lib carries no receiver_capacitance on "
+                           "sky130_fd_sc_hd__inv_2 pin A, so the two-piece receiver cannot be run")
+    assert tree(tmp_path) == before
+
+
+def test_receiver_keeps_a_stage_at_the_longest_length_and_leaves_out_one_past_it(tmp_path, capsys, monkeypatch):
+    path = receiver_sets(tmp_path, [300.1, 300.0])
+    lib = curved_lib(tmp_path / "lib")
+    ran = []
+
+    # every ending gives the same figures, and the two-piece run the transition it was looked up at
+    def run_stages(benches, stages, runner, phase="direct runs", terminations=stage.TERMINATIONS, two_piece=None):
+        ran.append((terminations, [item.length_um for item in stages]))
+        results = []
+        for item in stages:
+            transition = two_piece[item].transition if two_piece else 0.05
+            figures = {"cell_delay": 0.1, "driver_transition": 0.05, "far_delay": 0.11, "far_transition": transition}
+            results.append(stage.StageResult(item, {name: stage.Run(16, figures, {}, ()) for name in terminations},
+                                             0.01))
+        return results
+    monkeypatch.setattr(stage, "run_stages", run_stages)
+
+    report = tmp_path / "receiver.md"
+    assert cli.main(["receiver", "--sets", str(path), "--longest", "300", "--lib-dir", str(lib), "--report",
+                     str(report), "--cache", str(tmp_path / "cache"), "--runs", str(tmp_path / "run")]) == 0
+    assert ran == [(("receiver", "capacitor"), [300.0, 300.0]), (("two_piece",), [300.0, 300.0])]
+    assert "capacitor: 0 of 8 figures outside the bound" in capsys.readouterr().out
+    rows = [line for line in report.read_text().splitlines() if line.startswith("| buf_8 |")]
+    assert [row.split(" | ")[4] for row in rows] == ["300", "300"]
+    assert "of at most 300 um" in report.read_text()
+
+
+@pytest.mark.parametrize("longest", ["0", "-300", "nan"])
+def test_receiver_refuses_a_longest_length_that_is_not_positive(tmp_path, capsys, longest):
+    path, _ = small_sets(tmp_path)
+    before = tree(tmp_path)
+    assert cli.main(["receiver", "--sets", str(path), "--longest", longest, "--cache", str(tmp_path / "cache")]) == 1
+    one_line_error(capsys, "--longest must be a positive length in um")
+    assert tree(tmp_path) == before
+
+
+def test_receiver_with_no_stage_up_to_the_longest_length_stops(tmp_path, capsys):
+    path = receiver_sets(tmp_path, [300.1])
+    assert cli.main(["receiver", "--sets", str(path), "--longest", "300", "--cache", str(tmp_path / "cache")]) == 1
+    one_line_error(capsys, str(path), "has no stage in set dev of 300 um or less")
+
+
+def test_receiver_has_help_and_its_written_command_leaves_out_the_run_options():
+    done = subprocess.run([sys.executable, "-m", "brwire", "receiver", "--help"], cwd=ROOT, capture_output=True,
+                          text=True)
+    assert done.returncode == 0 and "usage: brwire receiver" in done.stdout
+    argv = ["receiver", "--sets", "tests/cases/study/sets.json", "--set", "dev", "--longest", "300", "--report",
+            "reports/receiver.md", "--lib-dir", "rx_lib"]
+    assert cli.generated_by(argv + ["--jobs", "4", "--cache", "elsewhere"]) == (
+        "brwire receiver --sets tests/cases/study/sets.json --set dev --longest 300.0 --lib-dir rx_lib "
+        "--report reports/receiver.md")

@@ -217,3 +217,98 @@ def test_load_report_on_unchanged_figures_is_left_as_it_is(tmp_path):
     assert report.write_load(path, changed, LOAD_BENCHES, ranges, "brwire stages", "commit abc",
                              Phase(sweeps=4, cpu_s=2.5, simulated="2026-12-20"))
     assert "30.00 / 30.70" in path.read_text() and "2.5 s" in path.read_text()
+
+
+# the two-piece receiver
+
+RECEIVER_BENCHES = {("hd", TT): SimpleNamespace(
+    header=SimpleNamespace(time_unit_s=1e-9, cap_unit_f=1e-12, input_rise=0.5, input_fall=0.5),
+    receiver_capacitance=0.004112)}
+
+
+def receiver_figures(cell_delay, driver_transition, far_delay, far_transition):
+    return {"cell_delay": cell_delay, "driver_transition": driver_transition, "far_delay": far_delay,
+            "far_transition": far_transition}
+
+
+def receiver_result(length, edge, capacitor, two_piece, lookups):
+    item = stage.stage_of("hd", TT, "inv_2", "met1", length, 0.05, edge)
+    # the real receiver's bounds are 5 ps, 2 ps, 5.5 ps and 3 ps
+    receiver = receiver_figures(0.100, 0.040, 0.110, 0.060)
+    runs = {name: stage.Run(16, figures, {}, ()) for name, figures in
+            (("receiver", receiver), ("capacitor", capacitor), ("two_piece", two_piece))}
+    values = stage.TwoPiece(stage.testbench.OPPOSITE[edge], lookups[-1], 0.0037, 0.0045)
+    return stage.ReceiverResult(item, runs, values, lookups)
+
+
+def receiver_results():
+    # shares of the capacitor 1.2, 0.5, 0.545, 1.3 and 1.4, 0.2, 1.091, 0.1; of the two-piece 0.2, 0.3, 0.382,
+    # 0.4 and 0.7, 0.4, 0, 0.1
+    return [
+        receiver_result(100.0, "rise", receiver_figures(0.106, 0.041, 0.113, 0.0639),
+                        receiver_figures(0.101, 0.0406, 0.1121, 0.0612), (0.05,)),
+        receiver_result(200.0, "fall", receiver_figures(0.093, 0.0404, 0.104, 0.0603),
+                        receiver_figures(0.1035, 0.0392, 0.110, 0.0597), (0.05, 0.06)),
+    ]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_receiver_summary_takes_the_worst_share_in_either_order(order):
+    summary, by_figure = report.receiver_summary(receiver_results()[::order], RECEIVER_BENCHES)
+    for ending, outside, worst in (("capacitor", 4, 1.4), ("two_piece", 0, 0.7)):
+        share, result, name = summary[ending]["worst"]
+        assert (summary[ending]["outside"], summary[ending]["count"]) == (outside, 8)
+        assert share == pytest.approx(worst) and (result.stage.length_um, name) == (200.0, "cell_delay")
+    assert by_figure == {("capacitor", "cell_delay"): 2, ("capacitor", "driver_transition"): 0,
+                         ("capacitor", "far_delay"): 1, ("capacitor", "far_transition"): 1,
+                         **{("two_piece", name): 0 for name in stage.FIGURES}}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_receiver_report_renders_every_stage_edge_by_hand(tmp_path, order):
+    path = tmp_path / "receiver.md"
+    measurement = ["## Receiver curves", "", "The curves of the engineer's own measurement."]
+    assert report.write_receiver(path, receiver_results()[::order], RECEIVER_BENCHES, "dev", 300.0, "brwire receiver",
+                                 "commit 0000000", Phase(sweeps=5, cpu_s=12.5, simulated="2026-12-20"), measurement)
+    lines = path.read_text().splitlines()
+    assert lines[0] == "# The two-piece receiver on the short development stages"
+    assert "where vth is the library's input threshold of that edge (50% of vdd)" in path.read_text()
+    assert "Every stage of the development set of at most 300 um" in path.read_text()
+
+    # the measurement sits between the design and the study
+    design = next(number for number, line in enumerate(lines) if line.endswith("lies outside the bound."))
+    assert lines[design + 2:design + 5] == measurement
+    assert lines.index("## Summary") == design + 6
+
+    assert "The study holds 2 stage edges. The lookup settled in 1 round for 1, in 2 rounds for 1." in lines
+    assert ("| capacitor | 4 of 8 | 1.400 | hd inv_2 tt_025C_1v80 A-Y fall (no side inputs) met1 200 um 0.05 ns | "
+            "cell delay |") in lines
+    assert ("| two-piece receiver | 0 of 8 | 0.700 | hd inv_2 tt_025C_1v80 A-Y fall (no side inputs) met1 200 um "
+            "0.05 ns | cell delay |") in lines
+    assert [line for line in lines if line.startswith(("| cell delay |", "| driver transition |", "| far-end "))] == [
+        "| cell delay | 2 | 0 |", "| driver transition | 0 | 0 |", "| far-end delay | 1 | 0 |",
+        "| far-end transition | 1 | 0 |"]
+
+    # 113 ps against 110 ps is +2.73% and 3 ps of a 5.5 ps bound
+    rows = [
+        "| inv_2 | A-Y | rise | met1 | 100 | 50 | 50 | 3.7 | 4.5 | 1 | 100.0 / +6.00 (1.200) / +1.00 (0.200) | "
+        "40.0 / +2.50 (0.500) / +1.50 (0.300) | 110.0 / +2.73 (0.545) / +1.91 (0.382) | "
+        "60.0 / +6.50 (1.300) / +2.00 (0.400) |",
+        "| inv_2 | A-Y | fall | met1 | 200 | 50 | 60 | 3.7 | 4.5 | 2 | 100.0 / -7.00 (1.400) / +3.50 (0.700) | "
+        "40.0 / +1.00 (0.200) / -2.00 (0.400) | 110.0 / -5.45 (1.091) / +0.00 (0.000) | "
+        "60.0 / +0.50 (0.100) / -0.50 (0.100) |",
+    ]
+    assert [line for line in lines if line.startswith("| inv_2 |")] == rows[::order]
+    assert lines[-1] == ("The stages were simulated in 5 sweeps, the last of them on 2026-12-20, with 12.5 s of "
+                         "ngspice CPU time in all.")
+
+
+def test_receiver_report_on_unchanged_figures_is_left_as_it_is(tmp_path):
+    path = tmp_path / "receiver.md"
+    arguments = (RECEIVER_BENCHES, "dev", 300.0, "brwire receiver", "commit abc")
+    assert report.write_receiver(path, receiver_results(), *arguments,
+                                 Phase(sweeps=5, cpu_s=1.5, simulated="2026-12-19"))
+    first = path.read_text()
+    assert not report.write_receiver(path, receiver_results(), *arguments,
+                                     Phase(sweeps=9, cpu_s=2.5, simulated="2026-12-20"))
+    assert path.read_text() == first

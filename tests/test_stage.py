@@ -6,9 +6,11 @@ import pytest
 
 from brwire import kit, sim, stage, study, testbench
 from brwire.corners import CELLS, Arc, Cell
+from brwire.liberty import read_library, write_library
 from brwire.reduce import Load
-from brwire.stage import (DOUBLINGS, FIGURES, SETTLED_PCT, Bench, Runner, StageError, check_at_double, run_stages,
-                          settle, stage_of)
+from brwire.stage import (DOUBLINGS, FIGURES, LOOKUP_PCT, LOOKUP_ROUNDS, SETTLED_PCT, Bench, Runner, StageError,
+                          TwoPiece, check_at_double, run_stages, settle, stage_of)
+from brwire.table import Curve
 
 TT = "tt_025C_1v80"
 
@@ -454,7 +456,7 @@ def test_unknown_termination_is_refused(benches, tmp_path, terminations):
     recording = Recording(jobs=2, cache_dir=None, run_root=tmp_path / "run")
     given = stage_of("hd", TT, "inv_2", "met1", 500.0, 0.05, "rise")
     with pytest.raises(StageError, match=re.escape(f"terminations {terminations!r} are not some of receiver, "
-                                                   "capacitor")):
+                                                   "capacitor, two_piece")):
         run_stages(benches, [given], recording, terminations=terminations)
     assert recording.decks == []
 
@@ -560,3 +562,236 @@ def test_swapped_pi_on_the_long_stage_moves_the_delay_past_the_bound(benches, pi
     bound = max(0.05 * figures["cell_delay"], 0.002)
     print(f"{edge}: cell delay {figures['cell_delay'] * 1e3:.2f} ps, swapped {swapped['cell_delay'] * 1e3:.2f} ps")
     assert abs(swapped["cell_delay"] - figures["cell_delay"]) > bound
+
+
+# the two-piece receiver
+
+# made-up curves over 10, 100 and 1000 ps in pF, each value its own, so that a swapped name or edge shows
+CURVE_INDEX = (0.01, 0.1, 1.0)
+CURVES = {
+    "receiver_capacitance1_rise": (0.0031, 0.0032, 0.0034),
+    "receiver_capacitance1_fall": (0.0041, 0.0042, 0.0044),
+    "receiver_capacitance2_rise": (0.0051, 0.0052, 0.0054),
+    "receiver_capacitance2_fall": (0.0061, 0.0062, 0.0064),
+}
+
+
+def curved_library(folder):
+    """The committed library of hd at tt with the made-up curves on every input pin."""
+    header = kit.read_header("hd", TT)
+    _, models = read_library(Path(stage.LIB) / f"{header.library}.lib")
+    for model in models:
+        for pin in model.pins:
+            if pin.direction == "input":
+                pin.receiver_capacitance = {name: Curve(CURVE_INDEX, values) for name, values in CURVES.items()}
+    write_library(Path(folder) / f"{header.library}.lib", header, models, "test")
+
+
+@pytest.fixture(scope="module")
+def curved(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("curved")
+    curved_library(folder)
+    return {("hd", TT): Bench.load("hd", TT, library_dir=folder)}
+
+
+# 550 ps is halfway along the last interval, so each value is halfway between its last two
+@pytest.mark.parametrize("cell, edge, far, c1, c2", [
+    ("inv_2", "rise", "fall", 0.0043, 0.0063),
+    ("inv_2", "fall", "rise", 0.0033, 0.0053),
+    ("buf_8", "rise", "rise", 0.0033, 0.0053),
+    ("buf_8", "fall", "fall", 0.0043, 0.0063),
+])
+def test_two_piece_takes_the_curves_of_the_far_end_edge(curved, cell, edge, far, c1, c2):
+    values = curved[("hd", TT)].two_piece(stage_of("hd", TT, cell, "met1", 100.0, 0.05, edge), 0.55)
+    assert (values.edge, values.transition) == (far, 0.55)
+    assert values.c1 == pytest.approx(c1, rel=1e-9) and values.c2 == pytest.approx(c2, rel=1e-9)
+
+
+def test_two_piece_lookup_in_the_first_interval(curved):
+    # 55 ps is halfway from 10 to 100 ps, and a falling input gives inv_2 a rising far end
+    values = curved[("hd", TT)].two_piece(stage_of("hd", TT, "inv_2", "met1", 100.0, 0.05, "fall"), 0.055)
+    assert values.c1 == pytest.approx(0.00315, rel=1e-9) and values.c2 == pytest.approx(0.00515, rel=1e-9)
+
+
+@pytest.mark.parametrize("transition", [0.0099, 1.01])
+def test_two_piece_lookup_outside_the_curves_is_refused(curved, transition):
+    given = stage_of("hd", TT, "inv_2", "met1", 100.0, 0.05, "rise")
+    message = (f"{given.name}: outside the receiver's receiver_capacitance1_fall, input transition {transition:g} "
+               "lies outside index_1 [0.01, 1]")
+    with pytest.raises(StageError, match=re.escape(message)):
+        curved[("hd", TT)].two_piece(given, transition)
+
+
+def test_library_without_receiver_curves_refuses_the_two_piece_receiver(benches, tmp_path):
+    bench = benches[("hd", TT)]
+    assert bench.receiver_curves is None
+    given = stage_of("hd", TT, "inv_2", "met1", 100.0, 0.05, "rise")
+    message = ("sky130_fd_sc_hd__tt_025C_1v80.lib carries no receiver_capacitance on sky130_fd_sc_hd__inv_2 pin A, "
+               "so the two-piece receiver cannot be run")
+    with pytest.raises(StageError, match=re.escape(message)):
+        bench.two_piece(given, 0.1)
+    recording = Recording(jobs=2, cache_dir=None, run_root=tmp_path / "run")
+    with pytest.raises(StageError, match=re.escape(message)):
+        stage.run_two_piece(benches, [fake_result(given, figures(0.1))], recording)
+    assert recording.decks == []
+
+
+def control_blocks(deck):
+    """The control lines before each transient of a deck."""
+    lines = deck.splitlines()
+    blocks, block = [], []
+    for line in lines[lines.index(".control") + 1:]:
+        if line.startswith("tran "):
+            blocks.append(block)
+            block = []
+        else:
+            block.append(line)
+    return blocks
+
+
+def test_two_piece_deck_holds_each_edge_values_before_its_transient(benches):
+    bench = benches[("hd", TT)]
+    rise, fall = (stage_of("hd", TT, "inv_2", "met1", 100.0, 0.05, edge) for edge in ("rise", "fall"))
+    # the rising input's far end falls and takes C2 - C1 = 3.1 fF, the falling one's rises with C2 below C1
+    values = {"rise": TwoPiece("fall", 0.1, 0.0031, 0.0062), "fall": TwoPiece("rise", 0.2, 0.0045, 0.0039)}
+    sweep = stage.pair_sweep(bench, [rise, fall], (8, 16), ("two_piece",), values)
+    lines = sweep.deck.splitlines()
+    for sections in (8, 16):
+        tag, far = f"t{sections}", f"t{sections}_{sections}"
+        assert f"c{tag}_end {far} 0 3.1e-15" in lines
+        assert f"c{tag}_step {far} {tag}_hold 3.1e-15" in lines
+        assert f"v{tag}_sense {tag}_sense 0 0" in lines
+        # the hold node follows the far end to half of 1.8 V on either edge
+        assert (f"b{tag}_hold {tag}_hold 0 v = v({tag}_sense) * min(v({far}), 0.9) + (1 - v({tag}_sense)) * "
+                f"max(v({far}), 0.9)") in lines
+
+    first, second = control_blocks(sweep.deck)
+    assert [line for line in first if not line.startswith("alter @vin")] == [
+        "alter ct8_end = 3.1e-15", "alter ct8_step = 3.1e-15", "alter @vt8_sense[dc] = 0",
+        "alter ct16_end = 3.1e-15", "alter ct16_step = 3.1e-15", "alter @vt16_sense[dc] = 0"]
+    assert [line for line in second if line.startswith(("alter c", "alter @vt"))] == [
+        "alter ct8_end = 4.5e-15", "alter ct8_step = -6e-16", "alter @vt8_sense[dc] = 1",
+        "alter ct16_end = 4.5e-15", "alter ct16_step = -6e-16", "alter @vt16_sense[dc] = 1"]
+    assert second.index("destroy all") < second.index("alter ct8_end = 4.5e-15")
+
+    # nothing of the other endings
+    assert sorted(ladders(sweep.deck)) == ["t16", "t8"]
+    assert "_rcv " not in sweep.deck
+    assert sweep.files["cells.spice"] == bench.netlists["inv_2"] + "\n"
+
+
+def test_two_piece_values_missing_or_of_the_wrong_edge_are_refused(benches, tmp_path):
+    bench = benches[("hd", TT)]
+    rise = stage_of("hd", TT, "inv_2", "met1", 100.0, 0.05, "rise")
+    with pytest.raises(StageError, match="given the values of a rise far end, and the far end falls"):
+        stage.pair_sweep(bench, [rise], (8,), ("two_piece",), {"rise": TwoPiece("rise", 0.1, 0.003, 0.004)})
+    with pytest.raises(StageError, match="the two-piece receiver is given no C1 and C2"):
+        stage.pair_sweep(bench, [rise], (8,), ("two_piece",), {"fall": TwoPiece("rise", 0.1, 0.003, 0.004)})
+    recording = Recording(jobs=2, cache_dir=None, run_root=tmp_path / "run")
+    with pytest.raises(StageError, match="the two-piece receiver is given no C1 and C2"):
+        run_stages(benches, [rise], recording, terminations=("two_piece",))
+    assert recording.decks == []
+
+
+# lookup rounds
+
+def scripted(transitions):
+    """A simulate for two_piece_rounds that gives each stage the far-end transitions of its script in turn."""
+    calls = []
+
+    def simulate(stages, values):
+        calls.append({item: values[item] for item in stages})
+        results = []
+        for item in stages:
+            run = stage.Run(16, figures(0.1, far=transitions[item].pop(0)), dict.fromkeys(FIGURES, 0.0), ())
+            results.append(stage.StageResult(item, {"two_piece": run}, 0.01))
+        return results
+    return simulate, calls
+
+
+def test_lookup_rounds_are_four():
+    assert (LOOKUP_ROUNDS, LOOKUP_PCT) == (4, 1.0)
+
+
+def test_lookup_settles_on_a_move_just_under_the_limit_in_the_last_round(curved):
+    quick, slow = (stage_of("hd", TT, "inv_2", "met1", 100.0, 0.05, edge) for edge in ("rise", "fall"))
+    # both capacitor runs give 100 ps; quick moves 0.5% in its first round and slow 0.999% in its fourth
+    last = 0.13 * (1 + 0.999 / 100)
+    simulate, calls = scripted({quick: [0.1005], slow: [0.2, 0.15, 0.13, last]})
+    done = stage.two_piece_rounds(curved, [fake_result(item, figures(0.1, far=0.1)) for item in (quick, slow)],
+                                  simulate)
+    assert [list(call) for call in calls] == [[quick, slow], [slow], [slow], [slow]]
+    assert [call[slow].transition for call in calls] == [0.1, 0.2, 0.15, 0.13]
+    assert [result.rounds for result in done] == [1, 4]
+    assert done[1].lookups == (0.1, 0.2, 0.15, 0.13)
+    assert done[1].runs["two_piece"].figures["far_transition"] == last
+
+    # slow's far end rises and keeps the rise curves at 130 ps, a thirtieth of the way from 100 to 1000 ps
+    assert done[1].two_piece.edge == "rise"
+    assert done[1].two_piece.c1 == pytest.approx(0.0032 + 0.0002 / 30, rel=1e-9)
+    assert done[1].two_piece.c2 == pytest.approx(0.0052 + 0.0002 / 30, rel=1e-9)
+    assert done[0].two_piece.c1 == pytest.approx(0.0042, rel=1e-9)
+    assert set(done[0].runs) == {"receiver", "capacitor", "two_piece"}
+
+
+def test_lookup_still_moving_just_past_the_limit_after_the_last_round_stops(curved):
+    given = stage_of("hd", TT, "inv_2", "met1", 100.0, 0.05, "rise")
+    simulate, calls = scripted({given: [0.2, 0.15, 0.13, 0.13 * (1 + 1.001 / 100)]})
+    message = f"{given.name}: the two-piece receiver's far-end transition still moves 1.001% after 4 lookup rounds"
+    with pytest.raises(StageError, match=re.escape(message)):
+        stage.two_piece_rounds(curved, [fake_result(given, figures(0.1, far=0.1))], simulate)
+    assert len(calls) == 4
+
+
+# the two-piece receiver in ngspice
+
+TWO_PIECE_STAGES = [stage_of("hd", TT, "inv_2", "met1", 200.0, 0.05, edge) for edge in ("rise", "fall")]
+
+
+@pytest.fixture(scope="module")
+def two_piece_runs(benches, tmp_path_factory):
+    """hd inv_2 on 200 um of met1 ended by its pin capacitance, and by two-piece receivers whose C1 is that
+    capacitance and whose C2 is the same, twice it or half of it."""
+    runner = Runner(jobs=2, cache_dir=None, run_root=tmp_path_factory.mktemp("two_piece") / "run")
+    bench = benches[("hd", TT)]
+    pin = bench.receiver_capacitance
+    capacitor = {result.stage.edge: result.runs["capacitor"].figures
+                 for result in run_stages(benches, TWO_PIECE_STAGES, runner, terminations=("capacitor",))}
+    found = {}
+    for name, c2 in (("equal", pin), ("larger", 2 * pin), ("smaller", pin / 2)):
+        values = {item: TwoPiece(bench.out_edge(item), 0.1, pin, c2) for item in TWO_PIECE_STAGES}
+        for result in run_stages(benches, TWO_PIECE_STAGES, runner, terminations=("two_piece",), two_piece=values):
+            found[(name, result.stage.edge)] = result.runs["two_piece"].figures
+    return capacitor, found
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_two_piece_of_equal_capacitances_is_the_capacitor(two_piece_runs, edge):
+    capacitor, found = two_piece_runs
+    for name in FIGURES:
+        assert found[("equal", edge)][name] == pytest.approx(capacitor[edge][name], rel=1e-3), name
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+@pytest.mark.parametrize("name, sign", [("larger", 1), ("smaller", -1)])
+def test_c2_acts_past_the_threshold_alone(two_piece_runs, edge, name, sign):
+    # both delays end where the far end crosses the threshold, before C2 takes over, so only the transitions move
+    capacitor, found = two_piece_runs
+    figures_found = found[(name, edge)]
+    for figure in ("cell_delay", "far_delay"):
+        assert figures_found[figure] == pytest.approx(capacitor[edge][figure], rel=1e-3), figure
+    move = (figures_found["far_transition"] / capacitor[edge]["far_transition"] - 1) * 100
+    print(f"{name} {edge}: far-end transition moves {move:+.2f}%")
+    assert sign * move > 1
+
+
+def test_two_piece_rounds_in_ngspice_end_within_the_limit(curved, tmp_path):
+    runner = Runner(jobs=2, cache_dir=None, run_root=tmp_path / "run")
+    given = [stage_of("hd", TT, "inv_2", "met4", 50.0, 0.2, edge) for edge in ("rise", "fall")]
+    done = stage.run_two_piece(curved, run_stages(curved, given, runner), runner)
+    for result in done:
+        transition = result.runs["two_piece"].figures["far_transition"]
+        print(f"{result.stage.name}: {result.rounds} rounds, lookups {result.lookups}, last run {transition:.6g}")
+        assert 1 <= result.rounds <= LOOKUP_ROUNDS
+        assert result.two_piece.transition == result.lookups[-1]
+        assert stage.move_pct(result.two_piece.transition, transition) < LOOKUP_PCT
