@@ -1,4 +1,5 @@
 import argparse
+import dataclasses
 import os
 import signal
 import sys
@@ -7,7 +8,7 @@ from pathlib import Path
 
 from . import bench, files, index, kit, pending, receiver, reduce, report, sim, spef, stage, study, testbench, wire
 from .characterize import CharacterizeError, Setup, cell_model, characterize_cells, select_cells, short_name
-from .corners import CELLS, CORNERS, TWINS
+from .corners import CELLS, CORNERS, TWINS, full_name
 from .liberty import LibertyError, write_library
 from .table import TableError
 
@@ -227,18 +228,51 @@ def _receiver(args):
     study.check_far_ends(results, benches)
     done = stage.run_two_piece(benches, results, runner)
     study.check_far_ends(done, benches)
+    summaries, variants = _receiver_curves(benches, list(dict.fromkeys((item.twin, item.corner) for item in picked)),
+                                           runner)
+    others = {variant: stage.run_two_piece({**benches, **replaced}, results, runner, f"two-piece receiver, {variant}")
+              for variant, replaced in variants.items()}
 
     summary, _ = report.receiver_summary(done, benches)
     for ending, entry in summary.items():
         worst, result, name = entry["worst"]
         print(f"{report.ENDING_NAMES[ending]}: {entry['outside']} of {entry['count']} figures outside the bound, "
               f"worst {worst:.3f} of it ({result.stage.name}, {report.FIGURE_NAMES[name]})")
+    for variant, found in others.items():
+        entry = report.receiver_summary(found, benches)[0][stage.TWO_PIECE]
+        worst, result, name = entry["worst"]
+        print(f"two-piece receiver, {variant} windows: {entry['outside']} of {entry['count']} figures outside the "
+              f"bound, worst {worst:.3f} of it ({result.stage.name}, {report.FIGURE_NAMES[name]})")
     if args.report:
-        report.write_receiver(Path(args.report), done, benches, args.set, args.longest, generator, commit, runner.total)
+        measurement = receiver.summary_lines(stage.RECEIVER, stage.RECEIVER_PIN, summaries)
+        measurement += [""] + report.receiver_variant_lines(others, benches)
+        report.write_receiver(Path(args.report), done, benches, args.set, args.longest, generator, commit, runner.total,
+                              measurement)
     print(f"brwire: {len(done)} stages of set {args.set} up to {args.longest:g} um, {runner.total.sweeps} sweeps, "
           f"{runner.total.cached} from the cache, {runner.total.spent_s:.1f} s ngspice cpu in this run",
           file=sys.stderr)
     return 0
+
+
+def _receiver_curves(benches, keys, runner):
+    """The receiver's C1 and C2 measured again as the characteriser measured them, held to the written curves,
+    with a bench for each window variant that the libraries do not carry."""
+    made = [receiver.bench_sweep(benches[key], stage.RECEIVER, stage.RECEIVER_PIN) for key in keys]
+    results = runner.run([sweep for sweep, _, _, _ in made], "receiver capacitance")
+    summaries, variants = [], {}
+    for key, (_, slews, index, slew), result in zip(keys, made, results):
+        bench = benches[key]
+        found = receiver.measured(bench.header, stage.RECEIVER_PIN, slews, result.values)
+        receiver.check_written(found, bench.receiver_curves,
+                               f"{bench.library} {stage.RECEIVER} pin {stage.RECEIVER_PIN}")
+        model = bench.cells[full_name(bench.twin, stage.RECEIVER)]
+        (pin,) = [item for item in model.pins if item.name == stage.RECEIVER_PIN]
+        summaries.append(receiver.Summary(bench.twin, bench.corner, bench.header, found, (index[0], slew, index[-1]),
+                                          {"rise": pin.rise_capacitance, "fall": pin.fall_capacitance}))
+        for variant in receiver.VARIANTS:
+            curves = receiver.variant_curves(bench.header, found, index, variant)
+            variants.setdefault(variant, {})[key] = dataclasses.replace(bench, receiver_curves=curves)
+    return summaries, variants
 
 
 def _write_and_read(nets, date, jobs):

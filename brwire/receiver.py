@@ -3,11 +3,21 @@ from dataclasses import dataclass
 
 from . import sim, testbench
 from .corners import CELLS, full_name
+from .grid import capacitance_point
 from .liberty import RECEIVER_NAMES
 from .table import Curve, TableError
 
 EDGES = ("rise", "fall")
 WINDOW_NAMES = ("before", "first", "second", "ramp", "settle")
+
+# windows the libraries do not carry, run on the study to show why
+VARIANTS = {
+    "whole_ramp": "C1 from the start of the ramp to the delay threshold and C2 from there to its end",
+    "settled": "the same with the charge drawn after the ramp, as the receiver's output settles, counted in C2",
+}
+
+# a re-measured C1 or C2 against the library's, relative
+WRITTEN_TOLERANCE = 1e-6
 
 
 class ReceiverError(Exception):
@@ -201,9 +211,9 @@ def summary_lines(cell, pin, summaries):
     lines = [
         "## The receiver's capacitances",
         "",
-        f"The receiver of every stage is pin {pin} of {cell} of the same twin, with its output at the load of its "
-        f"pin capacitance. C1 is the charge drawn while the pin moves from the first slew threshold to the delay "
-        f"threshold, over that voltage, and C2 the same from the delay threshold to the other slew threshold "
+        f"C1 is the charge drawn while pin {pin} of {cell}, its output at the load of its pin capacitance, moves "
+        f"on a straight ramp from the first slew threshold to the delay threshold, over that voltage, and C2 the "
+        f"same from the delay threshold to the other slew threshold "
         f"({rise.first:g}, {rise.delay:g} and {rise.last:g} of vdd on a rising input and {fall.first:g}, "
         f"{fall.delay:g} and {fall.last:g} on a falling one). These are the windows written in the libraries. The "
         f"table gives both at three slews of the receiver's index, beside the same charge over the whole ramp "
@@ -224,3 +234,58 @@ def summary_lines(cell, pin, summaries):
                     f"{point.c1 * scale:.4g} | {point.c2 * scale:.4g} | {point.c1_ramp * scale:.4g} | "
                     f"{point.c2_ramp * scale:.4g} | {item.written[edge] * scale:.4g} |")
     return lines
+
+
+# the receiver of a bench
+
+def bench_sweep(bench, cell, pin):
+    """The receiver measurement of a pin as the characteriser ran it, from a written library of a stage bench:
+    the sweep, its slews, the slews of the cell's own index and the slew of its pin capacitance."""
+    model = bench.cells.get(full_name(bench.twin, cell))
+    if model is None:
+        raise ReceiverError(f"{bench.library} has no {full_name(bench.twin, cell)}")
+    output = CELLS[cell].output
+    (cmax,) = [item.max_capacitance for item in model.pins if item.name == output]
+    index = tuple(float(value) for value in model.timings[output][0].tables["cell_rise"].index_1)
+    slew, load = capacitance_point(bench.header, cmax)
+    slews = sorted({*index, slew})
+    sweep = pin_sweep(bench.header, bench.twin, bench.corner, cell, bench.netlists[cell], bench.models, pin, slews,
+                      load)
+    return sweep, slews, index, slew
+
+
+def check_written(found, curves, where):
+    """The re-measured C1 and C2 at each slew of the written curves must be the written ones."""
+    for edge in EDGES:
+        points = {point.slew: point for point in found[edge]}
+        for number in (1, 2):
+            curve = curves[f"receiver_capacitance{number}_{edge}"]
+            for slew, written in zip(curve.index_1, curve.values):
+                point = points.get(float(slew))
+                value = None if point is None else getattr(point, f"c{number}")
+                if value is None or abs(value - written) > WRITTEN_TOLERANCE * abs(written):
+                    raise ReceiverError(f"{where}: receiver_capacitance{number}_{edge} at slew {slew:g} is {written:g} "
+                                        f"in the library and {value!r} measured now, so the library is stale")
+
+
+def variant_curves(header, found, index, variant):
+    """Curves of one of VARIANTS over the slews of index, in the order of RECEIVER_NAMES."""
+    if variant not in VARIANTS:
+        raise ReceiverError(f"unknown receiver window variant {variant!r} (known: {', '.join(VARIANTS)})")
+    unit = header.cap_unit_f
+    curves = {}
+    for edge in EDGES:
+        shares = levels(header, edge)
+        start = 0.0 if edge == "rise" else 1.0
+        second_swing = header.vdd - abs(shares.delay - start) * header.vdd
+        points = [point for point in found[edge] if point.slew in index]
+        if [point.slew for point in points] != list(index):
+            raise ReceiverError(f"the {edge} measurement lacks a slew of the index {list(index)}")
+        if variant == "whole_ramp":
+            second = [point.c2_ramp for point in points]
+        else:
+            second = [(point.charges["second"] + point.charges["ramp"] + point.charges["settle"]) / second_swing / unit
+                      for point in points]
+        curves[f"receiver_capacitance1_{edge}"] = Curve(index, [point.c1_ramp for point in points])
+        curves[f"receiver_capacitance2_{edge}"] = Curve(index, second)
+    return {name: curves[name] for name in RECEIVER_NAMES}

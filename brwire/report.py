@@ -221,6 +221,14 @@ def _pct(value, reference):
     return f"{(value / reference - 1) * 100:+.2f}" if reference else "n/a"
 
 
+def _by_bench(results, benches):
+    """Each bench that has results, with them, in the order of benches."""
+    for key, bench in benches.items():
+        rows = [result for result in results if (result.stage.twin, result.stage.corner) == key]
+        if rows:
+            yield key, bench, rows
+
+
 def write_stages(path, results, benches, generator, commit, total, elmore):
     """Every direct run of a set, both terminations, and the receiver's difference against the capacitor."""
     worst_check = max(max(run.check_moves_pct.values()) for result in results for run in result.runs.values())
@@ -278,11 +286,7 @@ def write_stages(path, results, benches, generator, commit, total, elmore):
     lines.append("")
 
     # every run
-    for twin, corner in benches:
-        rows = [result for result in results if (result.stage.twin, result.stage.corner) == (twin, corner)]
-        if not rows:
-            continue
-        bench = benches[(twin, corner)]
+    for (twin, corner), bench, rows in _by_bench(results, benches):
         femto = bench.header.cap_unit_f / 1e-15
         lines += [f"## {twin} at {corner}", "",
                   f"The receiver's pin capacitance is {bench.receiver_capacitance * femto:.4g} fF and its output load "
@@ -568,6 +572,28 @@ def _thresholds(header):
 SET_NAMES = {"dev": "development", "held_out": "held-out"}
 
 
+# a study outside the project, on the 152 stage edges of at most 300 um it took
+OUTSIDE_STUDY = {
+    "whole_ramp": "4 figures outside the bound, at 1.06 to 1.10 of it (inv_2 at ss on met4, slow falling inputs)",
+    "settled": "49 figures outside the bound",
+}
+
+
+def receiver_variant_lines(others, benches):
+    """The two-piece receiver with windows that the libraries do not carry, against the real receiver."""
+    lines = ["Two other pairs of windows were run on the same stages, each with its own curves measured in the same "
+             "transients and looked up the same way. A study outside the project gave the figures in the last "
+             "column. They are why the libraries carry the windows above.", "",
+             "| Windows | Figures outside the bound | Worst share | Stage | Figure | Study outside the project |",
+             "| --- | --- | --- | --- | --- | --- |"]
+    for variant, results in others.items():
+        entry = receiver_summary(results, benches)[0][TWO_PIECE]
+        worst, result, name = entry["worst"]
+        lines.append(f"| {receiver.VARIANTS[variant]} | {entry['outside']} of {entry['count']} | {worst:.3f} | "
+                     f"{result.stage.name} | {FIGURE_NAMES[name]} | {OUTSIDE_STUDY[variant]} |")
+    return lines
+
+
 def write_receiver(path, results, benches, set_name, longest_um, generator, commit, total, measurement=()):
     """The stages of a set up to a length on the real receiver, its pin capacitance and the two-piece receiver.
 
@@ -634,11 +660,7 @@ def write_receiver(path, results, benches, set_name, longest_um, generator, comm
     lines.append("")
 
     # every stage edge
-    for twin, corner in benches:
-        rows = [result for result in results if (result.stage.twin, result.stage.corner) == (twin, corner)]
-        if not rows:
-            continue
-        bench = benches[(twin, corner)]
+    for (twin, corner), bench, rows in _by_bench(results, benches):
         ps = bench.header.time_unit_s / 1e-12
         femto = bench.header.cap_unit_f / 1e-15
         lines += [f"## {twin} at {corner}", "",

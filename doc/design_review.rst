@@ -118,7 +118,7 @@ Reference runs after the first landing found two more faults (*Design review of 
      - The receiver at the far end is not a linear capacitor, so ending the line in the receiver's charge-over-swing pin capacitance misses on short lines, where the receiver is a large share of the load. For hd inv_2 at tt on 60 um of met4 into hd inv_2 with a 20 ps input, the driver delay and transition were 6.4% and 5.6% high on a rising input and 3.1% high and 5.7% low on a falling one, against the real receiver. No single capacitance fixes both. The project's direct runs reproduce these figures to the tenth of a percent when the receiver's own output is left open. With that output loaded as the direct runs load it, the falling transition turns to 2.1% high (see `Runs of the review scripts`_).
      - high
      - Every input pin gets two receiver capacitances per edge as Liberty's composite current source model defines them, C1 up to the delay threshold and C2 after it, measured as tables of input transition and written as ``receiver_capacitance`` groups. Predictions step the far-end capacitance from C1 to C2 where the far end crosses the delay threshold. The reduction gate keeps a line ended by a capacitor as its reference, because a reduced load can only stand for a linear load.
-     - Not built yet, pending row ``brwire:receiver``. Once built, the Ceff gates against direct runs with the real receiver, and a second simulation of the receiver's charge in each window.
+     - Built for the pins of inv_2 and buf_8. ``brwire/receiver.py`` measures C1 between the first slew threshold and the delay threshold and C2 between the delay threshold and the other slew threshold, by charge on a straight ramp with the output at the load of the pin capacitance, on each cell's own slew index. Every written library carries them as ``receiver_capacitance`` groups, which OpenSTA and Yosys read with no warning (sign-off's ``liberty`` check and ``tests/test_liberty.py``). Every characterisation stops when the charges of the windows and of the rest of the transient miss the charge over the full swing of the pin capacitance's own deck by more than 1%. ``brwire/waveform.py`` ends an RC chain in C1 stepping to C2 at the threshold, and ``tests/test_waveform.py`` holds it to ngspice running the same chain. ``brwire receiver`` on 2026-12-20 (``reports/receiver.md``) ran the 154 development stage edges of at most 300 um: the capacitor left 36 of 616 figures outside the bound, worst 2.08 of it, and the two-piece receiver none, worst 0.71. Windows over the whole ramp left 4 outside, and C2 with the charge drawn after the ramp left 49. The predictions that end in the receiver model are pending rows ``brwire:ceff`` and ``brwire:driver_model``, and the pins with side inputs stand in ``brwire:receiver``.
    * - R13
      - The pi's misses on long met1 with buf_8 at every corner belong to the three-moment form, not to the driver. Against a line ended by the same capacitor, the two-section load (five moments) stayed within 1.5% on the stages where the pi missed by up to 13%.
      - medium
@@ -198,7 +198,7 @@ A driver-model study changed the model to one current-source stage for each chan
      - C1 and C2 are tables of the far-end slew, which nothing predicts before the driver model, and a reduced load has no far-end node for the step.
      - medium
      - The reduced load ends in C1, looked up at a far-end slew estimated from the linear source on the converged ladder. The step from C1 to C2 belongs to the waveform solve.
-     - Not built yet, pending rows ``brwire:receiver`` and ``brwire:ceff``.
+     - The receiver's curves are written and ``brwire/waveform.py`` steps the far end from C1 to C2 (R12). The Ceff loop that looks C1 up on the converged ladder is not built yet, pending row ``brwire:ceff``.
    * - U6
      - The output node needs its own capacitance in the driver fit, a second run with Ceff as the only load checks nothing, and a stage sweep cannot give one device's current where both conduct.
      - low

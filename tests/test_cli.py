@@ -567,10 +567,21 @@ def receiver_sets(tmp_path, lengths):
     return path
 
 
+def bare_lib(folder):
+    """The committed libraries with every receiver_capacitance group cut out of the text."""
+    folder.mkdir()
+    for source in (ROOT / "lib").glob("*.lib"):
+        text = re.sub(r"\n      receiver_capacitance \(\) \{.*?\n      \}", "", source.read_text(), flags=re.S)
+        assert "receiver_capacitance" not in text
+        (folder / source.name).write_text(text)
+    return folder
+
+
 def test_receiver_needs_the_receiver_curves_before_anything_runs(tmp_path, capsys):
     path, _ = small_sets(tmp_path)
+    lib = bare_lib(tmp_path / "lib")
     before = tree(tmp_path)
-    assert cli.main(["receiver", "--sets", str(path), "--lib-dir", str(ROOT / "lib"), "--cache",
+    assert cli.main(["receiver", "--sets", str(path), "--lib-dir", str(lib), "--cache",
                      str(tmp_path / "cache"), "--runs", str(tmp_path / "run"), "--report",
                      str(tmp_path / "receiver.md")]) == 1
     one_line_error(capsys, "sky130_fd_sc_hd__tt_025C_1v80.lib carries no receiver_capacitance on "
@@ -594,6 +605,9 @@ def test_receiver_keeps_a_stage_at_the_longest_length_and_leaves_out_one_past_it
                                              0.01))
         return results
     monkeypatch.setattr(stage, "run_stages", run_stages)
+    # the made-up curves are not the receiver's, so its measurement and window variants are left out here
+    monkeypatch.setattr(cli, "_receiver_curves", lambda benches, keys, runner: ([], {}))
+    monkeypatch.setattr(cli.receiver, "summary_lines", lambda cell, pin, summaries: [])
 
     report = tmp_path / "receiver.md"
     assert cli.main(["receiver", "--sets", str(path), "--longest", "300", "--lib-dir", str(lib), "--report",

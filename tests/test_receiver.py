@@ -212,3 +212,49 @@ def test_summary_shows_the_chosen_slews_in_femtofarads(header):
                                                        ["fall", "0.2"]]
     assert rows[0] == "| hd | tt_025C_1v80 | rise | 0.05 | 4 | 5 | 3.511 | 4.667 | 4.2 |"
     assert rows[2].endswith("| 3.5 | 4.5 | 3.1 | 4.256 | 4.1 |")
+
+
+# window variants and the written curves
+
+def test_variant_curves_of_the_whole_ramp_and_the_settled_ramp(header):
+    slews = [0.05, 0.1]
+    found = receiver.measured(header, "A", slews, _values(slews, HAND_CHARGES))
+    whole = receiver.variant_curves(header, found, (0.05, 0.1), "whole_ramp")
+    settled = receiver.variant_curves(header, found, (0.05, 0.1), "settled")
+    # rising C1: 1.0 + 2.16 fC over 0.9 V; C2: 2.7 + 1.5 fC over 0.9 V, and with 0.3 fC more when settled
+    assert whole["receiver_capacitance1_rise"].lookup(0.07) == pytest.approx(3.16 / 0.9 * 1e-3, rel=1e-12)
+    assert whole["receiver_capacitance2_rise"].lookup(0.07) == pytest.approx(4.2 / 0.9 * 1e-3, rel=1e-12)
+    assert settled["receiver_capacitance1_rise"].lookup(0.07) == pytest.approx(3.16 / 0.9 * 1e-3, rel=1e-12)
+    assert settled["receiver_capacitance2_rise"].lookup(0.07) == pytest.approx(4.5 / 0.9 * 1e-3, rel=1e-12)
+    # falling C2 settled: 2.43 + 1.4 + 0.2 fC over 0.9 V
+    assert settled["receiver_capacitance2_fall"].lookup(0.07) == pytest.approx(4.03 / 0.9 * 1e-3, rel=1e-12)
+    with pytest.raises(ReceiverError, match="unknown receiver window variant 'nokit'"):
+        receiver.variant_curves(header, found, (0.05, 0.1), "nokit")
+    with pytest.raises(ReceiverError, match="rise measurement lacks a slew of the index"):
+        receiver.variant_curves(header, found, (0.05, 0.2), "whole_ramp")
+
+
+@pytest.mark.parametrize("scale", [1 + 2e-6, 1 - 2e-6])
+def test_a_stale_library_is_refused(header, scale):
+    slews = [0.05, 0.1]
+    found = receiver.measured(header, "A", slews, _values(slews, HAND_CHARGES))
+    curves = receiver.curves(found)
+    receiver.check_written(found, curves, "same")
+    moved = dict(curves)
+    old = curves["receiver_capacitance2_fall"]
+    moved["receiver_capacitance2_fall"] = type(old)(old.index_1, old.values * scale)
+    with pytest.raises(ReceiverError, match="stale: receiver_capacitance2_fall at slew 0.05"):
+        receiver.check_written(found, moved, "stale")
+
+
+def test_a_bench_measures_the_receiver_with_the_characterisers_own_deck(hd):
+    from brwire.stage import Bench
+
+    bench = Bench.load("hd", "tt_025C_1v80", library_dir=LIB)
+    sweep, slews, index, slew = receiver.bench_sweep(bench, "inv_2", "A")
+    (inverter,) = [cell for cell in bench.cells.values() if cell.name.endswith("inv_2")]
+    (cmax,) = [pin.max_capacitance for pin in inverter.pins if pin.name == "Y"]
+    _, load = capacitance_point(hd.header, cmax)
+    own = characterize.receiver_sweep(hd, "inv_2", "A", slews, load)
+    assert sweep.deck == own.deck and sweep.files == own.files and sweep.label == own.label
+    assert slew in slews and list(index) == [value for value in slews if value in index]

@@ -623,8 +623,13 @@ def test_two_piece_lookup_outside_the_curves_is_refused(curved, transition):
 
 
 def test_library_without_receiver_curves_refuses_the_two_piece_receiver(benches, tmp_path):
-    bench = benches[("hd", TT)]
+    # the committed library with its receiver_capacitance groups cut out of the text
+    name = "sky130_fd_sc_hd__tt_025C_1v80.lib"
+    text = (stage.LIB / name).read_text()
+    (tmp_path / name).write_text(re.sub(r"\n      receiver_capacitance \(\) \{.*?\n      \}", "", text, flags=re.S))
+    bench = Bench.load("hd", TT, library_dir=tmp_path)
     assert bench.receiver_curves is None
+    benches = {**benches, ("hd", TT): bench}
     given = stage_of("hd", TT, "inv_2", "met1", 100.0, 0.05, "rise")
     message = ("sky130_fd_sc_hd__tt_025C_1v80.lib carries no receiver_capacitance on sky130_fd_sc_hd__inv_2 pin A, "
                "so the two-piece receiver cannot be run")

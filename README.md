@@ -36,6 +36,7 @@ spicelib 1.6.4 is not used. Its `SpiceEditor` refuses lower-case instance names 
 | `brwire wire --sets tests/cases/study/sets.json --report reports/wire.md` | prints the per-unit wire values and every driver's length limits, draws the study sets and writes the wire report |
 | `brwire stages --sets tests/cases/study/sets.json --set dev --out build/stages --report reports/stages.md` | runs one study set in ngspice with both terminations, writes each stage's SPEF, Verilog and SDC, has OpenSTA read them, and writes the stage report |
 | `brwire stages ... --load-report reports/load.md --plot build/load_pi_errors.png` | runs the same stages on the pi and on their chosen loads, writes each chosen load's SPEF beside the ladder's, and writes the load report and its plot |
+| `brwire receiver --sets tests/cases/study/sets.json --set dev --longest 300 --report reports/receiver.md` | runs the short stages of a set on the real receiver, its pin capacitance and the two-piece receiver, and writes the receiver report |
 | `brwire bench load --twin T --cell C` | the sign-off bench of the load gate, run by `signoff run` at each corner (it needs sign-off's environment) |
 | `brwire pending` | prints `signoff/pending` and fails if a row covers an accuracy gate |
 
@@ -66,6 +67,8 @@ Each report names the last commit that changed its sources (`brwire/`, `decks/`,
 ## Receiver model
 
 Every input pin carries Liberty's two-piece receiver model as a `receiver_capacitance` group beside its `capacitance`, `rise_capacitance` and `fall_capacitance`. `receiver_capacitance1_rise` and `receiver_capacitance2_rise` are C1 and C2 of a rising input, and the `_fall` pair those of a falling one, each a table of input transition on the cell's own slew index (template `receiver_cap_N`, variable `input_net_transition`). C1 is the charge drawn from the input source while the pin moves from the first slew threshold of its edge to the delay threshold, divided by that voltage, and C2 the same from the delay threshold to the other slew threshold (20 to 50% and 50 to 80% of the swing in both twins). The input is a straight ramp of the table's slew and the output carries the load of the pin capacitance (the fourth point of the starting load axis), as for the charge-over-swing capacitance. The same transient also gives the charge before, after and past the ramp, and at the slew of the pin capacitance all five charges must add up to the charge over the full swing of the pin capacitance's own deck within 1%, or the characterisation stops. The characterisation report gives every C1 and C2, that check, and how far each figure moves with the output at 0.5 fF and at `max_capacitance` instead. The receiver inv_2 moves by up to 36% between those loads, buf_8 by a few percent.
+
+`brwire receiver` runs every development stage of at most 300 um with three endings, the real receiver, a capacitor of its pin capacitance and the two-piece receiver, and writes `reports/receiver.md`. In ngspice the two-piece receiver is C1 from the far end to ground plus C2 - C1 from the far end to a node that a B-source holds at the far end's voltage clipped at the delay threshold, because a capacitor valued by its own voltage hangs ngspice at the project's tolerances. C1 and C2 are looked up at the far-end transition of the two-piece run itself, starting from the capacitor-ended run's, until it moves by less than 1%, for at most 4 rounds. The same command measures the receiver again with the characteriser's deck, stops if that differs from the library, and runs two other pairs of windows on the same stages. In the run of 2026-12-20 on 154 stage edges the capacitor put 36 of 616 figures outside the bound (worst 2.08 of it) and the two-piece receiver none (worst 0.71). Windows over the whole ramp put 4 outside, and counting in C2 the charge drawn after the ramp put 49 outside.
 
 A prediction ends the line in C1 until the far end crosses the delay threshold and in C2 after it. `brwire/waveform.py` solves an RC chain ended that way, driven at its near end by any source that gives a current from the near voltage and the time (a saturated ramp behind a resistance now), by second-order Gear steps with Newton on the charge balance. Its tests hold it to a constant-current case written out and to ngspice running the same chain, with the receiver as C1 to ground plus C2 - C1 to a node held by a B-source at the far end's voltage clipped at the threshold.
 
@@ -108,10 +111,10 @@ The rows hold at all three corners. The fault `pi_swap` in `signoff/brwire_hd.to
 
 | Path | Contents |
 | --- | --- |
-| `brwire/` | kit reader (`kit`), runner, cache and run tallies (`sim`), deck filling, thresholds and settling time (`testbench`), starting grid and refinement (`grid`), committed index (`index`), characterisation, tables, Liberty writer and reader, wires (`wire`), direct runs and reduced-load runs (`stage`), length limits, study sets and load orders (`study`), moments, reduced loads and the linear driver (`reduce`), sign-off benches (`bench`), SPEF, Verilog and SDC (`spef`), file writing and output checks (`files`), reports, command line |
+| `brwire/` | kit reader (`kit`), runner, cache and run tallies (`sim`), deck filling, thresholds and settling time (`testbench`), starting grid and refinement (`grid`), committed index (`index`), characterisation, tables, Liberty writer and reader, wires (`wire`), direct runs and reduced-load runs (`stage`), length limits, study sets and load orders (`study`), moments, reduced loads and the linear driver (`reduce`), receiver capacitance (`receiver`), the two-piece receiver's waveform solve (`waveform`), sign-off benches (`bench`), SPEF, Verilog and SDC (`spef`), file writing and output checks (`files`), reports, command line |
 | `decks/` | ngspice deck templates, with `{{name}}` placeholders |
 | `lib/` | the written libraries of both twins at the three corners and their committed index files, generated by `make` |
-| `reports/` | the characterisation report of each library, the wire report, and the development set's stage and load reports, generated by `make` |
+| `reports/` | the characterisation report of each library, the wire report, and the development set's stage, load and receiver reports, generated by `make` |
 | `sta/` | Tcl for OpenSTA |
 | `signoff/` | sign-off configurations, the locked limits files copied unchanged, and `pending` |
 | `doc/design_review.rst` | the design review findings of every round, with what covers each and the runs of the review scripts |
@@ -220,5 +223,8 @@ Sign-off does not simulate `max_capacitance`, pin capacitance or a stage, so eac
 | linear driver of the order rule | an order-2 ladder behind 1 kohm and a 100 ps ramp in a deck of its own (`tests/cases/reduce/ladder_ramp.sp`) | yes | delay and transition within 0.0001% | 0.2% |
 | reduced-load runs at tt_025C_1v80 | hd buf_8 with a 50 ps input on the pi of 200 um of met1 and of 3 mm of met4, both edges, against a deck of its own (`tests/cases/load/pi.sp`) | yes | cell delay and driver transition within 0.063% | 0.2% |
 | OpenSTA's pi of each reduced load | the pi of the chain written, by the three-moment formulas | a formula | within 2e-5 | 2e-5 |
+| receiver C1 and C2 at each corner | C1 and C2 turned back into charge over their windows, plus the charge before, after and past them, against the charge over the full swing of the pin capacitance's arc deck, both edges, every input pin | yes | within 0.001% | 1%, in every characterisation |
+| two-piece waveform solve | a 16-section chain behind a 1 kohm, 100 ps ramp, ended by C1 and C2 as ngspice's B-source clip (`decks/two_piece.sp`), near and far delay and transition on both edges, three receivers | yes | within 0.006% | 1% |
+| two-piece waveform solve | a constant current into C1 then C2, written out, both senses | a formula | within 1e-9 | 1e-9 |
 
 The decks of their own still share the kit's model header and netlists, the Liberty reader and the runner with the characteriser, and the constant-current deck takes VDD from the header, so a wrong header value would pass both of its checks.
