@@ -32,7 +32,7 @@ def ramp(rising, t0=20.0, dt=100.0, rd=1.0):
     return RampSource(0.0 if rising else VDD, VDD if rising else 0.0, t0, dt, rd)
 
 
-# the receiver by hand
+# the receiver, written out
 
 @pytest.mark.parametrize("rising", [True, False])
 def test_constant_current_charges_c1_then_c2(rising):
@@ -130,7 +130,7 @@ def miss(figures, simulated):
     return max(abs(got / want - 1) for got, want in zip(figures, simulated))
 
 
-# the brief's receiver moves the figures by under 0.5% when its sense is swapped, so the sense is caught on a
+# a 4 and 5 fF receiver moves the figures by under 0.5% when its sense is swapped, so the sense is checked on a
 # larger receiver, 4 fF apart, in both orders
 @pytest.mark.parametrize("c1, c2, wrongs", [
     (4.0, 5.0, ("C2 doubled", "rd doubled")),

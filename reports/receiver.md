@@ -1,12 +1,62 @@
 # The two-piece receiver on the short development stages
 
-Written by `brwire receiver --sets tests/cases/study/sets.json --set dev --longest 300.0 --lib-dir /work/rx_lib --report reports/receiver.md` from the sources of commit 14fd78a.
+Written by `brwire receiver --sets tests/cases/study/sets.json --set dev --longest 300.0 --report reports/receiver.md` from the sources of commit 59a70a0.
 
 Liberty's receiver model gives an input pin two capacitances for each edge of its input, C1 while the input moves from its start to the delay threshold and C2 after it, each a curve over the input transition. The receiver of every stage is pin A of inv_2 of the same twin, and its input edge is the edge of the driver's output. In ngspice the two-piece receiver is C1 from the far end to ground and C2 - C1 from the far end to a hold node. A behavioural source holds that node at min(v(far), vth) for a rising far end and at max(v(far), vth) for a falling one, where vth is the library's input threshold of that edge (50% of vdd). Below the threshold the hold node follows the far end, so C2 - C1 carries no current, and past it the node stands still and the far end sees C2. A capacitor valued by an expression of its own voltage would hang ngspice at the simulator's tolerances and is not used. One deck runs both edges of a stage, so both capacitors and the source that selects min or max are altered before each edge's transient. The decks of the other two endings are those of the stage report.
 
 C1 and C2 are looked up at the far-end transition. The first lookup takes the far-end transition of the capacitor-ended run and each later one that of the two-piece run before it, until a run's far-end transition lies within 1% of the transition its values were looked up at, for at most 4 rounds. The last lookup is the one given. The ladder's section count follows the doubling and settling rule of the stage report.
 
 Every stage of the development set of at most 300 um is run with three endings: the real receiver (inv_2 with its output loaded by the capacitance at which its pin capacitance is measured), a capacitor equal to that pin capacitance, and the two-piece receiver. The errors of the capacitor and of the two-piece receiver are taken against the real receiver, in percent and as a share of the bound (5% of the real receiver's figure or 2 ps, whichever is larger). A share above 1 lies outside the bound.
+
+## The receiver's capacitances
+
+C1 is the charge drawn while pin A of inv_2, its output at the load of its pin capacitance, moves on a straight ramp from the first slew threshold to the delay threshold, over that voltage, and C2 the same from the delay threshold to the other slew threshold (0.2, 0.5 and 0.8 of vdd on a rising input and 0.8, 0.5 and 0.2 on a falling one). These are the windows written in the libraries. The table gives both at three slews of the receiver's index, beside the same charge over the whole ramp (its start to the delay threshold and the delay threshold to its end), which is not written, and the written charge-over-swing capacitance of the edge. Capacitances are in fF.
+
+| Twin | Corner | Edge | Slew (ns) | C1 | C2 | C1 whole ramp | C2 whole ramp | Written |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| hd | tt_025C_1v80 | rise | 0.005 | 3.679 | 3.522 | 3.544 | 3.34 | 4.113 |
+| hd | tt_025C_1v80 | rise | 0.05762 | 3.851 | 3.897 | 3.752 | 4.007 | 4.113 |
+| hd | tt_025C_1v80 | rise | 1.5 | 4.558 | 4.539 | 4.249 | 3.975 | 4.113 |
+| hd | tt_025C_1v80 | fall | 0.005 | 3.239 | 3.599 | 3.124 | 3.519 | 4.112 |
+| hd | tt_025C_1v80 | fall | 0.05762 | 3.362 | 3.76 | 3.248 | 3.791 | 4.112 |
+| hd | tt_025C_1v80 | fall | 1.5 | 3.428 | 5.648 | 3.307 | 4.912 | 4.112 |
+| hd | ss_n40C_1v44 | rise | 0.005 | 3.041 | 2.777 | 3.135 | 2.852 | 3.608 |
+| hd | ss_n40C_1v44 | rise | 0.09653 | 2.958 | 3.027 | 3.169 | 3.428 | 3.608 |
+| hd | ss_n40C_1v44 | rise | 5 | 2.986 | 4.488 | 3.253 | 3.963 | 3.608 |
+| hd | ss_n40C_1v44 | fall | 0.005 | 2.859 | 2.785 | 2.919 | 2.95 | 3.607 |
+| hd | ss_n40C_1v44 | fall | 0.09653 | 2.889 | 2.8 | 2.987 | 3.044 | 3.607 |
+| hd | ss_n40C_1v44 | fall | 5 | 2.917 | 3.18 | 3.02 | 4.193 | 3.607 |
+| hd | ff_100C_1v95 | rise | 0.005 | 3.871 | 3.971 | 3.685 | 3.764 | 4.427 |
+| hd | ff_100C_1v95 | rise | 0.05762 | 4.251 | 4.575 | 4.028 | 4.584 | 4.427 |
+| hd | ff_100C_1v95 | rise | 1.5 | 5.254 | 4.712 | 4.702 | 4.152 | 4.427 |
+| hd | ff_100C_1v95 | fall | 0.005 | 3.726 | 3.834 | 3.474 | 3.725 | 4.427 |
+| hd | ff_100C_1v95 | fall | 0.05762 | 3.92 | 4.118 | 3.653 | 4.075 | 4.427 |
+| hd | ff_100C_1v95 | fall | 1.5 | 4.115 | 5.837 | 3.792 | 5.057 | 4.427 |
+| hdll | tt_025C_1v80 | rise | 0.005 | 4.035 | 3.962 | 3.848 | 3.772 | 4.513 |
+| hdll | tt_025C_1v80 | rise | 0.05762 | 4.204 | 4.302 | 4.113 | 4.186 | 4.513 |
+| hdll | tt_025C_1v80 | rise | 1.5 | 4.848 | 5.145 | 4.607 | 4.415 | 4.513 |
+| hdll | tt_025C_1v80 | fall | 0.005 | 3.485 | 3.891 | 3.334 | 3.824 | 4.511 |
+| hdll | tt_025C_1v80 | fall | 0.05762 | 3.655 | 4.046 | 3.495 | 4.067 | 4.511 |
+| hdll | tt_025C_1v80 | fall | 1.5 | 3.751 | 6.2 | 3.577 | 5.436 | 4.511 |
+| hdll | ss_n40C_1v44 | rise | 0.005 | 3.553 | 3.049 | 3.54 | 3.059 | 3.927 |
+| hdll | ss_n40C_1v44 | rise | 0.09653 | 3.434 | 3.15 | 3.618 | 3.423 | 3.927 |
+| hdll | ss_n40C_1v44 | rise | 5 | 3.475 | 4.658 | 3.741 | 4.114 | 3.927 |
+| hdll | ss_n40C_1v44 | fall | 0.005 | 2.981 | 3.096 | 3.03 | 3.275 | 3.926 |
+| hdll | ss_n40C_1v44 | fall | 0.09653 | 3.003 | 3.179 | 3.099 | 3.414 | 3.926 |
+| hdll | ss_n40C_1v44 | fall | 5 | 3.033 | 3.851 | 3.138 | 4.711 | 3.926 |
+| hdll | ff_100C_1v95 | rise | 0.005 | 4.232 | 4.335 | 3.999 | 4.198 | 4.861 |
+| hdll | ff_100C_1v95 | rise | 0.05762 | 4.564 | 5.008 | 4.367 | 4.756 | 4.861 |
+| hdll | ff_100C_1v95 | rise | 1.5 | 5.668 | 5.299 | 5.132 | 4.589 | 4.861 |
+| hdll | ff_100C_1v95 | fall | 0.005 | 3.927 | 4.102 | 3.664 | 4.008 | 4.86 |
+| hdll | ff_100C_1v95 | fall | 0.05762 | 4.156 | 4.371 | 3.873 | 4.359 | 4.86 |
+| hdll | ff_100C_1v95 | fall | 1.5 | 4.336 | 6.601 | 4.009 | 5.704 | 4.86 |
+
+Two other pairs of windows were run on the same stages, each with its own curves measured in the same transients and looked up the same way. A study outside the project gave the figures in the last column. They are why the libraries carry the windows above.
+
+| Windows | Figures outside the bound | Worst share | Stage | Figure | Study outside the project |
+| --- | --- | --- | --- | --- | --- |
+| C1 from the start of the ramp to the delay threshold and C2 from there to its end | 4 of 616 | 1.078 | hdll inv_2 ss_n40C_1v44 A-Y fall (no side inputs) met4 46.2 um 2.404 ns | driver transition | 4 figures outside the bound, at 1.06 to 1.10 of it (inv_2 at ss on met4, slow falling inputs) |
+| the same with the charge drawn after the ramp, as the receiver's output settles, counted in C2 | 49 of 616 | 2.062 | hdll inv_2 ss_n40C_1v44 A-Y rise (no side inputs) met1 27.7 um 0.2705 ns | far-end transition | 49 figures outside the bound |
 
 ## Summary
 
@@ -220,4 +270,4 @@ The receiver's pin capacitance is 4.861 fF. The lookup transition is in ps and C
 | buf_8 | A-X | rise | met4 | 154.2 | 125.6 | 34.79 | 4.442 | 4.881 | 1 | 78.5 / +0.59 (0.118) / +0.18 (0.036) | 34.8 / -0.00 (0.000) / -0.38 (0.066) | 78.7 / +0.59 (0.118) / +0.17 (0.034) | 34.8 / -0.02 (0.004) / -0.36 (0.062) |
 | buf_8 | A-X | fall | met4 | 154.2 | 125.6 | 27.88 | 4.099 | 4.256 | 2 | 101.8 / +0.66 (0.131) / +0.16 (0.032) | 28.0 / +1.00 (0.140) / -0.63 (0.089) | 102.0 / +0.66 (0.133) / +0.15 (0.031) | 28.1 / +0.95 (0.133) / -0.65 (0.091) |
 
-The stages were simulated in 227 sweeps, the last of them on 2026-12-20, with 327.1 s of ngspice CPU time in all.
+The stages were simulated in 514 sweeps, the last of them on 2026-12-20, with 699.6 s of ngspice CPU time in all.

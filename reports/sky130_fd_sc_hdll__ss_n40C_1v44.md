@@ -1,6 +1,6 @@
 # Characterisation of sky130_fd_sc_hdll__ss_n40C_1v44
 
-Written by `brwire characterize --twin hdll --corner ss_n40C_1v44 --cells inv_2 buf_8 --refine --out lib --report reports/sky130_fd_sc_hdll__ss_n40C_1v44.md` from the sources of commit fec52a9.
+Written by `brwire characterize --twin hdll --corner ss_n40C_1v44 --cells inv_2 buf_8 --refine --out lib --report reports/sky130_fd_sc_hdll__ss_n40C_1v44.md` from the sources of commit 59a70a0.
 
 Each table is measured by the kit header's thresholds with a slew derate of 0.75. The grid starts at 8 by 8 points and is refined on the midpoint of every interval and the centre of every grid cell, where a miss of more than 0.6 of the bound (5% or 2 ps, whichever is larger) splits the interval, for at most 4 rounds. A run on a committed index tests no point.
 
@@ -35,4 +35,66 @@ Load index (1 pF): 0.0005, 0.001522, 0.004633, 0.0141, 0.04293, 0.1307, 0.3979, 
 | 1 | 183 | 7 | 0.987 |  | 1.092 | 0.987, 0.0005, fall_transition |
 | 2 | 205 | 0 |  |  | 0.454 | 3.432, 0.02852, rise_transition |
 
-The tables were simulated in 51 sweeps of 1044 points, the last of them on 2026-12-20, with 55.0 s of ngspice CPU time in all. A later run that reproduces every table leaves this report as it is.
+## inv_2 pin A as a receiver
+
+C1 is the charge drawn while the pin moves from the first slew threshold to the delay threshold over that voltage, C2 the same from the delay threshold to the other slew threshold (0.2, 0.5 and 0.8 of vdd rising, 0.8, 0.5 and 0.2 falling), on a straight ramp of each slew of the index with the output inv_2 Y at 7.79 fF, the load of its pin capacitance. They are written as the pin's receiver_capacitance group.
+
+| Slew (ns) | C1 rise (fF) | C2 rise (fF) | C1 fall (fF) | C2 fall (fF) |
+| --- | --- | --- | --- | --- |
+| 0.005 | 3.553 | 3.049 | 2.981 | 3.096 |
+| 0.01341 | 3.464 | 3.039 | 2.98 | 3.157 |
+| 0.03598 | 3.436 | 3.066 | 2.99 | 3.175 |
+| 0.06626 | 3.433 | 3.108 | 2.999 | 3.178 |
+| 0.09653 | 3.434 | 3.15 | 3.003 | 3.179 |
+| 0.1778 | 3.439 | 3.262 | 3.009 | 3.187 |
+| 0.259 | 3.442 | 3.374 | 3.011 | 3.198 |
+| 0.4769 | 3.445 | 3.669 | 3.016 | 3.228 |
+| 0.6947 | 3.446 | 3.941 | 3.019 | 3.26 |
+| 0.987 | 3.448 | 4.271 | 3.021 | 3.302 |
+| 1.279 | 3.45 | 4.59 | 3.023 | 3.344 |
+| 1.864 | 3.454 | 4.692 | 3.026 | 3.428 |
+| 2.648 | 3.46 | 4.681 | 3.029 | 3.539 |
+| 3.432 | 3.465 | 4.672 | 3.03 | 3.646 |
+| 4.216 | 3.47 | 4.664 | 3.032 | 3.75 |
+| 5 | 3.475 | 4.658 | 3.033 | 3.851 |
+
+At the slew of the pin capacitance the charges of the two windows plus those before, after and past the ramp differ from the charge over the full swing by +0.000% rise and +0.003% fall. The build stops past 1%.
+
+With the output at 0.5 fF and at max_capacitance (303.1 fF) instead, the figures move as follows, the larger move of the two loads against the written figure over the slew index.
+
+| Figure | largest move | at slew (ns) | load |
+| --- | --- | --- | --- |
+| C1 rise | -24.36% | 0.005 | 0.5 fF |
+| C2 rise | +46.97% | 0.259 | 0.5 fF |
+| C1 fall | -10.00% | 0.005 | 0.5 fF |
+| C2 fall | +38.16% | 3.432 | 0.5 fF |
+
+## buf_8 pin A as a receiver
+
+C1 is the charge drawn while the pin moves from the first slew threshold to the delay threshold over that voltage, C2 the same from the delay threshold to the other slew threshold (0.2, 0.5 and 0.8 of vdd rising, 0.8, 0.5 and 0.2 falling), on a straight ramp of each slew of the index with the output buf_8 X at 14.1 fF, the load of its pin capacitance. They are written as the pin's receiver_capacitance group.
+
+| Slew (ns) | C1 rise (fF) | C2 rise (fF) | C1 fall (fF) | C2 fall (fF) |
+| --- | --- | --- | --- | --- |
+| 0.005 | 5.369 | 4.553 | 4.502 | 4.639 |
+| 0.01341 | 5.236 | 4.531 | 4.497 | 4.735 |
+| 0.03598 | 5.189 | 4.562 | 4.508 | 4.768 |
+| 0.09653 | 5.178 | 4.673 | 4.522 | 4.777 |
+| 0.259 | 5.183 | 4.986 | 4.53 | 4.799 |
+| 0.6947 | 5.185 | 5.85 | 4.538 | 4.867 |
+| 0.987 | 5.186 | 6.299 | 4.541 | 4.913 |
+| 1.279 | 5.188 | 6.674 | 4.543 | 4.96 |
+| 1.864 | 5.193 | 6.906 | 4.546 | 5.053 |
+| 5 | 5.217 | 6.981 | 4.553 | 5.56 |
+
+At the slew of the pin capacitance the charges of the two windows plus those before, after and past the ramp differ from the charge over the full swing by -0.000% rise and +0.001% fall. The build stops past 1%.
+
+With the output at 0.5 fF and at max_capacitance (1211 fF) instead, the figures move as follows, the larger move of the two loads against the written figure over the slew index.
+
+| Figure | largest move | at slew (ns) | load |
+| --- | --- | --- | --- |
+| C1 rise | +0.23% | 0.005 | 1211 fF |
+| C2 rise | -1.61% | 1.279 | 0.5 fF |
+| C1 fall | -0.32% | 0.005 | 0.5 fF |
+| C2 fall | -0.28% | 5 | 1211 fF |
+
+The tables were simulated in 57 sweeps of 1200 points, the last of them on 2026-12-20, with 60.9 s of ngspice CPU time in all. A later run that reproduces every table leaves this report as it is.
