@@ -5,7 +5,7 @@ import numpy as np
 
 from . import grid, kit, receiver, sim, testbench
 from .corners import CELLS, TWINS, full_name
-from .grid import FIRST_LOAD_PF, capacitance_point, start_axes
+from .grid import capacitance_point, start_axes
 from .liberty import CellModel, Pin, Timing
 from .sim import Phase
 from .testbench import settling_s
@@ -225,10 +225,11 @@ class Characterized:
 
 
 def receiver_loads(setup, cmax):
-    """Output loads of the receiver measurement: that of the pin capacitance, and the least and greatest."""
+    """Output loads of the receiver measurement: that of the pin capacitance, and the ends of the starting load
+    axis."""
     _, load = capacitance_point(setup.header, cmax)
-    least = float(f"{FIRST_LOAD_PF * 1e-12 / setup.header.cap_unit_f:.6g}")
-    return load, (least, cmax)
+    _, loads = start_axes(setup.header, cmax)
+    return load, (loads[0], loads[-1])
 
 
 def receiver_sweep(setup, cell, pin, slews, load):
@@ -306,23 +307,24 @@ def measure_receivers(setup, done, all_loads=False):
         slew, _ = capacitance_point(setup.header, item.max_capacitance)
         slews = sorted({*item.refined.slews, slew})
         for pin in CELLS[item.cell].inputs:
-            for each in (load, *others) if all_loads else (load,):
-                requests.append((item, pin, each, slews))
-    sweeps = [receiver_sweep(setup, item.cell, pin, slews, load) for item, pin, load, slews in requests]
+            requests.append((item, pin, load, slews, True))
+            if all_loads:
+                requests += [(item, pin, other, slews, False) for other in others]
+    sweeps = [receiver_sweep(setup, item.cell, pin, slews, load) for item, pin, load, slews, _ in requests]
     results = setup.run(sweeps, "receiver capacitance")
 
     checked = {}
-    for (item, pin, load, slews), result in zip(requests, results):
+    for (item, pin, load, slews, written), result in zip(requests, results):
         try:
             found = receiver.measured(setup.header, pin, slews, result.values)
         except receiver.ReceiverError as error:
             raise CharacterizeError(f"{setup.twin} {item.cell} {setup.corner} {error}") from None
         indexed = {edge: [point for point in points if point.slew in item.refined.slews]
                    for edge, points in found.items()}
-        if load == receiver_loads(setup, item.max_capacitance)[0]:
+        if written:
             item.receiver[pin] = indexed
             checked[(item.cell, pin)] = found
-        if all_loads:
+        elif all_loads:
             item.receiver_loads.setdefault(pin, {})[load] = indexed
 
     for item in done:

@@ -223,26 +223,25 @@ def _receiver(args):
     commit = report.provenance([args.sets, args.lib_dir])
     generator = args.generator
 
+    # the receiver is measured again first, so that a stale library stops the run before any stage
     runner = _runner(args)
+    summaries, variants = _receiver_curves(benches, list(dict.fromkeys((item.twin, item.corner) for item in picked)),
+                                           runner)
     results = stage.run_stages(benches, picked, runner)
     study.check_far_ends(results, benches)
     done = stage.run_two_piece(benches, results, runner)
     study.check_far_ends(done, benches)
-    summaries, variants = _receiver_curves(benches, list(dict.fromkeys((item.twin, item.corner) for item in picked)),
-                                           runner)
     others = {variant: stage.run_two_piece({**benches, **replaced}, results, runner, f"two-piece receiver, {variant}")
               for variant, replaced in variants.items()}
 
     summary, _ = report.receiver_summary(done, benches)
-    for ending, entry in summary.items():
+    printed = [(report.ENDING_NAMES[ending], entry) for ending, entry in summary.items()]
+    printed += [(f"two-piece receiver, {variant} windows", report.receiver_summary(found, benches)[0][stage.TWO_PIECE])
+                for variant, found in others.items()]
+    for label, entry in printed:
         worst, result, name = entry["worst"]
-        print(f"{report.ENDING_NAMES[ending]}: {entry['outside']} of {entry['count']} figures outside the bound, "
-              f"worst {worst:.3f} of it ({result.stage.name}, {report.FIGURE_NAMES[name]})")
-    for variant, found in others.items():
-        entry = report.receiver_summary(found, benches)[0][stage.TWO_PIECE]
-        worst, result, name = entry["worst"]
-        print(f"two-piece receiver, {variant} windows: {entry['outside']} of {entry['count']} figures outside the "
-              f"bound, worst {worst:.3f} of it ({result.stage.name}, {report.FIGURE_NAMES[name]})")
+        print(f"{label}: {entry['outside']} of {entry['count']} figures outside the bound, worst {worst:.3f} of it "
+              f"({result.stage.name}, {report.FIGURE_NAMES[name]})")
     if args.report:
         measurement = receiver.summary_lines(stage.RECEIVER, stage.RECEIVER_PIN, summaries)
         measurement += [""] + report.receiver_variant_lines(others, benches)
@@ -270,7 +269,7 @@ def _receiver_curves(benches, keys, runner):
         summaries.append(receiver.Summary(bench.twin, bench.corner, bench.header, found, (index[0], slew, index[-1]),
                                           {"rise": pin.rise_capacitance, "fall": pin.fall_capacitance}))
         for variant in receiver.VARIANTS:
-            curves = receiver.variant_curves(bench.header, found, index, variant)
+            curves = receiver.variant_curves(found, index, variant)
             variants.setdefault(variant, {})[key] = dataclasses.replace(bench, receiver_curves=curves)
     return summaries, variants
 

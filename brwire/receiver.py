@@ -53,7 +53,8 @@ class Measured:
     The windows run from the start of the ramp to the first slew threshold (before), to the delay threshold
     (first), to the last slew threshold (second), to the end of the ramp (ramp), and to the end of the
     transient (settle). c1_ramp and c2_ramp are the same over the whole ramp, its start to the delay
-    threshold and the delay threshold to its end, which the library does not carry.
+    threshold and the delay threshold to its end, and c2_settled is c2_ramp with the settle window counted in.
+    The library carries none of these three.
     """
 
     slew: float
@@ -61,11 +62,21 @@ class Measured:
     c2: float
     c1_ramp: float
     c2_ramp: float
+    c2_settled: float
     charges: dict
 
     @property
     def total(self):
         return math.fsum(self.charges.values())
+
+
+def windows_text(header):
+    """The definition of C1 and C2 by the header's thresholds, for the reports."""
+    rise, fall = levels(header, "rise"), levels(header, "fall")
+    return (f"C1 is the charge drawn while the pin moves from the first slew threshold to the delay threshold, over "
+            f"that voltage, and C2 the same from the delay threshold to the other slew threshold ({rise.first:g}, "
+            f"{rise.delay:g} and {rise.last:g} of vdd on a rising input and {fall.first:g}, {fall.delay:g} and "
+            f"{fall.last:g} on a falling one)")
 
 
 def _meas_name(point, edge, what):
@@ -133,7 +144,6 @@ def pin_sweep(header, twin, corner, cell, netlist, models, pin, slews, load):
         "label": label,
         **testbench.supplies(header),
         "input": pin.lower(),
-        "sides": "",
         "connections": testbench.connections(netlist),
         "cell": full_name(twin, cell),
         "output": definition.output.lower(),
@@ -168,7 +178,8 @@ def measured(header, pin, slews, values):
                     raise ReceiverError(f"pin {pin} {edge} slew {slew:g}: {name} {value!r} is not positive")
             c1_ramp = (charges["before"] + charges["first"]) / ramp_first / unit
             c2_ramp = (charges["second"] + charges["ramp"]) / ramp_second / unit
-            points.append(Measured(slew, c1, c2, c1_ramp, c2_ramp, charges))
+            c2_settled = c2_ramp + charges["settle"] / ramp_second / unit
+            points.append(Measured(slew, c1, c2, c1_ramp, c2_ramp, c2_settled, charges))
         found[edge] = points
     return found
 
@@ -205,17 +216,11 @@ class Summary:
 
 
 def summary_lines(cell, pin, summaries):
-    femto = {id(item): item.header.cap_unit_f / 1e-15 for item in summaries}
-    first = summaries[0].header
-    rise, fall = levels(first, "rise"), levels(first, "fall")
     lines = [
         "## The receiver's capacitances",
         "",
-        f"C1 is the charge drawn while pin {pin} of {cell}, its output at the load of its pin capacitance, moves "
-        f"on a straight ramp from the first slew threshold to the delay threshold, over that voltage, and C2 the "
-        f"same from the delay threshold to the other slew threshold "
-        f"({rise.first:g}, {rise.delay:g} and {rise.last:g} of vdd on a rising input and {fall.first:g}, "
-        f"{fall.delay:g} and {fall.last:g} on a falling one). These are the windows written in the libraries. The "
+        f"The receiver is pin {pin} of {cell}, on a straight ramp with its output at the load of its pin "
+        f"capacitance. {windows_text(summaries[0].header)}. These are the windows written in the libraries. The "
         f"table gives both at three slews of the receiver's index, beside the same charge over the whole ramp "
         f"(its start to the delay threshold and the delay threshold to its end), which is not written, and the "
         f"written charge-over-swing capacitance of the edge. Capacitances are in fF.",
@@ -224,15 +229,15 @@ def summary_lines(cell, pin, summaries):
         "| --- | --- | --- | --- | --- | --- | --- | --- | --- |",
     ]
     for item in summaries:
-        scale = femto[id(item)]
+        femto = item.header.cap_unit_f / 1e-15
         for edge in EDGES:
             for point in item.found[edge]:
                 if point.slew not in item.shown:
                     continue
                 lines.append(
                     f"| {item.twin} | {item.corner} | {edge} | {point.slew * item.header.time_unit_s / 1e-9:.4g} | "
-                    f"{point.c1 * scale:.4g} | {point.c2 * scale:.4g} | {point.c1_ramp * scale:.4g} | "
-                    f"{point.c2_ramp * scale:.4g} | {item.written[edge] * scale:.4g} |")
+                    f"{point.c1 * femto:.4g} | {point.c2 * femto:.4g} | {point.c1_ramp * femto:.4g} | "
+                    f"{point.c2_ramp * femto:.4g} | {item.written[edge] * femto:.4g} |")
     return lines
 
 
@@ -268,24 +273,16 @@ def check_written(found, curves, where):
                                         f"in the library and {value!r} measured now, so the library is stale")
 
 
-def variant_curves(header, found, index, variant):
+def variant_curves(found, index, variant):
     """Curves of one of VARIANTS over the slews of index, in the order of RECEIVER_NAMES."""
     if variant not in VARIANTS:
         raise ReceiverError(f"unknown receiver window variant {variant!r} (known: {', '.join(VARIANTS)})")
-    unit = header.cap_unit_f
+    second = "c2_ramp" if variant == "whole_ramp" else "c2_settled"
     curves = {}
     for edge in EDGES:
-        shares = levels(header, edge)
-        start = 0.0 if edge == "rise" else 1.0
-        second_swing = header.vdd - abs(shares.delay - start) * header.vdd
         points = [point for point in found[edge] if point.slew in index]
         if [point.slew for point in points] != list(index):
             raise ReceiverError(f"the {edge} measurement lacks a slew of the index {list(index)}")
-        if variant == "whole_ramp":
-            second = [point.c2_ramp for point in points]
-        else:
-            second = [(point.charges["second"] + point.charges["ramp"] + point.charges["settle"]) / second_swing / unit
-                      for point in points]
         curves[f"receiver_capacitance1_{edge}"] = Curve(index, [point.c1_ramp for point in points])
-        curves[f"receiver_capacitance2_{edge}"] = Curve(index, second)
+        curves[f"receiver_capacitance2_{edge}"] = Curve(index, [getattr(point, second) for point in points])
     return {name: curves[name] for name in RECEIVER_NAMES}

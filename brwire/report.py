@@ -124,15 +124,11 @@ def receiver_lines(setup, item):
     lines = []
     for pin, found in item.receiver.items():
         load, (least, greatest) = receiver_loads(setup, item.max_capacitance)
-        rise, fall = receiver.levels(header, "rise"), receiver.levels(header, "fall")
         lines += [
             "", f"## {item.cell} pin {pin} as a receiver", "",
-            f"C1 is the charge drawn while the pin moves from the first slew threshold to the delay threshold over "
-            f"that voltage, C2 the same from the delay threshold to the other slew threshold ({rise.first:g}, "
-            f"{rise.delay:g} and {rise.last:g} of vdd rising, {fall.first:g}, {fall.delay:g} and {fall.last:g} "
-            f"falling), on a straight ramp of each slew of the index with the output {item.cell} {CELLS[item.cell].output} "
-            f"at {load * femto:.4g} fF, the load of its pin capacitance. They are written as the pin's "
-            f"receiver_capacitance group.",
+            f"{receiver.windows_text(header)}. The pin takes a straight ramp of each slew of the index with the "
+            f"output {item.cell} {CELLS[item.cell].output} at {load * femto:.4g} fF, the load of its pin "
+            f"capacitance. C1 and C2 are written as the pin's receiver_capacitance group.",
             "",
             "| Slew (ns) | C1 rise (fF) | C2 rise (fF) | C1 fall (fF) | C2 fall (fF) |",
             "| --- | --- | --- | --- | --- |",

@@ -10,7 +10,6 @@ vvnb vnb 0 0
 vvpb vpb 0 {{vdd}}
 vvpwr vpwr 0 {{vdd}}
 vin {{input}} 0 pwl(0 0 1 0)
-{{sides}}
 xdut {{connections}} {{cell}}
 cload {{output}} 0 {{load}}
 

@@ -115,8 +115,8 @@ def test_curves_on_a_falling_index_fail(header):
 # the charge check
 
 def _measured(c1, c2, before, ramp, settle):
-    return Measured(0.0576227, c1, c2, 0.0, 0.0, {"before": before, "first": 0.0, "second": 0.0, "ramp": ramp,
-                                                  "settle": settle})
+    return Measured(0.0576227, c1, c2, 0.0, 0.0, 0.0, {"before": before, "first": 0.0, "second": 0.0, "ramp": ramp,
+                                                       "settle": settle})
 
 
 def _check(hd, c1, capacitance):
@@ -219,8 +219,8 @@ def test_summary_shows_the_chosen_slews_in_femtofarads(header):
 def test_variant_curves_of_the_whole_ramp_and_the_settled_ramp(header):
     slews = [0.05, 0.1]
     found = receiver.measured(header, "A", slews, _values(slews, HAND_CHARGES))
-    whole = receiver.variant_curves(header, found, (0.05, 0.1), "whole_ramp")
-    settled = receiver.variant_curves(header, found, (0.05, 0.1), "settled")
+    whole = receiver.variant_curves(found, (0.05, 0.1), "whole_ramp")
+    settled = receiver.variant_curves(found, (0.05, 0.1), "settled")
     # rising C1: 1.0 + 2.16 fC over 0.9 V; C2: 2.7 + 1.5 fC over 0.9 V, and with 0.3 fC more when settled
     assert whole["receiver_capacitance1_rise"].lookup(0.07) == pytest.approx(3.16 / 0.9 * 1e-3, rel=1e-12)
     assert whole["receiver_capacitance2_rise"].lookup(0.07) == pytest.approx(4.2 / 0.9 * 1e-3, rel=1e-12)
@@ -229,9 +229,9 @@ def test_variant_curves_of_the_whole_ramp_and_the_settled_ramp(header):
     # falling C2 settled: 2.43 + 1.4 + 0.2 fC over 0.9 V
     assert settled["receiver_capacitance2_fall"].lookup(0.07) == pytest.approx(4.03 / 0.9 * 1e-3, rel=1e-12)
     with pytest.raises(ReceiverError, match="unknown receiver window variant 'nokit'"):
-        receiver.variant_curves(header, found, (0.05, 0.1), "nokit")
+        receiver.variant_curves(found, (0.05, 0.1), "nokit")
     with pytest.raises(ReceiverError, match="rise measurement lacks a slew of the index"):
-        receiver.variant_curves(header, found, (0.05, 0.2), "whole_ramp")
+        receiver.variant_curves(found, (0.05, 0.2), "whole_ramp")
 
 
 @pytest.mark.parametrize("scale", [1 + 2e-6, 1 - 2e-6])
