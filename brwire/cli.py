@@ -3,6 +3,7 @@ import dataclasses
 import os
 import signal
 import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -276,14 +277,23 @@ def _receiver_curves(benches, keys, runner):
 
 def _write_and_read(nets, date, jobs):
     """Writes each stage's files and has OpenSTA read its ladder and its reduced load, one sta process each."""
+    # a worker may take the next stage before map cancels it, so a failure also stops the stages not yet begun
+    failed = threading.Event()
+
     def one(item):
-        library, folder, net, chain = item
-        folder.mkdir(parents=True, exist_ok=True)
-        paths = spef.write_stage(folder, net, date)
-        spef.read_with_opensta(library, paths, net)
-        reduced = dict(paths, spef=folder / f"{net.design}.load.spef")
-        spef.write_spef(reduced["spef"], net, date, chain)
-        return spef.read_with_opensta(library, reduced, net, chain)
+        if failed.is_set():
+            return None
+        try:
+            library, folder, net, chain = item
+            folder.mkdir(parents=True, exist_ok=True)
+            paths = spef.write_stage(folder, net, date)
+            spef.read_with_opensta(library, paths, net)
+            reduced = dict(paths, spef=folder / f"{net.design}.load.spef")
+            spef.write_spef(reduced["spef"], net, date, chain)
+            return spef.read_with_opensta(library, reduced, net, chain)
+        except BaseException:
+            failed.set()
+            raise
 
     with ThreadPoolExecutor(max_workers=jobs or len(os.sched_getaffinity(0))) as pool:
         list(pool.map(one, nets))
