@@ -66,7 +66,7 @@ Each report names the last commit that changed its sources (`brwire/`, `decks/`,
 
 ## Receiver model
 
-Every input pin carries Liberty's two-piece receiver model as a `receiver_capacitance` group beside its `capacitance`, `rise_capacitance` and `fall_capacitance`. `receiver_capacitance1_rise` and `receiver_capacitance2_rise` are C1 and C2 of a rising input, and the `_fall` pair those of a falling one, each a table of input transition on the cell's own slew index (template `receiver_cap_N`, variable `input_net_transition`). C1 is the charge drawn from the input source while the pin moves from the first slew threshold of its edge to the delay threshold, divided by that voltage, and C2 the same from the delay threshold to the other slew threshold (20 to 50% and 50 to 80% of the swing in both twins). The input is a straight ramp of the table's slew and the output carries the load of the pin capacitance (the fourth point of the starting load axis), as for the charge-over-swing capacitance. The same transient also gives the charge before, after and past the ramp, and at the slew of the pin capacitance all five charges must add up to the charge over the full swing of the pin capacitance's own deck within 1%, or the characterisation stops. The characterisation report gives every C1 and C2, that check, and how far each figure moves with the output at 0.5 fF and at `max_capacitance` instead. In the reports written from the sources of 59a70a0, inv_2 moves by up to 51% between those loads (C2 of a rising input at hd ss_n40C_1v44 with 0.5 fF) and buf_8 by up to 6.8%, and the charges add up to within 0.003%.
+Every input pin carries Liberty's two-piece receiver model as a `receiver_capacitance` group beside its `capacitance`, `rise_capacitance` and `fall_capacitance`. `receiver_capacitance1_rise` and `receiver_capacitance2_rise` are C1 and C2 of a rising input, and the `_fall` pair those of a falling one, each a table of input transition on the cell's own slew index (template `receiver_cap_N`, variable `input_net_transition`). C1 is the charge drawn from the input source while the pin moves from the first slew threshold of its edge to the delay threshold, divided by that voltage, and C2 the same from the delay threshold to the other slew threshold (20 to 50% and 50 to 80% of the swing in both twins). The input is a straight ramp of the table's slew and the output carries the load of the pin capacitance (the fourth point of the starting load axis), as for the charge-over-swing capacitance. The same transient also gives the charge before, after and past the ramp, and at the slew of the pin capacitance all five charges must add up to the charge over the full swing of the pin capacitance's own deck within 1%, or the characterisation stops. The characterisation report gives every C1 and C2, that check, and how far each figure moves with the output at 0.5 fF and at `max_capacitance` instead. In the reports written from the sources of 80e25bd, inv_2 moves by up to 51% between those loads (C2 of a rising input at hd ss_n40C_1v44 with 0.5 fF) and buf_8 by up to 6.8%, and the charges add up to within 0.003%.
 
 `brwire receiver` runs every development stage of at most 300 um with three endings, the real receiver, a capacitor of its pin capacitance and the two-piece receiver, and writes `reports/receiver.md`. In ngspice the two-piece receiver is C1 from the far end to ground plus C2 - C1 from the far end to a node that a B-source holds at the far end's voltage clipped at the delay threshold, because a capacitor valued by its own voltage hangs ngspice at the project's tolerances. C1 and C2 are looked up at the far-end transition of the two-piece run itself, starting from the capacitor-ended run's, until it moves by less than 1%, for at most 4 rounds. The same command measures the receiver again with the characteriser's deck, stops if that differs from the library, and runs two other pairs of windows on the same stages. In the run of 2026-12-20 on 154 stage edges the capacitor put 36 of 616 figures outside the bound (worst 2.08 of it) and the two-piece receiver none (worst 0.71). Windows over the whole ramp put 4 outside, and counting in C2 the charge drawn after the ramp put 49 outside.
 
@@ -207,7 +207,7 @@ Ending the line in the real receiver rather than its pin capacitance matters mos
 
 ### Second simulations
 
-Sign-off does not simulate `max_capacitance`, pin capacitance or a stage, so each is simulated again in the tests. A check that shares the characteriser's deck and measurement code tests only its search and interpolation, so each figure also has a check of its own deck. The figures are from `pytest -s tests/test_corners.py tests/test_measure.py tests/test_stage.py` on 2026-12-20, at commit 637180a and, for the tt constant current, at b5b41af, which adds only its print. Those of the reduction and the loads are from `tests/test_reduce.py`, `tests/test_spef.py` and `tests/test_stage.py` at 03e560a on the same day. Those of the receiver are from the characterisation reports written from the sources of 59a70a0 and from `tests/test_waveform.py` at aa11412, on the same day.
+Sign-off does not simulate `max_capacitance`, pin capacitance or a stage, so each is simulated again in the tests. A check that shares the characteriser's deck and measurement code tests only its search and interpolation, so each figure also has a check of its own deck. The figures are from `pytest -s tests/test_corners.py tests/test_measure.py tests/test_stage.py` on 2026-12-20, at commit 637180a and, for the tt constant current, at b5b41af, which adds only its print. Those of the reduction and the loads are from `tests/test_reduce.py`, `tests/test_spef.py` and `tests/test_stage.py` at 03e560a on the same day. Those of the receiver are from the characterisation reports written from the sources of 80e25bd and from `tests/test_waveform.py` at aa11412, on the same day.
 
 | Figure | Check | Own deck | Result | Test holds |
 | --- | --- | --- | --- | --- |

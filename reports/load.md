@@ -1,6 +1,6 @@
 # Moment-matched loads of the development set
 
-Written by `brwire stages --sets tests/cases/study/sets.json --set dev --out build/stages --report reports/stages.md --load-report reports/load.md --plot build/load_pi_errors.png` from the sources of commit 59a70a0.
+Written by `brwire stages --sets tests/cases/study/sets.json --set dev --out build/stages --report reports/stages.md --load-report reports/load.md --plot build/load_pi_errors.png` from the sources of commit 80e25bd.
 
 Each stage's line, ended by the receiver's written pin capacitance, is reduced to an RC ladder C1, R1, C2, ... C(q+1) seen from the driver, which matches the first 2q+1 moments of the driving-point admittance. The moments come in closed form from the line's ABCD matrix, and the ladder is the Cauer realisation at infinity of the [q/q] Pade approximant of Y(s)/s, computed in exact rational arithmetic. Order 1 is the pi. The order starts at 1 and is the lowest at which the next order moves the driving-point delay and transition of the stage's linear driver by less than 0.5%. That driver is a ramp behind Rd, where Rd is the table's slope of transition against load at the total capacitance times the derate over ln((1 - first) / (1 - last)) of the slew thresholds, and the ramp's duration gives the table's transition on the lumped total capacitance. Above order 6 the rule stops with an error. The orders were chosen when the sets were drawn and are read from the study file. A line with no resistance would take the lumped total capacitance, and 0 of these 288 stages did.
 

@@ -1,6 +1,6 @@
 # Characterisation of sky130_fd_sc_hd__ff_100C_1v95
 
-Written by `brwire characterize --twin hd --corner ff_100C_1v95 --cells inv_2 buf_8 --refine --out lib --report reports/sky130_fd_sc_hd__ff_100C_1v95.md` from the sources of commit 59a70a0.
+Written by `brwire characterize --twin hd --corner ff_100C_1v95 --cells inv_2 buf_8 --refine --out lib --report reports/sky130_fd_sc_hd__ff_100C_1v95.md` from the sources of commit 80e25bd.
 
 Each table is measured by the kit header's thresholds with a slew derate of 1. The grid starts at 8 by 8 points and is refined on the midpoint of every interval and the centre of every grid cell, where a miss of more than 0.6 of the bound (5% or 2 ps, whichever is larger) splits the interval, for at most 4 rounds. A run on a committed index tests no point.
 
@@ -36,7 +36,7 @@ Load index (1 pF): 0.0005, 0.001541, 0.00475, 0.01464, 0.02988, 0.04512, 0.1391,
 
 ## inv_2 pin A as a receiver
 
-C1 is the charge drawn while the pin moves from the first slew threshold to the delay threshold over that voltage, C2 the same from the delay threshold to the other slew threshold (0.2, 0.5 and 0.8 of vdd rising, 0.8, 0.5 and 0.2 falling), on a straight ramp of each slew of the index with the output inv_2 Y at 7.952 fF, the load of its pin capacitance. They are written as the pin's receiver_capacitance group.
+C1 is the charge drawn while the pin moves from the first slew threshold to the delay threshold, over that voltage, and C2 the same from the delay threshold to the other slew threshold (0.2, 0.5 and 0.8 of vdd on a rising input and 0.8, 0.5 and 0.2 on a falling one). The pin takes a straight ramp of each slew of the index with the output inv_2 Y at 7.952 fF, the load of its pin capacitance. C1 and C2 are written as the pin's receiver_capacitance group.
 
 | Slew (ns) | C1 rise (fF) | C2 rise (fF) | C1 fall (fF) | C2 fall (fF) |
 | --- | --- | --- | --- | --- |
@@ -54,18 +54,18 @@ C1 is the charge drawn while the pin moves from the first slew threshold to the 
 
 At the slew of the pin capacitance the charges of the two windows plus those before, after and past the ramp differ from the charge over the full swing by +0.001% rise and +0.001% fall. The build stops past 1%.
 
-With the output at 0.5 fF and at max_capacitance (318.1 fF) instead, the figures move as follows, the larger move of the two loads against the written figure over the slew index.
+With the output at 0.5 fF and at max_capacitance (318 fF) instead, the figures move as follows, the larger move of the two loads against the written figure over the slew index.
 
 | Figure | largest move | at slew (ns) | load |
 | --- | --- | --- | --- |
-| C1 rise | -17.80% | 1.5 | 318.1 fF |
+| C1 rise | -17.80% | 1.5 | 318 fF |
 | C2 rise | +26.49% | 0.02551 | 0.5 fF |
 | C1 fall | -4.06% | 0.005 | 0.5 fF |
-| C2 fall | -32.37% | 0.6641 | 318.1 fF |
+| C2 fall | -32.37% | 0.6641 | 318 fF |
 
 ## buf_8 pin A as a receiver
 
-C1 is the charge drawn while the pin moves from the first slew threshold to the delay threshold over that voltage, C2 the same from the delay threshold to the other slew threshold (0.2, 0.5 and 0.8 of vdd rising, 0.8, 0.5 and 0.2 falling), on a straight ramp of each slew of the index with the output buf_8 X at 14.64 fF, the load of its pin capacitance. They are written as the pin's receiver_capacitance group.
+C1 is the charge drawn while the pin moves from the first slew threshold to the delay threshold, over that voltage, and C2 the same from the delay threshold to the other slew threshold (0.2, 0.5 and 0.8 of vdd on a rising input and 0.8, 0.5 and 0.2 on a falling one). The pin takes a straight ramp of each slew of the index with the output buf_8 X at 14.64 fF, the load of its pin capacitance. C1 and C2 are written as the pin's receiver_capacitance group.
 
 | Slew (ns) | C1 rise (fF) | C2 rise (fF) | C1 fall (fF) | C2 fall (fF) |
 | --- | --- | --- | --- | --- |
@@ -91,4 +91,4 @@ With the output at 0.5 fF and at max_capacitance (1321 fF) instead, the figures 
 | C1 fall | +0.18% | 0.005 | 1321 fF |
 | C2 fall | +5.34% | 0.479 | 1321 fF |
 
-The tables were simulated in 54 sweeps of 1104 points, the last of them on 2026-12-20, with 133.5 s of ngspice CPU time in all. A later run that reproduces every table leaves this report as it is.
+The tables were simulated in 54 sweeps of 1104 points, the last of them on 2026-12-20, with 131.2 s of ngspice CPU time in all. A later run that reproduces every table leaves this report as it is.

@@ -1,6 +1,6 @@
 # Characterisation of sky130_fd_sc_hdll__ff_100C_1v95
 
-Written by `brwire characterize --twin hdll --corner ff_100C_1v95 --cells inv_2 buf_8 --refine --out lib --report reports/sky130_fd_sc_hdll__ff_100C_1v95.md` from the sources of commit 59a70a0.
+Written by `brwire characterize --twin hdll --corner ff_100C_1v95 --cells inv_2 buf_8 --refine --out lib --report reports/sky130_fd_sc_hdll__ff_100C_1v95.md` from the sources of commit 80e25bd.
 
 Each table is measured by the kit header's thresholds with a slew derate of 0.75. The grid starts at 8 by 8 points and is refined on the midpoint of every interval and the centre of every grid cell, where a miss of more than 0.6 of the bound (5% or 2 ps, whichever is larger) splits the interval, for at most 4 rounds. A run on a committed index tests no point.
 
@@ -36,7 +36,7 @@ Load index (1 pF): 0.0005, 0.001508, 0.004547, 0.01371, 0.04135, 0.1247, 0.3761,
 
 ## inv_2 pin A as a receiver
 
-C1 is the charge drawn while the pin moves from the first slew threshold to the delay threshold over that voltage, C2 the same from the delay threshold to the other slew threshold (0.2, 0.5 and 0.8 of vdd rising, 0.8, 0.5 and 0.2 falling), on a straight ramp of each slew of the index with the output inv_2 Y at 7.487 fF, the load of its pin capacitance. They are written as the pin's receiver_capacitance group.
+C1 is the charge drawn while the pin moves from the first slew threshold to the delay threshold, over that voltage, and C2 the same from the delay threshold to the other slew threshold (0.2, 0.5 and 0.8 of vdd on a rising input and 0.8, 0.5 and 0.2 on a falling one). The pin takes a straight ramp of each slew of the index with the output inv_2 Y at 7.487 fF, the load of its pin capacitance. C1 and C2 are written as the pin's receiver_capacitance group.
 
 | Slew (ns) | C1 rise (fF) | C2 rise (fF) | C1 fall (fF) | C2 fall (fF) |
 | --- | --- | --- | --- | --- |
@@ -68,7 +68,7 @@ With the output at 0.5 fF and at max_capacitance (276.3 fF) instead, the figures
 
 ## buf_8 pin A as a receiver
 
-C1 is the charge drawn while the pin moves from the first slew threshold to the delay threshold over that voltage, C2 the same from the delay threshold to the other slew threshold (0.2, 0.5 and 0.8 of vdd rising, 0.8, 0.5 and 0.2 falling), on a straight ramp of each slew of the index with the output buf_8 X at 13.71 fF, the load of its pin capacitance. They are written as the pin's receiver_capacitance group.
+C1 is the charge drawn while the pin moves from the first slew threshold to the delay threshold, over that voltage, and C2 the same from the delay threshold to the other slew threshold (0.2, 0.5 and 0.8 of vdd on a rising input and 0.8, 0.5 and 0.2 on a falling one). The pin takes a straight ramp of each slew of the index with the output buf_8 X at 13.71 fF, the load of its pin capacitance. C1 and C2 are written as the pin's receiver_capacitance group.
 
 | Slew (ns) | C1 rise (fF) | C2 rise (fF) | C1 fall (fF) | C2 fall (fF) |
 | --- | --- | --- | --- | --- |
@@ -93,4 +93,4 @@ With the output at 0.5 fF and at max_capacitance (1134 fF) instead, the figures 
 | C1 fall | +0.26% | 0.005 | 1134 fF |
 | C2 fall | +6.21% | 0.6641 | 1134 fF |
 
-The tables were simulated in 56 sweeps of 1168 points, the last of them on 2026-12-20, with 60.1 s of ngspice CPU time in all. A later run that reproduces every table leaves this report as it is.
+The tables were simulated in 56 sweeps of 1168 points, the last of them on 2026-12-20, with 59.5 s of ngspice CPU time in all. A later run that reproduces every table leaves this report as it is.

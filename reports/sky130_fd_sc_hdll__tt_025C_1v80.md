@@ -1,6 +1,6 @@
 # Characterisation of sky130_fd_sc_hdll__tt_025C_1v80
 
-Written by `brwire characterize --twin hdll --corner tt_025C_1v80 --cells inv_2 buf_8 --refine --out lib --report reports/sky130_fd_sc_hdll__tt_025C_1v80.md` from the sources of commit 59a70a0.
+Written by `brwire characterize --twin hdll --corner tt_025C_1v80 --cells inv_2 buf_8 --refine --out lib --report reports/sky130_fd_sc_hdll__tt_025C_1v80.md` from the sources of commit 80e25bd.
 
 Each table is measured by the kit header's thresholds with a slew derate of 0.75. The grid starts at 8 by 8 points and is refined on the midpoint of every interval and the centre of every grid cell, where a miss of more than 0.6 of the bound (5% or 2 ps, whichever is larger) splits the interval, for at most 4 rounds. A run on a committed index tests no point.
 
@@ -36,7 +36,7 @@ Load index (1 pF): 0.0005, 0.001463, 0.004283, 0.008409, 0.01253, 0.03669, 0.107
 
 ## inv_2 pin A as a receiver
 
-C1 is the charge drawn while the pin moves from the first slew threshold to the delay threshold over that voltage, C2 the same from the delay threshold to the other slew threshold (0.2, 0.5 and 0.8 of vdd rising, 0.8, 0.5 and 0.2 falling), on a straight ramp of each slew of the index with the output inv_2 Y at 6.904 fF, the load of its pin capacitance. They are written as the pin's receiver_capacitance group.
+C1 is the charge drawn while the pin moves from the first slew threshold to the delay threshold, over that voltage, and C2 the same from the delay threshold to the other slew threshold (0.2, 0.5 and 0.8 of vdd on a rising input and 0.8, 0.5 and 0.2 on a falling one). The pin takes a straight ramp of each slew of the index with the output inv_2 Y at 6.904 fF, the load of its pin capacitance. C1 and C2 are written as the pin's receiver_capacitance group.
 
 | Slew (ns) | C1 rise (fF) | C2 rise (fF) | C1 fall (fF) | C2 fall (fF) |
 | --- | --- | --- | --- | --- |
@@ -67,7 +67,7 @@ With the output at 0.5 fF and at max_capacitance (228.7 fF) instead, the figures
 
 ## buf_8 pin A as a receiver
 
-C1 is the charge drawn while the pin moves from the first slew threshold to the delay threshold over that voltage, C2 the same from the delay threshold to the other slew threshold (0.2, 0.5 and 0.8 of vdd rising, 0.8, 0.5 and 0.2 falling), on a straight ramp of each slew of the index with the output buf_8 X at 12.53 fF, the load of its pin capacitance. They are written as the pin's receiver_capacitance group.
+C1 is the charge drawn while the pin moves from the first slew threshold to the delay threshold, over that voltage, and C2 the same from the delay threshold to the other slew threshold (0.2, 0.5 and 0.8 of vdd on a rising input and 0.8, 0.5 and 0.2 on a falling one). The pin takes a straight ramp of each slew of the index with the output buf_8 X at 12.53 fF, the load of its pin capacitance. C1 and C2 are written as the pin's receiver_capacitance group.
 
 | Slew (ns) | C1 rise (fF) | C2 rise (fF) | C1 fall (fF) | C2 fall (fF) |
 | --- | --- | --- | --- | --- |
@@ -92,4 +92,4 @@ With the output at 0.5 fF and at max_capacitance (919.7 fF) instead, the figures
 | C1 fall | +0.28% | 0.005 | 919.7 fF |
 | C2 fall | +6.78% | 1.082 | 919.7 fF |
 
-The tables were simulated in 52 sweeps of 1092 points, the last of them on 2026-12-20, with 56.6 s of ngspice CPU time in all. A later run that reproduces every table leaves this report as it is.
+The tables were simulated in 52 sweeps of 1092 points, the last of them on 2026-12-20, with 55.8 s of ngspice CPU time in all. A later run that reproduces every table leaves this report as it is.
