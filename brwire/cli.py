@@ -1,13 +1,14 @@
 import argparse
 import dataclasses
 import os
+import resource
 import signal
 import sys
 import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import bench, files, index, kit, pending, receiver, reduce, report, sim, spef, stage, study, testbench, wire
+from . import bench, files, index, kit, pending, receiver, reduce, report, rules, sim, spef, stage, study, testbench, wire
 from .characterize import CharacterizeError, Setup, cell_model, characterize_cells, select_cells, short_name
 from .corners import CELLS, CORNERS, TWINS, full_name
 from .liberty import LibertyError, write_library
@@ -20,7 +21,8 @@ class UsageError(Exception):
 
 ERRORS = (kit.KitError, sim.SimError, CharacterizeError, index.IndexFileError, testbench.TestbenchError, TableError,
           LibertyError, pending.PendingError, wire.WireError, stage.StageError, study.StudyError,
-          spef.SpefError, files.FileError, reduce.ReduceError, bench.BenchError, receiver.ReceiverError, UsageError)
+          spef.SpefError, files.FileError, reduce.ReduceError, bench.BenchError, receiver.ReceiverError, rules.RulesError,
+          UsageError)
 
 # capacitor-ended runs whose driver transition is this many times the line's RC are held to the Elmore delay
 ELMORE_SPAN = 10
@@ -167,20 +169,38 @@ def _stages(args):
     study.check_far_ends(results, benches)
     elmore = stage.elmore_check(benches, results, ELMORE_SPAN)
 
-    # the pi and the chosen load of every stage
+    # the pi, the chosen load and the load of every compared rule on every stage
     load_runner = _runner(args)
-    rows = []
-    for _, identity, item in picked:
-        bench = benches[(item.twin, item.corner)]
-        order = committed.orders[identity]
-        rows.append(report.LoadRow(item, identity, order, study.load_of(bench, item, 1),
-                                   study.load_of(bench, item, order)))
-    requests = [(row.stage, {f"order {q}": load for q, load in ((1, row.pi), (row.order, row.load))})
-                for row in rows]
-    for row, result, found in zip(rows, results, stage.run_loads(benches, requests, load_runner)):
-        row.line = result.runs["capacitor"]
-        row.pi_figures = found["order 1"]
-        row.figures = found[f"order {row.order}"]
+    rows = _load_rows(benches, [(identity, item, committed.orders[identity]) for _, identity, item in picked],
+                      results, load_runner)
+
+    # the rules' map, and the development stages where a rule's order falls as the length grows
+    comparison = None
+    if args.load_report:
+        names = list(reduce.RULES)
+        before = _cpu_s()
+        grid = rules.order_map([limit for limit in limits if (limit.twin, limit.corner) in benches],
+                               args.lib_dir, names, args.jobs)
+        print(f"brwire: the map of {len(names)} rules on {sum(len(row.lengths) for row in grid)} points took "
+              f"{_cpu_s() - before:.1f} s of CPU", file=sys.stderr)
+        falls = rules.dip_stages(grid, names)
+        dips = list(falls)
+        dip_results = stage.run_stages(benches, dips, load_runner, "dip stages", ("capacitor",))
+        study.check_far_ends(dip_results, benches)
+        adopted = reduce.ADOPTED
+        dip_rows = _load_rows(benches, [(f"{item.twin}-{item.cell}-{item.corner}-{item.layer}-dip-{item.length_um:g}-"
+                                         f"{item.slew:g}-{item.edge}", item,
+                                         study.choose_order(benches[(item.twin, item.corner)], item).order)
+                                        for item in dips], dip_results, load_runner)
+        units = {key: bench.header.time_unit_s for key, bench in benches.items()}
+        scores = [rules.score(name, [(row.identity, row.orders[name],
+                                      row.shares(row.orders[name], units[(row.stage.twin, row.stage.corner)]))
+                                     for row in rows + dip_rows]) for name in names]
+        comparison = report.Comparison(scores, adopted, rules.pick(scores), grid, dip_rows, list(falls.values()))
+        found = next(item for item in scores if item.rule == adopted)
+        if found.outside:
+            raise study.StudyError(f"the adopted rule {adopted} leaves {found.outside} development stages outside "
+                                   f"the bound, worst {max(value for value, _, _ in found.worst.values()):.3f} of it")
 
     if args.out:
         out = Path(args.out)
@@ -198,13 +218,41 @@ def _stages(args):
         report.write_stages(Path(args.report), results, benches, generator, commit, runner.total, elmore)
     if args.load_report:
         ranges = report.pi_ranges(committed, benches)
-        report.write_load(Path(args.load_report), rows, benches, ranges, generator, commit, load_runner.total)
+        report.write_load(Path(args.load_report), rows, benches, ranges, generator, commit, load_runner.total,
+                          comparison)
     if args.plot:
         report.plot_load(Path(args.plot), rows, benches)
     print(f"brwire: {len(results)} stages of set {args.set}, {runner.total.sweeps + load_runner.total.sweeps} "
           f"sweeps, {runner.total.cached + load_runner.total.cached} from the cache, "
           f"{runner.total.spent_s + load_runner.total.spent_s:.1f} s ngspice cpu in this run", file=sys.stderr)
     return 0
+
+
+def _cpu_s():
+    """CPU time of this process and of its children that have ended."""
+    own, children = (resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN))
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def _load_rows(benches, entries, results, runner):
+    """Rows of (id, stage, committed order) on the pi, the committed load and every rule's load, with the
+    capacitor-ended line of each stage's run."""
+    every = list(reduce.RULES.values())
+    rows = []
+    for identity, item, order in entries:
+        bench = benches[(item.twin, item.corner)]
+        chosen = {name: choice.order for name, choice in study.choose_by(bench, item, every).items()}
+        wanted = sorted({1, order, *chosen.values()})
+        rows.append(report.LoadRow(item, identity, order, study.load_of(bench, item, 1),
+                                   study.load_of(bench, item, order), orders=chosen,
+                                   loads={q: study.load_of(bench, item, q) for q in wanted}))
+    requests = [(row.stage, {f"order {q}": load for q, load in row.loads.items()}) for row in rows]
+    for row, result, found in zip(rows, results, stage.run_loads(benches, requests, runner), strict=True):
+        row.line = result.runs["capacitor"]
+        row.by_order = {q: found[f"order {q}"] for q in row.loads}
+        row.pi_figures = row.by_order[1]
+        row.figures = row.by_order[row.order]
+    return rows
 
 
 def _receiver(args):

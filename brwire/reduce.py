@@ -1,18 +1,25 @@
+import functools
 import math
 from dataclasses import dataclass
 from fractions import Fraction
 
 import numpy as np
 
+from .grid import BOUND_PCT, BOUND_PS
+
 # every figure here is in ps, fF and kohm, so that a time constant is kohm times fF
 MAX_ORDER = 6
-ORDER_PCT = 0.5
 
 # a ladder's own moments must give back the ones it was built from to this share
 MOMENT_TOLERANCE = 1e-6
 
-# crossings are bisected to the last bit of the window
-CROSSING_STEPS = 54
+# crossings: bracketed on a geometric grid of times from this share of the window, then Newton inside the
+# bracket to this share of the swing
+CROSSING_FIRST = 1e-9
+CROSSING_GRID = 96
+CROSSING_TOLERANCE = 1e-14
+CROSSING_STEPS = 100
+_CROSSING_SHARES = np.concatenate(([0.0], np.geomspace(CROSSING_FIRST, 1.0, CROSSING_GRID)))
 
 # the ramp is fitted to the table's transition to this share
 FIT_TOLERANCE = 1e-10
@@ -263,19 +270,49 @@ class _Network:
             modes = (_ramp_integral(rates, times) - _ramp_integral(rates, times - dt)) / dt
         return (modes * self.weights).sum(axis=1)
 
+    def slope(self, dt, times):
+        """Time derivative of the response, in shares of the swing a ps."""
+        times = np.atleast_1d(np.asarray(times, dtype=float))[:, None]
+        rates = self.rates
+        if dt == 0:
+            modes = np.where(times > 0, np.exp(-rates * np.maximum(times, 0.0)), 0.0)
+        else:
+            modes = (_step_integral(rates, times) - _step_integral(rates, times - dt)) / dt
+        return (modes * self.weights).sum(axis=1)
+
     def crossings(self, dt, shares):
-        """Times at which the driving point reaches each share of the swing, bisected together."""
+        """Times at which the driving point reaches each share of the swing.
+
+        The response rises monotonically, so each crossing is kept inside a bracket, and a Newton step that
+        leaves it is replaced by halving the bracket.
+        """
         shares = np.asarray(shares, dtype=float)
         end = dt + 50 / self.rates.min()
-        if self.response(dt, end)[0] < shares.max():
+        grid = end * _CROSSING_SHARES
+        values = self.response(dt, grid)
+        if values[-1] < shares.max():
             raise ReduceError(f"the driving point does not reach {shares.max():g} of the swing")
-        low, high = np.zeros_like(shares), np.full_like(shares, end)
+
+        # the bracket on a geometric grid, then a straight line across it
+        above = np.searchsorted(values, shares, side="left")
+        low, high = grid[above - 1], grid[above]
+        weight = (shares - values[above - 1]) / (values[above] - values[above - 1])
+        times = low + weight * (high - low)
         for _ in range(CROSSING_STEPS):
-            middle = (low + high) / 2
-            below = self.response(dt, middle) < shares
-            low = np.where(below, middle, low)
-            high = np.where(below, high, middle)
-        return (low + high) / 2
+            miss = self.response(dt, times) - shares
+            if np.all(np.abs(miss) <= CROSSING_TOLERANCE):
+                return times
+            low = np.where(miss < 0, times, low)
+            high = np.where(miss > 0, times, high)
+            slope = self.slope(dt, times)
+            with np.errstate(divide="ignore", invalid="ignore"):
+                newton = times - miss / slope
+            inside = (slope > 0) & (newton > low) & (newton < high)
+            step = np.where(inside, newton, (low + high) / 2)
+            if np.all((step == times) | (high - low <= np.spacing(high))):
+                return step
+            times = step
+        raise ReduceError(f"the driving point's crossings did not settle in {CROSSING_STEPS} steps")
 
     def figures(self, dt, edge):
         delay, first, last = self.crossings(dt, (edge.delay, edge.first, edge.last))
@@ -286,6 +323,11 @@ def _ramp_integral(rates, t):
     """Integral of the response to a unit ramp rising at one volt a ps, a column per mode."""
     t = np.maximum(t, 0.0)
     return t / rates + np.expm1(-rates * t) / rates ** 2
+
+
+def _step_integral(rates, t):
+    """Integral of the response to a unit step, a column per mode."""
+    return -np.expm1(-rates * np.maximum(t, 0.0)) / rates
 
 
 def response(load, rd, dt, times):
@@ -346,7 +388,34 @@ def fit_ramp(total, rd, transition, edge):
                       f"in {FIT_STEPS} steps")
 
 
+def ramp_of(transition, edge):
+    """The duration of a straight ramp whose own transition, by the edge's thresholds and derate, is the given one."""
+    if isinstance(transition, bool) or not isinstance(transition, (int, float)) or not math.isfinite(transition) or \
+            transition <= 0:
+        raise ReduceError(f"transition {transition!r} is not a positive number")
+    return transition * edge.derate / (edge.last - edge.first)
+
+
 # the order rule
+
+# the converged ladder: sections double from the first count until the linear driver's figures move by less
+# than this share of the bound, and the finer ladder is the reference
+LADDER_SECTIONS = 32
+LADDER_SHARE = 0.01
+LADDER_DOUBLINGS = 6
+
+SOURCES = ("fitted", "intrinsic", "step")
+AGAINST = ("ladder", "next")
+
+
+def bound(reference):
+    """The accuracy bound of a figure in ps: 5% of it or 2 ps, whichever is larger."""
+    return max(abs(reference) * BOUND_PCT / 100, BOUND_PS)
+
+
+def share(value, reference):
+    return abs(value - reference) / bound(reference)
+
 
 def move_pct(before, after):
     if before == 0:
@@ -355,30 +424,152 @@ def move_pct(before, after):
 
 
 @dataclass(frozen=True)
+class Rule:
+    """Which sources drive the linear driver, what each order is held against, and how near it must come.
+
+    Against the converged ladder the limit is a share of the bound, and every source must hold. Against the next
+    order it is a move in percent.
+    """
+
+    name: str
+    sources: tuple
+    against: str
+    limit: float
+
+    def __post_init__(self):
+        if not self.sources or any(source not in SOURCES for source in self.sources):
+            raise ReduceError(f"rule {self.name}: sources {self.sources!r} are not among {', '.join(SOURCES)}")
+        if self.against not in AGAINST:
+            raise ReduceError(f"rule {self.name}: {self.against!r} is not one of {', '.join(AGAINST)}")
+        if not (isinstance(self.limit, float) and self.limit > 0):
+            raise ReduceError(f"rule {self.name}: limit {self.limit!r} is not a positive number")
+
+
+RULES = {
+    "next": Rule("next", ("fitted",), "next", 0.5),
+    "fitted": Rule("fitted", ("fitted",), "ladder", 0.1),
+    "intrinsic": Rule("intrinsic", ("intrinsic",), "ladder", 0.1),
+    "step_fitted": Rule("step_fitted", ("step", "fitted"), "ladder", 0.1),
+}
+ADOPTED = "intrinsic"
+
+
+# the same line is reduced again for every slew and edge of a map
+@functools.lru_cache(maxsize=4096)
+def _reduced(resistance, capacitance, load, order):
+    return reduce(resistance, capacitance, load, order)
+
+
+class Line:
+    """A line ended by a capacitor behind the linear driver's rd, whose loads, converged ladder and figures are
+    worked out once, when first asked for."""
+
+    def __init__(self, resistance, capacitance, load, rd, edge):
+        _check_line(resistance, capacitance, load)
+        _check_drive(rd, 0.0)
+        self.resistance, self.capacitance, self.load = resistance, capacitance, load
+        self.rd, self.edge = rd, edge
+        self._loads, self._networks, self._figures, self._ladders = {}, {}, {}, {}
+
+    @property
+    def lumped(self):
+        return self.resistance == 0
+
+    def reduced(self, order):
+        if order not in self._loads:
+            self._loads[order] = _reduced(self.resistance, self.capacitance, self.load, order)
+        return self._loads[order]
+
+    def _network(self, key, load):
+        if key not in self._networks:
+            self._networks[key] = _Network(load, self.rd)
+        return self._networks[key]
+
+    def figures(self, order, dt):
+        """The linear driver's figures on the load of an order."""
+        _check_drive(self.rd, dt)
+        key = ("order", order, dt)
+        if key not in self._figures:
+            self._figures[key] = self._network(("order", order), self.reduced(order)).figures(dt, self.edge)
+        return self._figures[key]
+
+    def _on_ladder(self, sections, dt):
+        key = ("ladder", sections, dt)
+        if key not in self._figures:
+            ladder = Load(*uniform_ladder(self.resistance, self.capacitance, self.load, sections))
+            self._figures[key] = self._network(("ladder", sections), ladder).figures(dt, self.edge)
+        return self._figures[key]
+
+    def ladder(self, dt):
+        """Sections and figures of the converged ladder."""
+        _check_drive(self.rd, dt)
+        if dt in self._ladders:
+            return self._ladders[dt]
+        if self.lumped:
+            found = (0, self.figures(1, dt))
+        else:
+            sections = LADDER_SECTIONS
+            coarse = self._on_ladder(sections, dt)
+            found = None
+            for _ in range(LADDER_DOUBLINGS):
+                fine = self._on_ladder(2 * sections, dt)
+                if max(share(coarse.delay, fine.delay), share(coarse.transition, fine.transition)) < LADDER_SHARE:
+                    found = (2 * sections, fine)
+                    break
+                sections, coarse = 2 * sections, fine
+            if found is None:
+                raise ReduceError(f"the ladder of a line of {self.resistance:.6g} kohm and {self.capacitance:.6g} fF "
+                                  f"still moves by {LADDER_SHARE:g} of the bound at {sections} sections")
+        self._ladders[dt] = found
+        return found
+
+    def share(self, order, dt):
+        """How far the order's figures are from the converged ladder's, the larger of delay and transition as a
+        share of the bound."""
+        found, (_, reference) = self.figures(order, dt), self.ladder(dt)
+        return max(share(found.delay, reference.delay), share(found.transition, reference.transition))
+
+    def move(self, order, dt):
+        """How far the next order moves the figures, the larger of delay and transition in percent."""
+        low, high = self.figures(order, dt), self.figures(order + 1, dt)
+        return max(move_pct(low.delay, high.delay), move_pct(low.transition, high.transition))
+
+
+@dataclass(frozen=True)
 class Choice:
+    """The chosen order, and for each order tried the judged figure of each source: its share of the bound
+    against the ladder, or its move in percent to the next order."""
+
+    rule: str
     order: int
-    loads: tuple
-    figures: tuple
+    judged: tuple
 
-    def moves(self):
-        """Largest move of delay or transition from each order to the next, in percent."""
-        return tuple(max(move_pct(low.delay, high.delay), move_pct(low.transition, high.transition))
-                     for low, high in zip(self.figures, self.figures[1:]))
+    def worst(self, order):
+        """The source that judges an order worst, and its figure; the first of equals."""
+        found = None
+        for source, value in self.judged[order - 1].items():
+            if found is None or value > found[1]:
+                found = (source, value)
+        return found
 
 
-def choose_order(resistance, capacitance, load, rd, dt, edge):
-    """The lowest order whose driving-point delay and transition move by less than ORDER_PCT at the next."""
-    if resistance == 0:
-        lumped = reduce(resistance, capacitance, load, 1)
-        return Choice(1, (lumped,), (driving_point(lumped, rd, dt, edge),))
-    loads, figures = [], []
-    for order in range(1, MAX_ORDER + 2):
-        loads.append(reduce(resistance, capacitance, load, order))
-        figures.append(driving_point(loads[-1], rd, dt, edge))
-        if order > 1:
-            low, high = figures[-2], figures[-1]
-            if move_pct(low.delay, high.delay) < ORDER_PCT and move_pct(low.transition, high.transition) < ORDER_PCT:
-                return Choice(order - 1, tuple(loads), tuple(figures))
-    moves = Choice(MAX_ORDER, tuple(loads), tuple(figures)).moves()
-    raise ReduceError(f"order {MAX_ORDER + 1} still moves the driving point by {moves[-1]:.3g}% from order "
-                      f"{MAX_ORDER}, and no order above {MAX_ORDER} is built")
+def choose(line, rule, sources):
+    """The lowest order at which every source of the rule holds, given each source's ramp duration by name."""
+    missing = [source for source in rule.sources if source not in sources]
+    if missing:
+        raise ReduceError(f"rule {rule.name} needs the {', '.join(missing)} source")
+    if line.lumped:
+        return Choice(rule.name, 1, ())
+    judged = []
+    for order in range(1, MAX_ORDER + 1):
+        if rule.against == "ladder":
+            judged.append({source: line.share(order, sources[source]) for source in rule.sources})
+        else:
+            judged.append({source: line.move(order, sources[source]) for source in rule.sources})
+        if all(value < rule.limit for value in judged[-1].values()):
+            return Choice(rule.name, order, tuple(judged))
+    source, value = Choice(rule.name, MAX_ORDER, tuple(judged)).worst(MAX_ORDER)
+    what = "misses the converged ladder by" if rule.against == "ladder" else "moves at the next order by"
+    unit = " of the bound" if rule.against == "ladder" else "%"
+    raise ReduceError(f"rule {rule.name}: order {MAX_ORDER} still {what} {value:.3g}{unit} with the {source} source, "
+                      f"and no order above {MAX_ORDER} is built")

@@ -1,5 +1,5 @@
 import subprocess
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import files, receiver
@@ -7,7 +7,8 @@ from .bench import LOAD_FIGURES, share
 from .characterize import CHARGE_CHECK_PCT, receiver_loads
 from .corners import CELLS, CORNERS
 from .grid import BOUND_PCT, BOUND_PS, REFINE_MARGIN, REFINE_ROUNDS
-from .reduce import MAX_ORDER, ORDER_PCT
+from .reduce import ADOPTED, LADDER_SECTIONS, LADDER_SHARE, MAX_ORDER, RULES
+from .rules import MAP_KNEE_POINTS, MAP_KNEE_UM, MAP_SLEWS, MAP_STEP_UM, score
 from .stage import FIGURES, LOOKUP_PCT, LOOKUP_ROUNDS, SETTLED_PCT, TERMINATIONS, TWO_PIECE
 from .study import LENGTH_STEP_UM, LIMIT_BISECTIONS, MARGIN, limit_table
 from .wire import LENGTH_MAX_UM, LENGTH_MIN_UM, wire_report_lines
@@ -319,7 +320,8 @@ LENGTH_BANDS_UM = (20, 100, 300, 1000, 2000, 4000)
 
 @dataclass
 class LoadRow:
-    """A stage of a set on its pi and its chosen load, with the capacitor-ended line they stand for."""
+    """A stage of a set on its pi, its chosen load and the load each compared rule gives it, with the
+    capacitor-ended line they stand for."""
 
     stage: object
     identity: str
@@ -329,6 +331,26 @@ class LoadRow:
     line: object = None
     pi_figures: dict = None
     figures: dict = None
+    orders: dict = field(default_factory=dict)
+    loads: dict = field(default_factory=dict)
+    by_order: dict = field(default_factory=dict)
+
+    def shares(self, order, time_unit_s):
+        """Delay and transition on the load of an order, as shares of the bound against the full line."""
+        return _shares(self, self.by_order[order], time_unit_s)
+
+
+@dataclass(frozen=True)
+class Comparison:
+    """The rules' scores on the development stages with the dip stages, the adopted rule, the one the scores
+    pick, the map, the dip stages' rows and the rules that fall at each."""
+
+    scores: list
+    adopted: str
+    picked: str | None
+    grid: list
+    dips: list
+    falls: list
 
 
 def _shares(row, figures, time_unit_s):
@@ -358,8 +380,159 @@ def _elements(load):
                      for name, value in load.elements())
 
 
-def write_load(path, rows, benches, ranges, generator, commit, total):
-    """The pi and the chosen load of every stage of a set against the capacitor-ended line."""
+SOURCE_NAMES = {
+    "fitted": "the ramp fitted on the lumped total",
+    "intrinsic": "a ramp of the table's transition at its smallest load",
+    "step": "a step",
+}
+
+LINEAR_DRIVER = (
+    "The linear driver is Rd, the table's slope of transition against load at the stage's slew and total "
+    "capacitance times the derate over ln((1 - first) / (1 - last)) of the slew thresholds, behind a source. The "
+    "fitted ramp is the one whose transition behind Rd on the lumped total capacitance is the table's there, the "
+    "intrinsic ramp is a straight ramp whose own transition is the table's at the stage's slew and the smallest "
+    "load of the index, and the step has no duration. The converged ladder doubles its sections from "
+    f"{LADDER_SECTIONS} until the linear driver's figures move by less than {LADDER_SHARE:g} of the bound, and "
+    "the finer one is taken.")
+
+MAP_BANDS_UM = (20, 500, 1000, 1500, 2000, 2500, 3000, 3500, 4000)
+
+
+def rule_sentence(rule):
+    """What a rule asks of an order, in one sentence."""
+    sources = " and ".join(SOURCE_NAMES[source] for source in rule.sources)
+    if rule.against == "ladder":
+        return (f"The order is the lowest at which the driving-point delay and transition of the linear driver "
+                f"on the load come within {rule.limit:g} of the bound ({BOUND_PCT:g}% or {BOUND_PS:g} ps, "
+                f"whichever is larger) of the same driver's on the converged ladder, with {sources} as the "
+                f"source{' each' if len(rule.sources) > 1 else ''}.")
+    return (f"The order is the lowest at which the next order moves the driving-point delay and transition of "
+            f"the linear driver by less than {rule.limit:g}%, with {sources} as the source.")
+
+
+def _rule_cells(rule):
+    sources = " and ".join(SOURCE_NAMES[source] for source in rule.sources)
+    against = "the converged ladder" if rule.against == "ladder" else "the next order"
+    limit = f"{rule.limit:g} of the bound" if rule.against == "ladder" else f"a move of {rule.limit:g}%"
+    return f"{sources} | {against} | {limit}"
+
+
+def _orders(counts):
+    return ", ".join(f"{order}: {count}" for order, count in sorted(counts.items()))
+
+
+def _worst_cell(found):
+    value, identity, order = found
+    return f"{value:.3f} ({identity}, order {order})"
+
+
+def comparison_lines(comparison, rows, unit):
+    """The rules compared on the development stages and at the dips, the map, and the dip stages."""
+    names = [item.rule for item in comparison.scores]
+
+    def scored(name, group):
+        return score(name, [(row.identity, row.orders[name],
+                             row.shares(row.orders[name], unit[(row.stage.twin, row.stage.corner)])) for row in group])
+
+    lines = [
+        "",
+        "## The order rules compared",
+        "",
+        "Every rule judges the linear driver alone and never simulates the transistor driver. Each was run on "
+        f"the {len(rows)} development stages, the drawn ones and those at every limit, and on the "
+        f"{len(comparison.dips)} dip stages, placed wherever a rule's order falls on the map below as the length "
+        "grows. The transistor-level driver was then simulated on each rule's load of every stage, and a share is "
+        f"its error against the full line as a share of the bound ({BOUND_PCT:g}% or {BOUND_PS:g} ps, whichever "
+        "is larger). A rule is fit for adoption when no stage of either kind is outside the bound, and the fit "
+        "rule with the lowest sum of orders is picked.",
+        "",
+        "| Rule | Source | Each order held against | Limit |",
+        "| --- | --- | --- | --- |",
+    ]
+    lines += [f"| {item.rule} | {_rule_cells(RULES[item.rule])} |" for item in comparison.scores]
+    lines += [
+        "",
+        "| Rule | Stages | Orders | Sum of orders | Worst delay share | Worst transition share | Outside the bound | "
+        "Falls on the map |",
+        "| --- | --- | --- | --- | --- | --- | --- | --- |",
+    ]
+    for name in names:
+        falls = sum(1 for there in comparison.falls if name in there)
+        for label, group in (("development", rows), ("dip", comparison.dips)):
+            if not group:
+                lines.append(f"| {name} | {label}: 0 | | | | | | {falls} |")
+                continue
+            found = scored(name, group)
+            lines.append(f"| {name} | {label}: {found.count} | {_orders(found.orders)} | {found.total} | "
+                         f"{_worst_cell(found.worst['load_delay'])} | {_worst_cell(found.worst['load_slew'])} | "
+                         f"{found.outside} | {falls} |")
+    picked = "no rule" if comparison.picked is None else f"the rule {comparison.picked}"
+    lines += ["", f"The scores over both kinds of stage pick {picked}, and the adopted rule is {comparison.adopted}."]
+
+    # the map
+    bands = list(zip(MAP_BANDS_UM, MAP_BANDS_UM[1:]))
+    lines += [
+        "",
+        "## The map of orders",
+        "",
+        "Each rule's order on a grid of lengths and slews, from the linear driver alone. The lengths run "
+        f"geometrically from {LENGTH_MIN_UM:g} um to {MAP_KNEE_UM:g} um in {MAP_KNEE_POINTS} steps, then every "
+        f"{MAP_STEP_UM:g} um to the limit, which is the last. The {MAP_SLEWS} slews lie at the middles of equal "
+        "log strata of the driver's index. A cell gives the orders found in its band of length over every slew, "
+        f"rule by rule in the order {' / '.join(names)}, and a v marks a band where that rule's order falls as "
+        "the length grows. A dash marks a band past the limit.",
+        "",
+        "| Twin | Corner | Cell | Layer | Edge | " + " | ".join(f"{low:g} to {high:g} um" for low, high in bands) + " |",
+        "| --- | --- | --- | --- | --- | " + " | ".join("---" for _ in bands) + " |",
+    ]
+    groups = {}
+    for row in comparison.grid:
+        groups.setdefault((*row.key, row.edge), []).append(row)
+    for key, group in groups.items():
+        cells = []
+        for low, high in bands:
+            found = []
+            for name in names:
+                orders, fell = set(), False
+                for row in group:
+                    falls = set(row.falls(name))
+                    for index, length in enumerate(row.lengths):
+                        if low <= length < high or (high == MAP_BANDS_UM[-1] and length == high):
+                            orders.add(row.orders[name][index])
+                            fell = fell or index in falls
+                if not orders:
+                    break
+                span = f"{min(orders)}" if len(orders) == 1 else f"{min(orders)}-{max(orders)}"
+                found.append(span + ("v" if fell else ""))
+            cells.append(" / ".join(found) if found else "-")
+        lines.append(f"| {' | '.join(key)} | " + " | ".join(cells) + " |")
+
+    # the dip stages
+    lines += [
+        "",
+        "## The dip stages",
+        "",
+        "Each stage where a rule's order falls on the map, at the length where it has fallen, with the rules that "
+        "fall there, and each rule's order and its delay / transition shares there.",
+        "",
+        "| Twin | Corner | Cell | Layer | Edge | Slew (ps) | Length (um) | Falls in | " + " | ".join(names) + " |",
+        "| --- | --- | --- | --- | --- | --- | --- | --- | " + " | ".join("---" for _ in names) + " |",
+    ]
+    for row, there in zip(comparison.dips, comparison.falls, strict=True):
+        item = row.stage
+        ps = unit[(item.twin, item.corner)] / 1e-12
+        cells = []
+        for name in names:
+            shares = row.shares(row.orders[name], unit[(item.twin, item.corner)])
+            cells.append(f"{row.orders[name]}: {shares['load_delay']:.3f} / {shares['load_slew']:.3f}")
+        lines.append(f"| {item.twin} | {item.corner} | {item.cell} | {item.layer} | {item.edge} | "
+                     f"{item.slew * ps:.4g} | {item.length_um:g} | {', '.join(there)} | " + " | ".join(cells) + " |")
+    return lines
+
+
+def write_load(path, rows, benches, ranges, generator, commit, total, comparison=None):
+    """The pi and the chosen load of every stage of a set against the capacitor-ended line, with the order rules
+    compared when given."""
     unit = {key: bench.header.time_unit_s for key, bench in benches.items()}
     lines = [
         "# Moment-matched loads of the development set",
@@ -370,13 +543,10 @@ def write_load(path, rows, benches, ranges, generator, commit, total):
         "... C(q+1) seen from the driver, which matches the first 2q+1 moments of the driving-point admittance. "
         "The moments come in closed form from the line's ABCD matrix, and the ladder is the Cauer realisation at "
         "infinity of the [q/q] Pade approximant of Y(s)/s, computed in exact rational arithmetic. Order 1 is the pi. "
-        f"The order starts at 1 and is the lowest at which the next order moves the driving-point delay and "
-        f"transition of the stage's linear driver by less than {ORDER_PCT:g}%. That driver is a ramp behind Rd, "
-        "where Rd is the table's slope of transition against load at the total capacitance times the derate over "
-        "ln((1 - first) / (1 - last)) of the slew thresholds, and the ramp's duration gives the table's transition "
-        f"on the lumped total capacitance. Above order {MAX_ORDER} the rule stops with an error. The orders were "
-        "chosen when the sets were drawn and are read from the study file. A line with no resistance would take "
-        f"the lumped total capacitance, and {sum(row.load.lumped for row in rows)} of these {len(rows)} stages did.",
+        f"{rule_sentence(RULES[ADOPTED])} {LINEAR_DRIVER} Above order {MAX_ORDER} the rule stops with an error. The "
+        "orders were chosen when the sets were drawn and are read from the study file. A line with no resistance "
+        f"would take the lumped total capacitance, and {sum(row.load.lumped for row in rows)} of these {len(rows)} "
+        "stages did.",
         "",
         "Each stage was then simulated in ngspice with the transistor-level driver on its pi, on its chosen load "
         "and on the full line ended by a capacitor of the same value (the capacitor-ended run of the stage "
@@ -402,6 +572,9 @@ def write_load(path, rows, benches, ranges, generator, commit, total):
         orders = ", ".join(f"{order}: {count}" for order, count in sorted(counts.items()))
         lines.append(f"| {' | '.join(key)} | {len(group)} | {orders} | " + " | ".join(f"{value:.3f}" for value in worst)
                      + " |")
+
+    if comparison is not None:
+        lines += comparison_lines(comparison, rows, unit)
 
     # where the pi alone is chosen
     lines += [
@@ -454,7 +627,8 @@ def write_load(path, rows, benches, ranges, generator, commit, total):
             cells.append(f"{errors[0]:+.2f} / {errors[1]:+.2f}")
         lines.append(f"| {' | '.join(key)} | " + " | ".join(cells) + " |")
 
-    # every stage
+    # every stage, those at their limit marked
+    limit_of = {item["key"]: item["limit_um"] for item in ranges}
     for twin, corner in benches:
         found = [row for row in rows if (row.stage.twin, row.stage.corner) == (twin, corner)]
         if not found:
@@ -462,19 +636,22 @@ def write_load(path, rows, benches, ranges, generator, commit, total):
         ps = benches[(twin, corner)].header.time_unit_s / 1e-12
         lines += ["", f"## {twin} at {corner}", "",
                   "Elements are in fF and ohm from the driver. Delay and transition are given as full line / "
-                  "chosen load in ps, then the chosen load's and the pi's errors in percent.", "",
+                  "chosen load in ps, then the chosen load's and the pi's errors in percent. A stage at its "
+                  "driver's length limit is marked.", "",
                   "| Cell | Arc | Edge | Side | Layer | Length (um) | Slew (ps) | N | Order | Elements | Cell delay | "
                   "Driver transition | Load error (%) | Pi error (%) |",
                   "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |"]
         for row in found:
             item = row.stage
             side = " ".join(f"{pin}={level}" for pin, level in item.side) or "none"
+            key = (item.twin, item.corner, item.cell, item.layer)
+            at_limit = " (limit)" if item.length_um == limit_of.get(key) else ""
             figures = [f"{row.line.figures[figure] * ps:.2f} / {row.figures[figure] * ps:.2f}"
                        for figure in LOAD_FIGURES.values()]
             errors = [" / ".join(_pct(found_figures[figure], row.line.figures[figure])
                                  for figure in LOAD_FIGURES.values()) for found_figures in (row.figures, row.pi_figures)]
             lines.append(f"| {item.cell} | {item.related}-{item.pin} | {item.edge} | {side} | {item.layer} | "
-                         f"{item.length_um:g} | {item.slew * ps:.4g} | {row.line.sections} | {row.order} | "
+                         f"{item.length_um:g}{at_limit} | {item.slew * ps:.4g} | {row.line.sections} | {row.order} | "
                          f"{_elements(row.load)} | {' | '.join(figures)} | {errors[0]} | {errors[1]} |")
     lines.append("")
 

@@ -36,6 +36,11 @@ FIXED = {"twin": "hd", "corner": "tt_025C_1v80", "cell": "buf_8", "layer": "met4
 # held out at every draw at its full limit length, with a slew between the last two of the driver's index
 AT_LIMIT = {"twin": "hd", "corner": "tt_025C_1v80", "cell": "inv_2", "layer": "met1", "slew": 1.45}
 
+# every limit's own stages at its full length, both edges, each slew the geometric mean of two neighbours of the
+# driver's index: the development set's between the second and third and between the last two, the held-out
+# set's between the first two, because a stratified draw need not come near the top of its last stratum
+LIMIT_STAGES = (("dev", "dev_limit_fast", 1), ("dev", "dev_limit_slow", -2), ("held_out", "held_out_limit_fast", 0))
+
 FORMAT = 2
 
 
@@ -205,6 +210,17 @@ def _round_slew(value):
     return float(f"{value:.{SLEW_DIGITS}g}")
 
 
+def limit_slew(bench, limit, index):
+    """The geometric mean of the driver's index slews at index and the one above it."""
+    probe = stage_of(limit.twin, limit.corner, limit.cell, limit.layer, limit.length_um, limit.input_slew, "rise")
+    slews, _ = _index_values(bench, probe)
+    position = index % len(slews) if -len(slews) <= index < len(slews) else None
+    if position is None or position + 1 >= len(slews):
+        raise StudyError(f"{' '.join(limit.key())}: the driver's index of {len(slews)} slews has no slew {index} "
+                         f"with one above it")
+    return _round_slew(math.sqrt(slews[position] * slews[position + 1]))
+
+
 def draw(limits, benches, seed=SEED):
     """Development and held-out stages of every limit, split by one seeded generator.
 
@@ -212,8 +228,8 @@ def draw(limits, benches, seed=SEED):
     each pair of neighbouring strata gives one length to each set, so both sets span the whole range. Slews are
     drawn the same way over the driver's index_1, in PAIRS_PER_SET strata for each set, and paired with the
     lengths in a random order. Each pair runs at both input edges. A draw that lands on an index value of the
-    driver's tables is drawn again. The held-out set also gets the FIXED stage and the AT_LIMIT stage at its
-    limit's length.
+    driver's tables is drawn again. Both sets then get the LIMIT_STAGES of every limit, and the held-out set
+    the FIXED stage and the AT_LIMIT stage at its limit's length.
     """
     generator = np.random.default_rng(seed)
     chosen = []
@@ -244,6 +260,18 @@ def draw(limits, benches, seed=SEED):
                     if grid_problem(bench, stages[0]) is None:
                         break
                 chosen += [(name, f"{name}{pair}", stage) for stage in stages]
+
+    # the stages at every limit, off the grid by their slews and checked for their load
+    for limit in limits:
+        bench = benches[(limit.twin, limit.corner)]
+        for name, pair, index in LIMIT_STAGES:
+            slew = limit_slew(bench, limit, index)
+            stages = [stage_of(limit.twin, limit.corner, limit.cell, limit.layer, limit.length_um, slew, edge)
+                      for edge in EDGES]
+            problem = grid_problem(bench, stages[0])
+            if problem:
+                raise StudyError(f"{stages[0].name}: {pair} at the limit, but its {problem}")
+            chosen += [(name, pair, stage) for stage in stages]
 
     # the fixed stages
     by_key = {limit.key(): limit for limit in limits}
@@ -580,9 +608,14 @@ def reduce_edge(header, out_edge):
     return reduce.Edge(delay, first, last, header.derate)
 
 
-def linear_driver(bench, stage):
-    """Rd (kohm) from the table's slope of transition against load at the total capacitance, and the ramp
-    (ps) that gives the table's transition there on the lumped total."""
+def linear_driver(bench, stage, sources=reduce.SOURCES):
+    """Rd (kohm) from the table's slope of transition against load at the total capacitance, the edge, and the
+    ramp duration (ps) of each named source.
+
+    fitted: the ramp that gives the table's transition at the stage's slew on the lumped total behind Rd.
+    intrinsic: a straight ramp of the table's transition at the stage's slew and the smallest load of its index.
+    step: a ramp of no duration.
+    """
     header = bench.header
     _, timing = bench.driver(stage)
     out_edge = bench.out_edge(stage)
@@ -592,6 +625,7 @@ def linear_driver(bench, stage):
     try:
         slope = table.slope_2(stage.slew, total)
         transition = table.lookup(stage.slew, total)
+        least = table.lookup(stage.slew, float(table.index_2[0]))
     except TableError as error:
         raise StudyError(f"{stage.name}: {error}") from None
     ohm = slope * header.time_unit_s / header.cap_unit_f
@@ -599,24 +633,50 @@ def linear_driver(bench, stage):
     if not rd > 0:
         raise StudyError(f"{stage.name}: the transition table falls with load at {total:.6g}, so it gives no "
                          f"driver resistance")
+    ps = header.time_unit_s / 1e-12
+    durations = {}
     try:
-        dt = reduce.fit_ramp(total * header.cap_unit_f / 1e-15, rd, transition * header.time_unit_s / 1e-12, edge)
+        for source in sources:
+            if source == "fitted":
+                durations[source] = reduce.fit_ramp(total * header.cap_unit_f / 1e-15, rd, transition * ps, edge)
+            elif source == "intrinsic":
+                durations[source] = reduce.ramp_of(least * ps, edge)
+            elif source == "step":
+                durations[source] = 0.0
+            else:
+                raise StudyError(f"{stage.name}: unknown source {source!r}")
     except reduce.ReduceError as error:
         raise StudyError(f"{stage.name}: {error}") from None
-    return rd, dt, edge
+    return rd, durations, edge
 
 
-def choose_order(bench, stage):
-    """The order rule on a stage, with the linear driver's figures at every order it tried."""
-    rd, dt, edge = linear_driver(bench, stage)
+def line_driven(bench, stage, rules):
+    """The stage's line behind its linear driver, with the ramp of every source that the rules use."""
+    sources = tuple(dict.fromkeys(source for rule in rules for source in rule.sources))
+    rd, durations, edge = linear_driver(bench, stage, sources)
     try:
-        return reduce.choose_order(*line_of(bench, stage), rd, dt, edge)
+        return reduce.Line(*line_of(bench, stage), rd, edge), durations
     except reduce.ReduceError as error:
         raise StudyError(f"{stage.name}: {error}") from None
+
+
+def choose_by(bench, stage, rules):
+    """Each rule's choice on a stage, by the rule's name."""
+    line, durations = line_driven(bench, stage, rules)
+    try:
+        return {rule.name: reduce.choose(line, rule, durations) for rule in rules}
+    except reduce.ReduceError as error:
+        raise StudyError(f"{stage.name}: {error}") from None
+
+
+def choose_order(bench, stage, rule=None):
+    """The adopted rule, or the one given, on a stage."""
+    rule = rule or reduce.RULES[reduce.ADOPTED]
+    return choose_by(bench, stage, [rule])[rule.name]
 
 
 def choose_orders(stages, benches):
-    """The rule's order for each (set, id, Stage), by id."""
+    """The adopted rule's order for each (set, id, Stage), by id."""
     return {identity: choose_order(bench_of(benches, stage), stage).order for _, identity, stage in stages}
 
 

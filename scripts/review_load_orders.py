@@ -48,16 +48,17 @@ def main():
     except (sim.SimError, stage.StageError, study.StudyError) as error:
         sys.exit(f"review_load_orders: {error}")
 
-    print("| Stage | N | Chosen order | Linear driver moves (%) | Load | Delay | Transition |")
+    print("| Stage | N | Chosen order | Linear driver against the converged ladder, order by order (share of the "
+          "bound) | Load | Delay | Transition |")
     print("| --- | --- | --- | --- | --- | --- | --- |")
     for item, line, loads in zip(stages, lines, found):
         bench = benches[(item.twin, item.corner)]
         choice = study.choose_order(bench, item)
-        moves = ", ".join(f"{move:.3f}" for move in choice.moves())
+        shares = ", ".join(f"{choice.worst(order)[1]:.3f}" for order in range(1, choice.order + 1))
         reference = line.runs["capacitor"]
         ps = bench.header.time_unit_s / 1e-12
         name = f"{item.twin} {item.cell} {item.corner} {item.layer} {item.length_um:g} um {item.slew * 1e3:g} ps {item.edge}"
-        print(f"| {name} | {reference.sections} | {choice.order} | {moves} | full line | "
+        print(f"| {name} | {reference.sections} | {choice.order} | {shares} | full line | "
               f"{reference.figures['cell_delay'] * ps:.2f} ps | {reference.figures['driver_transition'] * ps:.2f} ps |")
         for label, figures in loads.items():
             print(f"| | | | | {label} | {pct(figures['cell_delay'], reference.figures['cell_delay'])} | "

@@ -270,7 +270,7 @@ def test_header_command_prints_the_derate(capsys):
 
 # wires and stages
 
-def test_wire_prints_values_and_limits_and_stages_run_the_drawn_set(tmp_path, capsys):
+def test_wire_prints_values_and_limits_and_stages_run_the_drawn_set(tmp_path, capsys, monkeypatch):
     sets, wire_report, stage_report = tmp_path / "sets.json", tmp_path / "wire.md", tmp_path / "stages.md"
     common = ["--cache", str(tmp_path / "cache"), "--runs", str(tmp_path / "run"), "--jobs", "2"]
     assert cli.main(["wire", "--twins", "hd", "--corners", "tt_025C_1v80", "--cells", "buf_8", "--layers", "met4",
@@ -280,12 +280,22 @@ def test_wire_prints_values_and_limits_and_stages_run_the_drawn_set(tmp_path, ca
     assert "| hd | tt_025C_1v80 | buf_8 | met4 | 1.137 | 4000 | 4000 | length |" in printed
     assert "| hd | tt_025C_1v80 | buf_8 | met4 |" in wire_report.read_text()
 
+    # 6 drawn pairs and 2 at the limit, each at both edges; the map at three lengths, with one dip stage put in
+    monkeypatch.setattr(cli.rules, "map_lengths", lambda limit: (1000.0, 3950.0, 4000.0))
+    dip = stage.stage_of("hd", "tt_025C_1v80", "buf_8", "met4", 2000.0, 0.05384, "fall")
+    monkeypatch.setattr(cli.rules, "dip_stages", lambda rows, names: {dip: ["intrinsic"]})
+    load_report = tmp_path / "load.md"
     assert cli.main(["stages", "--sets", str(sets), "--set", "dev", "--out", str(tmp_path / "stages"),
-                     "--report", str(stage_report), *common]) == 0
-    assert "OpenSTA read the 12 stages" in capsys.readouterr().err
-    assert len(list((tmp_path / "stages").glob("*/stage_hd_buf_8.spef"))) == 12
+                     "--report", str(stage_report), "--load-report", str(load_report), *common]) == 0
+    assert "OpenSTA read the 16 stages" in capsys.readouterr().err
+    assert len(list((tmp_path / "stages").glob("*/stage_hd_buf_8.spef"))) == 16
     rows = [line for line in stage_report.read_text().splitlines() if line.startswith("| buf_8 | A-X |")]
-    assert len(rows) == 12
+    assert len(rows) == 16
+    text = load_report.read_text()
+    assert len([line for line in text.splitlines() if "| 4000 (limit) |" in line]) == 4
+    assert "| intrinsic | development: 16 |" in text and "| intrinsic | dip: 1 |" in text
+    assert re.search(r"^\| hd \| tt_025C_1v80 \| buf_8 \| met4 \| fall \| 53\.84 \| 2000 \| intrinsic \| ", text, re.M)
+    assert "the adopted rule is intrinsic" in text
 
 
 @pytest.mark.parametrize("words, names", [

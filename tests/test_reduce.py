@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 from brwire import reduce, sim
-from brwire.reduce import MAX_ORDER, ORDER_PCT, Choice, Edge, Figures, Load, ReduceError
+from brwire.reduce import MAX_ORDER, RULES, Choice, Edge, Figures, Line, Load, ReduceError, Rule
 
 CASES = Path(__file__).parent / "cases" / "reduce"
 
@@ -370,91 +370,214 @@ def test_order_two_ladder_agrees_with_ngspice(tmp_path):
 
 # the order rule
 
-def designed(monkeypatch, delays, transitions):
-    """Driving-point figures by order, in place of the linear driver's."""
-    def figures(load, rd, dt, edge):
-        return Figures(delays[load.order - 1], transitions[load.order - 1])
-
-    monkeypatch.setattr(reduce, "driving_point", figures)
+LADDER = RULES["fitted"]
+NEXT = RULES["next"]
+BOTH = RULES["step_fitted"]
 
 
-def choose(monkeypatch, delays, transitions):
-    designed(monkeypatch, delays, transitions)
-    return reduce.choose_order(R, C, CL, 1.0, 10.0, EDGE)
+def designed(monkeypatch, orders, ladder, sources=("fitted",)):
+    """Figures by order and source, and the converged ladder's by source, in place of the linear driver's.
+
+    orders maps a source to a list of (delay, transition) from order 1 up, and ladder a source to its one pair.
+    """
+    durations = {source: float(index + 1) for index, source in enumerate(sources)}
+    by_dt = {durations[source]: source for source in sources}
+
+    def figures(self, order, dt):
+        return Figures(*orders[by_dt[dt]][order - 1])
+
+    def converged(self, dt):
+        return 64, Figures(*ladder[by_dt[dt]])
+
+    monkeypatch.setattr(Line, "figures", figures)
+    monkeypatch.setattr(Line, "ladder", converged)
+    return Line(R, C, CL, 1.0, EDGE), durations
+
+
+def steady(delay, transition, count=MAX_ORDER + 1):
+    return [(delay, transition)] * count
+
+
+def first_off(first, then):
+    return [first] + [then] * MAX_ORDER
+
+
+# 0.1 of the bound: 0.5 ps on a 100 ps delay, where 5% governs, and 0.2 ps on a 10 ps delay, where 2 ps does;
+# 0.99 of it keeps the pi and 1.01 takes order 2
+@pytest.mark.parametrize("reference, allowed", [(100.0, 0.5), (10.0, 0.2)])
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("figure", [0, 1])
+@pytest.mark.parametrize("factor, order", [(0.99, 1), (1.01, 2)])
+def test_share_either_side_of_a_tenth_of_the_bound(monkeypatch, reference, allowed, sign, figure, factor, order):
+    near = [reference, reference]
+    near[figure] += sign * allowed * factor
+    line, durations = designed(monkeypatch, {"fitted": first_off(tuple(near), (reference, reference))},
+                               {"fitted": (reference, reference)})
+    choice = reduce.choose(line, LADDER, durations)
+    assert choice.order == order
+    assert [round(item["fitted"], 9) for item in choice.judged] == [round(factor / 10, 9), 0.0][:order]
+
+
+def test_neighbouring_orders_that_agree_do_not_stop_the_ladder_rule(monkeypatch):
+    # Y1's case: orders 1 and 2 move by 0.3% between them and both miss the ladder by about 3% of 100 ps
+    orders = [(97.0, 200.0), (97.3, 200.0), (100.0, 200.0)] + steady(100.0, 200.0, MAX_ORDER - 2)
+    line, durations = designed(monkeypatch, {"fitted": orders}, {"fitted": (100.0, 200.0)})
+    assert reduce.choose(line, LADDER, durations).order == 3
+    assert reduce.choose(line, NEXT, durations).order == 1
+
+
+@pytest.mark.parametrize("sources", [("step", "fitted"), ("fitted", "step")])
+def test_every_source_of_the_rule_must_hold(monkeypatch, sources):
+    # the fitted ramp holds at order 1 and the step only at order 3, in either order of the sources: 1 ps off a
+    # 20 ps delay is 0.5 of 2 ps, and 3 ps off a 100 ps transition 0.6 of 5 ps
+    orders = {"fitted": steady(100.0, 200.0),
+              "step": [(21.0, 100.0), (20.0, 103.0), (20.0, 100.0)] + steady(20.0, 100.0, MAX_ORDER - 2)}
+    ladder = {"fitted": (100.0, 200.0), "step": (20.0, 100.0)}
+    line, durations = designed(monkeypatch, orders, ladder, sources)
+    rule = Rule("both", sources, "ladder", 0.1)
+    choice = reduce.choose(line, rule, durations)
+    assert choice.order == 3
+    assert list(choice.judged[0]) == list(sources)
+    assert choice.judged[0] == {sources[0]: pytest.approx(0.5 if sources[0] == "step" else 0.0),
+                                sources[1]: pytest.approx(0.5 if sources[1] == "step" else 0.0)}
+    assert choice.judged[1]["step"] == pytest.approx(0.6, rel=1e-9)
+    assert choice.worst(2) == ("step", pytest.approx(0.6, rel=1e-9))
+
+
+@pytest.mark.parametrize("judged, expected", [
+    ({"step": 0.3, "fitted": 0.2}, ("step", 0.3)),
+    ({"fitted": 0.2, "step": 0.3}, ("step", 0.3)),
+    ({"fitted": 0.3, "step": 0.3}, ("fitted", 0.3)),
+])
+def test_worst_source_is_the_larger_in_either_order_and_the_first_of_equals(judged, expected):
+    assert Choice("both", 1, (judged,)).worst(1) == expected
+
+
+def test_ladder_rule_still_missing_at_order_6_is_refused(monkeypatch):
+    # every order misses the ladder by 2% of 100 ps, 0.4 of the bound
+    line, durations = designed(monkeypatch, {"fitted": steady(98.0, 200.0)}, {"fitted": (100.0, 200.0)})
+    with pytest.raises(ReduceError, match=r"rule fitted: order 6 still misses the converged ladder by 0\.4 of the "
+                                          r"bound with the fitted source, and no order above 6 is built"):
+        reduce.choose(line, LADDER, durations)
+
+
+def test_ladder_rule_holding_first_at_order_6_takes_it(monkeypatch):
+    orders = steady(98.0, 200.0, MAX_ORDER - 1) + [(99.6, 200.0), (100.0, 200.0)]
+    line, durations = designed(monkeypatch, {"fitted": orders}, {"fitted": (100.0, 200.0)})
+    choice = reduce.choose(line, LADDER, durations)
+    assert choice.order == 6
+    assert len(choice.judged) == 6
 
 
 def moved(value, pct):
     return value * (1 + pct / 100)
 
 
-@pytest.mark.parametrize("sign", [1, -1])
-@pytest.mark.parametrize("figure", ["delay", "transition"])
-def test_move_just_under_the_limit_keeps_order_1(monkeypatch, figure, sign):
-    steady = [100.0] * (MAX_ORDER + 1)
-    moving = [100.0] + [moved(100.0, sign * (ORDER_PCT - 0.001))] * MAX_ORDER
-    delays, transitions = (moving, steady) if figure == "delay" else (steady, moving)
-    choice = choose(monkeypatch, delays, transitions)
-    assert choice.order == 1
-    assert [load.order for load in choice.loads] == [1, 2]
+@pytest.mark.parametrize("pct, order", [(0.499, 1), (0.501, 2), (-0.499, 1), (-0.501, 2)])
+@pytest.mark.parametrize("figure", [0, 1])
+def test_next_order_rule_keeps_its_half_percent(monkeypatch, pct, order, figure):
+    moving = [moved(100.0, pct), 100.0]
+    moving[figure], moving[1 - figure] = moved(100.0, pct), 100.0
+    orders = [(100.0, 100.0)] + [tuple(moving)] * MAX_ORDER
+    line, durations = designed(monkeypatch, {"fitted": orders}, {"fitted": (0.0, 0.0)})
+    assert reduce.choose(line, NEXT, durations).order == order
 
 
-@pytest.mark.parametrize("sign", [1, -1])
-@pytest.mark.parametrize("figure", ["delay", "transition"])
-def test_move_just_past_the_limit_takes_order_2(monkeypatch, figure, sign):
-    steady = [100.0] * (MAX_ORDER + 1)
-    moving = [100.0] + [moved(100.0, sign * (ORDER_PCT + 0.001))] * MAX_ORDER
-    delays, transitions = (moving, steady) if figure == "delay" else (steady, moving)
-    choice = choose(monkeypatch, delays, transitions)
-    assert choice.order == 2
-    assert len(choice.figures) == 3
-
-
-@pytest.mark.parametrize("delay_pct, transition_pct", [(0.499, 0.501), (0.501, 0.499)])
-def test_both_figures_must_settle(monkeypatch, delay_pct, transition_pct):
-    delays = [100.0] + [moved(100.0, delay_pct)] * MAX_ORDER
-    transitions = [200.0] + [moved(200.0, transition_pct)] * MAX_ORDER
-    assert choose(monkeypatch, delays, transitions).order == 2
-
-
-def test_order_still_moving_at_7_is_refused(monkeypatch):
+def test_next_order_rule_still_moving_at_7_is_refused(monkeypatch):
     # every order moves both figures 1% until the last step, which moves the delay 0.8%
-    delays = [100.0 * 1.01 ** k for k in range(MAX_ORDER)] + [100.0 * 1.01 ** (MAX_ORDER - 1) * 1.008]
-    transitions = [200.0 * 1.01 ** k for k in range(MAX_ORDER)] + [200.0 * 1.01 ** (MAX_ORDER - 1)]
-    with pytest.raises(ReduceError, match=r"order 7 still moves the driving point by 0\.8% from order 6, "
-                                          r"and no order above 6 is built"):
-        choose(monkeypatch, delays, transitions)
+    orders = [(100.0 * 1.01 ** k, 200.0 * 1.01 ** k) for k in range(MAX_ORDER)]
+    orders.append((orders[-1][0] * 1.008, orders[-1][1]))
+    line, durations = designed(monkeypatch, {"fitted": orders}, {"fitted": (0.0, 0.0)})
+    with pytest.raises(ReduceError, match=r"rule next: order 6 still moves at the next order by 0\.8% with the "
+                                          r"fitted source"):
+        reduce.choose(line, NEXT, durations)
 
 
-def test_order_settling_only_at_7_takes_order_6(monkeypatch):
-    delays = [100.0 * 1.01 ** k for k in range(MAX_ORDER)] + [moved(100.0 * 1.01 ** (MAX_ORDER - 1), 0.499)]
-    transitions = [200.0 * 1.01 ** k for k in range(MAX_ORDER)] + [200.0 * 1.01 ** (MAX_ORDER - 1)]
-    choice = choose(monkeypatch, delays, transitions)
-    assert choice.order == 6
-    assert [load.order for load in choice.loads] == list(range(1, 8))
+def test_rule_needs_each_of_its_sources():
+    line = Line(R, C, CL, 1.0, EDGE)
+    with pytest.raises(ReduceError, match="rule step_fitted needs the step source"):
+        reduce.choose(line, BOTH, {"fitted": 10.0})
 
 
-def test_rule_on_a_real_line_stops_at_its_first_settled_order():
-    choice = reduce.choose_order(1.5, 300.0, 5.0, 1.0, 100.0, EDGE)
-    moves = choice.moves()
-    assert len(moves) == choice.order
-    assert moves[-1] < ORDER_PCT
-    assert all(move >= ORDER_PCT for move in moves[:-1])
+@pytest.mark.parametrize("sources, against, limit, message", [
+    ((), "ladder", 0.1, "sources () are not among"),
+    (("ramp",), "ladder", 0.1, "sources ('ramp',) are not among"),
+    (("step",), "table", 0.1, "'table' is not one of ladder, next"),
+    (("step",), "ladder", 0.0, "limit 0.0 is not a positive number"),
+    (("step",), "ladder", 1, "limit 1 is not a positive number"),
+])
+def test_garbled_rule_is_refused(sources, against, limit, message):
+    with pytest.raises(ReduceError, match=re.escape(message)):
+        Rule("garbled", sources, against, limit)
 
 
 def test_lumped_line_takes_order_1():
+    line = Line(0.0, C, CL, 2.0, EDGE)
+    assert reduce.choose(line, LADDER, {"fitted": 0.0}).order == 1
     # 4 fF behind 2 kohm: 8 ln 2 ps
-    choice = reduce.choose_order(0.0, C, CL, 2.0, 0.0, EDGE)
-    assert choice.order == 1
-    assert choice.loads == (Load((4.0,), (), lumped=True),)
-    assert choice.figures[0].delay == pytest.approx(8 * math.log(2), rel=1e-12)
+    assert line.figures(1, 0.0).delay == pytest.approx(8 * math.log(2), rel=1e-12)
+    assert line.ladder(0.0)[1] == line.figures(1, 0.0)
 
 
-def test_moves_report_the_larger_figure_of_each_step():
-    # step 1 moves the delay 1% and the transition 0.5%, step 2 the delay 0.5% and the transition 2.5%
-    figures = (Figures(100.0, 200.0), Figures(101.0, 201.0), Figures(101.505, 206.025))
-    assert Choice(1, (), figures).moves() == pytest.approx((1.0, 2.5), rel=1e-9)
-    falling = (Figures(100.0, 200.0), Figures(99.0, 199.0))
-    assert Choice(1, (), falling).moves() == pytest.approx((1.0,), rel=1e-9)
+def test_rule_on_a_real_line_stops_at_its_first_order_within_the_limit():
+    line = Line(1.5, 300.0, 5.0, 1.0, EDGE)
+    for rule in RULES.values():
+        choice = reduce.choose(line, rule, {"fitted": 100.0, "intrinsic": 30.0, "step": 0.0})
+        worst = [max(item.values()) for item in choice.judged]
+        assert len(worst) == choice.order
+        assert worst[-1] < rule.limit
+        assert all(value >= rule.limit for value in worst[:-1])
+
+
+# the converged ladder
+
+def test_converged_ladder_agrees_with_a_far_finer_one():
+    # 3.48 kohm and 330 fF behind 0.95 kohm, near the longest buf_8 line on met1
+    line = Line(3.48, 330.0, 4.11, 0.95, EDGE)
+    for dt in (0.0, 30.0, 250.0):
+        sections, found = line.ladder(dt)
+        fine = reduce.driving_point(Load(*reduce.uniform_ladder(3.48, 330.0, 4.11, 1024)), 0.95, dt, EDGE)
+        assert sections in (64, 128)
+        assert reduce.share(found.delay, fine.delay) < reduce.LADDER_SHARE
+        assert reduce.share(found.transition, fine.transition) < reduce.LADDER_SHARE
+
+
+def test_ladder_takes_the_finer_count_once_a_doubling_moves_less_than_its_share(monkeypatch):
+    # figures by section count: 32 to 64 moves the 100 ps delay by 0.06 ps, 0.012 of the bound; 64 to 128 by
+    # 0.049 ps, just under 0.01 of it
+    delays = {32: 100.0, 64: 100.06, 128: 100.109}
+    monkeypatch.setattr(Line, "_on_ladder", lambda self, sections, dt: Figures(delays[sections], 200.0))
+    assert Line(R, C, CL, 1.0, EDGE).ladder(0.0) == (128, Figures(100.109, 200.0))
+
+
+def test_ladder_that_never_settles_is_refused(monkeypatch):
+    monkeypatch.setattr(Line, "_on_ladder", lambda self, sections, dt: Figures(100.0 + sections / 16, 200.0))
+    with pytest.raises(ReduceError, match="still moves by 0.01 of the bound at 2048 sections"):
+        Line(R, C, CL, 1.0, EDGE).ladder(0.0)
+
+
+def test_bound_is_five_percent_or_two_ps():
+    assert reduce.bound(100.0) == 5.0
+    assert reduce.bound(-100.0) == 5.0
+    assert reduce.bound(40.0) == 2.0
+    assert reduce.share(103.0, 100.0) == pytest.approx(0.6)
+    assert reduce.share(10.5, 10.0) == pytest.approx(0.25)
+
+
+# the intrinsic ramp
+
+def test_intrinsic_ramp_has_the_table_transition_as_its_own():
+    # 60 ps from 20 to 80% is a ramp of 100 ps, and with a derate of 0.75 the measured 45 ps is 60 ps
+    assert reduce.ramp_of(60.0, EDGE) == pytest.approx(100.0, rel=1e-12)
+    assert reduce.ramp_of(60.0, Edge(0.5, 0.2, 0.8, 0.75)) == pytest.approx(75.0, rel=1e-12)
+    # a falling edge's shares are already turned to the swing moved
+    assert reduce.ramp_of(60.0, Edge(0.5, 0.3, 0.7, 1.0)) == pytest.approx(150.0, rel=1e-12)
+
+
+@pytest.mark.parametrize("transition", [0.0, -5.0, math.nan, math.inf, True, "60"])
+def test_garbled_intrinsic_transition_is_refused(transition):
+    with pytest.raises(ReduceError, match="is not a positive number"):
+        reduce.ramp_of(transition, EDGE)
 
 
 @pytest.mark.parametrize("load, message", [

@@ -6,10 +6,11 @@ from types import SimpleNamespace
 
 import pytest
 
-from brwire import report, stage, study
+from brwire import report, rules, stage, study
 from brwire.characterize import Characterized
 from brwire.grid import Refined, Round
 from brwire.reduce import Load
+from brwire.rules import MapRow
 from brwire.sim import Phase
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -192,7 +193,7 @@ def test_load_report_renders_every_stage_by_hand(tmp_path, order):
     rows = [
         "| buf_8 | A-X | rise | none | met1 | 100 | 50 | 16 | 1 | C1 2, R1 50, C2 8 | 30.00 / 30.60 | "
         "50.00 / 49.00 | +2.00 / -2.00 | +2.00 / -2.00 |",
-        "| buf_8 | A-X | fall | none | met1 | 4000 | 100 | 256 | 3 | C1 10.5, R1 200, C2 40.25, R2 400, C3 60, "
+        "| buf_8 | A-X | fall | none | met1 | 4000 (limit) | 100 | 256 | 3 | C1 10.5, R1 200, C2 40.25, R2 400, C3 60, "
         "R3 600, C4 90.1 | 400.00 / 402.00 | 300.00 / 298.50 | +0.50 / -0.50 | +5.00 / -3.00 |",
         "| buf_8 | A-X | rise | none | met1 | 2000 | 200 | 64 | 2 | C1 8, R1 300, C2 60, R2 600, C3 112 | "
         "250.00 / 250.50 | 200.00 / 200.00 | +0.20 / +0.00 | -8.00 / +1.00 |",
@@ -217,6 +218,69 @@ def test_load_report_on_unchanged_figures_is_left_as_it_is(tmp_path):
     assert report.write_load(path, changed, LOAD_BENCHES, ranges, "brwire stages", "commit abc",
                              Phase(sweeps=4, cpu_s=2.5, simulated="2026-12-20"))
     assert "30.00 / 30.70" in path.read_text() and "2.5 s" in path.read_text()
+
+
+# the order rules compared
+
+def compared_row(identity, length, line, by_order, orders):
+    item = stage.stage_of("hd", TT, "buf_8", "met1", length, 0.05, "rise")
+    row = report.LoadRow(item, identity, orders["intrinsic"], None, None, stage.Run(32, load_figures(*line), {}, ()),
+                         orders=orders, by_order={order: load_figures(*pair) for order, pair in by_order.items()})
+    return row
+
+
+def comparison():
+    # delay and transition in ns. Stage a: the pi is 4 ps off 100 ps (0.8 of 5 ps) and 9.5 ps off 200 ps (0.95 of
+    # 10 ps); order 2 is 0.5 ps and 1 ps off (0.1 and 0.1). Stage b: the pi is 2.5 ps off 10 ps (1.25 of 2 ps);
+    # order 2 is 0.19 ps off 10 ps (0.095) and 0.5 ps off 50 ps (0.2 of 2.5 ps)
+    rows = [compared_row("a", 1500.0, (0.100, 0.200), {1: (0.104, 0.1905), 2: (0.1005, 0.201)},
+                         {"next": 1, "intrinsic": 2}),
+            compared_row("b", 2100.0, (0.010, 0.050), {1: (0.0125, 0.050), 2: (0.01019, 0.0505)},
+                         {"next": 1, "intrinsic": 2})]
+    # the present rule falls from order 2 to 1 at 3000 um, where a dip stage is run; the pi is 3 ps off 100 ps
+    dips = [compared_row("d", 3000.0, (0.100, 0.200), {1: (0.103, 0.200), 3: (0.1001, 0.2002)},
+                         {"next": 1, "intrinsic": 3})]
+    grid = [MapRow(("hd", TT, "buf_8", "met1"), "rise", 0.05, (1000.0, 2000.0, 3000.0),
+                   {"next": (1, 2, 1), "intrinsic": (1, 2, 3)})]
+    units = {("hd", TT): 1e-9}
+    scores = [rules.score(name, [(row.identity, row.orders[name], row.shares(row.orders[name], 1e-9))
+                                 for row in rows + dips]) for name in ("next", "intrinsic")]
+    return report.Comparison(scores, "intrinsic", rules.pick(scores), grid, dips, [["next"]]), rows, units
+
+
+def test_rules_compared_by_hand():
+    found, rows, units = comparison()
+    assert found.picked == "intrinsic"
+    lines = report.comparison_lines(found, rows, units)
+    assert ("| next | the ramp fitted on the lumped total | the next order | a move of 0.5% |") in lines
+    assert ("| intrinsic | a ramp of the table's transition at its smallest load | the converged ladder | "
+            "0.1 of the bound |") in lines
+    assert ("| next | development: 2 | 1: 2 | 2 | 1.250 (b, order 1) | 0.950 (a, order 1) | 1 | 1 |") in lines
+    assert ("| next | dip: 1 | 1: 1 | 1 | 0.600 (d, order 1) | 0.000 (d, order 1) | 0 | 1 |") in lines
+    assert ("| intrinsic | development: 2 | 2: 2 | 4 | 0.100 (a, order 2) | 0.200 (b, order 2) | 0 | 0 |") in lines
+    assert ("| intrinsic | dip: 1 | 3: 1 | 3 | 0.020 (d, order 3) | 0.020 (d, order 3) | 0 | 0 |") in lines
+    assert "The scores over both kinds of stage pick the rule intrinsic, and the adopted rule is intrinsic." in lines
+
+    # the map: a dash where the band holds no length, and a v where the present rule falls
+    assert "| hd | tt_025C_1v80 | buf_8 | met1 | rise | - | - | 1 / 1 | - | 2 / 2 | - | 1v / 3 | - |" in lines
+    assert "| hd | tt_025C_1v80 | buf_8 | met1 | rise | 50 | 3000 | next | 1: 0.600 / 0.000 | 3: 0.020 / 0.020 |" \
+        in lines
+
+
+def test_rules_compared_in_the_load_report(tmp_path):
+    found, rows, _ = comparison()
+    for row in rows:
+        row.pi, row.load = Load((2.0, 8.0), (0.05,)), Load((1.0, 4.0, 5.0), (0.02, 0.03))
+        row.pi_figures, row.figures = row.by_order[1], row.by_order[2]
+    path = tmp_path / "load.md"
+    report.write_load(path, rows, LOAD_BENCHES, report.pi_ranges(committed(1), {}), "brwire stages", "commit abc",
+                      Phase(sweeps=2, cpu_s=1.5, simulated="2026-12-20"), found)
+    text = path.read_text()
+    assert text.index("## The order rules compared") < text.index("## The map of orders") < \
+        text.index("## The dip stages") < text.index("## Where the pi alone is chosen")
+    assert ("The order is the lowest at which the driving-point delay and transition of the linear driver on the "
+            "load come within 0.1 of the bound (5% or 2 ps, whichever is larger) of the same driver's on the "
+            "converged ladder, with a ramp of the table's transition at its smallest load as the source.") in text
 
 
 # the two-piece receiver

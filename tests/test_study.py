@@ -7,7 +7,7 @@ from types import SimpleNamespace
 
 import pytest
 
-from brwire import cli, study, wire
+from brwire import cli, reduce, study, wire
 from brwire.corners import CORNERS, TWINS
 from brwire.stage import Bench, Runner, run_stages, stage_of
 from brwire.study import StudyError, check_sets, compute_limits, draw, read_sets, render_sets
@@ -89,7 +89,7 @@ def test_both_sets_span_the_lengths_of_every_limit(committed):
         for name in study.SETS:
             lengths = [item.length_um for set_name, identity, item in stages
                        if set_name == name and (item.twin, item.corner, item.cell, item.layer) == limit.key()
-                       and identity.rsplit("-", 2)[1] not in ("fixed", "limit")]
+                       and re.fullmatch(rf"{name}\d+", identity.rsplit("-", 2)[1])]
             span = math.log(limit.length_um / wire.LENGTH_MIN_UM)
             assert math.log(min(lengths) / wire.LENGTH_MIN_UM) < span / 6, (limit.key(), name)
             assert math.log(max(lengths) / wire.LENGTH_MIN_UM) > span * 5 / 6, (limit.key(), name)
@@ -104,7 +104,7 @@ def test_held_out_set_holds_the_fixed_stages(committed, benches):
         assert (item.twin, item.cell, item.corner, item.layer, item.length_um, item.slew) == \
             ("hd", "buf_8", TT, "met4", 3000.0, 0.05)
 
-    # the stage at the limit sits at its full length, with a slew between the last two index values
+    # hd inv_2 on met1 at tt also sits at its full length with a slew between the last two index values
     (limit,) = [entry for entry in limits if entry.key() == ("hd", TT, "inv_2", "met1")]
     at_limit = [(name, item) for name, identity, item in stages if "-limit-" in identity]
     assert sorted(item.edge for _, item in at_limit) == ["fall", "rise"]
@@ -116,6 +116,59 @@ def test_held_out_set_holds_the_fixed_stages(committed, benches):
         assert SECOND_LAST_SLEW["inv_2"] < item.slew < LAST_SLEW
         bench.check(item)
         assert study.grid_problem(bench, item) is None
+
+
+# the limit stages: geometric means of neighbours of the driver's index, rounded to four digits
+LIMIT_PAIRS = {"dev_limit_fast": ("dev", 1), "dev_limit_slow": ("dev", -2), "held_out_limit_fast": ("held_out", 0)}
+
+
+def test_every_limit_has_its_stages_at_its_full_length(committed, benches):
+    limits, stages = committed
+    for limit in limits:
+        bench = benches[(limit.twin, limit.corner)]
+        probe = stage_of(limit.twin, limit.corner, limit.cell, limit.layer, limit.length_um, 1.0, "rise")
+        slews = study._index_values(bench, probe)[0]
+        for pair, (name, index) in LIMIT_PAIRS.items():
+            found = [(set_name, item) for set_name, identity, item in stages
+                     if identity.startswith(f"{limit.twin}-{limit.cell}-{limit.corner}-{limit.layer}-{pair}-")]
+            assert sorted(item.edge for _, item in found) == ["fall", "rise"], (limit.key(), pair)
+            for set_name, item in found:
+                assert set_name == name
+                assert item.length_um == limit.length_um
+                low, high = slews[index], slews[index + 1]
+                assert item.slew == float(f"{math.sqrt(low * high):.4g}")
+                assert low < item.slew < high
+
+
+def test_limit_stage_slews_by_hand(committed, benches):
+    # hd buf_8 at tt: sqrt(5 * 11.2939) = 7.515 ps, sqrt(11.2939 * 25.5105) = 16.97 ps and
+    # sqrt(1082.04 * 1500) = 1274 ps
+    limits, _ = committed
+    (limit,) = [entry for entry in limits if entry.key() == ("hd", TT, "buf_8", "met1")]
+    bench = benches[("hd", TT)]
+    assert [study.limit_slew(bench, limit, index) for index in (0, 1, -2)] == [0.007515, 0.01697, 1.274]
+
+
+@pytest.mark.parametrize("index", [-1, 9, 10, -11])
+def test_limit_slew_past_the_index_is_refused(committed, benches, index):
+    limits, _ = committed
+    (limit,) = [entry for entry in limits if entry.key() == ("hd", TT, "buf_8", "met1")]
+    with pytest.raises(StudyError, match=f"the driver's index of 10 slews has no slew {index} with one above it"):
+        study.limit_slew(benches[("hd", TT)], limit, index)
+
+
+def test_limit_stage_on_an_index_value_stops_the_draw(committed, benches, monkeypatch):
+    limits, _ = committed
+    real = study.grid_problem
+
+    def on_grid(bench, item):
+        if item.slew == 0.007515 and (item.twin, item.corner, item.cell, item.layer) == ("hd", TT, "buf_8", "met1"):
+            return "total load is an index_2 value of the driver's tables"
+        return real(bench, item)
+    monkeypatch.setattr(study, "grid_problem", on_grid)
+    with pytest.raises(StudyError, match=r"hd buf_8 tt_025C_1v80 A-X rise .* met1 4000 um 0\.007515 ns: "
+                                         r"held_out_limit_fast at the limit, but its total load is an index_2"):
+        draw(limits, benches)
 
 
 def test_slew_limit_holds_in_a_second_simulation(committed, benches, tmp_path):
@@ -322,7 +375,26 @@ def test_fixed_stage_is_held_at_order_one(committed_study, benches):
     assert committed_study.orders[FIXED_RISE] == 1
     choice = study.choose_order(benches[("hd", TT)], item)
     assert choice.order == 1
-    assert len(choice.moves()) == 1 and choice.moves()[0] < 0.03
+    # the pi comes within 0.067 of the bound of the converged ladder, against the rule's 0.1
+    assert len(choice.judged) == 1 and choice.worst(1)[1] < 0.07
+
+
+# X1: rising hdll buf_8 on 4 mm of met1 at ff with a 16.97 ps input, where the transistor on the pi misses the
+# full line by 1.39 of the bound in the load report of the development set
+X1_STAGE = "hdll-buf_8-ff_100C_1v95-met1-dev_limit_fast-rise"
+
+
+def test_limit_stage_kept_on_the_pi_by_the_present_rule_takes_a_higher_order(committed_study, benches):
+    (item,) = [item for _, identity, item in committed_study.stages if identity == X1_STAGE]
+    bench = benches[("hdll", "ff_100C_1v95")]
+    assert study.choose_order(bench, item, reduce.RULES["next"]).order == 1
+    assert study.choose_order(bench, item).order > 1
+    assert committed_study.orders[X1_STAGE] > 1
+
+
+def test_adopted_rule_is_one_of_those_compared():
+    assert reduce.ADOPTED in reduce.RULES
+    assert reduce.RULES[reduce.ADOPTED].against == "ladder"
 
 
 def orders_of(document, index, orders, edges=None):
@@ -621,20 +693,27 @@ def test_slew_limit_just_past_a_crossing_between_bisections(tt, monkeypatch):
 
 # drawing
 
-def test_held_out_stage_at_the_limit_on_an_index_value_stops_the_draw(committed, benches):
+def test_stage_at_the_limit_on_an_index_value_stops_the_draw(committed, benches, monkeypatch):
     # a limit length whose line and receiver add up to the load index value 0.198072 pF of hd tt inv_2:
     # (198.072 fF - 4.1123 fF) / 0.084743 fF/um = 2288.8 um
     limits, _ = committed
     (limit,) = [entry for entry in limits if entry.key() == SLEW_BOUND]
     length = (0.198072 - 0.004112255556) * 1e-12 / benches[("hd", TT)].wires["met1"].farad_per_um
     assert length == pytest.approx(2288.8, abs=0.1)
-    with pytest.raises(StudyError, match="met1 2288.8.* um 1.45 ns: held out at the limit, but its total load "
-                                         "0.198072 is an index_2"):
+    with pytest.raises(StudyError, match="met1 2288.8.* um 0.01697 ns: dev_limit_fast at the limit, but its total "
+                                         "load 0.198072 is an index_2"):
         draw([dataclasses.replace(limit, length_um=length)], benches)
 
     # a tenth of a micron shorter it is taken
-    chosen = draw([dataclasses.replace(limit, length_um=study.floor_length(length) - 0.1)], benches)
-    assert [item.length_um for name, pair, item in chosen if pair == "limit"] == [study.floor_length(length) - 0.1] * 2
+    shorter = study.floor_length(length) - 0.1
+    chosen = draw([dataclasses.replace(limit, length_um=shorter)], benches)
+    assert [item.length_um for name, pair, item in chosen if "limit" in pair] == [shorter] * 8
+
+    # the fixed stage at hd inv_2's limit is checked as well
+    monkeypatch.setattr(study, "LIMIT_STAGES", ())
+    with pytest.raises(StudyError, match="met1 2288.8.* um 1.45 ns: held out at the limit, but its total load "
+                                         "0.198072 is an index_2"):
+        draw([dataclasses.replace(limit, length_um=length)], benches)
 
 
 def test_draw_is_fixed_by_its_seed(committed, benches):

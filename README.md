@@ -35,7 +35,7 @@ spicelib 1.6.4 is not used. Its `SpiceEditor` refuses lower-case instance names 
 | `brwire characterize ... --index lib/LIBRARY.index.json --out build/lib` | characterises on a committed index without refinement, as CI does |
 | `brwire wire --sets tests/cases/study/sets.json --report reports/wire.md` | prints the per-unit wire values and every driver's length limits, draws the study sets and writes the wire report |
 | `brwire stages --sets tests/cases/study/sets.json --set dev --out build/stages --report reports/stages.md` | runs one study set in ngspice with both terminations, writes each stage's SPEF, Verilog and SDC, has OpenSTA read them, and writes the stage report |
-| `brwire stages ... --load-report reports/load.md --plot build/load_pi_errors.png` | runs the same stages on the pi and on their chosen loads, writes each chosen load's SPEF beside the ladder's, and writes the load report and its plot |
+| `brwire stages ... --load-report reports/load.md --plot build/load_pi_errors.png` | runs the same stages on the pi, on their chosen loads and on the load of every compared order rule, maps the rules' orders and runs the stages where one falls, writes each chosen load's SPEF beside the ladder's, and writes the load report and its plot |
 | `brwire receiver --sets tests/cases/study/sets.json --set dev --longest 300 --report reports/receiver.md` | runs the short stages of a set on the real receiver, its pin capacitance and the two-piece receiver, and writes the receiver report |
 | `brwire bench load --twin T --cell C` | the sign-off bench of the load gate, run by `signoff run` at each corner (it needs sign-off's environment) |
 | `brwire pending` | prints `signoff/pending` and fails if a row covers an accuracy gate |
@@ -82,7 +82,17 @@ A driver's wire lengths run from 20 um to 4 mm. A length stops where the line an
 
 A study file is checked when it is read and again against the written libraries before any run. Each limit must carry a binding of load, slew or length that agrees with its figures. Its far-end transition must be within `default_max_transition` over 1.05, and its length within 4 mm and within the load limit that the libraries give now. Its input slew must be the driver's last index slew, and its `max_capacitance`, receiver capacitance and `default_max_transition` must be those of the libraries. Every stage's total load must stay within `max_capacitance` over 1.05. A direct run of a study stage whose far-end transition passes the header's own `default_max_transition` stops the run with an error naming the stage, before anything is written.
 
-The study sets are drawn once, with a fixed seed, into `tests/cases/study/sets.json`. Each twin, corner, cell and layer gets 12 lengths, one in each of 12 equal logarithmic strata from 20 um to its limit. Each pair of neighbouring strata gives one length to the development set and one to the held-out set, so both sets span every allowed length. Slews are drawn the same way over the driver's slew index, and every length and slew pair runs at both input edges. A stage whose slew or total load equals an index value of the driver's tables is drawn again. The held-out set also holds two fixed stages: hd buf_8 on 3 mm of met4 at tt with a 50 ps input, kept for the planted pi-swap fault, and hd inv_2 on met1 at tt at its full limit length with a 1.45 ns input, between the last two slews of its index. The load order of every stage of both sets is chosen when the sets are drawn and written beside its edge (see below). `make` runs the development set. The held-out set is left for the sign-off benches.
+The study sets are drawn with a fixed seed into `tests/cases/study/sets.json`. Each twin, corner, cell and layer gets 12 lengths, one in each of 12 equal logarithmic strata from 20 um to its limit. Each pair of neighbouring strata gives one length to the development set and one to the held-out set, so both sets span every allowed length. Slews are drawn the same way over the driver's slew index, and every length and slew pair runs at both input edges. A stage whose slew or total load equals an index value of the driver's tables is drawn again. A stratified draw need not come near the top of its last stratum, so every limit also has stages at its full length, at both edges, with a slew that is the geometric mean of two neighbours of the driver's index, rounded to four digits.
+
+| Set | Slew between | hd buf_8 at tt |
+| --- | --- | --- |
+| development | the second and third index slews | 16.97 ps |
+| development | the last two index slews | 1274 ps |
+| held-out | the first two index slews | 7.515 ps |
+
+A limit stage whose total load falls on an index value stops the draw with an error, since it cannot be moved. The held-out set also holds two fixed stages: hd buf_8 on 3 mm of met4 at tt with a 50 ps input, kept for the planted pi-swap fault, and hd inv_2 on met1 at tt at its full limit length with a 1.45 ns input, between the last two slews of its index. That gives 384 development and 340 held-out stages. The load order of every stage of both sets is chosen when the sets are drawn and written beside its edge (see below). `make` runs the development set. The held-out set is left for the sign-off benches.
+
+`make` draws the sets and chooses the orders again on every run, from the committed libraries. The draw is fixed by its seed, so the file is rewritten only when a library, a limit or the rule has changed, and a changed file is committed with the libraries that made it.
 
 Each stage of a run is written as SPEF (`*D_NET` with every internal node, in the Liberty's units) with its Verilog and SDC under `build/stages/`. `sta/stage.tcl` reads them with the written Liberty, and brwire fails the run when OpenSTA prints a warning or an error, leaves the net unannotated, or reports a wire capacitance or a pi model on either edge that does not match the written line. `*R_NET` is never written, because OpenSTA 3.1.0 applies a reduced pi to the rising arc alone and times the falling arc against the receiver pin only.
 
@@ -90,11 +100,22 @@ Each stage of a run is written as SPEF (`*D_NET` with every internal node, in th
 
 Each stage's line, ended by the receiver's written pin capacitance, is reduced to an RC ladder C1, R1, C2, ... C(q+1) seen from the driver, which matches the first 2q+1 moments y1 to y(2q+1) of the driving-point admittance Y(s) = y1 s + y2 s^2 + ... The moments come in closed form from the series of the line's ABCD matrix, in ps, fF and kohm. The ladder of order q is the Cauer realisation at infinity of the [q/q] Pade approximant of Y(s)/s. Order 1 is the pi (C far = y2^2 / y3, R = -y3^2 / y2^3, C near = y1 - C far, which for an open line gives C/6, 12R/25 and 5C/6). The Pade and Cauer steps are taken in exact rational arithmetic on the line scaled to one ohm and one farad, because in floating point the Hankel system of order 6 already gives a negative resistor. The capacitors of every order add up to the total, a non-positive element is an error, and each ladder's own moments must give back those of the line to 1e-6. A line with no resistance is the lumped total capacitance, flagged as lumped. No study line is one.
 
-The order starts at 1 and is the lowest whose next order moves the driving-point delay and transition of the stage's linear driver by less than 0.5%. Above order 6 the rule stops with an error. The linear driver is a straight ramp behind Rd into the ladder, solved exactly through the ladder's modes. Rd is the slope of the driver's transition table against load at the stage's slew and total capacitance (the slope of the bilinear surface), times the derate, over ln((1 - a) / (1 - b)) where a and b are the shares of the swing moved at the first and last slew thresholds (ln 4 for 20 and 80%). The ramp's duration is fitted so that the ramp behind Rd gives the table's transition on the lumped total capacitance. The delay runs from the ramp's crossing of the delay threshold to the driving point's.
+The order is the lowest at which the driving-point delay and transition of a linear driver on the load come within 0.1 of the bound (5% or 2 ps, whichever is larger) of the same driver's figures on the converged ladder. Above order 6 the rule stops with an error. The linear driver is a straight ramp behind Rd, solved exactly through the modes of the ladder it drives. Rd is the slope of the driver's transition table against load at the stage's slew and total capacitance (the slope of the bilinear surface), times the derate, over ln((1 - a) / (1 - b)) where a and b are the shares of the swing moved at the first and last slew thresholds (ln 4 for 20 and 80%). The ramp is the driver's intrinsic transition: its own transition, by the same thresholds and derate, is the table's at the stage's slew and the smallest load of the index. The delay runs from the ramp's crossing of the delay threshold to the driving point's. The converged ladder is the line in 32 equal pi sections, doubled until the linear driver's figures move by less than 0.01 of the bound, and the finer of the last two is taken (64 or 128 sections on the study lines). The rule never simulates the transistor driver, because held against the converged ladder it would run the gate's own reference on the held-out stages.
 
-`brwire wire --sets` chooses the order of every stage of both sets from the written libraries and writes it into the study file, and nothing chooses again. The sign-off benches read the committed order, because a rule that chose inside a bench would reject a wrong pi in a faulty copy and hide the fault. A test holds the committed orders equal to what the rule gives now, and `brwire stages` stops if they differ. Of the 580 committed stages, 555 take order 1, 22 order 2 and 3 order 3.
+The rule was chosen from four candidates, compared in `reports/load.md` on the development set with its limit stages and on dip stages, which are placed wherever a candidate's order falls on a map of lengths and slews as the length grows. Each candidate's orders on that map come from the linear driver alone. The transistor driver was then simulated on every candidate's load of every stage.
 
-`brwire stages` runs each stage's driver in ngspice on its pi and on its chosen load, one deck a stage for both edges, and compares the cell delay and driver transition with the capacitor-ended run of the full line. The reduction can stand only for a linear load, so its reference is the line ended by a capacitor of the receiver's value and not the receiver. Each chosen load is written as SPEF (`build/stages/ID/DESIGN.load.spef`) beside the ladder's, as a `*D_NET` with its internal nodes. Its far capacitor holds the receiver pin less the pin's own capacitance, which OpenSTA adds from Liberty. OpenSTA reads it with the stage's Verilog and SDC, and brwire fails the run on any warning or error, or when OpenSTA's wire capacitance or its own pi of the net differs from the chain written. `reports/load.md` lists every development stage with its elements and errors, the pi's own error against length, and, for each driver, layer and corner, the longest stage below the first that took a higher order. That length is a finding, not a limit.
+| Rule | Source | Each order held against | Limit |
+| --- | --- | --- | --- |
+| next | a ramp fitted so that behind Rd it gives the table's transition on the lumped total | the next order | a move of 0.5% |
+| fitted | the same fitted ramp | the converged ladder | 0.1 of the bound |
+| intrinsic | a ramp of the table's transition at its smallest load | the converged ladder | 0.1 of the bound |
+| step_fitted | a step and the fitted ramp, each of which must hold | the converged ladder | 0.1 of the bound |
+
+`next` was the rule up to commit a49962f. On rising buf_8 at 3.7 to 4 mm of met1 the fitted ramp lasts 188 to 254 ps at tt and ff, against 16 to 20 ps for the intrinsic ramp (`scripts/review_limit_orders.py`, see `doc/design_review.rst`). That is long enough that the driving point follows the ramp and the pi looks like order 2 and like the ladder, so `next` and `fitted` keep the pi there, and the transistor on it misses the full line by up to 1.39 of the bound (hdll buf_8 at ff, 4 mm of met1, 16.97 ps, cell delay +6.9%). `intrinsic` and `step_fitted` keep every development and dip stage inside the bound, and `intrinsic` does so with the lower orders (a sum of 490 over the 384 development stages against 524), so it is the rule. The figures are those of the load report written by `make` from the sources of the commit that adopted it.
+
+`brwire wire --sets` chooses the order of every stage of both sets from the written libraries and writes it into the study file. The sign-off benches read the committed order and never evaluate the rule, because a rule that chose inside a bench would reject a wrong pi in a faulty copy, and the fault would stop the bench instead of failing its row. A bench checks the study file and its limits. A test holds the committed orders equal to what the rule gives now, and `brwire stages` stops if they differ. Of the 724 committed stages, 615 take order 1, 67 order 2, 25 order 3 and 17 order 4.
+
+`brwire stages` runs each stage's driver in ngspice on its pi and on its chosen load, one deck a stage for both edges, and compares the cell delay and driver transition with the capacitor-ended run of the full line. The reduction can stand only for a linear load, so its reference is the line ended by a capacitor of the receiver's value and not the receiver. Each chosen load is written as SPEF (`build/stages/ID/DESIGN.load.spef`) beside the ladder's, as a `*D_NET` with its internal nodes. Its far capacitor holds the receiver pin less the pin's own capacitance, which OpenSTA adds from Liberty. OpenSTA reads it with the stage's Verilog and SDC, and brwire fails the run on any warning or error, or when OpenSTA's wire capacitance or its own pi of the net differs from the chain written. With `--load-report` the same command also runs each stage on the load of every candidate rule and the dip stages of the map, on the full line and on each candidate's load. The map's orders come from a pool of Python processes, one a job, and take about 16 minutes of CPU for the six libraries. `reports/load.md` lists the rules compared, the map, the dip stages, every development stage with its elements and errors (a stage at its limit is marked), the pi's own error against length, and, for each driver, layer and corner, the longest stage below the first that took a higher order. That length is a finding, not a limit. The command stops with an error if the adopted rule leaves a development or dip stage outside the bound.
 
 ### The load gate in sign-off
 
@@ -111,7 +132,7 @@ The rows hold at all three corners. The fault `pi_swap` in `signoff/brwire_hd.to
 
 | Path | Contents |
 | --- | --- |
-| `brwire/` | kit reader (`kit`), runner, cache and run tallies (`sim`), deck filling, thresholds and settling time (`testbench`), starting grid and refinement (`grid`), committed index (`index`), characterisation, tables, Liberty writer and reader, wires (`wire`), direct runs and reduced-load runs (`stage`), length limits, study sets and load orders (`study`), moments, reduced loads and the linear driver (`reduce`), receiver capacitance (`receiver`), the two-piece receiver's waveform solve (`waveform`), sign-off benches (`bench`), SPEF, Verilog and SDC (`spef`), file writing and output checks (`files`), reports, command line |
+| `brwire/` | kit reader (`kit`), runner, cache and run tallies (`sim`), deck filling, thresholds and settling time (`testbench`), starting grid and refinement (`grid`), committed index (`index`), characterisation, tables, Liberty writer and reader, wires (`wire`), direct runs and reduced-load runs (`stage`), length limits, study sets and load orders (`study`), moments, reduced loads, the linear driver and the order rules (`reduce`), the rules' map, dip stages and scores (`rules`), receiver capacitance (`receiver`), the two-piece receiver's waveform solve (`waveform`), sign-off benches (`bench`), SPEF, Verilog and SDC (`spef`), file writing and output checks (`files`), reports, command line |
 | `decks/` | ngspice deck templates, with `{{name}}` placeholders |
 | `lib/` | the written libraries of both twins at the three corners and their committed index files, generated by `make` |
 | `reports/` | the characterisation report of each library, the wire report, and the development set's stage, load and receiver reports, generated by `make` |
