@@ -469,6 +469,21 @@ def comparison_lines(comparison, rows, unit):
     picked = "no rule" if comparison.picked is None else f"the rule {comparison.picked}"
     lines += ["", f"The scores over both kinds of stage pick {picked}, and the adopted rule is {comparison.adopted}."]
 
+    # every stage a rule leaves outside
+    lines += ["", "Each stage that a rule leaves outside the bound, with its order and its delay / transition shares:",
+              "", "| Rule | Stage | Order | Delay share | Transition share |", "| --- | --- | --- | --- | --- |"]
+    missed = 0
+    for name in names:
+        for row in rows + comparison.dips:
+            order = row.orders[name]
+            shares = row.shares(order, unit[(row.stage.twin, row.stage.corner)])
+            if max(shares.values()) > 1:
+                missed += 1
+                lines.append(f"| {name} | {row.identity} | {order} | {shares['load_delay']:.3f} | "
+                             f"{shares['load_slew']:.3f} |")
+    if not missed:
+        lines.append("| none | | | | |")
+
     # the map
     bands = list(zip(MAP_BANDS_UM, MAP_BANDS_UM[1:]))
     lines += [

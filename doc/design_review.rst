@@ -87,8 +87,8 @@ A second review of the fixed design raised three cases by reading alone. S1 and 
    * - S1
      - A range of lengths for the pi leaves rows on the pending list for good, because the error belongs to the three-moment form. In the runs of ``scripts/review_pi_range.py`` below, the pi's slew error exceeds the bound from 2 mm on at both ff_100C_1v95 and tt_025C_1v80.
      - high
-     - The line is reduced to a ladder of order q matched to 2q+1 moments, the Cauer realisation of the [q/q] Pade approximant of Y(s)/s. q is raised from 1 until the driving-point delay and transition of the stage's linear driver move by less than 0.5%, and the choice fails above order 6. Held-out points are gated over every length that the cells' design limits allow.
-     - ``brwire/reduce.py`` builds the ladder of every order from 1 to 7 in exact rational arithmetic and refuses a non-positive element, and ``study.choose_order`` applies the rule (``tests/test_reduce.py``, with cases just past 0.5% and past order 6). Of the 580 committed stages, 555 take order 1, 22 order 2 and 3 order 3. The rows load_delay and load_slew of both sign-off configurations hold every held-out stage, over every length to each driver's limit, to the bound at all three corners. ``reports/load.md`` gives, for each driver, layer and corner, the length up to which the pi alone was chosen.
+     - The line is reduced to a ladder of order q matched to 2q+1 moments, the Cauer realisation of the [q/q] Pade approximant of Y(s)/s. q is raised from 1 until a linear driver on the load comes within 0.1 of the bound of the same driver on the converged ladder (the rule of X1 and Y1 below; it first asked for a move of less than 0.5% to the next order), and the choice fails above order 6. Held-out points are gated over every length that the cells' design limits allow.
+     - ``brwire/reduce.py`` builds the ladder of every order from 1 to 7 in exact rational arithmetic and refuses a non-positive element, and ``study.choose_order`` applies the rule (``tests/test_reduce.py``, with cases just either side of 0.1 of the bound and past order 6). Of the 724 committed stages, 615 take order 1, 67 order 2, 25 order 3 and 17 order 4. The rows load_delay and load_slew of both sign-off configurations hold every held-out stage, over every length to each driver's limit and at the limit itself, to the bound at all three corners. ``reports/load.md`` gives, for each driver, layer and corner, the length up to which the pi alone was chosen.
    * - S2
      - The earlier design allowed a class of arcs a bound of up to twice 5% or 2 ps with a measured reason, so an arc missing by 8% could pass a widened 10% row and stay in the library.
      - high
@@ -143,7 +143,7 @@ After the receiver model and the chosen-order load were added, one reviewer who 
      - The order rule hides the planted pi swap. hd buf_8 rising into 3 mm of met4 at tt takes order 1, within 0.03% of order 2, and the swap moves its delay by 11.5%. In the faulty copy the rule sees the swapped pi 11.5% away from order 2, raises the order, and the gate judges an unpatched ladder.
      - high
      - The order of every held-out stage is chosen once in the full build and committed with the study set, and the benches read it instead of choosing again. The held-out set always holds that stage of order 1.
-     - ``brwire wire --sets`` chooses the order of every stage of both sets and writes it to ``tests/cases/study/sets.json``, and the sign-off benches read it and never choose. ``tests/test_study.py`` holds the committed orders equal to the rule's. The fault ``pi_swap`` of ``signoff/brwire_hd.toml`` swaps C near and C far where a pi is written into a deck, and sign-off's faults check finds it caught by load_delay_buf_8. In the project's run of ``scripts/review_load_orders.py`` below, the fixed stage takes order 1 with its linear driver 0.014% from order 2, and the swap moves its cell delay by +11.9%.
+     - ``brwire wire --sets`` chooses the order of every stage of both sets and writes it to ``tests/cases/study/sets.json``, and the sign-off benches read it and never choose. ``tests/test_study.py`` holds the committed orders equal to the rule's. The fault ``pi_swap`` of ``signoff/brwire_hd.toml`` swaps C near and C far where a pi is written into a deck, and sign-off's faults check finds it caught by load_delay_buf_8. In the project's run of ``scripts/review_load_orders.py`` below, the fixed stage takes order 1 under the rule of X1, its linear driver on the pi 0.067 of the bound from the converged ladder against the rule's 0.1, and the swap moves its cell delay by +11.9%.
    * - T2
      - The driver output transition cannot be read from the table at a second Ceff on resistive met1. For hd buf_8 on 2 mm of met1 at tt, ngspice gives 238.5 ps rising and 65.2 ps falling, and even the transistor's own charge up to the last threshold gives a Ceff where the table reads 24.6% and 23.8% short.
      - high
@@ -304,6 +304,61 @@ A second implementation written apart from the project ran 96 inv_2 and buf_8 st
      - low
      - File writing is in ``files``, the settling time in ``testbench``, the run tally in ``sim`` and the starting grid in ``grid``, and every module imports relatively.
      - ``tests/test_setup.py``.
+
+Review of the landed load and receiver
+--------------------------------------
+
+Stages drawn afresh and stages placed at the length limit were run through brwire's own commands on the landed load and receiver (*Design review of the architecture*, section Review of the landed load and receiver). The row gives the reviewers' figures and the project's run that reproduced them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - X1
+     - The order rule returns to the pi near the length limit. On buf_8 with a rising input on met1 at 3.7 to 4.0 mm, in five of the six twin and corner pairs, the linear driver with its ramp fitted on the lumped total moves by less than 0.5% from the pi to order 2, while the transistor driver on the pi misses the capacitor-ended line by up to +6.9% in delay (hdll ff, 4 mm, 20 ps) and -6.9% in transition (hdll tt). 11 of 24 figures of 12 such stages were outside the bound, and order 2 brought each within 0.35 of it. The held-out set's longest buf_8 met1 stage was 2841.5 um, so the gate could not see it.
+     - high
+     - Every driver, layer, corner and twin has stages at its full limit length in both sets, at both edges: the development set at a slew between the second and third of the driver's index and at one between the last two, the held-out set at one between the first two. The rule's linear driver is held against the converged ladder, with a ramp of the driver's intrinsic transition as its source, chosen from four candidates on the development set (Y1 to Y4).
+     - The project's run of ``scripts/review_limit_orders.py`` below reproduced the miss: on rising buf_8 at 3.7 and 4 mm of met1 with 20 and 100 ps inputs, the pi put 11 of 48 figures outside the bound, worst 1.379 (hdll ff, 4 mm, 20 ps, cell delay +6.90%, transition -6.88% at hdll tt), order 2 none (worst 0.349) and the adopted rule's order none (worst 0.058). The limit stages are in ``tests/cases/study/sets.json``, and ``tests/test_study.py`` holds them at every limit with their slews written out for hd buf_8 at tt. The held-out ones are judged by the load rows of both configurations at every corner. ``tests/test_study.py`` also holds the development limit stage of hdll buf_8 at ff at order 1 under the old rule and above it under the adopted one.
+
+Review of the changed order rule
+--------------------------------
+
+One reviewer read the changed rule and the two work items that follow from X1 (*Design review of the architecture*, section Review of the landed load and receiver). Four faults held. Y1 and Y2 were run again with ``scripts/review_limit_orders.py``, whose tables are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Y1
+     - A sharper source held against the next order still dips. With a ramp of the table's transition at its smallest load, hd buf_8 at ff, rising on met1 from 3775 to 3800 um at every slew from 7.5 to 200 ps, keeps the pi: the pi and order 2 agree within 0.35% and both miss a 128-section ladder by 2.8 to 3.1%, and the transistor on the pi misses the full line's transition by 1.01 to 1.03 of the bound.
+     - high
+     - Every candidate's orders are judged against the same linear driver on the converged ladder, mapped on a grid of lengths and slews without simulation, and development stages are simulated wherever a candidate's order falls as the length grows.
+     - ``brwire/reduce.py`` (``Line.ladder`` and ``choose``), ``brwire/rules.py`` (the map, the dip stages and the scores) and ``reports/load.md``. ``tests/test_reduce.py`` holds two orders that agree with each other while both miss the ladder from stopping the rule. In the project's run the intrinsic ramp held against the next order kept the pi on five of the six stages at 3775 and 3800 um (3800 um at 200 ps took order 3), the pi and order 2 missed the 64-section converged ladder by -2.35 to -3.09% and -2.88 to -3.22% in delay, and the transistor on the pi missed the full line's transition by 0.95 to 1.04 of the bound. The adopted rule takes order 3 on all six.
+   * - Y2
+     - A bare 0.5% asks too much of a tiny delay. A step behind the table's Rd into hd buf_8 at tt on 4 mm of met1, falling input at 1.40 to 1.49 ns, gives a 5.96 ps driving-point delay that order 7 still moves by 0.52% (0.03 ps), so the rule stops the full build.
+     - medium
+     - The move is judged as a share of the bound, 5% or 2 ps, whichever is larger, with 0.1 of it as the limit (0.5% where 5% governs).
+     - ``tests/test_reduce.py`` puts a figure at 0.99 and 1.01 of the limit, on either side, on a 100 ps delay where 5% governs and on a 10 ps delay where 2 ps does, for delay and transition. In the project's run order 7 moved the step's figures by 0.516% and 0.563% at 1.40 and 1.49 ns, 0.015 and 0.017 of the bound, and the step held against the next order at 0.5% found no order up to 6, as the reviewer found. The driving-point delay there was 14.09 and 13.94 ps against the reviewer's 5.96 ps, and the cause of that difference was not found.
+   * - Y3
+     - Asking every command that reads a study file for the same checks would put the rule inside the load bench. With a rule that simulates, the pi-swap copy moves the fixed stage and the rule returns order 2 against the committed 1, so the bench stops and the fault errors instead of failing.
+     - medium
+     - Benches check the study file and its limits and run the committed orders, and never evaluate the rule. ``brwire receiver`` is to apply the checks of ``brwire stages``.
+     - ``bench.run_load_gate`` reads the committed orders and checks the file and limits alone, and the fault ``pi_swap`` fails ``load_delay_buf_8`` in sign-off. ``brwire receiver`` does not yet stop on a changed committed order. That is item 7 of the issue of the third review's repairs, which comes next, and is not built in this change.
+   * - Y4
+     - The rule comparison could only see X1's misses on held-out stages: the slow-slew development limit stages pass under the old rule in three of four failing pairs (order 2, worst 0.11), while the misses sit at fast slews, which only the held-out limit stages held.
+     - medium
+     - The development set has limit stages at a fast slew as well as a slow one, and the rule is chosen on the development set alone.
+     - ``brwire stages --load-report`` compares the rules on the development stages and the dip stages only, and the held-out set is simulated only by the sign-off benches. In ``reports/load.md`` the old rule (``next``) leaves 5 development stages outside the bound: the fast-slew limit stage of rising buf_8 on met1 in both twins at tt and ff, and the slow-slew one of hdll at tt. The slow-slew limit stages of the other three pairs are inside, as Y4 found.
 
 Runs of the review scripts
 --------------------------

@@ -260,6 +260,9 @@ def test_rules_compared_by_hand():
     assert ("| intrinsic | development: 2 | 2: 2 | 4 | 0.100 (a, order 2) | 0.200 (b, order 2) | 0 | 0 |") in lines
     assert ("| intrinsic | dip: 1 | 3: 1 | 3 | 0.020 (d, order 3) | 0.020 (d, order 3) | 0 | 0 |") in lines
     assert "The scores over both kinds of stage pick the rule intrinsic, and the adopted rule is intrinsic." in lines
+    # stage a's pi at 0.95 of the bound stays off the list of stages outside it
+    start = lines.index("| Rule | Stage | Order | Delay share | Transition share |") + 2
+    assert lines[start:lines.index("", start)] == ["| next | b | 1 | 1.250 | 0.000 |"]
 
     # the map: a dash where the band holds no length, and a v where the present rule falls
     assert "| hd | tt_025C_1v80 | buf_8 | met1 | rise | - | - | 1 / 1 | - | 2 / 2 | - | 1v / 3 | - |" in lines

@@ -115,7 +115,7 @@ The rule was chosen from four candidates, compared in `reports/load.md` on the d
 
 `brwire wire --sets` chooses the order of every stage of both sets from the written libraries and writes it into the study file. The sign-off benches read the committed order and never evaluate the rule, because a rule that chose inside a bench would reject a wrong pi in a faulty copy, and the fault would stop the bench instead of failing its row. A bench checks the study file and its limits. A test holds the committed orders equal to what the rule gives now, and `brwire stages` stops if they differ. Of the 724 committed stages, 615 take order 1, 67 order 2, 25 order 3 and 17 order 4.
 
-`brwire stages` runs each stage's driver in ngspice on its pi and on its chosen load, one deck a stage for both edges, and compares the cell delay and driver transition with the capacitor-ended run of the full line. The reduction can stand only for a linear load, so its reference is the line ended by a capacitor of the receiver's value and not the receiver. Each chosen load is written as SPEF (`build/stages/ID/DESIGN.load.spef`) beside the ladder's, as a `*D_NET` with its internal nodes. Its far capacitor holds the receiver pin less the pin's own capacitance, which OpenSTA adds from Liberty. OpenSTA reads it with the stage's Verilog and SDC, and brwire fails the run on any warning or error, or when OpenSTA's wire capacitance or its own pi of the net differs from the chain written. With `--load-report` the same command also runs each stage on the load of every candidate rule and the dip stages of the map, on the full line and on each candidate's load. The map's orders come from a pool of Python processes, one a job, and take about 16 minutes of CPU for the six libraries. `reports/load.md` lists the rules compared, the map, the dip stages, every development stage with its elements and errors (a stage at its limit is marked), the pi's own error against length, and, for each driver, layer and corner, the longest stage below the first that took a higher order. That length is a finding, not a limit. The command stops with an error if the adopted rule leaves a development or dip stage outside the bound.
+`brwire stages` runs each stage's driver in ngspice on its pi and on its chosen load, one deck a stage for both edges, and compares the cell delay and driver transition with the capacitor-ended run of the full line. The reduction can stand only for a linear load, so its reference is the line ended by a capacitor of the receiver's value and not the receiver. Each chosen load is written as SPEF (`build/stages/ID/DESIGN.load.spef`) beside the ladder's, as a `*D_NET` with its internal nodes. Its far capacitor holds the receiver pin less the pin's own capacitance, which OpenSTA adds from Liberty. OpenSTA reads it with the stage's Verilog and SDC, and brwire fails the run on any warning or error, or when OpenSTA's wire capacitance or its own pi of the net differs from the chain written. With `--load-report` the same command also runs each stage on the load of every candidate rule and the dip stages of the map, on the full line and on each candidate's load. The map's orders come from a pool of Python processes, one a job. In the run that wrote `reports/load.md` from the sources of f60eb18, the map of 4 rules on 17592 points took 438.6 s of CPU. `reports/load.md` lists the rules compared, the map, the dip stages, every development stage with its elements and errors (a stage at its limit is marked), the pi's own error against length, and, for each driver, layer and corner, the longest stage below the first that took a higher order. That length is a finding, not a limit. The command stops with an error if the adopted rule leaves a development or dip stage outside the bound.
 
 ### The load gate in sign-off
 
