@@ -1,6 +1,6 @@
 # The two-piece receiver on the short development stages
 
-Written by `brwire receiver --sets tests/cases/study/sets.json --set dev --longest 300.0 --report reports/receiver.md` from the sources of commit 80e25bd.
+Written by `brwire receiver --sets tests/cases/study/sets.json --set dev --longest 300.0 --report reports/receiver.md` from the sources of commit f9635ff.
 
 Liberty's receiver model gives an input pin two capacitances for each edge of its input, C1 while the input moves from its start to the delay threshold and C2 after it, each a curve over the input transition. The receiver of every stage is pin A of inv_2 of the same twin, and its input edge is the edge of the driver's output. In ngspice the two-piece receiver is C1 from the far end to ground and C2 - C1 from the far end to a hold node. A behavioural source holds that node at min(v(far), vth) for a rising far end and at max(v(far), vth) for a falling one, where vth is the library's input threshold of that edge (50% of vdd). Below the threshold the hold node follows the far end, so C2 - C1 carries no current, and past it the node stands still and the far end sees C2. A capacitor valued by an expression of its own voltage would hang ngspice at the simulator's tolerances and is not used. One deck runs both edges of a stage, so both capacitors and the source that selects min or max are altered before each edge's transient. The decks of the other two endings are those of the stage report.
 
@@ -270,4 +270,4 @@ The receiver's pin capacitance is 4.861 fF. The lookup transition is in ps and C
 | buf_8 | A-X | rise | met4 | 154.2 | 125.6 | 34.79 | 4.442 | 4.881 | 1 | 78.5 / +0.59 (0.118) / +0.18 (0.036) | 34.8 / -0.00 (0.000) / -0.38 (0.066) | 78.7 / +0.59 (0.118) / +0.17 (0.034) | 34.8 / -0.02 (0.004) / -0.36 (0.062) |
 | buf_8 | A-X | fall | met4 | 154.2 | 125.6 | 27.88 | 4.099 | 4.256 | 2 | 101.8 / +0.66 (0.131) / +0.16 (0.032) | 28.0 / +1.00 (0.140) / -0.63 (0.089) | 102.0 / +0.66 (0.133) / +0.15 (0.031) | 28.1 / +0.95 (0.133) / -0.65 (0.091) |
 
-The stages were simulated in 514 sweeps, the last of them on 2026-12-20, with 699.0 s of ngspice CPU time in all.
+The stages were simulated in 514 sweeps, the last of them on 2026-12-20, with 686.2 s of ngspice CPU time in all.

@@ -1,6 +1,6 @@
 # Characterisation of sky130_fd_sc_hd__tt_025C_1v80
 
-Written by `brwire characterize --twin hd --corner tt_025C_1v80 --cells inv_2 buf_8 --refine --out lib --report reports/sky130_fd_sc_hd__tt_025C_1v80.md` from the sources of commit 80e25bd.
+Written by `brwire characterize --twin hd --corner tt_025C_1v80 --cells inv_2 buf_8 --refine --out lib --report reports/sky130_fd_sc_hd__tt_025C_1v80.md` from the sources of commit f9635ff.
 
 Each table is measured by the kit header's thresholds with a slew derate of 1. The grid starts at 8 by 8 points and is refined on the midpoint of every interval and the centre of every grid cell, where a miss of more than 0.6 of the bound (5% or 2 ps, whichever is larger) splits the interval, for at most 4 rounds. A run on a committed index tests no point.
 
@@ -94,4 +94,4 @@ With the output at 0.5 fF and at max_capacitance (1137 fF) instead, the figures 
 | C1 fall | +0.22% | 0.005 | 1137 fF |
 | C2 fall | +3.94% | 0.6641 | 1137 fF |
 
-The tables were simulated in 63 sweeps of 1350 points, the last of them on 2026-12-20, with 131.0 s of ngspice CPU time in all. A later run that reproduces every table leaves this report as it is.
+The tables were simulated in 63 sweeps of 1350 points, the last of them on 2026-12-20, with 151.3 s of ngspice CPU time in all. A later run that reproduces every table leaves this report as it is.

@@ -1,6 +1,6 @@
 # Characterisation of sky130_fd_sc_hdll__ff_100C_1v95
 
-Written by `brwire characterize --twin hdll --corner ff_100C_1v95 --cells inv_2 buf_8 --refine --out lib --report reports/sky130_fd_sc_hdll__ff_100C_1v95.md` from the sources of commit 80e25bd.
+Written by `brwire characterize --twin hdll --corner ff_100C_1v95 --cells inv_2 buf_8 --refine --out lib --report reports/sky130_fd_sc_hdll__ff_100C_1v95.md` from the sources of commit f9635ff.
 
 Each table is measured by the kit header's thresholds with a slew derate of 0.75. The grid starts at 8 by 8 points and is refined on the midpoint of every interval and the centre of every grid cell, where a miss of more than 0.6 of the bound (5% or 2 ps, whichever is larger) splits the interval, for at most 4 rounds. A run on a committed index tests no point.
 
@@ -93,4 +93,4 @@ With the output at 0.5 fF and at max_capacitance (1134 fF) instead, the figures 
 | C1 fall | +0.26% | 0.005 | 1134 fF |
 | C2 fall | +6.21% | 0.6641 | 1134 fF |
 
-The tables were simulated in 56 sweeps of 1168 points, the last of them on 2026-12-20, with 59.5 s of ngspice CPU time in all. A later run that reproduces every table leaves this report as it is.
+The tables were simulated in 56 sweeps of 1168 points, the last of them on 2026-12-20, with 54.6 s of ngspice CPU time in all. A later run that reproduces every table leaves this report as it is.

@@ -1,6 +1,6 @@
 # Wires and length limits
 
-Written by `brwire wire --corners tt_025C_1v80 ss_n40C_1v44 ff_100C_1v95 --sets tests/cases/study/sets.json --report reports/wire.md` from the sources of commit 80e25bd.
+Written by `brwire wire --corners tt_025C_1v80 ss_n40C_1v44 ff_100C_1v95 --sets tests/cases/study/sets.json --report reports/wire.md` from the sources of commit f9635ff.
 
 A wire is a uniform line on one layer at the layer's minimum width. Its resistance per micron is RPERSQ over the width and its capacitance per micron is CPERSQDIST times the width plus twice EDGECAPACITANCE, each read from the technology LEF of the corner's RC corner at the line given.
 
@@ -42,4 +42,4 @@ Study lengths run from 20 um to 4000 um. A driver's limit on a layer is the shor
 | hdll | ff_100C_1v95 | buf_8 | met1 | 1.134 | 4000 | 4000 | length | 1.088 (of 1.429) |  |
 | hdll | ff_100C_1v95 | buf_8 | met4 | 1.134 | 4000 | 4000 | length | 0.483 (of 1.429) |  |
 
-The limits were simulated in 145 sweeps, the last of them on 2026-12-20, with 168.0 s of ngspice CPU time in all.
+The limits were simulated in 145 sweeps, the last of them on 2026-12-20, with 164.2 s of ngspice CPU time in all.
