@@ -519,22 +519,22 @@ The scripts were run from the work tree on 2026-12-20 with ``PDK_ROOT`` set to t
 
 With the combined models every cell falls against the kit by 8 to 19% from tt to ss, and with the older set the same decks move by -6 to +8%. The reviewers' run, whose entries are not known, gave 0.822 to 0.685 (hd buf_8), 0.769 to 0.584 (hdll buf_8), 0.988 to 0.908 (hd inv_2) and 0.968 to 0.819 (hdll inv_2), and 0.95 to 1.09 with the older set, so the two runs agree in kind but not to the figure, and hdll buf_8 at 0.943 lies just outside the reviewers' range. Against the older set, the combined models give figures 7 to 10% larger with their tt section, at tt and at the temperature and supply of ss alike, and 3 to 12% smaller with their ss section, so the shift lies in the ss process section and not in the decks or the operating conditions. buf_8's own gap at tt closes with 8 fF from its internal node (``a_27_47#`` in hd, ``Ab`` in hdll) and from its output to VGND (1.018 for hd and 0.973 for hdll), and 4 fF on both nodes leaves it at 0.918 and 0.854. That capacitance moves ss/tt by at most 0.02, so it does not explain the corner's share.
 
-``build/venv/bin/python scripts/review_load_orders.py --jobs 2``, run on 2026-12-20 from the sources of the commit that added it, runs four hd buf_8 stages on the full line ended by a capacitor at its settled section count (N), on the loads of order 1 to 4 and on the pi with its capacitors swapped. The first two are the stages of R1 and S1, the last two the fixed held-out stage of T1 at both edges. An error is the load's cell delay or driver transition against the full line's, and the linear driver's moves are those from each order to the next.
+``build/venv/bin/python scripts/review_load_orders.py --jobs 4``, run on 2026-12-20 from the sources of f9635ff, runs four hd buf_8 stages on the full line ended by a capacitor at its settled section count (N), on the loads of order 1 to 4 and on the pi with its capacitors swapped. The first two are the stages of R1 and S1, the last two the fixed held-out stage of T1 at both edges. An error is the load's cell delay or driver transition against the full line's. The chosen order is the adopted rule's, and the linear driver's figure of each order up to it is its share of the bound from the converged ladder.
 
 .. list-table::
    :header-rows: 1
 
    * - Stage
      - Chosen order
-     - Linear driver moves (%)
+     - Linear driver against the ladder
      - Order 1
      - Order 2
      - Order 3
      - Order 4
      - Pi swapped
    * - ff_100C_1v95, met1, 3 mm, 50 ps fall (N 32)
-     - 3
-     - 17.4, 0.80, 0.04
+     - 2
+     - 4.813, 0.069
      - +3.2%, -14.8%
      - -0.3%, +0.2%
      - -0.1%, +0.1%
@@ -542,7 +542,7 @@ With the combined models every cell falls against the kit by 8 to 19% from tt to
      - +67.6%, +99.1%
    * - ff_100C_1v95, met1, 4 mm, 50 ps fall (N 32)
      - 3
-     - 20.7, 0.92, 0.07
+     - 8.381, 0.424, 0.042
      - +7.6%, -13.3%
      - -0.6%, -2.4%
      - -0.1%, +0.4%
@@ -550,19 +550,281 @@ With the combined models every cell falls against the kit by 8 to 19% from tt to
      - +92.5%, +156.8%
    * - tt_025C_1v80, met4, 3 mm, 50 ps rise (N 16)
      - 1
-     - 0.014
+     - 0.067
      - 0.0%, +0.1%
      - 0.0%, 0.0%
      - 0.0%, 0.0%
      - 0.0%, 0.0%
      - +11.9%, -6.2%
    * - tt_025C_1v80, met4, 3 mm, 50 ps fall (N 16)
-     - 1
-     - 0.13
+     - 2
+     - 0.259, 0.002
      - -0.1%, +0.1%
      - 0.0%, 0.0%
      - 0.0%, 0.0%
      - 0.0%, 0.0%
      - +18.0%, -1.5%
 
-Orders 3 and 4 of the 4 mm stage agree with the figures of S1 (+0.4% and +0.1% on transition), while orders 1 and 2 read -13.3% and -2.4% here against -9.8% and -5.3% there. The line of S1 ended in a real inv_2 and this one in its written capacitance, and the receiver's share (R12) is largest where the reduction is poorest, so the two are not the same comparison. The swap moves the T1 stage's delay by +11.9% against the reviewer's +11.5%. The reviewer found the falling edge of the same line at order 2, and the project's rule gives order 1 there (a move of 0.13% to order 2), because its linear driver's ramp is fitted to the table's transition on the lumped total and not taken from the input slew. With the input's own 83 ps ramp the move is 0.47%, still order 1.
+Orders 3 and 4 of the 4 mm stage agree with the figures of S1 (+0.4% and +0.1% on transition), while orders 1 and 2 read -13.3% and -2.4% here against -9.8% and -5.3% there. The line of S1 ended in a real inv_2 and this one in its written capacitance, and the receiver's share (R12) is largest where the reduction is poorest, so the two are not the same comparison. The swap moves the T1 stage's delay by +11.9% against the reviewer's +11.5%. The reviewer found the falling edge of the same line at order 2, and the adopted rule gives order 2 there as well. The rule before X1, whose ramp was fitted on the lumped total and held against the next order, gave order 1 (a move of 0.13% to order 2).
+
+``build/venv/bin/python scripts/review_limit_orders.py --jobs 4``, run on 2026-12-20 from the sources of f9635ff, works the cases of X1, Y1 and Y2 on the committed libraries (60 sweeps, 60 from the cache, 44.7 s of ngspice CPU time). For X1 it runs rising buf_8 on 3.7 and 4 mm of met1 with 20 and 100 ps inputs, on the full line ended by a capacitor at its settled section count (N), on the pi, on order 2 and on the adopted rule's order. It gives Rd and the two ramps of the linear driver, each rule's order (next, fitted, intrinsic and step_fitted), and each load's cell delay and driver transition against the full line, in percent and as a share of the bound.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - N
+     - Rd (kohm), fitted and intrinsic ramps (ps)
+     - Orders (next, fitted, intrinsic, step_fitted)
+     - Pi
+     - Order 2
+     - Adopted rule's order
+   * - hd tt_025C_1v80 3700 um 20 ps
+     - 32
+     - 0.946, 239.6, 17.0
+     - 2, 2, 3, 3
+     - +1.08% (0.22) / -3.95% (0.79)
+     - -0.26% (0.05) / -0.02% (0.00)
+     - 3: -0.07% (0.01) / +0.09% (0.02)
+   * - hd tt_025C_1v80 3700 um 100 ps
+     - 32
+     - 0.946, 239.6, 19.2
+     - 2, 2, 3, 3
+     - +0.70% (0.14) / -3.87% (0.77)
+     - -0.27% (0.05) / -0.04% (0.01)
+     - 3: -0.05% (0.01) / +0.08% (0.02)
+   * - hd tt_025C_1v80 4000 um 20 ps
+     - 32
+     - 0.946, 254.3, 17.0
+     - 1, 1, 4, 4
+     - +3.23% (0.65) / -5.66% (1.13)
+     - -0.73% (0.15) / -0.10% (0.02)
+     - 4: -0.09% (0.02) / +0.03% (0.01)
+   * - hd tt_025C_1v80 4000 um 100 ps
+     - 32
+     - 0.946, 254.2, 19.2
+     - 1, 1, 4, 4
+     - +2.44% (0.49) / -5.55% (1.11)
+     - -0.65% (0.13) / -0.09% (0.02)
+     - 4: -0.07% (0.01) / +0.05% (0.01)
+   * - hd ss_n40C_1v44 3700 um 20 ps
+     - 16
+     - 2.724, 683.5, 39.4
+     - 2, 2, 2, 2
+     - -0.23% (0.05) / -0.35% (0.07)
+     - -0.02% (0.00) / +0.10% (0.02)
+     - 2: -0.02% (0.00) / +0.10% (0.02)
+   * - hd ss_n40C_1v44 3700 um 100 ps
+     - 16
+     - 2.724, 684.0, 39.5
+     - 2, 2, 2, 2
+     - -0.31% (0.06) / -0.38% (0.08)
+     - -0.04% (0.01) / +0.08% (0.02)
+     - 2: -0.04% (0.01) / +0.08% (0.02)
+   * - hd ss_n40C_1v44 4000 um 20 ps
+     - 16
+     - 2.724, 725.6, 39.4
+     - 2, 2, 2, 2
+     - -0.61% (0.12) / -0.59% (0.12)
+     - -0.02% (0.00) / +0.17% (0.03)
+     - 2: -0.02% (0.00) / +0.17% (0.03)
+   * - hd ss_n40C_1v44 4000 um 100 ps
+     - 16
+     - 2.724, 726.1, 39.5
+     - 2, 2, 2, 2
+     - -0.66% (0.13) / -0.62% (0.12)
+     - -0.05% (0.01) / +0.15% (0.03)
+     - 2: -0.05% (0.01) / +0.15% (0.03)
+   * - hd ff_100C_1v95 3700 um 20 ps
+     - 32
+     - 0.815, 206.3, 16.3
+     - 2, 2, 3, 3
+     - +0.23% (0.05) / -4.63% (0.93)
+     - -0.21% (0.04) / +0.01% (0.00)
+     - 3: -0.09% (0.02) / +0.08% (0.02)
+   * - hd ff_100C_1v95 3700 um 100 ps
+     - 32
+     - 0.815, 206.9, 20.1
+     - 2, 2, 3, 3
+     - -0.02% (0.00) / -4.46% (0.89)
+     - -0.24% (0.05) / +0.00% (0.00)
+     - 3: -0.05% (0.01) / +0.08% (0.02)
+   * - hd ff_100C_1v95 4000 um 20 ps
+     - 32
+     - 0.815, 218.9, 16.3
+     - 1, 1, 4, 4
+     - +2.25% (0.45) / -6.45% (1.29)
+     - -0.61% (0.12) / -0.05% (0.01)
+     - 4: -0.08% (0.02) / +0.04% (0.01)
+   * - hd ff_100C_1v95 4000 um 100 ps
+     - 32
+     - 0.815, 219.6, 20.1
+     - 1, 1, 4, 4
+     - +1.62% (0.32) / -6.33% (1.27)
+     - -0.59% (0.12) / -0.06% (0.01)
+     - 4: -0.06% (0.01) / +0.05% (0.01)
+   * - hdll tt_025C_1v80 3700 um 20 ps
+     - 32
+     - 0.876, 227.8, 17.4
+     - 1, 1, 4, 4
+     - +3.46% (0.69) / -4.55% (0.91)
+     - -0.70% (0.14) / -0.03% (0.01)
+     - 4: -0.09% (0.02) / +0.06% (0.01)
+   * - hdll tt_025C_1v80 3700 um 100 ps
+     - 32
+     - 0.876, 228.4, 18.3
+     - 1, 1, 4, 4
+     - +2.75% (0.55) / -4.57% (0.91)
+     - -0.61% (0.12) / -0.07% (0.01)
+     - 4: -0.07% (0.01) / +0.05% (0.01)
+   * - hdll tt_025C_1v80 4000 um 20 ps
+     - 32
+     - 0.876, 241.5, 17.4
+     - 1, 1, 4, 4
+     - +5.76% (1.15) / -6.88% (1.38)
+     - -1.26% (0.25) / -0.13% (0.03)
+     - 4: -0.11% (0.02) / +0.05% (0.01)
+   * - hdll tt_025C_1v80 4000 um 100 ps
+     - 32
+     - 0.876, 242.2, 18.3
+     - 1, 1, 4, 4
+     - +4.68% (0.94) / -6.83% (1.37)
+     - -1.08% (0.22) / -0.19% (0.04)
+     - 4: -0.08% (0.02) / +0.02% (0.00)
+   * - hdll ss_n40C_1v44 3700 um 20 ps
+     - 16
+     - 2.222, 565.1, 34.4
+     - 2, 2, 2, 2
+     - -1.49% (0.30) / -0.94% (0.19)
+     - -0.06% (0.01) / +0.27% (0.05)
+     - 2: -0.06% (0.01) / +0.27% (0.05)
+   * - hdll ss_n40C_1v44 3700 um 100 ps
+     - 16
+     - 2.222, 564.9, 34.4
+     - 2, 2, 2, 2
+     - -1.44% (0.29) / -0.99% (0.20)
+     - -0.06% (0.01) / +0.22% (0.04)
+     - 2: -0.06% (0.01) / +0.22% (0.04)
+   * - hdll ss_n40C_1v44 4000 um 20 ps
+     - 16
+     - 2.222, 599.6, 34.4
+     - 1, 1, 2, 2
+     - -2.35% (0.47) / -1.35% (0.27)
+     - -0.04% (0.01) / +0.23% (0.05)
+     - 2: -0.04% (0.01) / +0.23% (0.05)
+   * - hdll ss_n40C_1v44 4000 um 100 ps
+     - 16
+     - 2.222, 599.4, 34.4
+     - 1, 1, 2, 2
+     - -2.26% (0.45) / -1.30% (0.26)
+     - -0.06% (0.01) / +0.29% (0.06)
+     - 2: -0.06% (0.01) / +0.29% (0.06)
+   * - hdll ff_100C_1v95 3700 um 20 ps
+     - 32
+     - 0.711, 187.9, 16.3
+     - 1, 1, 4, 4
+     - +4.51% (0.90) / -3.31% (0.66)
+     - -1.14% (0.23) / -0.17% (0.03)
+     - 4: -0.08% (0.02) / +0.00% (0.00)
+   * - hdll ff_100C_1v95 3700 um 100 ps
+     - 32
+     - 0.711, 188.1, 18.2
+     - 1, 1, 4, 4
+     - +3.57% (0.71) / -3.20% (0.64)
+     - -0.97% (0.19) / -0.13% (0.03)
+     - 4: -0.06% (0.01) / +0.07% (0.01)
+   * - hdll ff_100C_1v95 4000 um 20 ps
+     - 32
+     - 0.711, 199.1, 16.3
+     - 1, 1, 4, 4
+     - +6.90% (1.38) / -5.11% (1.02)
+     - -1.75% (0.35) / -0.18% (0.04)
+     - 4: -0.10% (0.02) / +0.08% (0.02)
+   * - hdll ff_100C_1v95 4000 um 100 ps
+     - 32
+     - 0.711, 199.4, 18.2
+     - 1, 1, 4, 4
+     - +5.53% (1.11) / -5.07% (1.01)
+     - -1.47% (0.29) / -0.23% (0.05)
+     - 4: -0.08% (0.02) / +0.05% (0.01)
+
+Of the 48 figures, the pi put 11 outside the bound, worst 1.379 (hdll ff_100C_1v95, 4 mm, 20 ps, cell delay), order 2 none, worst 0.349, and the adopted rule's order none, worst 0.058.
+
+For Y1 it takes hd buf_8 at ff_100C_1v95 rising on met1 with the intrinsic ramp, gives the order held against the next order by 0.5% and the adopted rule's order, the pi's and order 2's linear figures against the converged ladder (delay, transition), and the transistor driver on the pi against the full line.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - Order against the next
+     - Adopted order
+     - Ladder sections
+     - Pi against the ladder
+     - Order 2 against the ladder
+     - Transistor on the pi
+   * - 3775 um 7.5 ps
+     - 1
+     - 3
+     - 64
+     - -3.09%, -0.54%
+     - -2.88%, -0.18%
+     - +0.76% (0.15) / -5.03% (1.01)
+   * - 3775 um 50 ps
+     - 1
+     - 3
+     - 64
+     - -3.06%, -0.53%
+     - -2.89%, -0.18%
+     - +0.47% (0.09) / -5.01% (1.00)
+   * - 3775 um 200 ps
+     - 1
+     - 3
+     - 64
+     - -2.69%, -0.54%
+     - -3.03%, -0.12%
+     - +0.24% (0.05) / -4.74% (0.95)
+   * - 3800 um 7.5 ps
+     - 1
+     - 3
+     - 64
+     - -2.75%, -0.54%
+     - -3.07%, -0.19%
+     - +0.94% (0.19) / -5.19% (1.04)
+   * - 3800 um 50 ps
+     - 1
+     - 3
+     - 64
+     - -2.72%, -0.53%
+     - -3.09%, -0.18%
+     - +0.65% (0.13) / -5.11% (1.02)
+   * - 3800 um 200 ps
+     - 3
+     - 3
+     - 64
+     - -2.35%, -0.54%
+     - -3.22%, -0.12%
+     - +0.35% (0.07) / -4.90% (0.98)
+
+For Y2 it drives the same buf_8 at tt_025C_1v80 with a falling input on 4 mm of met1 from a step behind Rd, and gives the move from order 6 to order 7 and the order that the step held against the next order by 0.5% would take.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Slew (ns)
+     - Driving-point delay (ps)
+     - Move from order 6 to 7 (%)
+     - The same as a share of the bound
+     - Order against the next
+     - Adopted order
+   * - 1.4
+     - 14.09
+     - 0.516
+     - 0.0154
+     - none (rule step_next: order 6 still moves at the next order by 0.516% with the step source, and no order above 6 is built)
+     - 3
+   * - 1.49
+     - 13.94
+     - 0.563
+     - 0.0165
+     - none (rule step_next: order 6 still moves at the next order by 0.563% with the step source, and no order above 6 is built)
+     - 3

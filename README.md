@@ -115,7 +115,7 @@ The rule was chosen from four candidates, compared in `reports/load.md` on the d
 
 `brwire wire --sets` chooses the order of every stage of both sets from the written libraries and writes it into the study file. The sign-off benches read the committed order and never evaluate the rule, because a rule that chose inside a bench would reject a wrong pi in a faulty copy, and the fault would stop the bench instead of failing its row. A bench checks the study file and its limits. A test holds the committed orders equal to what the rule gives now, and `brwire stages` stops if they differ. Of the 724 committed stages, 615 take order 1, 67 order 2, 25 order 3 and 17 order 4.
 
-`brwire stages` runs each stage's driver in ngspice on its pi and on its chosen load, one deck a stage for both edges, and compares the cell delay and driver transition with the capacitor-ended run of the full line. The reduction can stand only for a linear load, so its reference is the line ended by a capacitor of the receiver's value and not the receiver. Each chosen load is written as SPEF (`build/stages/ID/DESIGN.load.spef`) beside the ladder's, as a `*D_NET` with its internal nodes. Its far capacitor holds the receiver pin less the pin's own capacitance, which OpenSTA adds from Liberty. OpenSTA reads it with the stage's Verilog and SDC, and brwire fails the run on any warning or error, or when OpenSTA's wire capacitance or its own pi of the net differs from the chain written. With `--load-report` the same command also runs each stage on the load of every candidate rule and the dip stages of the map, on the full line and on each candidate's load. The map's orders come from a pool of Python processes, one a job. In the run that wrote `reports/load.md` from the sources of f60eb18, the map of 4 rules on 17592 points took 438.6 s of CPU. `reports/load.md` lists the rules compared, the map, the dip stages, every development stage with its elements and errors (a stage at its limit is marked), the pi's own error against length, and, for each driver, layer and corner, the longest stage below the first that took a higher order. That length is a finding, not a limit. The command stops with an error if the adopted rule leaves a development or dip stage outside the bound.
+`brwire stages` runs each stage's driver in ngspice on its pi and on its chosen load, one deck a stage for both edges, and compares the cell delay and driver transition with the capacitor-ended run of the full line. The reduction can stand only for a linear load, so its reference is the line ended by a capacitor of the receiver's value and not the receiver. Each chosen load is written as SPEF (`build/stages/ID/DESIGN.load.spef`) beside the ladder's, as a `*D_NET` with its internal nodes. Its far capacitor holds the receiver pin less the pin's own capacitance, which OpenSTA adds from Liberty. OpenSTA reads it with the stage's Verilog and SDC, and brwire fails the run on any warning or error, or when OpenSTA's wire capacitance or its own pi of the net differs from the chain written. With `--load-report` the same command also runs each stage on the load of every candidate rule and the dip stages of the map, on the full line and on each candidate's load. The map's orders come from a pool of Python processes, one a job. In the run that wrote `reports/load.md` from the sources of f9635ff, the map of 4 rules on 17592 points took 474.0 s of CPU, with 8 jobs. `reports/load.md` lists the rules compared, the map, the dip stages, every development stage with its elements and errors (a stage at its limit is marked), the pi's own error against length, and, for each driver, layer and corner, the longest stage below the first that took a higher order. That length is a finding, not a limit. The command stops with an error if the adopted rule leaves a development or dip stage outside the bound.
 
 ### The load gate in sign-off
 
@@ -242,6 +242,9 @@ Sign-off does not simulate `max_capacitance`, pin capacitance or a stage, so eac
 | moments of a loaded line | the closed form against the moment recursion of a 1024-section ladder, y1 to y9, and against the series written out in the test to y3 | the recursion is separate code | within 1e-5 | 1e-5 |
 | the pi of an open line | C/6, 12R/25 and 5C/6 | a formula | exact to rounding | 1e-12 |
 | linear driver of the order rule | an order-2 ladder behind 1 kohm and a 100 ps ramp in a deck of its own (`tests/cases/reduce/ladder_ramp.sp`) | yes | delay and transition within 0.0001% | 0.2% |
+| converged ladder of the order rule | the line of 3.48 kohm and 330 fF in 1024 sections behind 0.95 kohm, with a step and ramps of 30 and 250 ps (`tests/test_reduce.py`) | the same mode solve on a finer ladder | within 0.01 of the bound | 0.01 of the bound |
+| intrinsic ramp of the order rule | 60 ps between 20 and 80% with derates of 1 and 0.75, and between 30 and 70% (`tests/test_reduce.py`) | a formula | exact to rounding | 1e-12 |
+| limit-stage slews | the geometric means of hd buf_8's index slews at tt, written out (`tests/test_study.py`) | a formula | equal to four digits | equal |
 | reduced-load runs at tt_025C_1v80 | hd buf_8 with a 50 ps input on the pi of 200 um of met1 and of 3 mm of met4, both edges, against a deck of its own (`tests/cases/load/pi.sp`) | yes | cell delay and driver transition within 0.063% | 0.2% |
 | OpenSTA's pi of each reduced load | the pi of the chain written, by the three-moment formulas | a formula | within 2e-5 | 2e-5 |
 | receiver C1 and C2 at each corner | C1 and C2 turned back into charge over their windows, plus the charge before, after and past them, against the charge over the full swing of the pin capacitance's arc deck, both edges, every input pin | yes | within 0.003% | 1%, in every characterisation |
