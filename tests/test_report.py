@@ -248,7 +248,7 @@ def comparison():
     return report.Comparison(scores, "intrinsic", rules.pick(scores), grid, dips, [["next"]]), rows, units
 
 
-def test_rules_compared_by_hand():
+def test_rules_compared_written_out():
     found, rows, units = comparison()
     assert found.picked == "intrinsic"
     lines = report.comparison_lines(found, rows, units)

@@ -140,7 +140,7 @@ def test_every_limit_has_its_stages_at_its_full_length(committed, benches):
                 assert low < item.slew < high
 
 
-def test_limit_stage_slews_by_hand(committed, benches):
+def test_limit_stage_slews_written_out(committed, benches):
     # hd buf_8 at tt: sqrt(5 * 11.2939) = 7.515 ps, sqrt(11.2939 * 25.5105) = 16.97 ps and
     # sqrt(1082.04 * 1500) = 1274 ps
     limits, _ = committed
