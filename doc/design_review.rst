@@ -323,7 +323,7 @@ Stages drawn afresh and stages placed at the length limit were run through brwir
      - The order rule returns to the pi near the length limit. On buf_8 with a rising input on met1 at 3.7 to 4.0 mm, in five of the six twin and corner pairs, the linear driver with its ramp fitted on the lumped total moves by less than 0.5% from the pi to order 2, while the transistor driver on the pi misses the capacitor-ended line by up to +6.9% in delay (hdll ff, 4 mm, 20 ps) and -6.9% in transition (hdll tt). 11 of 24 figures of 12 such stages were outside the bound, and order 2 brought each within 0.35 of it. The held-out set's longest buf_8 met1 stage was 2841.5 um, so the gate could not see it.
      - high
      - Every driver, layer, corner and twin has stages at its full limit length in both sets, at both edges: the development set at a slew between the second and third of the driver's index and at one between the last two, the held-out set at one between the first two. The rule's linear driver is held against the converged ladder, with a ramp of the driver's intrinsic transition as its source, chosen from four candidates on the development set (Y1 to Y4).
-     - The project's run of ``scripts/review_limit_orders.py`` below reproduced the miss: on rising buf_8 at 3.7 and 4 mm of met1 with 20 and 100 ps inputs, the pi put 11 of 48 figures outside the bound, worst 1.379 (hdll ff, 4 mm, 20 ps, cell delay +6.90%, transition -6.88% at hdll tt), order 2 none (worst 0.349) and the adopted rule's order none (worst 0.058). The limit stages are in ``tests/cases/study/sets.json``, and ``tests/test_study.py`` holds them at every limit with their slews written out for hd buf_8 at tt. The held-out ones are judged by the load rows of both configurations at every corner. ``tests/test_study.py`` also holds the development limit stage of hdll buf_8 at ff at order 1 under the old rule and above it under the adopted one.
+     - The project's run of ``scripts/review_limit_orders.py`` below reproduced the miss: on rising buf_8 at 3.7 and 4 mm of met1 with 20 and 100 ps inputs, the pi put 11 of 48 figures outside the bound, worst 1.379 (hdll ff, 4 mm, 20 ps, cell delay +6.90%, transition -6.88% at hdll tt), order 2 none (worst 0.349) and the adopted rule's order none (worst 0.058). The limit stages are in ``tests/cases/study/sets.json``, and ``tests/test_study.py`` holds them at every limit with their slews written out for hd buf_8 at tt. The held-out ones are judged by the load rows of both configurations at every corner. ``tests/test_study.py`` also holds the development limit stage of hdll buf_8 at ff at order 1 under the old rule and above it under the adopted one. In ``reports/load.md`` the candidates ``intrinsic`` and ``step_fitted`` keep all 384 development stages and all 148 dip stages inside the bound, while ``next`` (the old rule) and ``fitted`` leave 5 development stages outside. ``intrinsic`` does so with the lower orders, a sum of 490 over the development stages against 524, so it is the adopted rule.
 
 Review of the changed order rule
 --------------------------------
