@@ -174,8 +174,9 @@ Both were timed on 2026-12-20 in a fresh clone with an empty HOME and an empty c
 | `make JOBS=2` | e9505f4 | 9 min 26 s | 16 min 48 s | characterisation with refinement 512 s, length limits 156 s, development set 236 s |
 | `.ci/run` | 637180a | 5 min 6 s | 6 min 56 s | characterisation on the committed index 160 s; the unit tests took 140 s of wall time |
 | `.ci/run` | 03e560a | 8 min 41 s | 12 min 39 s | characterisation on the committed index 149 s, the load benches 187 s and the pi-swap fault's copy 25 s; the unit tests took 217 s of wall time |
+| `.ci/run` | d8684ab | 9 min 26 s | 14 min 19 s | characterisation on the committed index 198 s, the load benches 245 s and the pi-swap fault's copy 28 s; the unit tests took 199 s of wall time |
 
-The second `.ci/run` adds the load benches of both configurations, the fault's run and the tests of the reduction, and sign-off's spec check took 66 s (hd) and 58 s (hdll) of it. `make` now also runs the development set on its pi and chosen loads, which took 144 sweeps and 65.8 s of ngspice CPU in the run that wrote `reports/load.md`, and was not timed again on two cores. A second `make JOBS=2` on the committed result left `git status` clean. The ngspice CPU of these runs is about twice what the same sweeps recorded in earlier runs (258 s for the refined characterisation in the reports written at 2dc4730, 73 s for CI at 204f4ee, when `.ci/run` took 104 s), so the machine of the day is slower, and the costs a point in the table above come from the faster runs.
+The second `.ci/run` adds the load benches of both configurations, the fault's run and the tests of the reduction, and sign-off's spec check took 66 s (hd) and 58 s (hdll) of it. `make` now also runs the development set on its pi and chosen loads, which took 144 sweeps and 65.8 s of ngspice CPU in the run that wrote `reports/load.md`, and was not timed again on two cores. A second `make JOBS=2` on the committed result left `git status` clean. The run at d8684ab adds the limit stages to the held-out set (340 stages against 292) and the tests of the changed order rule, and sign-off's spec check took 91 s (hd) and 63 s (hdll) of it. `make` now also maps the order rules and runs the development set on every compared rule's load and the dip stages. That was not timed on two cores. With 8 jobs and a warm cache, `make` took 2 min 33 s of wall time from the sources of f9635ff, of which the map took 474 s of CPU. The ngspice CPU of these runs is about twice what the same sweeps recorded in earlier runs (258 s for the refined characterisation in the reports written at 2dc4730, 73 s for CI at 204f4ee, when `.ci/run` took 104 s), so the machine of the day is slower, and the costs a point in the table above come from the faster runs.
 
 ### Sign-off figures
 
@@ -201,24 +202,24 @@ The cell furthest from the kit is buf_8 at ss on both twins. Sign-off names it a
 
 buf_8 is already low at tt, and 8 fF from its internal node and from its output to VGND raises it to 1.018 (hd) and 0.973 (hdll), as wiring capacitance that the netlists lack would. That capacitance moves ss/tt by at most 0.02. The rest belongs to the ss process section of the combined models: every cell falls against the kit by 8 to 19% from tt to ss with them, and moves by -6 to +8% with the older set. Against the older set, the combined tt section gives figures 7 to 10% larger at tt and at the temperature and supply of ss alike, and the ss section 3 to 12% smaller. The combined models are kept, and every characterisation report states this. The run is tabulated in full in `doc/design_review.rst`.
 
-The load rows of both configurations, from the same `.ci/run` at 03e560a. A figure is the worst share of the bound over the held-out stages of its cell and corner, with its error, the stage it falls on and that stage's committed order. Every row holds at all three corners, and the fault `pi_swap` was caught by `load_delay_buf_8` at 3.6 to 10.3 times the bound.
+The load rows of both configurations, from the `.ci/run` at d8684ab. A figure is the worst share of the bound over the held-out stages of its cell and corner, with its error, the stage it falls on and that stage's committed order. Every row holds at all three corners, and the fault `pi_swap` was caught by `load_delay_buf_8` at 3.48 to 4.36 times the bound.
 
 | Twin | Cell | Corner | Stages | load_delay | at | load_slew | at |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| hd | inv_2 | tt_025C_1v80 | 26 | 0.009 (-0.04%, -0.04 ps) | met1 held_out1 rise, order 1 | 0.051 (+0.25%, +0.54 ps) | met1 held_out4 rise, order 1 |
-| hd | inv_2 | ss_n40C_1v44 | 24 | 0.012 (+0.06%, +1.52 ps) | met4 held_out5 fall, order 1 | 0.037 (+0.19%, +0.71 ps) | met1 held_out4 rise, order 1 |
-| hd | inv_2 | ff_100C_1v95 | 24 | 0.008 (+0.04%, +0.13 ps) | met1 held_out4 fall, order 1 | 0.049 (+0.25%, +0.47 ps) | met1 held_out4 rise, order 1 |
-| hd | buf_8 | tt_025C_1v80 | 26 | 0.029 (-0.14%, -0.21 ps) | met1 held_out5 fall, order 3 | 0.061 (+0.30%, +0.20 ps) | met1 held_out5 fall, order 3 |
-| hd | buf_8 | ss_n40C_1v44 | 24 | 0.023 (+0.11%, +0.56 ps) | met1 held_out5 rise, order 1 | 0.099 (+0.50%, +3.65 ps) | met1 held_out5 rise, order 1 |
-| hd | buf_8 | ff_100C_1v95 | 24 | 0.318 (-1.59%, -2.49 ps) | met1 held_out5 rise, order 1 | 0.111 (-0.56%, -1.20 ps) | met1 held_out5 rise, order 1 |
-| hdll | inv_2 | tt_025C_1v80 | 24 | 0.005 (-0.02%, -0.13 ps) | met4 held_out5 fall, order 1 | 0.025 (+0.13%, +0.32 ps) | met1 held_out4 rise, order 1 |
-| hdll | inv_2 | ss_n40C_1v44 | 24 | 0.005 (+0.02%, +0.05 ps) | met1 held_out4 rise, order 1 | 0.012 (+0.06%, +0.24 ps) | met1 held_out0 fall, order 1 |
-| hdll | inv_2 | ff_100C_1v95 | 24 | 0.007 (+0.03%, +0.10 ps) | met1 held_out5 fall, order 1 | 0.112 (+0.56%, +1.97 ps) | met1 held_out5 rise, order 1 |
-| hdll | buf_8 | tt_025C_1v80 | 24 | 0.212 (-1.06%, -2.29 ps) | met1 held_out5 rise, order 1 | 0.082 (-0.41%, -1.20 ps) | met1 held_out5 rise, order 1 |
-| hdll | buf_8 | ss_n40C_1v44 | 24 | 0.008 (-0.04%, -0.11 ps) | met1 held_out4 fall, order 1 | 0.021 (+0.11%, +0.19 ps) | met1 held_out5 fall, order 2 |
-| hdll | buf_8 | ff_100C_1v95 | 24 | 0.543 (-2.72%, -2.54 ps) | met1 held_out5 rise, order 1 | 0.124 (-0.62%, -1.57 ps) | met1 held_out5 rise, order 1 |
+| hd | inv_2 | tt_025C_1v80 | 30 | 0.016 (-0.08%, -0.17 ps) | met1 held_out_limit_fast rise, order 2 | 0.081 (+0.41%, +5.49 ps) | met1 held_out_limit_fast fall, order 1 |
+| hd | inv_2 | ss_n40C_1v44 | 28 | 0.017 (-0.09%, -0.36 ps) | met1 held_out_limit_fast rise, order 2 | 0.037 (+0.19%, +0.71 ps) | met1 held_out4 rise, order 1 |
+| hd | inv_2 | ff_100C_1v95 | 28 | 0.015 (-0.08%, -0.14 ps) | met1 held_out_limit_fast rise, order 2 | 0.097 (+0.49%, +6.34 ps) | met1 held_out_limit_fast fall, order 1 |
+| hd | buf_8 | tt_025C_1v80 | 30 | 0.074 (-0.37%, -0.54 ps) | met1 held_out5 fall, order 2 | 0.081 (+0.41%, +0.27 ps) | met1 held_out_limit_fast fall, order 3 |
+| hd | buf_8 | ss_n40C_1v44 | 28 | 0.022 (+0.11%, +0.56 ps) | met1 held_out5 rise, order 1 | 0.099 (+0.50%, +3.65 ps) | met1 held_out5 rise, order 1 |
+| hd | buf_8 | ff_100C_1v95 | 28 | 0.023 (-0.11%, -0.10 ps) | met1 held_out_limit_fast fall, order 3 | 0.083 (+0.41%, +0.26 ps) | met1 held_out_limit_fast fall, order 3 |
+| hdll | inv_2 | tt_025C_1v80 | 28 | 0.009 (-0.04%, -0.09 ps) | met1 held_out_limit_fast rise, order 2 | 0.046 (+0.23%, +3.18 ps) | met1 held_out_limit_fast fall, order 1 |
+| hdll | inv_2 | ss_n40C_1v44 | 28 | 0.009 (-0.05%, -0.22 ps) | met1 held_out_limit_fast rise, order 2 | 0.012 (+0.06%, +0.24 ps) | met1 held_out0 fall, order 1 |
+| hdll | inv_2 | ff_100C_1v95 | 28 | 0.011 (+0.06%, +0.26 ps) | met1 held_out_limit_fast fall, order 1 | 0.112 (+0.56%, +1.97 ps) | met1 held_out5 rise, order 1 |
+| hdll | buf_8 | tt_025C_1v80 | 28 | 0.022 (-0.11%, -0.12 ps) | met1 held_out_limit_fast rise, order 4 | 0.077 (+0.38%, +2.13 ps) | met4 held_out_limit_fast rise, order 1 |
+| hdll | buf_8 | ss_n40C_1v44 | 28 | 0.054 (-0.27%, -0.98 ps) | met1 held_out5 fall, order 1 | 0.362 (-1.81%, -3.27 ps) | met1 held_out5 fall, order 1 |
+| hdll | buf_8 | ff_100C_1v95 | 28 | 0.032 (-0.16%, -0.14 ps) | met1 held_out4 fall, order 1 | 0.063 (+0.31%, +1.44 ps) | met4 held_out_limit_fast rise, order 1 |
 
-The largest errors fall on buf_8's rising edge on the longest met1 lines, where the rule keeps the pi because its linear driver moves by less than 0.5% at order 2, while the transistor's delay on the pi is up to 2.7% short of the full line's. The development set shows the same at 0.32 of the bound at most (`reports/load.md`).
+Under the rule before X1 the worst of these rows was 0.543, on rising hdll buf_8 at ff on the longest drawn met1 stage (2841.5 um, order 1), and the limit stages were not in the set. The worst now is 0.362, on a falling hdll buf_8 stage at ss of order 1. The largest move at the limit is in the driver transition of inv_2's falling edge (up to 6.34 ps, 0.097 of the bound), where the rule keeps the pi.
 
 ### Wires and direct runs
 
