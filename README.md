@@ -219,7 +219,7 @@ The load rows of both configurations, from the `.ci/run` at d8684ab. A figure is
 | hdll | buf_8 | ss_n40C_1v44 | 28 | 0.054 (-0.27%, -0.98 ps) | met1 held_out5 fall, order 1 | 0.362 (-1.81%, -3.27 ps) | met1 held_out5 fall, order 1 |
 | hdll | buf_8 | ff_100C_1v95 | 28 | 0.032 (-0.16%, -0.14 ps) | met1 held_out4 fall, order 1 | 0.063 (+0.31%, +1.44 ps) | met4 held_out_limit_fast rise, order 1 |
 
-Under the rule before X1 the worst of these rows was 0.543, on rising hdll buf_8 at ff on the longest drawn met1 stage (2841.5 um, order 1), and the limit stages were not in the set. The worst now is 0.362, on a falling hdll buf_8 stage at ss of order 1. The largest move at the limit is in the driver transition of inv_2's falling edge (up to 6.34 ps, 0.097 of the bound), where the rule keeps the pi.
+Under the rule before X1 the worst of these rows was 0.543, on rising hdll buf_8 at ff on 2018.9 um of met1 at order 1, a stage that now takes order 3, and the limit stages were not in the set. The worst now is 0.362, on a falling hdll buf_8 stage at ss of order 1. The largest move at the limit is in the driver transition of inv_2's falling edge (up to 6.34 ps, 0.097 of the bound), where the rule keeps the pi.
 
 ### Wires and direct runs
 
