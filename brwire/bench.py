@@ -3,9 +3,8 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import kit, stage, study
+from . import kit, reduce, stage, study
 from .corners import CELLS, CORNERS, TWINS, full_name
-from .grid import BOUND_PCT, BOUND_PS
 
 ENVIRONMENT = ("SIGNOFF_CORNER", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
 LOAD_FIGURES = {"load_delay": "cell_delay", "load_slew": "driver_transition"}
@@ -74,9 +73,9 @@ def _read(name, path):
 # errors as shares of the bound
 
 def share(value, reference, time_unit_s):
-    """Distance from the reference as a share of 5% of it or 2 ps, whichever is larger."""
-    bound = max(abs(reference) * BOUND_PCT / 100, BOUND_PS * 1e-12 / time_unit_s)
-    return abs(value - reference) / bound
+    """Distance from the reference as a share of 5% of it or 2 ps, whichever is larger, in library time units."""
+    ps = time_unit_s / 1e-12
+    return reduce.share(value * ps, reference * ps)
 
 
 @dataclass(frozen=True)

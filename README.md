@@ -111,7 +111,7 @@ The rule was chosen from four candidates, compared in `reports/load.md` on the d
 | intrinsic | a ramp of the table's transition at its smallest load | the converged ladder | 0.1 of the bound |
 | step_fitted | a step and the fitted ramp, each of which must hold | the converged ladder | 0.1 of the bound |
 
-`next` was the rule up to commit a49962f. On rising buf_8 at 3.7 to 4 mm of met1 the fitted ramp lasts 188 to 254 ps at tt and ff, against 16 to 20 ps for the intrinsic ramp (`scripts/review_limit_orders.py`, see `doc/design_review.rst`). That is long enough that the driving point follows the ramp and the pi looks like order 2 and like the ladder, so `next` and `fitted` keep the pi there, and the transistor on it misses the full line by up to 1.39 of the bound (hdll buf_8 at ff, 4 mm of met1, 16.97 ps, cell delay +6.9%). `intrinsic` and `step_fitted` keep every development and dip stage inside the bound, and `intrinsic` does so with the lower orders (a sum of 490 over the 384 development stages against 524), so it is the rule. The figures are those of the load report written by `make` from the sources of the commit that adopted it.
+`next` was the rule up to commit a49962f. On rising buf_8 at 3.7 to 4 mm of met1 the fitted ramp lasts 188 to 254 ps at tt and ff, against 16 to 20 ps for the intrinsic ramp (`scripts/review_limit_orders.py`, see `doc/design_review.rst`). That is long enough that the driving point follows the ramp and the pi looks like order 2 and like the ladder, so `next` and `fitted` keep the pi there, and the transistor on it misses the full line by up to 1.39 of the bound (hdll buf_8 at ff, 4 mm of met1, 16.97 ps, cell delay +6.9%). `intrinsic` and `step_fitted` keep every development and dip stage inside the bound, and `intrinsic` does so with the lower orders (a sum of 490 over the 384 development stages against 524), so it is the rule. The figures are those of `reports/load.md`.
 
 `brwire wire --sets` chooses the order of every stage of both sets from the written libraries and writes it into the study file. The sign-off benches read the committed order and never evaluate the rule, because a rule that chose inside a bench would reject a wrong pi in a faulty copy, and the fault would stop the bench instead of failing its row. A bench checks the study file and its limits. A test holds the committed orders equal to what the rule gives now, and `brwire stages` stops if they differ. Of the 724 committed stages, 615 take order 1, 67 order 2, 25 order 3 and 17 order 4.
 
