@@ -34,10 +34,9 @@ def map_lengths(limit):
 
 def map_slews(bench, limit):
     """MAP_SLEWS slews at the middles of equal log strata of the driver's index."""
-    probe = stage_of(limit.twin, limit.corner, limit.cell, limit.layer, limit.length_um, limit.input_slew, "rise")
-    slews, _ = study._index_values(bench, probe)
+    slews = study.index_slews(bench, limit.cell, limit.layer)
     low, high = math.log(slews[0]), math.log(slews[-1])
-    return tuple(study._round_slew(math.exp(low + (k + 0.5) / MAP_SLEWS * (high - low))) for k in range(MAP_SLEWS))
+    return tuple(study.round_slew(math.exp(low + (k + 0.5) / MAP_SLEWS * (high - low))) for k in range(MAP_SLEWS))
 
 
 @dataclass(frozen=True)

@@ -90,9 +90,14 @@ def load_limit(bench, cell, layer):
     return floor_length(length)
 
 
-def last_slew(bench, cell, layer):
+def index_slews(bench, cell, layer):
+    """The input slews of the driver's tables, rising."""
     probe = stage_of(bench.twin, bench.corner, cell, layer, wire.LENGTH_MIN_UM, 1.0, "rise")
-    return _index_values(bench, probe)[0][-1]
+    return _index_values(bench, probe)[0]
+
+
+def last_slew(bench, cell, layer):
+    return index_slews(bench, cell, layer)[-1]
 
 
 def _worst_far_transition(result):
@@ -206,19 +211,18 @@ def grid_problem(bench, stage):
     return None
 
 
-def _round_slew(value):
+def round_slew(value):
     return float(f"{value:.{SLEW_DIGITS}g}")
 
 
 def limit_slew(bench, limit, index):
     """The geometric mean of the driver's index slews at index and the one above it."""
-    probe = stage_of(limit.twin, limit.corner, limit.cell, limit.layer, limit.length_um, limit.input_slew, "rise")
-    slews, _ = _index_values(bench, probe)
+    slews = index_slews(bench, limit.cell, limit.layer)
     position = index % len(slews) if -len(slews) <= index < len(slews) else None
     if position is None or position + 1 >= len(slews):
         raise StudyError(f"{' '.join(limit.key())}: the driver's index of {len(slews)} slews has no slew {index} "
                          f"with one above it")
-    return _round_slew(math.sqrt(slews[position] * slews[position + 1]))
+    return round_slew(math.sqrt(slews[position] * slews[position + 1]))
 
 
 def draw(limits, benches, seed=SEED):
@@ -235,8 +239,7 @@ def draw(limits, benches, seed=SEED):
     chosen = []
     for limit in limits:
         bench = benches[(limit.twin, limit.corner)]
-        probe = stage_of(limit.twin, limit.corner, limit.cell, limit.layer, limit.length_um, limit.input_slew, "rise")
-        slews, _ = _index_values(bench, probe)
+        slews = index_slews(bench, limit.cell, limit.layer)
         low_length, high_length = math.log(wire.LENGTH_MIN_UM), math.log(limit.length_um)
         low_slew, high_slew = math.log(slews[0]), math.log(slews[-1])
         strata = 2 * PAIRS_PER_SET
@@ -253,7 +256,7 @@ def draw(limits, benches, seed=SEED):
                     length = floor_length(math.exp(low_length + share * (high_length - low_length)))
                     length = min(max(length, wire.LENGTH_MIN_UM), limit.length_um)
                     share = (slew_order[name][pair] + generator.uniform()) / PAIRS_PER_SET
-                    slew = _round_slew(math.exp(low_slew + share * (high_slew - low_slew)))
+                    slew = round_slew(math.exp(low_slew + share * (high_slew - low_slew)))
                     slew = min(max(slew, slews[0]), slews[-1])
                     stages = [stage_of(limit.twin, limit.corner, limit.cell, limit.layer, length, slew, edge)
                               for edge in EDGES]

@@ -45,7 +45,7 @@ def test_map_lengths_of_a_limit_below_the_knee_stop_at_it():
 
 def test_map_slews_lie_evenly_inside_the_index_and_off_it(bench):
     slews = rules.map_slews(bench, limit(4000.0))
-    index = study._index_values(bench, stage_of(*KEY, 4000.0, 1.0, "rise"))[0]
+    index = study.index_slews(bench, "buf_8", "met1")
     assert len(slews) == rules.MAP_SLEWS
     assert index[0] < slews[0] and slews[-1] < index[-1]
     assert not any(study.on_grid(slew, index) for slew in slews)
