@@ -1,6 +1,6 @@
 # Moment-matched loads of the development set
 
-Written by `brwire stages --sets tests/cases/study/sets.json --set dev --out build/stages --report reports/stages.md --load-report reports/load.md --plot build/load_pi_errors.png` from the sources of commit 015e281.
+Written by `brwire stages --sets tests/cases/study/sets.json --set dev --out build/stages --report reports/stages.md --load-report reports/load.md --plot build/load_pi_errors.png` from the sources of commit 5fbcb71.
 
 Each stage's line, ended by the receiver's written pin capacitance, is reduced to an RC ladder C1, R1, C2, ... C(q+1) seen from the driver, which matches the first 2q+1 moments of the driving-point admittance. The moments come in closed form from the line's ABCD matrix, and the ladder is the Cauer realisation at infinity of the [q/q] Pade approximant of Y(s)/s, computed in exact rational arithmetic. Order 1 is the pi. The order is the lowest at which the driving-point delay and transition of the linear driver on the load come within 0.1 of the bound (5% or 2 ps, whichever is larger) of the same driver's on the converged ladder, with a ramp of the table's transition at its smallest load as the source. The linear driver is Rd, the table's slope of transition against load at the stage's slew and total capacitance times the derate over ln((1 - first) / (1 - last)) of the slew thresholds, behind a source. The fitted ramp is the one whose transition behind Rd on the lumped total capacitance is the table's there, the intrinsic ramp is a straight ramp whose own transition is the table's at the stage's slew and the smallest load of the index, and the step has no duration. The converged ladder doubles its sections from 32 until the linear driver's figures move by less than 0.01 of the bound, and the finer one is taken. Above order 6 the rule stops with an error. The orders were chosen when the sets were drawn and are read from the study file. A line with no resistance would take the lumped total capacitance, and 0 of these 384 stages did.
 

@@ -1,6 +1,6 @@
 # The two-piece receiver on the short development stages
 
-Written by `brwire receiver --sets tests/cases/study/sets.json --set dev --longest 300.0 --report reports/receiver.md` from the sources of commit 015e281.
+Written by `brwire receiver --sets tests/cases/study/sets.json --set dev --longest 300.0 --report reports/receiver.md` from the sources of commit 5fbcb71.
 
 Liberty's receiver model gives an input pin two capacitances for each edge of its input, C1 while the input moves from its start to the delay threshold and C2 after it, each a curve over the input transition. The receiver of every stage is pin A of inv_2 of the same twin, and its input edge is the edge of the driver's output. In ngspice the two-piece receiver is C1 from the far end to ground and C2 - C1 from the far end to a hold node. A behavioural source holds that node at min(v(far), vth) for a rising far end and at max(v(far), vth) for a falling one, where vth is the library's input threshold of that edge (50% of vdd). Below the threshold the hold node follows the far end, so C2 - C1 carries no current, and past it the node stands still and the far end sees C2. A capacitor valued by an expression of its own voltage would hang ngspice at the simulator's tolerances and is not used. One deck runs both edges of a stage, so both capacitors and the source that selects min or max are altered before each edge's transient. The decks of the other two endings are those of the stage report.
 

@@ -1,6 +1,6 @@
 # Characterisation of sky130_fd_sc_hdll__ff_100C_1v95
 
-Written by `brwire characterize --twin hdll --corner ff_100C_1v95 --cells inv_2 buf_8 --refine --out lib --report reports/sky130_fd_sc_hdll__ff_100C_1v95.md` from the sources of commit 015e281.
+Written by `brwire characterize --twin hdll --corner ff_100C_1v95 --cells inv_2 buf_8 --refine --out lib --report reports/sky130_fd_sc_hdll__ff_100C_1v95.md` from the sources of commit 5fbcb71.
 
 Each table is measured by the kit header's thresholds with a slew derate of 0.75. The grid starts at 8 by 8 points and is refined on the midpoint of every interval and the centre of every grid cell, where a miss of more than 0.6 of the bound (5% or 2 ps, whichever is larger) splits the interval, for at most 4 rounds. A run on a committed index tests no point.
 

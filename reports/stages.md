@@ -1,6 +1,6 @@
 # Direct runs of the development set
 
-Written by `brwire stages --sets tests/cases/study/sets.json --set dev --out build/stages --report reports/stages.md --load-report reports/load.md --plot build/load_pi_errors.png` from the sources of commit 015e281.
+Written by `brwire stages --sets tests/cases/study/sets.json --set dev --out build/stages --report reports/stages.md --load-report reports/load.md --plot build/load_pi_errors.png` from the sources of commit 5fbcb71.
 
 Each stage is a driver's arc on a uniform line of N identical pi sections, R/N with C/(2N) at each end, ended either by the A pin of inv_2 of the same twin or by a capacitor equal to that pin's written capacitance. The receiver's output Y carries the load at which that capacitance was measured. The input is a straight ramp by the header's slew thresholds and derate. Delays run from the input threshold of the input to the output threshold at the driving point (cell delay) and at the far end. Transitions are the times between the header's slew thresholds divided by the derate. All figures are in ps. A run whose far-end transition passes the header's default_max_transition stops the command before any report is written, so none of these does.
 

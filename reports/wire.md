@@ -1,6 +1,6 @@
 # Wires and length limits
 
-Written by `brwire wire --corners tt_025C_1v80 ss_n40C_1v44 ff_100C_1v95 --sets tests/cases/study/sets.json --report reports/wire.md` from the sources of commit 015e281.
+Written by `brwire wire --corners tt_025C_1v80 ss_n40C_1v44 ff_100C_1v95 --sets tests/cases/study/sets.json --report reports/wire.md` from the sources of commit 5fbcb71.
 
 A wire is a uniform line on one layer at the layer's minimum width. Its resistance per micron is RPERSQ over the width and its capacitance per micron is CPERSQDIST times the width plus twice EDGECAPACITANCE, each read from the technology LEF of the corner's RC corner at the line given.
 
