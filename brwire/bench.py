@@ -8,6 +8,7 @@ from .corners import CELLS, CORNERS, TWINS, full_name
 
 ENVIRONMENT = ("SIGNOFF_CORNER", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
 LOAD_FIGURES = {"load_delay": "cell_delay", "load_slew": "driver_transition"}
+PI_FIGURES = {"pi_delay": "cell_delay", "pi_slew": "driver_transition"}
 
 
 class BenchError(Exception):
@@ -110,15 +111,15 @@ def worst(points):
 
 # the load gate
 
-def load_points(entries, lines, loads, time_unit_s):
-    """Points of each load figure: the driving point on the chosen load against the capacitor-ended line.
+def load_points(entries, lines, loads, time_unit_s, figures=LOAD_FIGURES):
+    """Points of each named figure: the driving point on a reduced load against the capacitor-ended line.
 
-    entries are (id, order) in the order of the runs, lines the capacitor-ended runs, loads the figures of
-    each stage's load.
+    entries are (id, order of the load run) in the order of the runs, lines the capacitor-ended runs, loads the
+    figures of each stage's load.
     """
-    points = {name: [] for name in LOAD_FIGURES}
+    points = {name: [] for name in figures}
     for (identity, order), line, load in zip(entries, lines, loads, strict=True):
-        for name, figure in LOAD_FIGURES.items():
+        for name, figure in figures.items():
             reference = line.figures[figure]
             value = load[figure]
             points[name].append(Point(identity, order, reference, value, share(value, reference, time_unit_s),
@@ -147,14 +148,24 @@ def run_load_gate(sets, benches, runner, twin, corner, cell, name="held_out"):
     lines = stage.run_stages(benches, [item for _, item in picked], runner, "full lines", ("capacitor",))
     loads = stage.run_loads(benches, requests, runner, "chosen loads")
     figures = [next(iter(result.values())) for result in loads]
-    return entries, load_points(entries, [result.runs["capacitor"] for result in lines], figures,
-                                bench.header.time_unit_s)
+
+    # the pi of a stage of a higher order runs in decks of its own, so the chosen loads' decks stay as they were
+    higher = [(item, {"pi": study.load_of(bench, item, 1)})
+              for (_, item), (_, order) in zip(picked, entries) if order != 1]
+    found = iter(stage.run_loads(benches, higher, runner, "pi loads") if higher else [])
+    pis = [figure if order == 1 else next(found)["pi"] for (_, order), figure in zip(entries, figures)]
+
+    references = [result.runs["capacitor"] for result in lines]
+    unit = bench.header.time_unit_s
+    points = load_points(entries, references, figures, unit)
+    points.update(load_points([(identity, 1) for identity, _ in entries], references, pis, unit, PI_FIGURES))
+    return entries, points, dict(picked)
 
 
 def load_lines(points):
     """What the bench prints: each figure's worst share, its error in percent and ps, and where it falls."""
     lines = []
-    for name, found in ((name, worst(points[name])) for name in LOAD_FIGURES):
+    for name, found in ((name, worst(points[name])) for name in points):
         lines += [
             f"{name} = {found.share:.4f}",
             f"{name}_error_pct = {found.error_pct:.4f}",
@@ -162,4 +173,20 @@ def load_lines(points):
             f"worst {name} at {found.identity}: order {found.order}, full line "
             f"{found.reference * found.time_unit_s / 1e-12:.2f} ps, load {found.value * found.time_unit_s / 1e-12:.2f} ps",
         ]
+    return lines
+
+
+def outside_lines(points, stages):
+    """Every point outside the bound, with its stage's layer, length and slew."""
+    lines = []
+    for name, found in points.items():
+        for point in found:
+            if point.share <= 1:
+                continue
+            if point.identity not in stages:
+                raise BenchError(f"{name} at {point.identity}: no such held-out stage")
+            item = stages[point.identity]
+            lines.append(f"outside {name} at {point.identity}: {point.share:.4f} of the bound "
+                         f"({point.error_pct:+.2f}%), {item.layer} {item.length_um:g} um, slew "
+                         f"{item.slew * point.time_unit_s / 1e-12:.4g} ps")
     return lines

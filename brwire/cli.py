@@ -353,14 +353,14 @@ def _bench(args):
     built = bench.signoff_bench(args.twin, args.cell, signoff, Path(args.lib_dir))
     benches = {(args.twin, signoff.corner): built}
     runner = _runner(args)
-    entries, points = bench.run_load_gate(args.sets, benches, runner, args.twin, signoff.corner, args.cell)
+    entries, points, stages = bench.run_load_gate(args.sets, benches, runner, args.twin, signoff.corner, args.cell)
     orders = {}
     for _, order in entries:
         orders[order] = orders.get(order, 0) + 1
     print(f"{args.twin} {args.cell} {signoff.corner}: {len(entries)} held-out stages on their committed loads "
-          f"({', '.join(f'order {order} {count}' for order, count in sorted(orders.items()))}) against the full "
-          f"line ended by {built.receiver_capacitance * built.header.cap_unit_f / 1e-15:.4g} fF")
-    for line in bench.load_lines(points):
+          f"({', '.join(f'order {order} {count}' for order, count in sorted(orders.items()))}) and on the pi, "
+          f"against the full line ended by {built.receiver_capacitance * built.header.cap_unit_f / 1e-15:.4g} fF")
+    for line in bench.load_lines(points) + bench.outside_lines(points, stages):
         print(line)
     print(f"brwire: {runner.total.sweeps} sweeps, {runner.total.cached} from the cache, "
           f"{runner.total.spent_s:.1f} s ngspice cpu in this run", file=sys.stderr)
@@ -453,7 +453,7 @@ def _parsers():
                                    description="Run a sign-off bench at SIGNOFF_CORNER on SIGNOFF_HEADER and "
                                                "SIGNOFF_NETLIST and print its figures as name = value.")
     benching.add_argument("kind", choices=("load",), help="load: the held-out stages on their committed loads "
-                                                          "against the capacitor-ended line")
+                                                          "and on the pi against the capacitor-ended line")
     benching.add_argument("--twin", required=True, help=f"cell library twin ({', '.join(TWINS)})")
     benching.add_argument("--cell", required=True, help=f"driver cell, by short name ({', '.join(CELLS)})")
     benching.add_argument("--sets", default="tests/cases/study/sets.json", help="study file (default: "

@@ -3,7 +3,9 @@ from dataclasses import dataclass
 from pathlib import Path
 
 CONFIGURATIONS = ("brwire_hd", "brwire_hdll")
-ACCURACY_SPEC = re.compile(r"^(ceff_\w*|pi_\w*|load_\w*|paths\w*)$")
+# a pi row judges the pi alone, whose misses belong to its form and may stand here; the load rows judge the
+# written load and never may
+ACCURACY_SPEC = re.compile(r"^(ceff_\w*|load_\w*|paths\w*)$")
 ROW = re.compile(r"^(?P<key>\S+)\s+(?P<reason>\S.*)$")
 
 

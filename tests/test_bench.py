@@ -6,7 +6,8 @@ from types import SimpleNamespace
 import pytest
 
 from brwire import bench, cli, kit, stage
-from brwire.bench import ENVIRONMENT, BenchError, Point, Signoff, load_lines, load_points, share, worst
+from brwire.bench import (ENVIRONMENT, PI_FIGURES, BenchError, Point, Signoff, load_lines, load_points, outside_lines,
+                          share, worst)
 
 SETS = Path(__file__).parent / "cases" / "study" / "sets.json"
 TT = "tt_025C_1v80"
@@ -124,6 +125,37 @@ def test_load_lines_print_the_worst_of_each_figure():
         "load_slew_error_ps = -0.9000",
         "worst load_slew at b-fall: order 2, full line 30.00 ps, load 29.10 ps",
     ]
+
+
+def test_pi_points_take_their_own_names_and_figures():
+    points = load_points(ENTRIES, LINES, LOADS, NS, PI_FIGURES)
+    assert sorted(points) == ["pi_delay", "pi_slew"]
+    assert [(item.reference, item.value) for item in points["pi_delay"]] == [(0.100, 0.103), (0.020, 0.021)]
+    assert [(item.reference, item.value) for item in points["pi_slew"]] == [(0.200, 0.198), (0.030, 0.0291)]
+
+
+# shares of 0.9999, exactly 1 and 1.0001 of the bound
+EDGE_POINTS = {"pi_slew": [Point("in", 1, 0.100, 0.104999, 0.9999, NS), Point("on", 1, 0.100, 0.105, 1.0, NS),
+                           Point("out", 1, 0.100, 0.095, 1.0001, NS)]}
+EDGE_STAGES = {
+    "in": SimpleNamespace(layer="met4", length_um=500.0, slew=0.02),
+    "on": SimpleNamespace(layer="met1", length_um=1000.0, slew=0.02),
+    "out": SimpleNamespace(layer="met1", length_um=2000.5, slew=0.02551),
+}
+
+
+def test_outside_lines_name_each_point_past_the_bound():
+    assert outside_lines(EDGE_POINTS, EDGE_STAGES) == [
+        "outside pi_slew at out: 1.0001 of the bound (-5.00%), met1 2000.5 um, slew 25.51 ps"]
+    backwards = {"pi_slew": EDGE_POINTS["pi_slew"][::-1]}
+    assert outside_lines(backwards, EDGE_STAGES) == outside_lines(EDGE_POINTS, EDGE_STAGES)
+    assert outside_lines({"pi_slew": EDGE_POINTS["pi_slew"][:2]}, EDGE_STAGES) == []
+
+
+def test_outside_point_of_no_stage_is_an_error():
+    kept = {key: value for key, value in EDGE_STAGES.items() if key != "out"}
+    with pytest.raises(BenchError, match="pi_slew at out: no such held-out stage"):
+        outside_lines(EDGE_POINTS, kept)
 
 
 def test_load_lines_figures_read_as_name_and_number():
@@ -313,6 +345,51 @@ def test_driver_without_held_out_stages_is_refused(small_sets):
         bench.run_load_gate(small_sets, benches, None, "hd", TT, "buf_8")
 
 
+def test_pi_of_a_stage_of_higher_order_is_run_and_the_pi_of_order_1_is_its_load(small_sets, monkeypatch):
+    # each fake run gives the cell delay as the load's count of capacitors and the transition as its first
+    # capacitor, so a pi (2) and an order-2 load (3) tell apart; the full line gives 10 and 20
+    calls = []
+
+    def run_stages(benches, stages, runner, phase, terminations):
+        return [SimpleNamespace(runs={"capacitor": SimpleNamespace(figures={"cell_delay": 10.0,
+                                                                           "driver_transition": 20.0})})
+                for _ in stages]
+
+    def run_loads(benches, requests, runner, phase):
+        calls.append((phase, [(item.name, sorted(loads)) for item, loads in requests]))
+        return [{name: {"cell_delay": float(len(load.capacitances)), "driver_transition": load.capacitances[0]}
+                 for name, load in loads.items()} for _, loads in requests]
+
+    monkeypatch.setattr(stage, "run_stages", run_stages)
+    monkeypatch.setattr(stage, "run_loads", run_loads)
+    benches = {("hd", TT): stage.Bench.load("hd", TT)}
+    entries, points, stages = bench.run_load_gate(small_sets, benches, None, "hd", TT, "inv_2")
+
+    higher = "hd-inv_2-tt_025C_1v80-met1-held_out5-rise"
+    assert dict(entries) == {"hd-inv_2-tt_025C_1v80-met1-held_out0-rise": 1,
+                             "hd-inv_2-tt_025C_1v80-met1-held_out0-fall": 1, higher: 2,
+                             "hd-inv_2-tt_025C_1v80-met1-held_out5-fall": 1}
+    assert sorted(stages) == sorted(dict(entries))
+
+    # one run of the chosen loads, then the pi of the order-2 stage alone
+    assert [phase for phase, _ in calls] == ["chosen loads", "pi loads"]
+    assert calls[1][1] == [(stages[higher].name, ["pi"])]
+
+    delays = {name: {item.identity: item.value for item in points[name]} for name in ("load_delay", "pi_delay")}
+    assert delays["load_delay"][higher] == 3.0
+    assert delays["pi_delay"][higher] == 2.0
+    for identity, order in entries:
+        if order == 1:
+            assert delays["pi_delay"][identity] == delays["load_delay"][identity] == 2.0
+    assert all(item.order == 1 for item in points["pi_delay"] + points["pi_slew"])
+
+    # the transition is the pi's near capacitor, which is smaller than the order-2 load's first one
+    slews = {name: {item.identity: item.value for item in points[name]} for name in ("load_slew", "pi_slew")}
+    assert slews["pi_slew"][higher] > slews["load_slew"][higher]
+    assert [item.reference for item in points["pi_delay"]] == [10.0] * 4
+    assert [item.reference for item in points["pi_slew"]] == [20.0] * 4
+
+
 def test_command_outside_signoff_stops_with_the_variables(tmp_path, capsys, monkeypatch):
     for name in ENVIRONMENT:
         monkeypatch.delenv(name, raising=False)
@@ -337,18 +414,19 @@ def test_command_prints_shares_within_the_bound(small_sets, tmp_path, capsys, mo
                      "--cache", str(tmp_path / "cache"), "--runs", str(tmp_path / "run")]) == 0
     out = capsys.readouterr().out
     print(out)
-    assert f"hd inv_2 {TT}: 4 held-out stages on their committed loads (order 1 3, order 2 1)" in out
+    assert f"hd inv_2 {TT}: 4 held-out stages on their committed loads (order 1 3, order 2 1) and on the pi" in out
     figures = {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", out, re.MULTILINE)}
-    assert sorted(figures) == sorted(f"{name}{suffix}" for name in ("load_delay", "load_slew")
+    assert sorted(figures) == sorted(f"{name}{suffix}" for name in ("load_delay", "load_slew", "pi_delay", "pi_slew")
                                      for suffix in ("", "_error_pct", "_error_ps"))
+    assert "outside" not in out
 
     orders = {"hd-inv_2-tt_025C_1v80-met1-held_out0-rise": 1, "hd-inv_2-tt_025C_1v80-met1-held_out0-fall": 1,
               "hd-inv_2-tt_025C_1v80-met1-held_out5-rise": 2, "hd-inv_2-tt_025C_1v80-met1-held_out5-fall": 1}
-    for name in ("load_delay", "load_slew"):
+    for name in ("load_delay", "load_slew", "pi_delay", "pi_slew"):
         found = re.search(rf"^worst {name} at (\S+): order (\d), full line (\S+) ps, load (\S+) ps$", out, re.MULTILINE)
         assert found, name
         identity, order, reference_ps, value_ps = found[1], int(found[2]), float(found[3]), float(found[4])
-        assert orders[identity] == order
+        assert order == (1 if name.startswith("pi_") else orders[identity])
 
         # the bound is 5% of the full line's figure or 2 ps, whichever is larger
         bound_ps = max(0.05 * reference_ps, 2.0)

@@ -37,7 +37,7 @@ spicelib 1.6.4 is not used. Its `SpiceEditor` refuses lower-case instance names 
 | `brwire stages --sets tests/cases/study/sets.json --set dev --out build/stages --report reports/stages.md` | runs one study set in ngspice with both terminations, writes each stage's SPEF, Verilog and SDC, has OpenSTA read them, and writes the stage report |
 | `brwire stages ... --load-report reports/load.md --plot build/load_pi_errors.png` | runs the same stages on the pi, on their chosen loads and on the load of every compared order rule, maps the rules' orders and runs the stages where one falls, writes each chosen load's SPEF beside the ladder's, and writes the load report and its plot |
 | `brwire receiver --sets tests/cases/study/sets.json --set dev --longest 300 --report reports/receiver.md` | runs the short stages of a set on the real receiver, its pin capacitance and the two-piece receiver, and writes the receiver report |
-| `brwire bench load --twin T --cell C` | the sign-off bench of the load gate, run by `signoff run` at each corner (it needs sign-off's environment) |
+| `brwire bench load --twin T --cell C` | the sign-off bench of the load and pi rows, run by `signoff run` at each corner (it needs sign-off's environment) |
 | `brwire pending` | prints `signoff/pending` and fails if a row covers an accuracy gate |
 
 Every subcommand takes `--help`. Cells are given by short name (`inv_2`) or full kit name (`sky130_fd_sc_hd__inv_2`), each once. A bad input stops with a one-line error and writes nothing. Bad inputs include a missing `$PDK_ROOT`, a corner the kit has no Liberty for, a cell the kit's netlist or the corner's kit Liberty lacks, a cell brwire has no arcs for, and an index that fails the checks below, such as the index of another corner.
@@ -119,14 +119,16 @@ The rule was chosen from four candidates, compared in `reports/load.md` on the d
 
 ### The load gate in sign-off
 
-Each configuration has a `command` bench for each driver, `load_inv_2` and `load_buf_8`, because sign-off gives a bench the netlist of one cell. At each corner the bench runs every held-out stage of its twin, cell and corner on the committed load and on the full line, both from `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, whose subcircuit must have the kit's ports. It prints the worst error of each figure as a share of the bound (5% or 2 ps, whichever is larger), with the error in percent and ps and the stage where it falls.
+Each configuration has a `command` bench for each driver, `load_inv_2` and `load_buf_8`, because sign-off gives a bench the netlist of one cell. At each corner the bench runs every held-out stage of its twin, cell and corner on the committed load, on the pi and on the full line, all from `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, whose subcircuit must have the kit's ports. The pi of a stage of order 1 is its committed load, and the pi of any other stage runs in a deck of its own. The bench prints the worst error of each figure as a share of the bound (5% or 2 ps, whichever is larger), with the error in percent and ps and the stage where it falls, and then every stage outside the bound with its layer, length and slew.
 
 | Spec row | Figure | Max |
 | --- | --- | --- |
 | `load_delay_inv_2`, `load_delay_buf_8` | worst driving-point delay error, as a share of the bound | 1.0 |
 | `load_slew_inv_2`, `load_slew_buf_8` | worst driving-point transition error, as a share of the bound | 1.0 |
+| `pi_delay_inv_2`, `pi_delay_buf_8` | worst driving-point delay error on the pi alone, as a share of the bound | 1.0 |
+| `pi_slew_inv_2`, `pi_slew_buf_8` | worst driving-point transition error on the pi alone, as a share of the bound | 1.0 |
 
-The rows hold at all three corners. The fault `pi_swap` in `signoff/brwire_hd.toml` applies `tests/faults/pi_swap.patch`, which swaps C near and C far where a pi is written into a deck, and must fail `load_delay_buf_8`. The fixed held-out stage, hd buf_8 rising on 3 mm of met4 at tt, takes order 1, and the swap moves its cell delay by +11.9% (see `doc/design_review.rst`, T1).
+The load rows hold at all three corners. The fault `pi_swap` in `signoff/brwire_hd.toml` applies `tests/faults/pi_swap.patch`, which swaps C near and C far where a pi is written into a deck, and must fail `load_delay_buf_8`. The fixed held-out stage, hd buf_8 rising on 3 mm of met4 at tt, takes order 1, and the swap moves its cell delay by +11.9% (see `doc/design_review.rst`, T1).
 
 ## Files
 
