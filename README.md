@@ -128,7 +128,7 @@ Each configuration has a `command` bench for each driver, `load_inv_2` and `load
 | `pi_delay_inv_2`, `pi_delay_buf_8` | worst driving-point delay error on the pi alone, as a share of the bound | 1.0 |
 | `pi_slew_inv_2`, `pi_slew_buf_8` | worst driving-point transition error on the pi alone, as a share of the bound | 1.0 |
 
-The load rows hold at all three corners. The fault `pi_swap` in `signoff/brwire_hd.toml` applies `tests/faults/pi_swap.patch`, which swaps C near and C far where a pi is written into a deck, and must fail `load_delay_buf_8`. The fixed held-out stage, hd buf_8 rising on 3 mm of met4 at tt, takes order 1, and the swap moves its cell delay by +11.9% (see `doc/design_review.rst`, T1).
+In the sign-off run of the sources of 6e21c2d the pi alone misses the bound on buf_8 over long met1 in both twins, by up to 2.80 times it in transition (hdll at ff, 4 mm, -14.01%), so `pi_delay_buf_8` and `pi_slew_buf_8` stand in `signoff/pending`, and sign-off gates the chosen load. The load rows hold at all three corners. The fault `pi_swap` in `signoff/brwire_hd.toml` applies `tests/faults/pi_swap.patch`, which swaps C near and C far where a pi is written into a deck, and must fail `load_delay_buf_8`. The fixed held-out stage, hd buf_8 rising on 3 mm of met4 at tt, takes order 1, and the swap moves its cell delay by +11.9% (see `doc/design_review.rst`, T1).
 
 ## Files
 
