@@ -109,7 +109,7 @@ def worst(points):
     return found
 
 
-# the load gate
+# the load and pi rows
 
 def load_points(entries, lines, loads, time_unit_s, figures=LOAD_FIGURES):
     """Points of each named figure: the driving point on a reduced load against the capacitor-ended line.

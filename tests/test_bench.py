@@ -383,7 +383,7 @@ def test_pi_of_a_stage_of_higher_order_is_run_and_the_pi_of_order_1_is_its_load(
             assert delays["pi_delay"][identity] == delays["load_delay"][identity] == 2.0
     assert all(item.order == 1 for item in points["pi_delay"] + points["pi_slew"])
 
-    # the transition is the pi's near capacitor, which is smaller than the order-2 load's first one
+    # the transition is the first capacitor, which the pi holds larger than the order-2 load
     slews = {name: {item.identity: item.value for item in points[name]} for name in ("load_slew", "pi_slew")}
     assert slews["pi_slew"][higher] > slews["load_slew"][higher]
     assert [item.reference for item in points["pi_delay"]] == [10.0] * 4

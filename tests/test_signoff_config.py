@@ -37,9 +37,8 @@ def test_load_and_pi_rows_hold_each_driver_to_the_bound_at_every_corner(name):
     config = tomllib.loads((ROOT / "signoff" / f"{name}.toml").read_text())
     rows = {row["name"]: row for row in config["spec"]}
     for cell in ("inv_2", "buf_8"):
-        for kind, figure in (("load_delay", "load_delay"), ("load_slew", "load_slew"), ("pi_delay", "pi_delay"),
-                             ("pi_slew", "pi_slew")):
-            row = rows[f"{kind}_{cell}"]
+        for figure in ("load_delay", "load_slew", "pi_delay", "pi_slew"):
+            row = rows[f"{figure}_{cell}"]
             assert row["figure"] == f"load_{cell}.{figure}"
             assert row["max"] == 1.0
             assert not {"corners", "stretch", "out_of_reach", "min"} & set(row), row["name"]
