@@ -98,7 +98,7 @@ Each stage of a run is written as SPEF (`*D_NET` with every internal node, in th
 
 ## Moment-matched loads
 
-Each stage's line, ended by the receiver's written pin capacitance, is reduced to an RC ladder C1, R1, C2, ... C(q+1) seen from the driver, which matches the first 2q+1 moments y1 to y(2q+1) of the driving-point admittance Y(s) = y1 s + y2 s^2 + ... The moments come in closed form from the series of the line's ABCD matrix, in ps, fF and kohm. The ladder of order q is the Cauer realisation at infinity of the [q/q] Pade approximant of Y(s)/s. Order 1 is the pi (C far = y2^2 / y3, R = -y3^2 / y2^3, C near = y1 - C far, which for an open line gives C/6, 12R/25 and 5C/6). The Pade and Cauer steps are taken in exact rational arithmetic on the line scaled to one ohm and one farad, because in floating point the Hankel system of order 6 already gives a negative resistor. The capacitors of every order add up to the total, a non-positive element is an error, and each ladder's own moments must give back those of the line to 1e-6. A line with no resistance is the lumped total capacitance, flagged as lumped. No study line is one.
+Each stage's line, ended by the receiver's written pin capacitance, is reduced to an RC ladder C1, R1, C2, ... C(q+1) seen from the driver, which matches the first 2q+1 moments y1 to y(2q+1) of the driving-point admittance Y(s) = y1 s + y2 s^2 + ... The moments come in closed form from the series of the line's ABCD matrix, in ps, fF and kohm. The ladder of order q is the Cauer realisation at infinity of the [q/q] Pade approximant of Y(s)/s. Order 1 is the pi (C far = y2^2 / y3, R = -y3^2 / y2^3, C near = y1 - C far, which for an open line of resistance R and capacitance C gives C near = C/6, a resistance of 12R/25 and C far = 5C/6). The Pade and Cauer steps are taken in exact rational arithmetic on the line scaled to one ohm and one farad, because in floating point the Hankel system of order 6 already gives a negative resistor. The capacitors of every order add up to the total, a non-positive element is an error, and each ladder's own moments must give back those of the line to 1e-6. A line with no resistance is the lumped total capacitance, flagged as lumped. No study line is one.
 
 The order is the lowest at which the driving-point delay and transition of a linear driver on the load come within 0.1 of the bound (5% or 2 ps, whichever is larger) of the same driver's figures on the converged ladder. Above order 6 the rule stops with an error. The linear driver is a straight ramp behind Rd, solved exactly through the modes of the ladder it drives. Rd is the slope of the driver's transition table against load at the stage's slew and total capacitance (the slope of the bilinear surface), times the derate, over ln((1 - a) / (1 - b)) where a and b are the shares of the swing moved at the first and last slew thresholds (ln 4 for 20 and 80%). The ramp is the driver's intrinsic transition: its own transition, by the same thresholds and derate, is the table's at the stage's slew and the smallest load of the index. The delay runs from the ramp's crossing of the delay threshold to the driving point's. The converged ladder is the line in 32 equal pi sections, doubled until the linear driver's figures move by less than 0.01 of the bound, and the finer of the last two is taken (64 or 128 sections on the study lines). The rule never simulates the transistor driver, because held against the converged ladder it would run the gate's own reference on the held-out stages.
 
@@ -243,7 +243,7 @@ Sign-off does not simulate `max_capacitance`, pin capacitance or a stage, so eac
 | stage figures at tt_025C_1v80 | a ladder deck written in the test for hd and hdll inv_2 on 500 um of met1, both edges and both endings, with the derate and the receiver's figures written out | yes | all four figures within 0.06% | 1% |
 | stage figures at tt_025C_1v80 | a short line of hd and hdll inv_2 whose total load and slew lie on the driver's grid, against the table, both edges | the characteriser's deck made the table | cell delay, far-end delay and far-end transition within 0.17% | 1% |
 | moments of a loaded line | the closed form against the moment recursion of a 1024-section ladder, y1 to y9, and against the series written out in the test to y3 | the recursion is separate code | within 1e-5 | 1e-5 |
-| the pi of an open line | C/6, 12R/25 and 5C/6 | a formula | exact to rounding | 1e-12 |
+| the pi of an open line | C near = C/6, a resistance of 12R/25 and C far = 5C/6 | a formula | exact to rounding | 1e-12 |
 | linear driver of the order rule | an order-2 ladder behind 1 kohm and a 100 ps ramp in a deck of its own (`tests/cases/reduce/ladder_ramp.sp`) | yes | delay and transition within 0.0001% | 0.2% |
 | converged ladder of the order rule | the line of 3.48 kohm and 330 fF in 1024 sections behind 0.95 kohm, with a step and ramps of 30 and 250 ps (`tests/test_reduce.py`) | the same mode solve on a finer ladder | within 0.01 of the bound | 0.01 of the bound |
 | intrinsic ramp of the order rule | 60 ps between 20 and 80% with derates of 1 and 0.75, and between 30 and 70% (`tests/test_reduce.py`) | a formula | exact to rounding | 1e-12 |
