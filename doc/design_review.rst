@@ -125,7 +125,7 @@ Reference runs after the first landing found two more faults (*Design review of 
      - No fix of its own. The order rule of S1 covers it.
      - The load_delay and load_slew rows, as for S1. On the development set the pi alone misses buf_8's transition on met1 past 1 mm by up to 3.0 times the bound, and the chosen loads stay within 0.33 of it (``reports/load.md``).
    * - P1
-     - No row judged the pi alone, which misses buf_8 on met1 from 1838.9 um, worst 2.80 of the bound.
+     - No row judged the pi alone, which misses buf_8's transition on met1 from 1838.9 um (hd) and 1967.2 um (hdll), worst 2.80 of the bound (hdll, ff).
      - medium
      - None within the three-moment form.
      - Rows pi_delay and pi_slew, pending for buf_8.

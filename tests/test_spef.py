@@ -394,7 +394,8 @@ def test_pi_of_the_uniform_ladder():
 
 
 def test_pi_of_an_open_line_tends_to_its_limit():
-    # a distributed open line has y1 = C, y2 = -RC^2/3, y3 = 2R^2C^3/15, so its pi has C near = C/6, a resistance of 12R/25 and C far = 5C/6
+    # a distributed open line has y1 = C, y2 = -RC^2/3, y3 = 2R^2C^3/15, so its pi has C near = C/6,
+    # a resistance of 12R/25 and C far = 5C/6
     misses = []
     for sections in (64, 4096):
         net = _stage(metal="met1", length_um=2000.0, sections=sections)
